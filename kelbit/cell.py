@@ -1,0 +1,138 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+# kit rules, um
+gate_length_min = 0.13  # Gat.a
+contact_size = 0.16  # Cnt.a
+contact_activ_enclosure = 0.07  # Cnt.c
+grid = 0.005
+
+cell_ratio_range = (1.5, 2.0)
+pull_up_ratio_max = 1.0
+cell_ratio_choice = 1.5
+
+tap_decap = {"w": 0.30, "l": 0.30}
+
+devices = ("pd", "pg", "pu", "tap_decap")
+
+
+class DesignPointError(ValueError):
+    pass
+
+
+def snap_up(width):
+    # the small allowance keeps an exact multiple of the grid from moving up a step
+    return round(math.ceil(width / grid - 1e-6) * grid, 3)
+
+
+def contacted_width():
+    return round(contact_size + 2 * contact_activ_enclosure, 3)
+
+
+def aspect(device):
+    return device["w"] / device["l"]
+
+
+def first_design_point():
+    length = gate_length_min
+
+    # access device at the smallest contacted Activ width
+    pg = {"w": contacted_width(), "l": length}
+
+    # pull-down from the cell ratio, rounded up so the ratio never falls short
+    pd = {"w": snap_up(cell_ratio_choice * aspect(pg) * length), "l": length}
+
+    # pull-up cannot be narrower than a contacted stripe
+    pu = {"w": contacted_width(), "l": length}
+
+    point = {
+        "made_by": "kelbit.cell.first_design_point",
+        "pd": pd,
+        "pg": pg,
+        "pu": pu,
+        "tap_decap": dict(tap_decap),
+    }
+    check_ratios(point)
+    return point
+
+
+def design_point_text(point):
+    return json.dumps(point, indent=2) + "\n"
+
+
+def ratios(point):
+    return {
+        "cell_ratio": aspect(point["pd"]) / aspect(point["pg"]),
+        "pull_up_ratio": aspect(point["pu"]) / aspect(point["pg"]),
+    }
+
+
+def check_ratios(point):
+    values = ratios(point)
+    low, high = cell_ratio_range
+    tolerance = 1e-9
+    if not low - tolerance <= values["cell_ratio"] <= high + tolerance:
+        raise DesignPointError(
+            f"cell ratio {values['cell_ratio']:.3f} is outside {low} to {high}"
+        )
+    if values["pull_up_ratio"] > pull_up_ratio_max + tolerance:
+        raise DesignPointError(
+            f"pull-up ratio {values['pull_up_ratio']:.3f} is above {pull_up_ratio_max}"
+        )
+    return values
+
+
+def load_design_point(path):
+    # ratios are not checked here, because a planted sizing fault must reach its
+    # spec row rather than stop at loading
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignPointError(f"{path}: design point file not found") from None
+    try:
+        point = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DesignPointError(f"{path}: not valid json ({error})") from None
+    if not isinstance(point, dict):
+        raise DesignPointError(f"{path}: expected a json object")
+
+    for name in devices:
+        device = point.get(name)
+        if not isinstance(device, dict):
+            raise DesignPointError(f"{path}: missing device '{name}'")
+        for key in ("w", "l"):
+            value = device.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise DesignPointError(f"{path}: {name}.{key} is missing or not a number")
+            if not value > 0:
+                raise DesignPointError(f"{path}: {name}.{key} must be positive, got {value}")
+    return point
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kelbit.cell")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("first", help="print the first design point as json")
+    check = commands.add_parser("check", help="load a design point and check its ratios")
+    check.add_argument("path", nargs="?", default="design/bitcell.json")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "first":
+        sys.stdout.write(design_point_text(first_design_point()))
+        return 0
+
+    try:
+        values = check_ratios(load_design_point(arguments.path))
+    except DesignPointError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"cell ratio {values['cell_ratio']:.3f}, pull-up ratio {values['pull_up_ratio']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

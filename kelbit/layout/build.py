@@ -1,0 +1,56 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import bitcell, lef, tap
+
+PORTS = {"bitcell": ["BL", "BLB", "WL", "VDD", "VSS"], "bitcell_tap": ["VDD", "VSS"]}
+
+
+def load(path):
+    try:
+        point = json.loads(Path(path).read_text())
+        return point, bitcell.from_design(point)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"kelbit layout: can't use the design point {path}: {error}")
+
+
+def bounding_box(point):
+    """(width, height) of the bitcell in um for a design point, without writing a file."""
+    g = bitcell.from_design(point)
+    return g.width, g.height
+
+
+def write(point, g, gds_folder, lef_folder):
+    gds_folder, lef_folder = Path(gds_folder), Path(lef_folder)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    lef_folder.mkdir(parents=True, exist_ok=True)
+    views = {
+        "bitcell": (bitcell.draw, (g,), g.width, bitcell.nets(g)),
+        "bitcell_tap": (tap.draw, (g, point["tap_decap"]), tap.WIDTH, tap.nets(g, point["tap_decap"])),
+    }
+    for name, (draw, arguments, width, nets) in views.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout, *arguments, name=name)
+        layout.write(str(gds_folder / f"{name}.gds"))
+        (lef_folder / f"{name}.lef").write_text(lef.macro(name, width, g.height, nets, PORTS[name]))
+    (lef_folder / f"{lef.SITE}.lef").write_text(lef.site(g.height))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kelbit layout", description="draw the bitcell and its tap from a design point")
+    parser.add_argument("design", help="design point, such as design/bitcell.json")
+    parser.add_argument("-o", "--gds", default="build/gds", help="folder for the GDS files")
+    parser.add_argument("--lef", default="build/lef", help="folder for the LEF views")
+    args = parser.parse_args(argv)
+    point, g = load(args.design)
+    write(point, g, args.gds, args.lef)
+    print(f"bitcell {g.width:.3f} x {g.height:.3f} um = {g.area:.4f} um2")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+import klayout.db as db
+
+SITE = "kelbit_col"
+SITE_WIDTH = 0.02
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def merged(boxes):
+    region = db.Region()
+    for x1, y1, x2, y2 in boxes:
+        region.insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in (polygon.bbox() for polygon in pieces.each()))
+
+
+def rects(layers, indent):
+    lines = []
+    for layer in sorted(layers):
+        lines.append(f"{indent}LAYER {layer} ;")
+        lines += [f"{indent}  RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;" for x1, y1, x2, y2 in merged(layers[layer])]
+    return lines
+
+
+def site(height):
+    return "\n".join([
+        "VERSION 5.8 ;",
+        f"SITE {SITE}",
+        "  CLASS CORE ;",
+        "  SYMMETRY X Y ;",
+        f"  SIZE {SITE_WIDTH:.3f} BY {height:.3f} ;",
+        f"END {SITE}",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def macro(name, width, height, nets, ports):
+    """A row-cell abstract: every metal of a port's net under its PIN, the rest under OBS."""
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+    for port in ports:
+        use = SUPPLIES.get(port, "SIGNAL")
+        direction = "INPUT" if port == "WL" else "INOUT"
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT"] + rects(nets[port], "      ") + ["    END", f"  END {port}"]
+    inner = {}
+    for net, layers in nets.items():
+        if net not in ports:
+            for layer, boxes in layers.items():
+                inner.setdefault(layer, []).extend(boxes)
+    if inner:
+        lines += ["  OBS"] + rects(inner, "    ") + ["  END"]
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

@@ -1,0 +1,7 @@
+VERSION 5.8 ;
+SITE kelbit_col
+  CLASS CORE ;
+  SYMMETRY X Y ;
+  SIZE 0.020 BY 4.020 ;
+END kelbit_col
+END LIBRARY

@@ -1,0 +1,116 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kelbit import cell
+
+root = Path(__file__).resolve().parent.parent
+committed = root / "design" / "bitcell.json"
+
+
+def test_first_design_point_reproduces_committed_file():
+    assert cell.design_point_text(cell.first_design_point()) == committed.read_text()
+
+
+def test_module_command_prints_committed_file():
+    result = subprocess.run(
+        [sys.executable, "-m", "kelbit.cell", "first"],
+        cwd=root, capture_output=True, text=True, check=True,
+    )
+    assert result.stdout == committed.read_text()
+
+
+def test_committed_ratios_hold():
+    point = cell.load_design_point(committed)
+    values = cell.check_ratios(point)
+    assert values["cell_ratio"] == pytest.approx(1.5)
+    assert values["pull_up_ratio"] <= 1.0 + 1e-9
+
+
+def test_first_design_point_follows_rules():
+    point = cell.first_design_point()
+    assert point["pg"]["w"] == pytest.approx(0.16 + 2 * 0.07)
+    assert point["pd"]["w"] == pytest.approx(1.5 * point["pg"]["w"])
+    for name in ("pd", "pg", "pu"):
+        assert point[name]["l"] == pytest.approx(0.13)
+    for name in cell.devices:
+        steps = point[name]["w"] / cell.grid
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert point["made_by"] == "kelbit.cell.first_design_point"
+
+
+def test_command_check_accepts_committed_file():
+    result = subprocess.run(
+        [sys.executable, "-m", "kelbit.cell", "check", str(committed)],
+        cwd=root, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert "cell ratio 1.500" in result.stdout
+
+
+def write_point(tmp_path, point):
+    path = tmp_path / "bitcell.json"
+    path.write_text(json.dumps(point))
+    return path
+
+
+def test_missing_file_is_reported(tmp_path):
+    with pytest.raises(cell.DesignPointError, match="not found"):
+        cell.load_design_point(tmp_path / "absent.json")
+
+
+def test_garbled_file_is_reported(tmp_path):
+    path = tmp_path / "bitcell.json"
+    path.write_text(committed.read_text()[:40])
+    with pytest.raises(cell.DesignPointError, match="not valid json"):
+        cell.load_design_point(path)
+
+
+def test_non_object_is_reported(tmp_path):
+    path = write_point(tmp_path, [0.45, 0.13])
+    with pytest.raises(cell.DesignPointError, match="json object"):
+        cell.load_design_point(path)
+
+
+def test_missing_device_is_reported(tmp_path):
+    point = cell.first_design_point()
+    del point["pu"]
+    with pytest.raises(cell.DesignPointError, match="missing device 'pu'"):
+        cell.load_design_point(write_point(tmp_path, point))
+
+
+@pytest.mark.parametrize("value", ["0.45", None, True, -0.45, 0])
+def test_bad_width_is_reported(tmp_path, value):
+    point = cell.first_design_point()
+    point["pd"]["w"] = value
+    with pytest.raises(cell.DesignPointError, match="pd.w"):
+        cell.load_design_point(write_point(tmp_path, point))
+
+
+def test_loading_leaves_ratios_to_check_ratios(tmp_path):
+    point = cell.first_design_point()
+    point["pd"] = dict(point["pg"])
+    loaded = cell.load_design_point(write_point(tmp_path, point))
+    with pytest.raises(cell.DesignPointError, match="cell ratio 1.000"):
+        cell.check_ratios(loaded)
+
+
+def test_strong_pull_up_is_rejected():
+    point = cell.first_design_point()
+    point["pu"] = {"w": 0.40, "l": 0.13}
+    with pytest.raises(cell.DesignPointError, match="pull-up ratio"):
+        cell.check_ratios(point)
+
+
+def test_command_check_reports_garbled_file(tmp_path):
+    path = tmp_path / "bitcell.json"
+    path.write_text("{ pd: ")
+    result = subprocess.run(
+        [sys.executable, "-m", "kelbit.cell", "check", str(path)],
+        cwd=root, capture_output=True, text=True,
+    )
+    assert result.returncode == 1
+    assert "not valid json" in result.stderr

@@ -1,0 +1,48 @@
+# the machine's environment may name another PDK, so this one is fixed
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= build/venv/bin/python
+BUILD ?= build
+BITCELL_DESIGN ?= design/bitcell.json
+
+bitcell_cells := bitcell bitcell_tap
+bitcell_ports := BL BLB WL VDD VSS
+bitcell_tap_ports := VDD VSS
+
+bitcell_sized := $(bitcell_cells:%=$(BUILD)/xschem/%.sch)
+bitcell_symbols := $(bitcell_cells:%=$(BUILD)/xschem/%.sym)
+bitcell_netlists := $(bitcell_cells:%=$(BUILD)/netlist/%.spice)
+
+# top_is_subckt writes the cell as a .subckt with no .end
+xschem_netlist = xschem -n -s -q -x \
+	--rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+# an including Makefile keeps its own default goal
+bitcell_default_goal := $(.DEFAULT_GOAL)
+
+.PHONY: netlists
+netlists: $(bitcell_netlists)
+
+$(bitcell_sized): $(BUILD)/xschem/%.sch: xschem/%.sch $(BITCELL_DESIGN) xschem/set_sizes.py kelbit/cell.py
+	$(PYTHON) xschem/set_sizes.py --design $(BITCELL_DESIGN) -o $(@D) $<
+
+# xschem takes the port order from a symbol beside the schematic
+$(bitcell_symbols): $(BUILD)/xschem/%.sym: xschem/%.sym
+	mkdir -p $(@D)
+	cp $< $@
+
+# the sch_path comment names the build folder, so it is dropped to keep the netlist reproducible
+$(bitcell_netlists): $(BUILD)/netlist/%.spice: $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym
+	mkdir -p $(@D) "$$HOME/.xschem"
+	rm -f $@ $@.xschem
+	$(xschem_netlist) -o $(abspath $(@D)) -N $(@F).xschem $(abspath $<)
+	sed -e '/^\*\* sch_path:/d' -e '/^\.end$$/d' $@.xschem > $@.tmp
+	grep -qx '\.subckt $* $($*_ports)' $@.tmp || { echo "$@: subckt line is not '.subckt $* $($*_ports)'" >&2; exit 1; }
+	! grep -Eiq '^\.(global|include|lib|end)\b|is missing' $@.tmp || { echo "$@: missing symbol or stray control line" >&2; exit 1; }
+	rm -f $@.xschem
+	mv $@.tmp $@
+
+.DEFAULT_GOAL := $(bitcell_default_goal)

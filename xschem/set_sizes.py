@@ -1,0 +1,127 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from kelbit.cell import DesignPointError, load_design_point
+
+here = Path(__file__).resolve().parent
+
+# instance name to design point device, for each schematic
+cells = {
+    "bitcell": {
+        "pd1": "pd",
+        "pd2": "pd",
+        "pu1": "pu",
+        "pu2": "pu",
+        "pg1": "pg",
+        "pg2": "pg",
+    },
+    "bitcell_tap": {"dcap": "tap_decap"},
+}
+
+instance_start = re.compile(r"^C \{[^}]*\} \S+ \S+ \S+ \S+ \{", re.MULTILINE)
+
+
+class SizeError(Exception):
+    pass
+
+
+def attribute_spans(text):
+    for match in instance_start.finditer(text):
+        start = match.end()
+        index = start
+        while index < len(text):
+            if text[index] == "\\":
+                index += 2
+                continue
+            if text[index] == "}":
+                break
+            index += 1
+        else:
+            raise SizeError(f"unclosed attribute block at offset {match.start()}")
+        yield start, index
+
+
+def attribute(attributes, key):
+    return re.search(rf'(?<!\S){key}=("[^"]*"|\S+)', attributes)
+
+
+def micron(value):
+    return format(round(value, 4), "g") + "u"
+
+
+def sized(text, devices, point, source):
+    found = set()
+    pieces = []
+    last = 0
+    for start, end in attribute_spans(text):
+        attributes = text[start:end]
+        name = attribute(attributes, "name")
+        if name is None or name.group(1) not in devices:
+            continue
+        name = name.group(1)
+        if name in found:
+            raise SizeError(f"{source}: device {name} appears more than once")
+        found.add(name)
+
+        size = point[devices[name]]
+        for key in ("w", "l"):
+            match = attribute(attributes, key)
+            if match is None:
+                raise SizeError(f"{source}: device {name} has no {key} attribute")
+            attributes = (
+                attributes[: match.start(1)] + micron(size[key]) + attributes[match.end(1) :]
+            )
+        pieces.append(text[last:start])
+        pieces.append(attributes)
+        last = end
+    pieces.append(text[last:])
+
+    missing = sorted(set(devices) - found)
+    if missing:
+        raise SizeError(f"{source}: device(s) not found: {', '.join(missing)}")
+    return "".join(pieces)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="write the design point's W and L into the cell schematics"
+    )
+    parser.add_argument("schematics", nargs="*", type=Path,
+                        default=[here / f"{cell}.sch" for cell in cells])
+    parser.add_argument("--design", type=Path, default=here.parent / "design" / "bitcell.json")
+    parser.add_argument("-o", "--output-dir", type=Path,
+                        help="folder for the sized copies (default: rewrite in place)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        point = load_design_point(arguments.design)
+
+        # every schematic is sized before any is written
+        results = []
+        for schematic in arguments.schematics:
+            devices = cells.get(schematic.stem)
+            if devices is None:
+                raise SizeError(f"{schematic}: no device list for a cell named {schematic.stem}")
+            try:
+                text = schematic.read_text()
+            except FileNotFoundError:
+                raise SizeError(f"{schematic}: schematic not found") from None
+            target = schematic
+            if arguments.output_dir is not None:
+                target = arguments.output_dir / schematic.name
+            results.append((target, sized(text, devices, point, schematic)))
+    except (SizeError, DesignPointError) as error:
+        print(f"set_sizes: error: {error}", file=sys.stderr)
+        return 1
+
+    if arguments.output_dir is not None:
+        arguments.output_dir.mkdir(parents=True, exist_ok=True)
+    for target, text in results:
+        target.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
