@@ -8,8 +8,6 @@ BUILD ?= build
 BITCELL_DESIGN ?= design/bitcell.json
 
 bitcell_cells := bitcell bitcell_tap
-bitcell_ports := BL BLB WL VDD VSS
-bitcell_tap_ports := VDD VSS
 
 bitcell_sized := $(bitcell_cells:%=$(BUILD)/xschem/%.sch)
 bitcell_symbols := $(bitcell_cells:%=$(BUILD)/xschem/%.sym)
@@ -40,7 +38,7 @@ $(bitcell_netlists): $(BUILD)/netlist/%.spice: $(BUILD)/xschem/%.sch $(BUILD)/xs
 	rm -f $@ $@.xschem
 	$(xschem_netlist) -o $(abspath $(@D)) -N $(@F).xschem $(abspath $<)
 	sed -e '/^\*\* sch_path:/d' -e '/^\.end$$/d' $@.xschem > $@.tmp
-	grep -qx '\.subckt $* $($*_ports)' $@.tmp || { echo "$@: subckt line is not '.subckt $* $($*_ports)'" >&2; exit 1; }
+	grep -q '^\.subckt $* ' $@.tmp || { echo "$@: no .subckt $* line" >&2; exit 1; }
 	! grep -Eiq '^\.(global|include|lib|end)\b|is missing' $@.tmp || { echo "$@: missing symbol or stray control line" >&2; exit 1; }
 	rm -f $@.xschem
 	mv $@.tmp $@

@@ -1,13 +1,11 @@
 import dataclasses
 
-from .primitives import Canvas, nm
+from . import primitives
+from .primitives import CONTACT, VIA, Shapes, contact, mos, via_stack
 from .rules import rule
 
 # net names of the lower half and their images after the half turn
 TURNED = {"BL": "BLB", "q": "qb", "qb": "q", "WL": "WL", "VDD": "VDD", "VSS": "VSS", None: None}
-
-CONTACT = rule("Cnt.a")
-VIA = rule("V1.a")
 
 
 def snap(value):
@@ -79,85 +77,77 @@ def from_design(point):
 
 
 def lower_half(g):
-    """(layer, x1, y1, x2, y2, net) of the lower half; the upper half is its half turn."""
-    c, half_via = CONTACT / 2, VIA / 2
-    shapes = []
-
-    def add(layer, x1, y1, x2, y2, net=None):
-        shapes.append((layer, x1, y1, x2, y2, net))
-
-    def cut(layer, x, y, size, net=None):
-        add(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+    """The lower half; the upper half is its half turn about the centre."""
+    c, half_via, end = CONTACT / 2, VIA / 2, rule("M1.c1")
+    wide = half_via + rule("V1.c")
+    shapes = Shapes()
 
     # activ: the left stripe (pg1 then pd1), widened for pd1 no nearer its gate than Act.c, and the first pull-up
     overhang = c + rule("Cnt.c")
     step = snap(g.b - g.l_pd / 2 - rule("Act.c"))
-    add("Activ", -overhang, g.n_bottom, step, g.n_bottom + g.w_pg)
-    add("Activ", step, g.n_bottom, g.width + overhang, g.n_bottom + g.w_pd)
-    add("Activ", g.mid - overhang, g.p_bottom, g.width + overhang, g.p_top)
+    shapes.add("Activ", -overhang, g.n_bottom, step, g.n_bottom + g.w_pg)
+    shapes.add("Activ", step, g.n_bottom, g.width + overhang, g.n_bottom + g.w_pd)
+    shapes.add("Activ", g.mid - overhang, g.p_bottom, g.width + overhang, g.p_top)
 
-    # word-line gate pg1 with its contact on the boundary
-    pad = CONTACT + 2 * rule("Cnt.d")
-    add("GatPoly", g.a - g.l_pg / 2, 0, g.a + g.l_pg / 2, g.n_bottom + g.w_pg + rule("Gat.c"), "WL")
-    cut("GatPoly", g.a, 0, pad, "WL")
-    cut("Cont", g.a, 0, CONTACT, "WL")
+    # pg1 on the word line, contacted on the boundary with the next word's cell
+    mos(shapes, g.a, g.l_pg, g.n_bottom, g.n_bottom + g.w_pg, "WL", below=g.n_bottom)
+    contact(shapes, g.a, 0, "WL", on="GatPoly")
 
-    # gate of pd1 and pu1 (net qb) with its contact in the pull-up gap
+    # pd1 and pu1 on one gate (net qb), contacted between the two pull-ups
     split = (g.n_top + g.p_bottom) / 2
-    add("GatPoly", g.b - g.l_pd / 2, g.n_bottom - rule("Gat.c"), g.b + g.l_pd / 2, split, "qb")
-    add("GatPoly", g.b - g.l_pu / 2, split, g.b + g.l_pu / 2, g.gate_contact, "qb")
-    cut("GatPoly", g.b, g.gate_contact, pad, "qb")
-    cut("Cont", g.b, g.gate_contact, CONTACT, "qb")
+    mos(shapes, g.b, g.l_pd, g.n_bottom, g.n_top, "qb", above=split - g.n_top)
+    mos(shapes, g.b, g.l_pu, g.p_bottom, g.p_top, "qb", below=g.p_bottom - split, above=g.gate_contact - g.p_top)
+    contact(shapes, g.b, g.gate_contact, "qb", on="GatPoly")
 
-    # diffusion contacts
+    # diffusion contacts, those on the cell's sides shared with the mirrored neighbour
     for x, net in ((0, "BL"), (g.mid, "q"), (g.width, "VSS")):
-        cut("Cont", x, g.n_contact, CONTACT, net)
+        contact(shapes, x, g.n_contact, net)
     for x, net in ((g.mid, "q"), (g.width, "VDD")):
-        cut("Cont", x, g.p_contact, CONTACT, net)
+        contact(shapes, x, g.p_contact, net)
 
     # metal1: node q from the stripe up to the gate contact of pu2 and pd2
-    end = rule("M1.c1")
-    add("Metal1", g.mid - c, g.n_contact - c - end, g.mid + c, g.p_contact + c, "q")
-    add("Metal1", g.a - c, g.p_contact - c, g.mid + c + end, g.p_contact + c, "q")
-    add("Metal1", g.a - c, g.p_contact - c, g.a + c, g.height - g.gate_contact + c + end, "q")
+    shapes.add("Metal1", g.mid - c, g.n_contact - c - end, g.mid + c, g.p_contact + c, "q")
+    shapes.add("Metal1", g.a - c, g.p_contact - c, g.mid + c + end, g.p_contact + c, "q")
+    shapes.add("Metal1", g.a - c, g.p_contact - c, g.a + c, g.height - g.gate_contact + c + end, "q")
 
-    # metal1 pads with via1 to the Metal2 lines
-    add("Metal1", -0.16, g.n_contact - half_via - rule("V1.c1"), 0.16, g.n_contact + half_via + rule("V1.c1"), "BL")
-    cut("Via1", 0, g.n_contact, VIA, "BL")
-    wide = half_via + rule("V1.c")
-    add("Metal1", g.width - wide, g.n_contact - c - end, g.width + wide, g.vss_rail + half_via + rule("V1.c1"), "VSS")
-    cut("Via1", g.width, g.vss_rail, VIA, "VSS")
-    add("Metal1", g.width - 0.155, g.p_contact - g.vdd_pad_below, g.width + 0.155, g.p_contact + g.vdd_pad_above, "VDD")
-    cut("Via1", g.width, g.p_contact, VIA, "VDD")
+    # metal1 pads and via1 down from the Metal2 lines
+    shapes.add("Metal1", -0.16, g.n_contact - half_via - rule("V1.c1"), 0.16, g.n_contact + half_via + rule("V1.c1"), "BL")
+    via_stack(shapes, 0, g.n_contact, "BL")
+    shapes.add("Metal1", g.width - wide, g.n_contact - c - end, g.width + wide, g.vss_rail + half_via + rule("V1.c1"), "VSS")
+    via_stack(shapes, g.width, g.vss_rail, "VSS")
+    shapes.add("Metal1", g.width - 0.155, g.p_contact - g.vdd_pad_below, g.width + 0.155, g.p_contact + g.vdd_pad_above, "VDD")
+    via_stack(shapes, g.width, g.p_contact, "VDD")
 
-    # word line: contact, Metal1 pad, Via1, Metal2 pad, Via2 to the Metal3 strap
-    add("Metal1", g.a - half_via - rule("V1.c1"), -wide, g.a + 0.29, wide, "WL")
-    cut("Via1", g.a, 0, VIA, "WL")
+    # word line: Metal1 and Metal2 pads over the gate contact, Via2 up to the Metal3 strap
+    shapes.add("Metal1", g.a - half_via - rule("V1.c1"), -wide, g.a + 0.29, wide, "WL")
+    via_stack(shapes, g.a, 0, "WL")
     metal2 = half_via + rule("Mn.c")
     left = g.a - half_via - rule("Mn.c1")
-    add("Metal2", left, -metal2 - 0.005, left + 0.69, metal2 + 0.005, "WL")
-    cut("Via2", g.mid, 0, VIA, "WL")
+    shapes.add("Metal2", left, -metal2 - 0.005, left + 0.69, metal2 + 0.005, "WL")
+    shapes.square("Via2", g.mid, 0, rule("Vn.a"), "WL")
 
     # metal2 lines along the column
     line = rule("Mn.a") / 2
     reach = half_via + rule("Mn.c1")
     for y, net in ((g.n_contact, "BL"), (g.vss_rail, "VSS"), (g.p_contact, "VDD")):
-        add("Metal2", -reach, y - line, g.width + reach, y + line, net)
+        shapes.add("Metal2", -reach, y - line, g.width + reach, y + line, net)
     return shapes
 
 
 def whole(g):
     shapes = lower_half(g)
-    turned = [(layer, g.width - x2, g.height - y2, g.width - x1, g.height - y1, TURNED[net]) for layer, x1, y1, x2, y2, net in shapes]
+    for layer, x1, y1, x2, y2, net in list(shapes):
+        shapes.add(layer, g.width - x2, g.height - y2, g.width - x1, g.height - y1, TURNED[net])
     reach = VIA / 2 + rule("Mn.c1")
     strap = rule("Mn.a") / 2
-    wells = [
-        ("NWell", -0.46, g.well, g.width + 0.46, g.height - g.well, None),
-        ("pSD", -0.33, g.p_bottom - rule("pSD.i"), g.width + 0.33, g.height - g.p_bottom + rule("pSD.i"), None),
-        ("Metal3", g.mid - strap, -reach, g.mid + strap, g.height + reach, "WL"),
-        ("prBoundary", 0, 0, g.width, g.height, None),
-    ]
-    return shapes + turned + wells
+    # the n-well and pSD reach past the pull-ups' shared contacts by NW.c and pSD.c
+    overhang = CONTACT / 2 + rule("Cnt.c")
+    well, implant = overhang + rule("NW.c"), overhang + rule("pSD.c")
+    shapes.add("NWell", -well, g.well, g.width + well, g.height - g.well)
+    shapes.add("pSD", -implant, g.p_bottom - rule("pSD.i"), g.width + implant, g.height - g.p_bottom + rule("pSD.i"))
+    shapes.add("Metal3", g.mid - strap, -reach, g.mid + strap, g.height + reach, "WL")
+    shapes.add("prBoundary", 0, 0, g.width, g.height)
+    return shapes
 
 
 def labels(g):
@@ -174,18 +164,8 @@ def labels(g):
 
 
 def draw(layout, g, name="bitcell"):
-    canvas = Canvas(layout, name)
-    for layer, x1, y1, x2, y2, _ in whole(g):
-        canvas.rect(layer, x1, y1, x2, y2)
-    for layer, text, x, y in labels(g):
-        canvas.label(layer, text, x, y)
-    return canvas
+    return primitives.draw(layout, name, whole(g), labels(g))
 
 
 def nets(g):
-    """{net: {metal: [(x1, y1, x2, y2)]}} of the drawn metal."""
-    found = {}
-    for layer, x1, y1, x2, y2, net in whole(g):
-        if layer.startswith("Metal"):
-            found.setdefault(net, {}).setdefault(layer, []).append(tuple(nm(v) / 1000 for v in (x1, y1, x2, y2)))
-    return found
+    return whole(g).nets()

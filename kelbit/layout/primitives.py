@@ -2,76 +2,76 @@ import klayout.db as db
 
 from .rules import GRID, LAYERS, rule
 
+CONTACT = rule("Cnt.a")
+VIA = rule("V1.a")
+
 
 def nm(value):
-    steps = round(value / GRID)
-    return steps * round(GRID * 1000)
+    return round(value / GRID) * round(GRID * 1000)
 
 
-class Canvas:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.indices = {key: layout.layer(*number) for key, number in LAYERS.items()}
+class Shapes(list):
+    """Rectangles as (layer, x1, y1, x2, y2, net) in um; net is None for wells, implants and the boundary."""
 
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-        self.cell.shapes(self.indices[layer]).insert(box)
-        return box
+    def add(self, layer, x1, y1, x2, y2, net=None):
+        self.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
 
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.indices[layer + ".text"]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    def square(self, layer, x, y, size, net=None):
+        self.add(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.indices[layer])).merged()
-
-
-def centred(canvas, layer, x, y, width, height=None):
-    height = width if height is None else height
-    return canvas.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    def nets(self):
+        """{net: {metal: [box]}} of the metal, on the 5 nm grid."""
+        found = {}
+        for layer, x1, y1, x2, y2, net in self:
+            if layer.startswith("Metal"):
+                found.setdefault(net, {}).setdefault(layer, []).append(tuple(nm(value) / 1000 for value in (x1, y1, x2, y2)))
+        return found
 
 
-def contact(canvas, x, y, on="Activ"):
-    """A Cont at (x, y); on GatPoly its 0.30 um landing pad is drawn too."""
-    size = rule("Cnt.a")
-    centred(canvas, "Cont", x, y, size)
+def contact(shapes, x, y, net, on="Activ"):
+    """A Cont at (x, y); on GatPoly with its landing pad (Cnt.d all round)."""
+    shapes.square("Cont", x, y, CONTACT, net)
     if on == "GatPoly":
-        centred(canvas, "GatPoly", x, y, size + 2 * rule("Cnt.d"))
+        shapes.square("GatPoly", x, y, CONTACT + 2 * rule("Cnt.d"), net)
 
 
-def via_stack(canvas, x, y, top, pads=None):
-    """Via1 and Via2 above (x, y) up to Metal2 or Metal3; pads gives each metal's own box as (x1, y1, x2, y2)."""
-    pads = pads or {}
-    cut = rule("V1.a")
-    centred(canvas, "Via1", x, y, cut)
+def via_stack(shapes, x, y, net, top="Metal2"):
+    """Via1 at (x, y), and Via2 too when the stack reaches Metal3; the metal pads are the caller's."""
+    shapes.square("Via1", x, y, VIA, net)
     if top == "Metal3":
-        centred(canvas, "Via2", x, y, rule("Vn.a"))
-    for metal, box in pads.items():
-        canvas.rect(metal, *box)
+        shapes.square("Via2", x, y, rule("Vn.a"), net)
 
 
-def mos(canvas, x, length, y1, y2):
-    """A gate of the given length across Activ from y1 to y2, with the end caps of Gat.c."""
-    cap = rule("Gat.c")
-    return canvas.rect("GatPoly", x - length / 2, y1 - cap, x + length / 2, y2 + cap)
+def mos(shapes, x, length, y1, y2, net, below=None, above=None):
+    """The gate of a MOS device across Activ from y1 to y2, extended by Gat.c unless told otherwise."""
+    below = rule("Gat.c") if below is None else below
+    above = rule("Gat.c") if above is None else above
+    shapes.add("GatPoly", x - length / 2, y1 - below, x + length / 2, y2 + above, net)
 
 
-def gate(canvas, x, length, y1, y2):
-    """A straight GatPoly piece from y1 to y2 (end caps and pads are the caller's)."""
-    return canvas.rect("GatPoly", x - length / 2, y1, x + length / 2, y2)
-
-
-def well_tie(canvas, x1, y1, x2, y2, contacts):
-    """N+ Activ inside NWell (NW.e), with contacts at the given points."""
-    canvas.rect("Activ", x1, y1, x2, y2)
+def well_tie(shapes, x1, y1, x2, y2, contacts, net):
+    """N+ Activ inside NWell (the NWell and its NW.e margin are the caller's)."""
+    shapes.add("Activ", x1, y1, x2, y2)
     for x, y in contacts:
-        contact(canvas, x, y)
+        contact(shapes, x, y, net)
 
 
-def substrate_tie(canvas, x1, y1, x2, y2, contacts):
-    """P+ Activ in pSD outside NWell, pSD around it by pSD.c1 and at least pSD.k in area."""
-    canvas.rect("Activ", x1, y1, x2, y2)
+def substrate_tie(shapes, x1, y1, x2, y2, contacts, net):
+    """P+ Activ in pSD (pSD.c1 all round) outside NWell."""
+    shapes.add("Activ", x1, y1, x2, y2)
     margin = rule("pSD.c1")
-    canvas.rect("pSD", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    shapes.add("pSD", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    area = (x2 - x1 + 2 * margin) * (y2 - y1 + 2 * margin)
+    if area < rule("pSD.k"):
+        raise ValueError(f"a substrate tie of {x2 - x1:.3f} by {y2 - y1:.3f} um has {area:.3f} um2 of pSD, below pSD.k")
     for x, y in contacts:
-        contact(canvas, x, y)
+        contact(shapes, x, y, net)
+
+
+def draw(layout, name, shapes, labels):
+    cell = layout.create_cell(name)
+    for layer, x1, y1, x2, y2, _ in shapes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    for layer, text, x, y in labels:
+        cell.shapes(layout.layer(*LAYERS[layer + ".text"])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    return cell

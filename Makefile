@@ -1,0 +1,39 @@
+PYTHON := build/venv/bin/python
+VENV := build/venv/.installed
+
+.PHONY: all venv netlists layout views signoff test unit corners clean
+all: netlists layout corners
+
+include xschem/netlist.mk
+
+venv: $(VENV)
+$(VENV): pyproject.toml
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q --upgrade pip
+	build/venv/bin/pip install -q -e ".[test]"
+	touch $@
+
+$(bitcell_sized): $(VENV)
+
+layout: build/gds/bitcell.gds
+build/gds/bitcell.gds build/gds/bitcell_tap.gds build/lef/bitcell.lef build/lef/bitcell_tap.lef: design/bitcell.json $(wildcard kelbit/layout/*.py) $(VENV)
+	$(PYTHON) -m kelbit.layout.build design/bitcell.json -o build/gds --lef build/lef
+
+# the schematic figures of the design point at the five corners
+corners: build/reports/bitcell_corners.md
+build/reports/bitcell_corners.md: build/netlist/bitcell.spice $(wildcard benches/*.sp) kelbit/cell.py kelbit/spice.py kelbit/butterfly.py
+	mkdir -p $(@D)
+	$(PYTHON) -m kelbit.cell corners --netlist build/netlist/bitcell.spice > $@.tmp
+	mv $@.tmp $@
+	cat $@
+
+signoff: netlists layout
+	PATH="$(CURDIR)/build/venv/bin:$$PATH" signoff run signoff/bitcell.toml
+
+unit: netlists layout
+	$(PYTHON) -m pytest -q tests
+
+test: unit signoff
+
+clean:
+	rm -rf build/gds build/lef build/netlist build/xschem build/reports build/signoff

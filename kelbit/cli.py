@@ -1,0 +1,30 @@
+import sys
+
+PENDING = {
+    "size": "kelbit:size",
+    "butterfly": "kelbit:butterfly",
+    "mc": "kelbit:mc",
+    "rtn": "kelbit:rtn:*",
+    "dac": "kelbit:dac",
+}
+USAGE = "usage: kelbit {size,butterfly,mc,rtn,dac,layout} ..."
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] in ("-h", "--help"):
+        print(USAGE)
+        return 0 if argv else 2
+    command, rest = argv[0], argv[1:]
+    if command == "layout":
+        from .layout.build import main as layout
+        return layout(rest)
+    if command in PENDING:
+        print(f"kelbit {command} is not built yet; see {PENDING[command]} in signoff/pending", file=sys.stderr)
+        return 2
+    print(f"kelbit: unknown command {command!r}\n{USAGE}", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
