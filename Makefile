@@ -21,9 +21,9 @@ build/gds/bitcell.gds build/gds/bitcell_tap.gds build/lef/bitcell.lef build/lef/
 
 # the schematic figures of the design point at the five corners
 corners: build/reports/bitcell_corners.md
-build/reports/bitcell_corners.md: build/netlist/bitcell.spice $(wildcard benches/*.sp) kelbit/cell.py kelbit/spice.py kelbit/butterfly.py
+build/reports/bitcell_corners.md: build/netlist/bitcell.spice $(wildcard benches/*.sp) kelbit/corners.py kelbit/spice.py kelbit/butterfly.py
 	mkdir -p $(@D)
-	$(PYTHON) -m kelbit.cell corners --netlist build/netlist/bitcell.spice > $@.tmp
+	$(PYTHON) -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32 > $@.tmp
 	mv $@.tmp $@
 	cat $@
 

@@ -160,6 +160,8 @@ def labels(g):
         ("Metal2", "VDD", x, g.p_contact),
         ("Metal2", "VDD", x, g.height - g.p_contact),
         ("Metal3", "WL", g.mid, g.height / 2),
+        ("Metal1", "q", g.mid, (g.n_contact + g.p_contact) / 2),
+        ("Metal1", "qb", g.mid, g.height - (g.n_contact + g.p_contact) / 2),
     ]
 
 

@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 
 SITE = "kelbit_col"
@@ -54,3 +56,24 @@ def macro(name, width, height, nets, ports):
         lines += ["  OBS"] + rects(inner, "    ") + ["  END"]
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def outline(text):
+    """(width, height) from the SIZE line of a one-macro LEF."""
+    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one SIZE line, found {len(found)}")
+    try:
+        width, height = (float(value) for value in found[0])
+    except ValueError:
+        raise ValueError(f"SIZE {found[0][0]} BY {found[0][1]} is not two numbers") from None
+    if not (width > 0 and height > 0):
+        raise ValueError(f"SIZE {width} BY {height} is not positive")
+    return width, height
+
+
+def area_within(text, limit):
+    """(outline area in um2, whether it is at most the limit)."""
+    width, height = outline(text)
+    area = round(width * height, 6)
+    return area, area <= limit

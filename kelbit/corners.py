@@ -1,0 +1,99 @@
+import argparse
+import concurrent.futures
+import dataclasses
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import spice
+
+BENCHES = {
+    "snm": ("benches/snm.sp", "python3 -m kelbit.butterfly post", ["read_snm_mv", "hold_snm_mv", "read_margin_q0_mv", "read_margin_q1_mv"]),
+    "write": ("benches/write.sp", None, ["write_trip_mv"]),
+    "iread": ("benches/iread.sp", None, ["read_current_ua"]),
+}
+COLUMNS = [figure for _, _, figures in BENCHES.values() for figure in figures]
+
+
+def resized(text, sizes):
+    """The netlist with each device group's w and l replaced, for sizes like {"pd": (0.60, 0.18)}."""
+    for device, (width, length) in sizes.items():
+        pattern = re.compile(rf"^(X{device}\d+\s.*?)\bw=\S+\s+l=\S+", re.M | re.I)
+        text, count = pattern.subn(lambda match: f"{match[1]}w={width:g}u l={length:g}u", text)
+        if count == 0:
+            raise ValueError(f"the netlist has no device {device}1, {device}2, ... to resize")
+    return text
+
+
+def parse_sizes(text):
+    sizes = {}
+    for part in filter(None, (piece.strip() for piece in text.split(","))):
+        match = re.fullmatch(r"(\w+)=([\d.]+)/([\d.]+)", part)
+        if not match:
+            raise ValueError(f"{part!r} is not DEVICE=W/L in um, such as pd=0.60/0.18")
+        sizes[match[1]] = (float(match[2]), float(match[3]))
+    return sizes
+
+
+def one(bench, netlist, corner, folder):
+    deck, post, figures = BENCHES[bench]
+    done = spice.run(spice.ROOT / deck, netlist, corner, folder=folder)
+    values = done.values | (spice.post(post, done, corner) if post else {})
+    return {figure: done.figure(figure) if figure in done.values else values[figure] for figure in figures}
+
+
+def table(netlist, supplies, folder, workers):
+    points = [dataclasses.replace(corner, vdd=vdd) if vdd else corner for corner in spice.corners() for vdd in [None, *supplies]]
+    jobs = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        for point in points:
+            for bench in BENCHES:
+                place = Path(folder) / f"{point.name}_{point.vdd:g}V" / bench
+                jobs[point, bench] = pool.submit(one, bench, netlist, point, place)
+    rows = []
+    for point in points:
+        found = {}
+        for bench in BENCHES:
+            found |= jobs[point, bench].result()
+        rows.append((point, found))
+    return rows
+
+
+def markdown(rows, command):
+    lines = [f"Made by `{command}`.", "", "| corner | process | vdd (V) | temp (C) | " + " | ".join(COLUMNS) + " |",
+             "|---" * (4 + len(COLUMNS)) + "|"]
+    for point, found in rows:
+        lines.append(f"| {point.name} | {point.process} | {point.vdd:g} | {point.temp:g} | " + " | ".join(f"{found[name]:.1f}" for name in COLUMNS) + " |")
+    worst = {name: min(found[name] for _, found in rows) for name in COLUMNS}
+    lines += ["", "Least over these runs: " + ", ".join(f"{name} {value:.1f}" for name, value in worst.items()) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kelbit.corners", description="the snm, write and iread figures of a netlist at the corners of the limits")
+    parser.add_argument("--netlist", default="build/netlist/bitcell.spice")
+    parser.add_argument("--supply", default="", help="more supply voltages to run at every corner, such as 1.08,1.32")
+    parser.add_argument("--folder", default="build/corners")
+    parser.add_argument("--sizes", default="", help="devices resized in a copy of the netlist, such as pd=0.60/0.18,pu=0.30/0.18 (W/L in um)")
+    parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    arguments = parser.parse_args(argv)
+    supplies = [float(value) for value in arguments.supply.split(",") if value.strip()]
+    netlist = arguments.netlist
+    try:
+        sizes = parse_sizes(arguments.sizes)
+        if sizes:
+            Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+            netlist = Path(arguments.folder) / "resized.spice"
+            netlist.write_text(resized(Path(arguments.netlist).read_text(), sizes))
+        rows = table(netlist, supplies, arguments.folder, arguments.workers)
+    except (spice.SpiceError, KeyError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    command = "python -m kelbit.corners --netlist " + arguments.netlist + (f" --supply {arguments.supply}" if supplies else "") + (f" --sizes {arguments.sizes}" if sizes else "")
+    sys.stdout.write(markdown(rows, command))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

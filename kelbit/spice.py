@@ -1,0 +1,242 @@
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "bitcell.limits.toml"
+KIT = "ihp-sg13g2"
+
+# a hang guard, not a limit, and a run that reaches it raises
+HANG_SECONDS = 1800
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
+ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|"
+                   r"unable to open input file|could not find a valid modelname|^too (few|many) parameters for subcircuit|"
+                   r"^warning: (upper|lower) limit|^warning from checkvalid|ic on non-existent node", re.I)
+FOLLOW_ON = re.compile(r"^undefined parameter \[(\w+)\]", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass
+class Run:
+    folder: Path
+    deck: Path
+    log: str
+    values: dict
+
+    def file(self, name):
+        return self.folder / name
+
+    def figure(self, name):
+        value = self.values.get(name.lower())
+        if value is None or not math.isfinite(value):
+            raise SpiceError(f"{self.deck.name} printed no finite {name} (see {self.folder})")
+        return value
+
+
+def limits(path=LIMITS):
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def corners(path=LIMITS):
+    found = []
+    for entry in limits(path).get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as missing:
+            raise SpiceError(f"{path}: a [[corner]] lacks {missing}") from None
+    if not found:
+        raise SpiceError(f"{path} has no [[corner]] entry")
+    return found
+
+
+def corner(name, path=LIMITS):
+    for one in corners(path):
+        if one.name == name:
+            return one
+    raise SpiceError(f"no corner {name!r} in {path}")
+
+
+def kit_folder(kit):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / kit / "libs.tech" / "ngspice"
+    if not (folder / "models").is_dir() or not (folder / "osdi").is_dir():
+        raise SpiceError(f"kit {kit!r} has no ngspice models or OSDI folder under {root}")
+    return folder
+
+
+def spiceinit(kit=KIT):
+    models = sorted((kit_folder(kit) / "osdi").glob("*.osdi"))
+    if not models:
+        raise SpiceError(f"kit {kit!r} has no OSDI models")
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in models)]
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, seed=None, mismatch=None, kit=KIT):
+    if mismatch is None:
+        mismatch = seed is not None
+    library = kit_folder(kit) / "models" / "cornerMOSlv.lib"
+    if not library.is_file():
+        raise SpiceError(f"kit {kit!r} has no {library.name}")
+    section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
+    lines = [f".lib {library} {section}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    if seed is not None:
+        lines.append(f".options seed={int(seed)}")
+    return "\n".join(lines) + "\n"
+
+
+def body(deck):
+    lines = deck.split("\n")
+    title, rest = lines[0], lines[1:]
+    if title.lstrip().startswith("."):
+        raise SpiceError("a deck starts with a title line")
+    kept = []
+    for line in rest:
+        word = line.strip().split(maxsplit=1)[0].lower() if line.strip() else ""
+        if word in (".lib", ".temp"):
+            raise SpiceError(f"the deck holds its own {word} line; the corner supplies it")
+        if word == ".end":
+            break
+        kept.append(line)
+    return title, "\n".join(kept)
+
+
+def values(log):
+    found = {}
+    for line in log.split("\n"):
+        match = VALUE.match(line)
+        if match and match[3].strip() != "bytes.":
+            number = re.fullmatch(NUMBER, match[2])
+            found[match[1].lower()] = float(match[2]) if number else math.nan
+    return found
+
+
+def failed_measures(log):
+    names = [(match[1] or match[2]).lower() for match in map(FAILED_MEASURE.match, log.split("\n")) if match]
+    names += [name.lower() for name in re.findall(r"(?m)^\s*(\w+)\s*=\s*failed\s*$", log)]
+    return list(dict.fromkeys(names))
+
+
+def errors(log):
+    failed = set(failed_measures(log))
+    found = []
+    for line in log.split("\n"):
+        if not ERROR.search(line) or FAILED_MEASURE.match(line):
+            continue
+        follow = FOLLOW_ON.match(line.strip())
+        if follow and follow[1].lower() in failed:
+            continue
+        found.append(line.strip())
+    return found
+
+
+def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, may_fail=()):
+    if isinstance(deck, Path) or "\n" not in str(deck):
+        path = Path(deck)
+        name, text = path.stem, path.read_text()
+    else:
+        name, text = "deck", str(deck)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise SpiceError(f"no netlist at {netlist}")
+    init = spiceinit(kit)
+    top = header(corner, seed, mismatch, kit)
+    title, rest = body(text)
+
+    if folder is None:
+        base = ROOT / "build" / "spice"
+        base.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"{name}_{corner.name}_", dir=base))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(init)
+
+    # the deck may carry a default vdd, so the corner's is given again after it
+    script = folder / f"{name}.sp"
+    script.write_text(f"{title}\n{top}.include \"{netlist}\"\n{rest}\n.param vdd={corner.vdd:g}\n.end\n")
+
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": kit, "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        done = subprocess.run(["ngspice", "-b", script.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, errors="replace", timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice had not finished {script} after {HANG_SECONDS} s") from None
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    log = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    problems = list(dict.fromkeys(errors(log)))[:3]
+    if done.returncode != 0:
+        problems.append(f"exit code {done.returncode}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if not temperatures:
+        problems.append("no analysis ran")
+    elif any(abs(value - corner.temp) > 0.01 for value in temperatures):
+        problems.append(f"an analysis ran at {max(temperatures):g} C, not {corner.temp:g} C")
+    allowed = {item.lower() for item in may_fail}
+    failed = [measure for measure in failed_measures(log) if measure not in allowed]
+    if failed:
+        problems.append("failed measures: " + ", ".join(failed))
+    if problems:
+        raise SpiceError(f"ngspice failed on {name} at {corner.name}: {'; '.join(problems)} (see {folder / (name + '.log')})")
+    return Run(folder, script, log, values(log))
+
+
+def post(command, run, corner, seed=None):
+    environment = os.environ | {"SIGNOFF_DIR": str(run.folder), "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
+                                "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_SEED": "" if seed is None else str(seed)}
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise SpiceError(f"post '{command}' exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    return values(done.stdout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kelbit.spice")
+    parser.add_argument("deck")
+    parser.add_argument("--netlist", default="build/netlist/bitcell.spice")
+    parser.add_argument("--corner", default="all", help="a corner of the limits, or all")
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--post", help="command run after the deck in the project root, as signoff runs a bench's post")
+    arguments = parser.parse_args(argv)
+
+    chosen = corners() if arguments.corner == "all" else [corner(arguments.corner)]
+    try:
+        for one in chosen:
+            done = run(arguments.deck, arguments.netlist, one, seed=arguments.seed)
+            found = done.values | (post(arguments.post, done, one, arguments.seed) if arguments.post else {})
+            shown = ", ".join(f"{name} = {value:.6g}" for name, value in found.items())
+            print(f"{one.name}: {shown}  ({done.folder.relative_to(ROOT) if done.folder.is_relative_to(ROOT) else done.folder})")
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kelbit import butterfly
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+STEP = 1e-3
+SWEEP = np.round(np.arange(round(VDD / STEP) + 1) * STEP, 9)
+
+# piecewise-linear inverters, each given by its knees (input, output)
+#
+# steep_a drives qb from q, 1.2 V up to q = 0.5, then down to 0 at q = 0.7 (qb = 4.2 - 6 q).
+# steep_b drives q from qb, 1.2 V up to qb = 0.3, then down to 0 at qb = 0.5 (qb = 0.5 - q / 6).
+# with a = steep_a and b = steep_b, the largest square of the q0 lobe has its lower left corner
+# on the knee (0, 0.5) of b and its upper right corner on the slope of a, where
+# 0.5 + s = 4.2 - 6 s, so s = 3.7 / 7. the q1 lobe has its lower left corner on the knee
+# (0.7, 0) of a and its upper right corner on the slope of b, where s = 0.5 - (0.7 + s) / 6,
+# so s = 2.3 / 7. swapping the two inverters mirrors the butterfly about q = qb and swaps the lobes.
+#
+# disturbed_a is steep_a with its low level raised to 0.6 V (qb = 2.7 - 3 q from q = 0.5 to 0.7).
+# against steep_b the q1 lobe is gone. the q0 square runs from (0, 0.5) to the slope of a,
+# where 0.5 + s = 2.7 - 3 s, so s = 0.55. beside the lost q1 lobe the curves come closest where
+# the knee (0.7, 0.6) of a faces the slope of b along the diagonal, at (0.7 - d, 0.6 - d) with
+# 0.6 - d = 0.5 - (0.7 - d) / 6, so d = 1.3 / 7 and the signed margin is -1.3 / 7.
+STEEP_A = [(0.0, 1.2), (0.5, 1.2), (0.7, 0.0), (1.2, 0.0)]
+STEEP_B = [(0.0, 1.2), (0.3, 1.2), (0.5, 0.0), (1.2, 0.0)]
+DISTURBED_A = [(0.0, 1.2), (0.5, 1.2), (0.7, 0.6), (1.2, 0.6)]
+
+LARGE, SMALL = 3.7 / 7, 2.3 / 7
+KEPT, LOST = 0.55, -1.3 / 7
+TOLERANCE = 0.2e-3
+
+
+def curve(knees):
+    inputs, outputs = zip(*knees)
+    return np.interp(SWEEP, inputs, outputs)
+
+
+def butterfly_of(qb_of_q, q_of_qb):
+    return butterfly.lobes(SWEEP, curve(qb_of_q), SWEEP, curve(q_of_qb))
+
+
+def write_sweeps(folder, read, hold=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    for mode, (qb_of_q, q_of_qb) in (("read", read), ("hold", hold or read)):
+        for forced, other, knees in (("q", "qb", qb_of_q), ("qb", "q", q_of_qb)):
+            rows = [f" {x:.8e}  {x:.8e}  {y:.8e}" for x, y in zip(SWEEP, curve(knees))]
+            text = f" v-sweep  v(xdut.{forced})  v(xdut.{other})\n" + "\n".join(rows) + "\n"
+            (folder / butterfly.sweep_file(mode, forced)).write_text(text)
+    return folder
+
+
+def post(folder, vdd=VDD):
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_square_and_margin_larger_q0():
+    lobes = butterfly_of(STEEP_A, STEEP_B)
+    assert lobes.square_q0 == pytest.approx(LARGE, abs=TOLERANCE)
+    assert lobes.square_q1 == pytest.approx(SMALL, abs=TOLERANCE)
+    assert lobes.margin_q0 == pytest.approx(LARGE, abs=TOLERANCE)
+    assert lobes.margin_q1 == pytest.approx(SMALL, abs=TOLERANCE)
+    assert lobes.square == pytest.approx(SMALL, abs=TOLERANCE)
+
+
+def test_square_and_margin_larger_q1():
+    lobes = butterfly_of(STEEP_B, STEEP_A)
+    assert lobes.square_q0 == pytest.approx(SMALL, abs=TOLERANCE)
+    assert lobes.square_q1 == pytest.approx(LARGE, abs=TOLERANCE)
+    assert lobes.margin_q0 == pytest.approx(SMALL, abs=TOLERANCE)
+    assert lobes.margin_q1 == pytest.approx(LARGE, abs=TOLERANCE)
+    assert lobes.square == pytest.approx(SMALL, abs=TOLERANCE)
+
+
+def test_square_equals_margin_within_step():
+    for qb_of_q, q_of_qb in ((STEEP_A, STEEP_B), (STEEP_B, STEEP_A), (DISTURBED_A, STEEP_B)):
+        lobes = butterfly_of(qb_of_q, q_of_qb)
+        assert abs(lobes.square_q0 - lobes.margin_q0) <= lobes.step
+        if lobes.margin_q1 > 0:
+            assert abs(lobes.square_q1 - lobes.margin_q1) <= lobes.step
+
+
+def test_vanished_q1_lobe():
+    lobes = butterfly_of(DISTURBED_A, STEEP_B)
+    assert lobes.margin_q0 == pytest.approx(KEPT, abs=TOLERANCE)
+    assert lobes.margin_q1 == pytest.approx(LOST, abs=TOLERANCE)
+    assert lobes.square_q0 == pytest.approx(KEPT, abs=TOLERANCE)
+    assert lobes.square_q1 == pytest.approx(0.0, abs=TOLERANCE)
+
+
+def test_vanished_q0_lobe():
+    lobes = butterfly_of(STEEP_B, DISTURBED_A)
+    assert lobes.margin_q0 == pytest.approx(LOST, abs=TOLERANCE)
+    assert lobes.margin_q1 == pytest.approx(KEPT, abs=TOLERANCE)
+    assert lobes.square_q0 == pytest.approx(0.0, abs=TOLERANCE)
+    assert lobes.square_q1 == pytest.approx(KEPT, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("read, hold", [((STEEP_B, STEEP_A), (STEEP_A, STEEP_B)), ((STEEP_A, STEEP_B), (STEEP_B, STEEP_A))])
+def test_post_prints_the_figures(tmp_path, read, hold):
+    write_sweeps(tmp_path, read, hold)
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert list(printed) == list(butterfly.FIGURES)
+    q0, q1 = (SMALL, LARGE) if read[0] is STEEP_B else (LARGE, SMALL)
+    assert printed["read_snm_mv"] == pytest.approx(SMALL * 1e3, abs=0.2)
+    assert printed["hold_snm_mv"] == pytest.approx(SMALL * 1e3, abs=0.2)
+    assert printed["read_margin_q0_mv"] == pytest.approx(q0 * 1e3, abs=0.2)
+    assert printed["read_margin_q1_mv"] == pytest.approx(q1 * 1e3, abs=0.2)
+
+
+def test_post_uses_numpy_and_the_standard_library_only():
+    probe = "import sys, kelbit.butterfly; print(sorted({name.split('.')[0] for name in sys.modules} & {'scipy', 'matplotlib', 'klayout'}))"
+    done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.stdout.strip() == "[]"
+
+
+def lines_of(path):
+    return path.read_text().split("\n")
+
+
+def missing(path):
+    path.unlink()
+
+
+def empty(path):
+    path.write_text("")
+
+
+def truncated(path):
+    path.write_text("\n".join(lines_of(path)[:700]) + "\n")
+
+
+def cut_in_a_line(path):
+    path.write_text(path.read_text()[:30000])
+
+
+def garbled(path):
+    lines = lines_of(path)
+    lines[400] = " 3.99e-01  3.99e-01  1.1x9e+00"
+    path.write_text("\n".join(lines))
+
+
+def binary(path):
+    path.write_bytes(bytes(range(256)) * 8)
+
+
+def not_monotonic(path):
+    lines = lines_of(path)
+    lines[300], lines[301] = lines[301], lines[300]
+    path.write_text("\n".join(lines))
+
+
+def too_short(path):
+    rows = [f" {x:.8e}  {x:.8e}  {VDD - x:.8e}" for x in np.linspace(0, VDD, 13)]
+    path.write_text(" v-sweep  v(xdut.q)  v(xdut.qb)\n" + "\n".join(rows) + "\n")
+
+
+def with_nan(path):
+    lines = lines_of(path)
+    lines[500] = " 4.99e-01  4.99e-01  nan"
+    path.write_text("\n".join(lines))
+
+
+@pytest.mark.parametrize("damage", [missing, empty, truncated, cut_in_a_line, garbled, binary, not_monotonic, too_short, with_nan])
+def test_post_refuses_bad_data(tmp_path, damage):
+    write_sweeps(tmp_path, (STEEP_A, STEEP_B))
+    damage(tmp_path / butterfly.sweep_file("read", "q"))
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+    assert "error: snm post:" in done.stderr
+
+
+def test_post_refuses_a_run_without_supply(tmp_path):
+    write_sweeps(tmp_path, (STEEP_A, STEEP_B))
+    done = subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, timeout=120)
+    assert done.returncode != 0
+    assert "SIGNOFF_VDD" in done.stderr
+    assert " = " not in done.stdout
