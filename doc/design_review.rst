@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed twice before the first cell was drawn. The first review found thirteen faults, and the plan was mended for each. The second review added three cases, found by reading alone. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pd_equals_pg fault cannot fail read_snm
+     - pd = pg = 0.15/0.13 um gives 141 mV at fs, 125 C on the schematic
+     - high
+     - The entry stays and is expected to miss. The design is not weakened.
+     - The ``[[fault]]`` pd_equals_pg of the signoff run: 162.542 mV read SNM after extraction at fs, 125 C, a miss listed as ``bitcell:faults:pd_equals_pg``. Four other design points were tried with ``python -m kelbit.corners --sizes``; only one catches the fault, and it breaks the area row (``design/bitcell.md``, section "The pd_equals_pg fault").
+   * - 2
+     - Full-width Metal1 rails short the shared edge contacts
+     - a Metal1 rail along a shared contact row joins BL, VDD and VSS
+     - high
+     - VDD and VSS on Metal2 along the column, the word-line strap on Metal3, Metal1 only for pads and the cross-couple.
+     - drc and lvs of bitcell and bitcell_tap in the signoff run (both pass); the planted fault storage_short_bl, caught by lvs.
+   * - 3
+     - Taps at the ends of word-line rows cannot tie the n-wells
+     - each column's n-well is an island, so a tap at a row end ties one column
+     - high
+     - Bit lines run along x, so the signoff row is a memory column, and bitcell_tap holds the n-well and substrate ties for the column's ends.
+     - lvs of bitcell with bitcell_tap declared as its tap, drc of the bitcell between two taps (signoff run). The array with taps at both ends of every column, its LVS with bodies compared, and the own LU.b script stand as ``kelbit:layout:array8x8`` and ``kelbit:rules:lu_b``.
+   * - 4
+     - The area budget did not add up and left out the word-line strap contact
+     - the width items summed to 2.86 um against 3.09 um
+     - high
+     - The budget was corrected. The drawn cell is 1.02 by 4.02 um, 4.1004 um2; the extra height goes to the cross-couple contacts between the pull-ups (``design/bitcell.md``, section "Layout").
+     - ``tests/test_layout.py`` holds the outline against a hand sum of the rules and against the 5.0 um2 row. The signoff row cell_area is open as ``bitcell:spec:cell_area`` with a 'tool:' reason, since signoff sizes the row cell by its drawn bounding box. The 3.5 um2 stretch row is missed.
+   * - 5
+     - S1 and the sigma check used the wrong statistic
+     - the smaller-lobe square and the q = 0 lobe have different sigma
+     - medium
+     - The snm bench prints each lobe's signed margin beside the nested square.
+     - ``read_margin_q0_mv`` and ``read_margin_q1_mv`` of the snm bench, and ``tests/test_butterfly.py`` (unequal lobes in both orders, a vanished lobe). Their use in S1, the sigma check and the bias search stands as ``kelbit:mc`` and ``kelbit:rtn:*``.
+   * - 6
+     - The sense of the equation 5 sources was ambiguous
+     - a reversed source passes both the linear and the sigma check
+     - medium
+     - The source raises the threshold magnitude by definition; the signs of a_pd1 and a_pg1 are tested; one coefficient is compared by another route.
+     - not built: ``kelbit:rtn:coefficients``.
+   * - 7
+     - The design point never reached the schematic netlist
+     - pd 0.28 in the design point against 0.30 in the schematic fails LVS
+     - medium
+     - ``make netlists`` writes the sizes of ``design/bitcell.json`` into copies of the schematics (``xschem/set_sizes.py``) before netlisting; make never reads ``build/cell.json``.
+     - ``tests/test_schematic.py`` holds the committed schematics equal to the design point; lvs of bitcell in the signoff run; the planted fault pd_equals_pg reaches its spec row, not LVS. ``kelbit size cell`` stands as ``kelbit:size``.
+   * - 8
+     - The pattern schedule forced every read onto the row just written
+     - 16 cycles of one write and one read never read a row after another used the bit lines
+     - medium
+     - Each cycle writes a word and reads it, and from cycle 4 also reads the word written four cycles earlier, 224 bits.
+     - not built: ``bitcell:spec:pattern_*``.
+   * - 9
+     - Equation 11 had no answer at the nominal bias
+     - 1e6 sampled cells give FBR = 0 at M of 10 to 13
+     - medium
+     - The integrated form of S1, in log space, is the default.
+     - not built: ``kelbit:rtn:fast``, ``kelbit:rtn:margin``.
+   * - 10
+     - The Markov-chain check shared S1 to S4 with the method it checks
+     - a swapped occupancy leaves both methods in agreement
+     - medium
+     - The Markov run draws its own traps with separate code and seed.
+     - not built: ``kelbit:rtn:markov``.
+   * - 11
+     - The fast method misses its time budget in plain Python
+     - 16 to 98 us a cell against 40 us available
+     - medium
+     - Cells are settled in bulk with numpy bounds; a benchmark reports cells per second.
+     - not built: ``kelbit:rtn:fast``.
+   * - 12
+     - A 1 ppm guard band cannot be read from 1e6 cells
+     - one expected failure at the target
+     - medium
+     - The probability comes from the integrated form with gamma-fitted tails.
+     - not built: ``kelbit:rtn:guard_band``.
+   * - 13
+     - The Monte Carlo seed did not fix the kit's mismatch
+     - ``set rndseed`` in ``.control`` gave three different lobes from one seed
+     - low
+     - kelbit writes ``.options seed=N`` in the deck header (``kelbit/spice.py``).
+     - ``tests/test_benches.py::test_seed_fixes_the_mismatch_draw``: two runs with one seed are equal and another seed differs. ``kelbit mc`` stands as ``kelbit:mc``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Run
+     - Outcome
+   * - 1
+     - The unbuffered DAC cannot hold the lowered cell supply while a row of cells draws current from the bit lines into VOUT, and a 1 pF bench cannot show it.
+     - none; the DAC is not built.
+     - Not built yet. The rule, VOUT held within half an LSB while it supplies array8x8 during an accelerated read, is ``dac:spec:vout_under_load``, beside ``kelbit:next:dac_buffer``.
+   * - 2
+     - At the nominal bias, 1e5 trap draws miss the rare large losses that dominate the fail-bit ratio, so the integrated form reports about half the RTN loss.
+     - ``python doc/second_review_case2.py``: M without traps 12.14, by integration 10.70 (1.45 sigma lost), from 1e5 draws 11.41 (0.73 sigma lost, 11.17 to 11.52 over 20 sets).
+     - The case holds. Not built yet: ``kelbit:rtn:fast:nominal_tail`` asks for importance sampling of the amplitudes and a test against the integral for one trap near M = 12.
+   * - 3
+     - The supply ends, 1.08 V and 1.32 V, are never run at the corners that bind writing and reading.
+     - the rows read_snm_supply, hold_snm_supply, write_trip_supply and read_current_supply of the signoff run, at all five corners and both supply ends, after extraction.
+     - Fixed. The mechanism holds: the write trip at sf, -40 C falls from 296.6 mV at 1.2 V to 242.59 mV at 1.08 V, and the read SNM at fs, 125 C from 189.05 to 176.91 mV, both still inside their rows. The DAC at ss, -40 C and 1.08 V is part of ``kelbit:crossings``.
