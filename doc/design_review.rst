@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cell was drawn. The first review found thirteen faults, and the plan was mended for each. The second review added three cases, found by reading alone. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
 
 First review
 ------------

@@ -3,9 +3,9 @@ import pytest
 from kelbit import corners, spice
 
 NETLIST = """.subckt bitcell BL BLB WL VDD VSS
-Xpg1 BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpd1 q qb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
-Xpd2 qb q VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+Xpg1 BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xpd1 q qb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+Xpd2 qb q VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 .ends
 """
 

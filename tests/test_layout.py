@@ -88,3 +88,11 @@ def test_lower_half_and_its_turn_swap_the_nets():
     assert {"BL", "BLB", "WL", "VDD", "VSS", "q", "qb"} <= set(nets)
     turned = sorted((round(g.width - x2, 3), round(g.height - y2, 3), round(g.width - x1, 3), round(g.height - y1, 3)) for x1, y1, x2, y2 in nets["BLB"]["Metal2"])
     assert sorted(tuple(round(value, 3) for value in box) for box in nets["BL"]["Metal2"]) == turned
+
+
+@pytest.mark.parametrize("decap, message", [({"w": 0.30, "l": 0.60}, "length"), ({"w": 0.50, "l": 0.30}, "width")])
+def test_tap_refuses_a_decoupling_device_it_cannot_hold(decap, message):
+    from kelbit.layout import tap
+
+    with pytest.raises(ValueError, match=message):
+        tap.shapes(bitcell.from_design(POINT), decap)

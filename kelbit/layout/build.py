@@ -48,7 +48,10 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef", help="folder for the LEF views")
     args = parser.parse_args(argv)
     point, g = load(args.design)
-    write(point, g, args.gds, args.lef)
+    try:
+        write(point, g, args.gds, args.lef)
+    except ValueError as error:
+        raise SystemExit(f"kelbit layout: {error}")
     print(f"bitcell {g.width:.3f} x {g.height:.3f} um = {g.area:.4f} um2")
 
 

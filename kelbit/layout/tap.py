@@ -45,6 +45,8 @@ def shapes(g, decap):
     right = x + length / 2 + rule("Cnt.f") + CONTACT + rule("Cnt.c")
     if right > WIDTH - KEEP_CLEAR:
         raise ValueError(f"a decoupling length of {length} um does not fit in the tap")
+    if top + rule("Gat.c") > height - rule("Gat.b") / 2:
+        raise ValueError(f"a decoupling width of {width} um does not fit below the tap's top edge")
     add("Activ", left, bottom, right, top)
     gate_contact = bottom - rule("Cnt.e") - c
     pad = CONTACT + 2 * rule("Cnt.d")
