@@ -27,6 +27,10 @@ build/reports/bitcell_corners.md: build/netlist/bitcell.spice $(wildcard benches
 	mv $@.tmp $@
 	cat $@
 
+# the committed LEF views, which signoff compares with the built ones
+views: layout
+	cp build/lef/*.lef lef/
+
 signoff: netlists layout
 	PATH="$(CURDIR)/build/venv/bin:$$PATH" signoff run signoff/bitcell.toml
 

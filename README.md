@@ -11,7 +11,7 @@ Two commands do all of the set-up, including a Python environment under `build/v
 | `make` | sizes the schematics from the design point, writes their netlists, draws the layouts and LEF views, and tabulates the schematic figures at the five corners in `build/reports/bitcell_corners.md` |
 | `make test` | runs the unit tests, then `signoff run signoff/bitcell.toml` |
 
-`.ci/run` checks that the tools below are present, calls `make test` and prints `signoff/pending`.
+`.ci/run` checks that the tools below are present, calls `make test` and prints `signoff/pending`. After a change of the design point, `make views` copies the rebuilt LEF views into `lef/`, where `signoff` expects them to equal the built ones.
 
 ## Tools
 
