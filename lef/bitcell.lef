@@ -1,3 +1,4 @@
+# written by kelbit.layout.build from the design point; make views copies it into lef/
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -23,8 +23,12 @@ def rects(layers, indent):
     return lines
 
 
+WRITTEN = "# written by kelbit.layout.build from the design point; make views copies it into lef/"
+
+
 def site(height):
     return "\n".join([
+        WRITTEN,
         "VERSION 5.8 ;",
         f"SITE {SITE}",
         "  CLASS CORE ;",
@@ -38,7 +42,7 @@ def site(height):
 
 def macro(name, width, height, nets, ports):
     """A row-cell abstract: every metal of a port's net under its PIN, the rest under OBS."""
-    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
+    lines = [WRITTEN, "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for port in ports:
         use = SUPPLIES.get(port, "SIGNAL")
