@@ -4,11 +4,12 @@ import math
 import sys
 from pathlib import Path
 
-# kit rules, um
-gate_length_min = 0.13  # Gat.a
-contact_size = 0.16  # Cnt.a
-contact_activ_enclosure = 0.07  # Cnt.c
-grid = 0.005
+from .layout.rules import GRID as grid
+from .layout.rules import rule
+
+gate_length_min = rule("Gat.a")
+contact_size = rule("Cnt.a")
+contact_activ_enclosure = rule("Cnt.c")
 
 cell_ratio_range = (1.5, 2.0)
 pull_up_ratio_max = 1.0

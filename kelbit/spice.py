@@ -19,10 +19,12 @@ HANG_SECONDS = 1800
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
-ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|"
-                   r"unable to open input file|could not find a valid modelname|^too (few|many) parameters for subcircuit|"
-                   r"^warning: (upper|lower) limit|^warning from checkvalid|ic on non-existent node", re.I)
+
+# ngspice messages after which a run's numbers can't be trusted
+TROUBLE = ("error", "fatal", "timestep too small", "no such command", "could not find a valid modelname",
+           "unable to open input file", "undefined parameter", "too few parameters", "too many parameters", "ic on non-existent node",
+           "warning: upper limit", "warning: lower limit", "warning from checkvalid")
+ERROR = re.compile(r"^\s*(?:" + "|".join(map(re.escape, TROUBLE)) + r")\b(?!\s*=)|simulation\(s\) aborted|is not a valid .* line, ignored|interrupted due to error", re.I)
 FOLLOW_ON = re.compile(r"^undefined parameter \[(\w+)\]", re.I)
 
 

@@ -127,3 +127,16 @@ def test_seed_fixes_the_mismatch_draw(tmp_path):
     first, again, other = current(11, "first"), current(11, "again"), current(12, "other")
     assert first == again
     assert other != first
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xdut", "Fatal error in model", "Timestep too small; time = 1e-9", "doAnalyses: simulation(s) aborted",
+                                  "Warning: upper limit of nf exceeded", "Error on line 4: vq xdut.q 0 is not a valid line, ignored"])
+def test_ngspice_trouble_is_an_error(line):
+    assert spice.errors(f"Circuit: deck\n{line}\nread_current_ua = 54.7\n")
+
+
+def test_clean_log_and_measure_failures_are_told_apart():
+    assert not spice.errors("Circuit: deck\nerrors = 0\nread_current_ua = 54.7\nNo. of Data Rows : 121\n")
+    log = "Circuit: deck\nmeas dc trip_v when v(xdut.q)=0.6 fall=1 failed!\n"
+    assert not spice.errors(log)
+    assert spice.failed_measures(log) == ["trip_v"]

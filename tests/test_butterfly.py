@@ -61,21 +61,13 @@ def post(folder, vdd=VDD):
                           capture_output=True, text=True, timeout=120)
 
 
-def test_square_and_margin_larger_q0():
-    lobes = butterfly_of(STEEP_A, STEEP_B)
-    assert lobes.square_q0 == pytest.approx(LARGE, abs=TOLERANCE)
-    assert lobes.square_q1 == pytest.approx(SMALL, abs=TOLERANCE)
-    assert lobes.margin_q0 == pytest.approx(LARGE, abs=TOLERANCE)
-    assert lobes.margin_q1 == pytest.approx(SMALL, abs=TOLERANCE)
-    assert lobes.square == pytest.approx(SMALL, abs=TOLERANCE)
-
-
-def test_square_and_margin_larger_q1():
-    lobes = butterfly_of(STEEP_B, STEEP_A)
-    assert lobes.square_q0 == pytest.approx(SMALL, abs=TOLERANCE)
-    assert lobes.square_q1 == pytest.approx(LARGE, abs=TOLERANCE)
-    assert lobes.margin_q0 == pytest.approx(SMALL, abs=TOLERANCE)
-    assert lobes.margin_q1 == pytest.approx(LARGE, abs=TOLERANCE)
+@pytest.mark.parametrize("curves, q0, q1", [((STEEP_A, STEEP_B), LARGE, SMALL), ((STEEP_B, STEEP_A), SMALL, LARGE)])
+def test_square_and_margin_of_unequal_lobes(curves, q0, q1):
+    lobes = butterfly_of(*curves)
+    assert lobes.square_q0 == pytest.approx(q0, abs=TOLERANCE)
+    assert lobes.square_q1 == pytest.approx(q1, abs=TOLERANCE)
+    assert lobes.margin_q0 == pytest.approx(q0, abs=TOLERANCE)
+    assert lobes.margin_q1 == pytest.approx(q1, abs=TOLERANCE)
     assert lobes.square == pytest.approx(SMALL, abs=TOLERANCE)
 
 

@@ -114,3 +114,15 @@ def test_command_check_reports_garbled_file(tmp_path):
     )
     assert result.returncode == 1
     assert "not valid json" in result.stderr
+
+
+@pytest.mark.parametrize("pd_width, pu_width, passes", [
+    (0.45, 0.30, True), (0.60, 0.30, True), (0.447, 0.30, False), (0.603, 0.30, False), (0.45, 0.302, False),
+])
+def test_ratio_limits_just_inside_and_past(pd_width, pu_width, passes):
+    point = cell.first_design_point() | {"pd": {"w": pd_width, "l": 0.13}, "pu": {"w": pu_width, "l": 0.13}}
+    if passes:
+        cell.check_ratios(point)
+    else:
+        with pytest.raises(cell.DesignPointError):
+            cell.check_ratios(point)
