@@ -15,9 +15,7 @@ cell_ratio_range = (1.5, 2.0)
 pull_up_ratio_max = 1.0
 cell_ratio_choice = 1.5
 
-tap_decap = {"w": 0.30, "l": 0.30}
-
-devices = ("pd", "pg", "pu", "tap_decap")
+devices = ("pd", "pg", "pu")
 
 
 class DesignPointError(ValueError):
@@ -54,7 +52,6 @@ def first_design_point():
         "pd": pd,
         "pg": pg,
         "pu": pu,
-        "tap_decap": dict(tap_decap),
     }
     check_ratios(point)
     return point
@@ -87,8 +84,8 @@ def check_ratios(point):
 
 
 def load_design_point(path):
-    # ratios are not checked here, because a planted sizing fault must reach its
-    # spec row rather than stop at loading
+    # every view loads its design point here, so a sizing fault planted in this function reaches
+    # the schematic and the layout alike; ratios are left to check_ratios for the same reason
     path = Path(path)
     try:
         text = path.read_text()
@@ -100,6 +97,8 @@ def load_design_point(path):
         raise DesignPointError(f"{path}: not valid json ({error})") from None
     if not isinstance(point, dict):
         raise DesignPointError(f"{path}: expected a json object")
+    if "tap_decap" in point:
+        raise DesignPointError(f"{path}: tap_decap is not a design point entry, since the tap sizes its decoupling device from its own room")
 
     for name in devices:
         device = point.get(name)

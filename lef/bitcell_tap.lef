@@ -16,9 +16,9 @@ MACRO bitcell_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.510 3.060 0.770 3.220 ;
+        RECT 0.510 2.990 0.770 3.150 ;
         RECT 0.535 1.355 0.745 2.665 ;
-        RECT 0.560 2.665 0.720 3.060 ;
+        RECT 0.560 2.665 0.720 2.990 ;
       LAYER Metal2 ;
         RECT 0.000 1.400 1.600 1.600 ;
         RECT 0.000 2.420 1.600 2.620 ;
@@ -30,9 +30,9 @@ MACRO bitcell_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.170 3.430 1.030 3.590 ;
+        RECT 0.170 3.440 1.030 3.600 ;
         RECT 0.345 0.300 0.555 1.070 ;
-        RECT 1.030 2.950 1.240 3.590 ;
+        RECT 1.030 2.950 1.240 3.600 ;
       LAYER Metal2 ;
         RECT 0.000 0.825 1.600 1.025 ;
         RECT 0.000 2.995 1.600 3.195 ;

@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -126,3 +127,23 @@ def test_ratio_limits_just_inside_and_past(pd_width, pu_width, passes):
     else:
         with pytest.raises(cell.DesignPointError):
             cell.check_ratios(point)
+
+
+# the fault patch, applied to a copy of the package, at the committed point and at one whose pull-down already equals pg
+@pytest.mark.parametrize("pd", [None, {"w": 0.30, "l": 0.13}])
+def test_pd_equals_pg_fault_applies_at_any_design_point(tmp_path, pd):
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "kelbit", copy / "kelbit", ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(root / "tests/faults/pd_equals_pg.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert "Reversed" not in patched.stdout
+
+    point = json.loads(committed.read_text()) | ({"pd": pd} if pd else {})
+    path = write_point(tmp_path, point)
+    code = "import json, sys\nfrom kelbit import cell\nprint(json.dumps(cell.load_design_point(sys.argv[1])))"
+    loaded = subprocess.run([sys.executable, "-c", code, str(path)], cwd=copy, capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(copy)})
+    assert loaded.returncode == 0, loaded.stderr
+    assert json.loads(loaded.stdout)["pd"] == point["pg"]
+    assert cell.load_design_point(path)["pd"] == point["pd"]

@@ -1,14 +1,38 @@
 import json
+import re
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from kelbit.layout import bitcell, build, lef, primitives
+from kelbit import corners
+from kelbit.layout import bitcell, build, lef, primitives, tap
+from kelbit.layout.rules import rule
 
 ROOT = Path(__file__).resolve().parent.parent
 POINT = json.loads((ROOT / "design/bitcell.json").read_text())
+
+
+def resized(text):
+    """The design point with the devices of a --sizes text, such as pd=0.30/0.13,pu=0.30/0.26."""
+    sizes = corners.parse_sizes("" if text == "(none)" else text)
+    return POINT | {device: {"w": width, "l": length} for device, (width, length) in sizes.items()}
+
+
+def attempts():
+    """Every design point of the attempts table in design/bitcell.md, with and without the fault."""
+    text = (ROOT / "design/bitcell.md").read_text().split("## The pd_equals_pg fault")[1]
+    found = []
+    for line in text.split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and " and " in cells[1]:
+            found += [part.strip().strip("`") for part in cells[1].split(" and ")]
+    assert len(found) >= 10, "the attempts table of design/bitcell.md was not found"
+    return found
+
+
+PULL_DOWN_WIDTHS = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60]
 
 
 def cell_area_limit():
@@ -36,7 +60,7 @@ def test_outline_is_drawn_boundary(tmp_path):
 
 
 def test_committed_outline_meets_cell_area():
-    area, ok = lef.area_within((ROOT / "lef/bitcell.lef").read_text(), cell_area_limit())
+    area, ok = lef.area_within(lef.read(ROOT / "lef/bitcell.lef"), cell_area_limit())
     assert ok, f"{area} um2"
     assert area == pytest.approx(1.02 * 4.02)
 
@@ -54,8 +78,8 @@ def test_garbled_lef_fails(text):
 
 
 def test_missing_lef_fails(tmp_path):
-    with pytest.raises(OSError):
-        lef.area_within((tmp_path / "absent.lef").read_text(), 5.0)
+    with pytest.raises(ValueError, match="can't read the LEF view"):
+        lef.read(tmp_path / "absent.lef")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -76,10 +100,28 @@ def test_missing_design_point_fails(tmp_path):
         build.load(tmp_path / "garbled.json")
 
 
-def test_substrate_tie_below_psd_area_is_refused():
-    with pytest.raises(ValueError, match="pSD.k"):
-        primitives.substrate_tie(primitives.Shapes(), 0, 0, 0.30, 0.30, [], "VSS")
-    primitives.substrate_tie(primitives.Shapes(), 0, 0, 0.60, 0.40, [], "VSS")
+@pytest.mark.parametrize("width, passes", [(0.445, True), (0.435, False)])
+def test_substrate_tie_psd_area_edge(width, passes):
+    # pSD.c1 all round: (0.445 + 0.06) x (0.44 + 0.06) = 0.2525 um2 and 0.2475 um2 against 0.25
+    if passes:
+        primitives.substrate_tie(primitives.Shapes(), 0, 0, width, 0.44, [], "VSS")
+    else:
+        with pytest.raises(ValueError, match="pSD.k"):
+            primitives.substrate_tie(primitives.Shapes(), 0, 0, width, 0.44, [], "VSS")
+
+
+@pytest.mark.parametrize("extra, passes", [(0.015, True), (0.025, False)])
+def test_vss_rail_room_edge(extra, passes):
+    # at the narrowest cell the VSS rail has 0.02 um of room, which a larger VDD pad uses up
+    class Padded(bitcell.Geometry):
+        vdd_pad_below = bitcell.Geometry.vdd_pad_below + extra
+
+    narrow = [0.30, 0.30, 0.30, 0.13, 0.13, 0.13]
+    if passes:
+        Padded(*narrow)
+    else:
+        with pytest.raises(ValueError, match="no room for the VSS rail"):
+            Padded(*narrow)
 
 
 def test_lower_half_and_its_turn_swap_the_nets():
@@ -90,9 +132,65 @@ def test_lower_half_and_its_turn_swap_the_nets():
     assert sorted(tuple(round(value, 3) for value in box) for box in nets["BL"]["Metal2"]) == turned
 
 
-@pytest.mark.parametrize("decap, message", [({"w": 0.30, "l": 0.60}, "length"), ({"w": 0.50, "l": 0.30}, "width")])
-def test_tap_refuses_a_decoupling_device_it_cannot_hold(decap, message):
-    from kelbit.layout import tap
+def test_keep_clear_is_the_bitcell_reach_into_the_tap():
+    # Activ of the shared edge contacts: Cnt.a / 2 + Cnt.c = 0.15 um past the edge, and Act.b = 0.21 um more
+    g = bitcell.from_design(POINT)
+    spaces = {"Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal1": "M1.b"}
+    reach = {layer: max(x2 for name, _, _, x2, _, _ in bitcell.whole(g) if name == layer) - g.width for layer in spaces}
+    assert reach["Activ"] + rule("Act.b") == pytest.approx(0.36)
+    assert tap.KEEP_CLEAR == pytest.approx(0.36)
+    for layer, space in spaces.items():
+        nearest = max(x2 for name, _, _, x2, _, _ in tap.shapes(g, tap.decap(POINT)) if name == layer)
+        assert tap.WIDTH - nearest >= reach[layer] + rule(space) - 1e-9, layer
 
+
+@pytest.mark.parametrize("length, fits", [(0.52, True), (0.53, False)])
+def test_tap_decap_length_edge(length, fits):
+    # the contacted device spans L + 2 x 0.34 um about x = 0.64 um, and may reach 1.60 - 0.36 um
+    g = bitcell.from_design(POINT)
+    size = {"w": 0.30, "l": length}
+    if fits:
+        tap.shapes(g, size)
+    else:
+        with pytest.raises(ValueError, match="length"):
+            tap.shapes(g, size)
+
+
+@pytest.mark.parametrize("width, message", [(0.465, "below the tap's top edge"), (0.295, "narrower than a contacted")])
+def test_tap_refuses_a_decoupling_width_it_cannot_hold(width, message):
+    g = bitcell.from_design(POINT)
+    assert tap.decap(POINT) == {"w": 0.46, "l": 0.30}
+    tap.shapes(g, {"w": 0.46, "l": 0.30})
     with pytest.raises(ValueError, match=message):
-        tap.shapes(bitcell.from_design(POINT), decap)
+        tap.shapes(g, {"w": width, "l": 0.30})
+
+
+def test_tap_decap_fills_the_room_above_the_n_well():
+    # W = height - well + NW.d up to height - Gat.b / 2 - Gat.c, that is pd + 0.01 um
+    for width in PULL_DOWN_WIDTHS:
+        point = POINT | {"pd": {"w": width, "l": 0.13}}
+        assert tap.decap(point) == {"w": pytest.approx(width + 0.01), "l": 0.30}
+
+
+def drawn_decap(shapes):
+    """(W, L) of the gate that crosses the decoupling device's Activ, read from the shapes."""
+    gates = [shape for shape in shapes if shape[0] == "GatPoly"]
+    for _, x1, y1, x2, y2, _ in (shape for shape in shapes if shape[0] == "Activ"):
+        for _, gx1, gy1, gx2, gy2, _ in gates:
+            if x1 < gx1 and gx2 < x2 and gy1 <= y1 and y2 <= gy2:
+                return round(y2 - y1, 3), round(gx2 - gx1, 3)
+    raise AssertionError("no gate crosses an Activ of the tap")
+
+
+@pytest.mark.parametrize("sizes", [f"pd={width:.2f}/0.13" for width in PULL_DOWN_WIDTHS] + attempts())
+def test_bitcell_and_tap_build_at_every_design_point(tmp_path, sizes):
+    point = resized(sizes)
+    g = bitcell.from_design(point)
+    build.write(point, g, tmp_path / "gds", tmp_path / "lef")
+    for name in ("bitcell", "bitcell_tap"):
+        layout = db.Layout()
+        layout.read(str(tmp_path / "gds" / f"{name}.gds"))
+        assert layout.top_cell().name == name
+    size = tap.decap(point)
+    assert drawn_decap(tap.shapes(g, size)) == (size["w"], size["l"])
+    assert lef.outline(lef.read(tmp_path / "lef" / "bitcell_tap.lef")) == pytest.approx((tap.WIDTH, g.height))

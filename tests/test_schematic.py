@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from kelbit.layout import tap
+
 root = Path(__file__).resolve().parent.parent
 schematics = root / "xschem"
 set_sizes = schematics / "set_sizes.py"
@@ -29,6 +31,10 @@ cells = {
     "bitcell": (["BL", "BLB", "WL", "VDD", "VSS"], bitcell_devices),
     "bitcell_tap": (["VDD", "VSS"], tap_devices),
 }
+
+
+def size_of(point, kind):
+    return tap.decap(point) if kind == "tap_decap" else point[kind]
 
 
 def microns(value):
@@ -68,7 +74,7 @@ def test_committed_sizes_equal_design_point(cell):
     found = kit_devices((schematics / f"{cell}.sch").read_text())
     assert sorted(found) == sorted(devices)
     for name, fields in found.items():
-        size = design[devices[name][5]]
+        size = size_of(design, devices[name][5])
         assert microns(fields["w"]) == pytest.approx(size["w"], abs=1e-9), name
         assert microns(fields["l"]) == pytest.approx(size["l"], abs=1e-9), name
         assert fields["ng"] == "1"
@@ -104,7 +110,6 @@ def changed_design(tmp_path):
     point = json.loads(json.dumps(design))
     point["pd"]["w"] = 0.6
     point["pu"]["l"] = 0.15
-    point["tap_decap"]["w"] = 0.8
     path = tmp_path / "changed.json"
     path.write_text(json.dumps(point))
     return point, path
@@ -121,7 +126,7 @@ def test_set_sizes_follows_a_changed_design_point(tmp_path):
         text = (tmp_path / "out" / f"{cell}.sch").read_text()
         assert text != before[cell]
         for name, fields in kit_devices(text).items():
-            size = point[devices[name][5]]
+            size = size_of(point, devices[name][5])
             assert microns(fields["w"]) == pytest.approx(size["w"]), name
             assert microns(fields["l"]) == pytest.approx(size["l"]), name
 
@@ -173,6 +178,43 @@ def test_set_sizes_reports_a_missing_size(tmp_path):
     assert "pg.l" in result.stderr
 
 
+def damaged_schematic(tmp_path, old, new):
+    # the last occurrence, so that dropping a brace leaves the final block open
+    head, found, tail = (schematics / "bitcell.sch").read_text().rpartition(old)
+    assert found, old
+    copy = tmp_path / "bitcell.sch"
+    copy.write_text(head + new + tail)
+    return copy
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("name=pd1\nl=0.13u\n", "name=pd1\n", "pd1 has no l attribute"),
+    ("name=pu2\nl=0.13u\nw=0.3u\n", "name=pu2\nl=0.13u\n", "pu2 has no w attribute"),
+    ("name=pg2", "name=pg1", "pg1 appears more than once"),
+    ("lab=qb}\n", "lab=qb\n", "unclosed attribute block"),
+])
+def test_set_sizes_refuses_a_damaged_schematic(tmp_path, old, new, message):
+    copy = damaged_schematic(tmp_path, old, new)
+    result = run_set_sizes("-o", tmp_path / "out", copy)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_set_sizes_refuses_a_missing_schematic(tmp_path):
+    result = run_set_sizes("-o", tmp_path / "out", tmp_path / "bitcell.sch")
+    assert result.returncode == 1
+    assert "schematic not found" in result.stderr
+
+
+def test_set_sizes_refuses_a_design_point_with_its_own_tap_size(tmp_path):
+    path = tmp_path / "bitcell.json"
+    path.write_text(json.dumps(design | {"tap_decap": {"w": 0.30, "l": 0.30}}))
+    result = run_set_sizes("--design", path, "-o", tmp_path / "out")
+    assert result.returncode == 1
+    assert "tap_decap" in result.stderr
+
+
 def test_set_sizes_refuses_an_unknown_schematic(tmp_path):
     copy = tmp_path / "other.sch"
     shutil.copy(schematics / "bitcell.sch", copy)
@@ -184,10 +226,9 @@ def test_set_sizes_refuses_an_unknown_schematic(tmp_path):
 # netlists from the make step
 
 def make_netlists(build, design_path=None):
-    if shutil.which("xschem") is None:
-        pytest.skip("xschem is not installed")
-    if shutil.which("make") is None:
-        pytest.skip("make is not installed")
+    for tool in ("xschem", "make"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the netlists can't be written")
 
     # an empty HOME, as CI may give
     home = build / "home"
@@ -233,8 +274,8 @@ def check_netlist(cell, text, point):
     for name, (drain, gate, source, body, model, kind) in expected.items():
         nodes, parameters = devices[f"X{name}"]
         assert nodes == (drain, gate, source, body, model), name
-        assert microns(parameters["w"]) == pytest.approx(point[kind]["w"]), name
-        assert microns(parameters["l"]) == pytest.approx(point[kind]["l"]), name
+        assert microns(parameters["w"]) == pytest.approx(size_of(point, kind)["w"]), name
+        assert microns(parameters["l"]) == pytest.approx(size_of(point, kind)["l"]), name
         assert parameters["ng"] == "1"
 
 

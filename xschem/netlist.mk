@@ -24,7 +24,7 @@ bitcell_default_goal := $(.DEFAULT_GOAL)
 .PHONY: netlists
 netlists: $(bitcell_netlists)
 
-$(bitcell_sized): $(BUILD)/xschem/%.sch: xschem/%.sch $(BITCELL_DESIGN) xschem/set_sizes.py kelbit/cell.py
+$(bitcell_sized): $(BUILD)/xschem/%.sch: xschem/%.sch $(BITCELL_DESIGN) xschem/set_sizes.py kelbit/cell.py $(wildcard kelbit/layout/*.py)
 	$(PYTHON) xschem/set_sizes.py --design $(BITCELL_DESIGN) -o $(@D) $<
 
 # xschem takes the port order from a symbol beside the schematic

@@ -3,9 +3,14 @@ import re
 import sys
 from pathlib import Path
 
-from kelbit.cell import DesignPointError, load_design_point
-
 here = Path(__file__).resolve().parent
+
+# the checkout's own package first, so that a patched copy of the project sizes its schematics
+# with its own loader rather than with the one that the editable install points to
+sys.path.insert(0, str(here.parent))
+
+from kelbit.cell import DesignPointError, load_design_point  # noqa: E402
+from kelbit.layout import tap  # noqa: E402
 
 # instance name to design point device, for each schematic
 cells = {
@@ -97,6 +102,7 @@ def main(argv=None):
 
     try:
         point = load_design_point(arguments.design)
+        point = point | {"tap_decap": tap.decap(point)}
 
         # every schematic is sized before any is written
         results = []
@@ -112,7 +118,7 @@ def main(argv=None):
             if arguments.output_dir is not None:
                 target = arguments.output_dir / schematic.name
             results.append((target, sized(text, devices, point, schematic)))
-    except (SizeError, DesignPointError) as error:
+    except (SizeError, ValueError) as error:
         print(f"set_sizes: error: {error}", file=sys.stderr)
         return 1
 

@@ -1,15 +1,11 @@
 import dataclasses
 
 from . import primitives
-from .primitives import CONTACT, VIA, Shapes, contact, mos, via_stack
+from .primitives import CONTACT, VIA, Shapes, contact, mos, snap, via_stack
 from .rules import rule
 
 # net names of the lower half and their images after the half turn
 TURNED = {"BL": "BLB", "q": "qb", "qb": "q", "WL": "WL", "VDD": "VDD", "VSS": "VSS", None: None}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 @dataclasses.dataclass

@@ -1,10 +1,10 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from ..cell import DesignPointError, load_design_point
 from . import bitcell, lef, tap
 
 PORTS = {"bitcell": ["BL", "BLB", "WL", "VDD", "VSS"], "bitcell_tap": ["VDD", "VSS"]}
@@ -12,9 +12,9 @@ PORTS = {"bitcell": ["BL", "BLB", "WL", "VDD", "VSS"], "bitcell_tap": ["VDD", "V
 
 def load(path):
     try:
-        point = json.loads(Path(path).read_text())
+        point = load_design_point(path)
         return point, bitcell.from_design(point)
-    except (OSError, ValueError, KeyError, TypeError) as error:
+    except (DesignPointError, ValueError) as error:
         raise SystemExit(f"kelbit layout: can't use the design point {path}: {error}")
 
 
@@ -28,9 +28,10 @@ def write(point, g, gds_folder, lef_folder):
     gds_folder, lef_folder = Path(gds_folder), Path(lef_folder)
     gds_folder.mkdir(parents=True, exist_ok=True)
     lef_folder.mkdir(parents=True, exist_ok=True)
+    decap = tap.decap(point)
     views = {
         "bitcell": (bitcell.draw, (g,), g.width, bitcell.nets(g)),
-        "bitcell_tap": (tap.draw, (g, point["tap_decap"]), tap.WIDTH, tap.nets(g, point["tap_decap"])),
+        "bitcell_tap": (tap.draw, (g, decap), tap.WIDTH, tap.nets(g, decap)),
     }
     for name, (draw, arguments, width, nets) in views.items():
         layout = db.Layout()

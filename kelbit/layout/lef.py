@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 
@@ -60,6 +61,13 @@ def macro(name, width, height, nets, ports):
         lines += ["  OBS"] + rects(inner, "    ") + ["  END"]
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"can't read the LEF view {path}: {error.strerror}") from None
 
 
 def outline(text):

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from .rules import GRID, LAYERS, rule
@@ -8,6 +10,15 @@ VIA = rule("V1.a")
 
 def nm(value):
     return round(value / GRID) * round(GRID * 1000)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_down(value):
+    # the small allowance keeps an exact multiple of the grid from moving down a step
+    return round(math.floor(value / GRID + 1e-6) * GRID, 3)
 
 
 class Shapes(list):

@@ -1,13 +1,26 @@
-from . import primitives
-from .primitives import CONTACT, VIA, Shapes, contact, mos, substrate_tie, via_stack, well_tie
+from . import bitcell, primitives
+from .primitives import CONTACT, VIA, Shapes, contact, mos, snap_down, substrate_tie, via_stack, well_tie
 from .rules import rule
 
-# the bitcell's shared contacts, Activ and Metal1 reach this far into a tap beside it
-KEEP_CLEAR = 0.36
+# the Activ of the bitcell's shared edge contacts reaches into a tap beside it, and Act.b more is kept free
+KEEP_CLEAR = round(CONTACT / 2 + rule("Cnt.c") + rule("Act.b"), 3)
 WIDTH = 1.60
+DECAP_LENGTH = 0.30
+DECAP_X = 0.64
 
 
-def shapes(g, decap):
+def decap_span(g):
+    """(bottom, top) of the decoupling device's Activ: NW.d above the n-well, and its gate end cap Gat.b / 2 inside the top edge."""
+    return g.height - g.well + rule("NW.d"), g.height - rule("Gat.b") / 2 - rule("Gat.c")
+
+
+def decap(point):
+    """W and L in um of the tap's decoupling nmos for a design point; W fills the room above the n-well."""
+    bottom, top = decap_span(bitcell.from_design(point))
+    return {"w": snap_down(top - bottom), "l": DECAP_LENGTH}
+
+
+def shapes(g, size):
     """(layer, x1, y1, x2, y2, net) of bitcell_tap for the bitcell geometry g and the decoupling device's size."""
     c, half_via, end = CONTACT / 2, VIA / 2, rule("M1.c1")
     wide = half_via + rule("V1.c")
@@ -31,22 +44,24 @@ def shapes(g, decap):
     via_stack(shapes, 0.45, vss_low, "VSS")
 
     # n-well tie between the two VDD lines
-    x = 0.64
+    x = DECAP_X
     well_tie(shapes, 0.30, g.p_bottom, 0.98, height - g.p_bottom, [(x, vdd_low), (x, vdd_high)], "VDD")
     for y in (vdd_low, vdd_high):
         via_stack(shapes, x, y, "VDD")
     add("Metal1", x - wide, vdd_low - half_via - rule("V1.c1"), x + wide, vdd_high + half_via + rule("V1.c1"), "VDD")
 
     # decoupling nmos above the n-well: gate on VDD, source and drain on VSS
-    length, width = decap["l"], decap["w"]
-    bottom = height - g.well + rule("NW.d") + 0.07
+    length, width = size["l"], size["w"]
+    bottom, highest = decap_span(g)
     top = bottom + width
     left = x - length / 2 - rule("Cnt.f") - CONTACT - rule("Cnt.c")
     right = x + length / 2 + rule("Cnt.f") + CONTACT + rule("Cnt.c")
-    if right > WIDTH - KEEP_CLEAR:
+    if right > WIDTH - KEEP_CLEAR + 1e-9:
         raise ValueError(f"a decoupling length of {length} um does not fit in the tap")
-    if top + rule("Gat.c") > height - rule("Gat.b") / 2:
+    if top > highest + 1e-9:
         raise ValueError(f"a decoupling width of {width} um does not fit below the tap's top edge")
+    if width < CONTACT + 2 * rule("Cnt.c") - 1e-9:
+        raise ValueError(f"a decoupling width of {width} um is narrower than a contacted Activ stripe")
     add("Activ", left, bottom, right, top)
     gate_contact = bottom - rule("Cnt.e") - c
     pad = CONTACT + 2 * rule("Cnt.d")
@@ -79,9 +94,9 @@ def labels(g):
     return [("Metal2", "VDD", 0.30, g.p_contact), ("Metal2", "VSS", 0.30, g.vss_rail)]
 
 
-def draw(layout, g, decap, name="bitcell_tap"):
-    return primitives.draw(layout, name, shapes(g, decap), labels(g))
+def draw(layout, g, size, name="bitcell_tap"):
+    return primitives.draw(layout, name, shapes(g, size), labels(g))
 
 
-def nets(g, decap):
-    return shapes(g, decap).nets()
+def nets(g, size):
+    return shapes(g, size).nets()
