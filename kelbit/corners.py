@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import os
 import re
 import sys
@@ -39,20 +40,40 @@ def parse_sizes(text):
 def one(bench, netlist, corner, folder):
     deck, post, figures = BENCHES[bench]
     done = spice.run(spice.ROOT / deck, netlist, corner, folder=folder)
-    values = done.values | (spice.post(post, done, corner) if post else {})
-    return {figure: done.figure(figure) if figure in done.values else values[figure] for figure in figures}
+    printed = spice.post(post, done, corner) if post else {}
+    found = {}
+    for figure in figures:
+        if figure in done.values:
+            found[figure] = done.figure(figure)
+            continue
+        value = printed.get(figure)
+        if value is None or not math.isfinite(value):
+            raise spice.SpiceError(f"{bench} at {corner.name} {corner.vdd:g} V gave no finite {figure} (see {done.folder})")
+        found[figure] = value
+    return found
+
+
+def points(supplies):
+    found = []
+    for corner in spice.corners():
+        # supplies that print alike would share a run folder, so each is run once
+        chosen = {}
+        for vdd in [corner.vdd, *supplies]:
+            chosen.setdefault(f"{vdd:g}", vdd)
+        found += [dataclasses.replace(corner, vdd=vdd) for vdd in chosen.values()]
+    return found
 
 
 def table(netlist, supplies, folder, workers):
-    points = [dataclasses.replace(corner, vdd=vdd) if vdd else corner for corner in spice.corners() for vdd in [None, *supplies]]
+    chosen = points(supplies)
     jobs = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        for point in points:
+        for point in chosen:
             for bench in BENCHES:
                 place = Path(folder) / f"{point.name}_{point.vdd:g}V" / bench
                 jobs[point, bench] = pool.submit(one, bench, netlist, point, place)
     rows = []
-    for point in points:
+    for point in chosen:
         found = {}
         for bench in BENCHES:
             found |= jobs[point, bench].result()
@@ -78,9 +99,10 @@ def main(argv=None):
     parser.add_argument("--sizes", default="", help="devices resized in a copy of the netlist, such as pd=0.60/0.18,pu=0.30/0.18 (W/L in um)")
     parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     arguments = parser.parse_args(argv)
-    supplies = [float(value) for value in arguments.supply.split(",") if value.strip()]
     netlist = arguments.netlist
     try:
+        supplies = [float(value) for value in arguments.supply.split(",") if value.strip()]
+        spice.require_empty(arguments.folder)
         sizes = parse_sizes(arguments.sizes)
         if sizes:
             Path(arguments.folder).mkdir(parents=True, exist_ok=True)

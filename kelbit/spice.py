@@ -114,7 +114,7 @@ def body(deck):
     lines = deck.split("\n")
     title, rest = lines[0], lines[1:]
     if title.lstrip().startswith("."):
-        raise SpiceError("a deck starts with a title line")
+        raise SpiceError(f"the deck's first line is the card {title.strip().split()[0]}, not a title")
     kept = []
     for line in rest:
         word = line.strip().split(maxsplit=1)[0].lower() if line.strip() else ""
@@ -155,6 +155,31 @@ def errors(log):
     return found
 
 
+def problems(log, returncode, corner, may_fail=()):
+    found = list(dict.fromkeys(errors(log)))[:3]
+    if returncode != 0:
+        found.append(f"exit code {returncode}")
+
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    furthest = max(temperatures, key=lambda value: abs(value - corner.temp), default=None)
+    if furthest is None:
+        found.append("no analysis ran")
+    elif abs(furthest - corner.temp) > 0.01:
+        found.append(f"an analysis ran at {furthest:g} C, not {corner.temp:g} C")
+
+    allowed = {item.lower() for item in may_fail}
+    failed = [measure for measure in failed_measures(log) if measure not in allowed]
+    if failed:
+        found.append("failed measures: " + ", ".join(failed))
+    return found
+
+
+def require_empty(folder):
+    folder = Path(folder)
+    if folder.exists() and (not folder.is_dir() or any(folder.iterdir())):
+        raise SpiceError(f"{folder} already holds files; give an absent or empty folder, so that no old result is read")
+
+
 def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, may_fail=()):
     if isinstance(deck, Path) or "\n" not in str(deck):
         path = Path(deck)
@@ -173,6 +198,7 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
         base.mkdir(parents=True, exist_ok=True)
         folder = Path(tempfile.mkdtemp(prefix=f"{name}_{corner.name}_", dir=base))
     folder = Path(folder)
+    require_empty(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(init)
 
@@ -191,20 +217,9 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
     log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
 
-    problems = list(dict.fromkeys(errors(log)))[:3]
-    if done.returncode != 0:
-        problems.append(f"exit code {done.returncode}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-    if not temperatures:
-        problems.append("no analysis ran")
-    elif any(abs(value - corner.temp) > 0.01 for value in temperatures):
-        problems.append(f"an analysis ran at {max(temperatures):g} C, not {corner.temp:g} C")
-    allowed = {item.lower() for item in may_fail}
-    failed = [measure for measure in failed_measures(log) if measure not in allowed]
-    if failed:
-        problems.append("failed measures: " + ", ".join(failed))
-    if problems:
-        raise SpiceError(f"ngspice failed on {name} at {corner.name}: {'; '.join(problems)} (see {folder / (name + '.log')})")
+    found = problems(log, done.returncode, corner, may_fail)
+    if found:
+        raise SpiceError(f"ngspice failed on {name} at {corner.name}: {'; '.join(found)} (see {folder / (name + '.log')})")
     return Run(folder, script, log, values(log))
 
 

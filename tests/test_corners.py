@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from kelbit import corners, spice
+
+STAND_IN = Path(__file__).resolve().parent / "cases" / "bitcell_stand_in.spice"
 
 NETLIST = """.subckt bitcell BL BLB WL VDD VSS
 Xpg1 BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -46,3 +50,35 @@ def test_least_is_picked_in_either_order(values):
 
 def test_missing_netlist_fails(tmp_path):
     assert corners.main(["--netlist", str(tmp_path / "absent.spice"), "--folder", str(tmp_path / "runs")]) == 1
+
+
+@pytest.mark.parametrize("supplies, expected", [([1.2], [1.2]), ([1.08, 1.2, 1.08, 1.32], [1.2, 1.08, 1.32]), ([1.32, 1.08], [1.2, 1.32, 1.08])])
+def test_each_supply_runs_once_in_the_given_order(supplies, expected):
+    found = [(point.name, point.vdd) for point in corners.points(supplies)]
+    assert found == [(name, vdd) for name in ("tt", "ss", "ff", "fs", "sf") for vdd in expected]
+
+
+@pytest.mark.parametrize("printed", ["read_margin_mv = nan", "read_margin_mv = 1e999", "read_margin_mv = 1O.5", "other_mv = 10.5", ""])
+def test_post_figure_must_be_finite(tmp_path, monkeypatch, printed):
+    monkeypatch.setitem(corners.BENCHES, "iread", ("benches/iread.sp", f"echo '{printed}'", ["read_margin_mv"]))
+    with pytest.raises(spice.SpiceError, match="no finite read_margin_mv"):
+        corners.one("iread", STAND_IN, spice.corner("tt"), tmp_path)
+
+
+def test_post_figure_is_returned(tmp_path, monkeypatch):
+    monkeypatch.setitem(corners.BENCHES, "iread", ("benches/iread.sp", "echo 'read_margin_mv = 10.5'", ["read_margin_mv", "read_current_ua"]))
+    found = corners.one("iread", STAND_IN, spice.corner("tt"), tmp_path)
+    assert found["read_margin_mv"] == 10.5
+    assert 30 < found["read_current_ua"] < 150
+
+
+def test_folder_with_files_is_refused(tmp_path, capsys):
+    (tmp_path / "old.md").write_text("")
+    assert corners.main(["--netlist", str(tmp_path / "absent.spice"), "--folder", str(tmp_path), "--workers", "1"]) == 1
+    assert f"{tmp_path} already holds files" in capsys.readouterr().err
+    assert [path.name for path in tmp_path.iterdir()] == ["old.md"]
+
+
+def test_garbled_supply_fails(tmp_path, capsys):
+    assert corners.main(["--netlist", str(tmp_path / "absent.spice"), "--supply", "1.08,1.3x", "--folder", str(tmp_path / "runs"), "--workers", "1"]) == 1
+    assert "'1.3x'" in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -36,3 +37,9 @@ def test_write_gate_voids_the_figure(tmp_path):
     deck = write_deck("q_start find v(xdut.q) at={0.99*vdd}", "q_start find v(xdut.q) at=0.1")
     with pytest.raises(spice.SpiceError, match="write_trip_mv"):
         spice.run(deck, STAND_IN, spice.corner("tt"), folder=tmp_path)
+
+
+def test_corner_supply_overrides_the_deck_default(tmp_path):
+    corner = dataclasses.replace(spice.corner("sf"), vdd=1.08)
+    done = spice.run(WRITE, STAND_IN, corner, folder=tmp_path)
+    assert done.figure("q_start") == pytest.approx(1.08, abs=0.005)

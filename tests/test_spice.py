@@ -1,0 +1,106 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kelbit import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_IN = ROOT / "tests" / "cases" / "bitcell_stand_in.spice"
+TT = spice.Corner("tt", "tt", 1.2, 27)
+CLEAN = "Circuit: deck\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nread_current_ua = 5.47e+01\n"
+TRIP_FAILED = "meas dc trip_v when v(xdut.q)=0.6 fall=1 failed!\n"
+
+
+def figure_of(log, name="read_current_ua"):
+    return spice.Run(Path("run"), Path("deck.sp"), log, spice.values(log)).figure(name)
+
+
+def test_garbled_number_reads_as_nan():
+    found = spice.values("read_current_ua = 5x4.7\nq_start = 1.08\n")
+    assert math.isnan(found["read_current_ua"])
+    assert found["q_start"] == 1.08
+
+
+def test_figure_is_read():
+    assert figure_of(CLEAN) == 54.7
+
+
+@pytest.mark.parametrize("log", ["read_current_ua = 5x4.7\n", "read_current_ua = 1e999\n", "q_start = 1.08\n"])
+def test_figure_refuses_nan_inf_and_absence(log):
+    with pytest.raises(spice.SpiceError, match="no finite read_current_ua"):
+        figure_of(log)
+
+
+def test_undefined_parameter_after_its_failed_measure_is_dropped():
+    assert not spice.errors(TRIP_FAILED + "Undefined parameter [trip_v]\n")
+
+
+def test_undefined_parameter_of_a_good_measure_is_reported():
+    log = "meas dc q_start find v(xdut.q) at=1.188 failed!\nUndefined parameter [trip_v]\n"
+    assert spice.errors(log) == ["Undefined parameter [trip_v]"]
+
+
+def test_clean_log_has_no_problems():
+    assert spice.problems(CLEAN, 0, TT) == []
+
+
+def test_nonzero_exit_is_a_problem():
+    assert spice.problems(CLEAN, 1, TT) == ["exit code 1"]
+
+
+def test_log_without_analysis_is_a_problem():
+    assert spice.problems("Circuit: deck\nread_current_ua = 54.7\n", 0, TT) == ["no analysis ran"]
+
+
+@pytest.mark.parametrize("temperatures, shown", [((27.0, 27.011), "27.011"), ((27.0, -40.0, 125.0), "125"), ((27.0, 125.0, -40.0), "125"),
+                                                 ((27.0, -40.0, 80.0), "-40"), ((27.0, 80.0, -40.0), "-40")])
+def test_analysis_at_another_temperature_is_refused(temperatures, shown):
+    log = "".join(f"Doing analysis at TEMP = {value:f} and TNOM = 27.000000\n" for value in temperatures)
+    assert spice.problems(log, 0, TT) == [f"an analysis ran at {shown} C, not 27 C"]
+
+
+def test_temperature_within_the_tolerance_is_kept():
+    assert spice.problems(CLEAN.replace("TEMP = 27.000000", "TEMP = 27.009000"), 0, TT) == []
+
+
+def test_failed_measure_is_refused():
+    assert spice.problems(CLEAN + TRIP_FAILED, 0, TT) == ["failed measures: trip_v"]
+
+
+def test_failed_measure_passes_when_it_may_fail():
+    assert spice.problems(CLEAN + TRIP_FAILED, 0, TT, may_fail=["TRIP_V"]) == []
+
+
+@pytest.mark.parametrize("card", [".lib", ".LIB", ".temp"])
+def test_deck_with_its_own_lib_or_temp_is_refused(card):
+    with pytest.raises(spice.SpiceError, match=rf"own \{card.lower()} line"):
+        spice.body(f"bench\n{card} models tt\n.end\n")
+
+
+def test_deck_without_a_title_is_refused():
+    with pytest.raises(spice.SpiceError, match=r"first line is the card \.param"):
+        spice.body(".param vdd=1.2\nvdd vdd 0 {vdd}\n.end\n")
+
+
+def test_body_keeps_the_title_and_drops_the_end():
+    assert spice.body("bench\nvdd vdd 0 {vdd}\n.end\n* after\n") == ("bench", "vdd vdd 0 {vdd}")
+
+
+def test_run_refuses_a_folder_with_files(tmp_path):
+    (tmp_path / "hold_q.txt").write_text("old\n")
+    with pytest.raises(spice.SpiceError, match=re.escape(f"{tmp_path} already holds files")):
+        spice.run(ROOT / "benches" / "iread.sp", STAND_IN, spice.corner("tt"), folder=tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == ["hold_q.txt"]
+
+
+def test_absent_or_empty_folder_is_accepted(tmp_path):
+    spice.require_empty(tmp_path)
+    spice.require_empty(tmp_path / "absent")
+
+
+def test_file_in_place_of_a_folder_is_refused(tmp_path):
+    (tmp_path / "run").write_text("")
+    with pytest.raises(spice.SpiceError, match="already holds files"):
+        spice.require_empty(tmp_path / "run")
