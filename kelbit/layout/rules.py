@@ -1,4 +1,10 @@
-# values in um from the SG13G2 Layout Rules, chapter 5
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+# values in um from the SG13G2 Layout Rules, chapter 5, and LU.b from section 7.2.2
 RULES = {
     "Act.a": (0.15, "Activ width"),
     "Act.b": (0.21, "Activ space"),
@@ -67,3 +73,72 @@ GRID = 0.005
 
 def rule(name):
     return RULES[name][0]
+
+
+KIT = "ihp-sg13g2"
+VALUE = re.compile(r"\d+(?:\.\d+)?")
+
+
+class KitRuleError(RuntimeError):
+    pass
+
+
+def rules_document(kit=KIT):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return root / kit / "libs.doc" / "doc" / "SG13G2_os_layout_rules.pdf"
+
+
+def document_text(document):
+    document = Path(document)
+    if not document.is_file():
+        raise KitRuleError(f"no layout rules document at {document}")
+    if shutil.which("pdftotext") is None:
+        raise KitRuleError("pdftotext (poppler-utils) is not on PATH, so the kit's layout rules can't be read")
+    result = subprocess.run(["pdftotext", "-layout", str(document), "-"], capture_output=True, text=True, encoding="utf-8", errors="replace")
+    if result.returncode != 0:
+        raise KitRuleError(f"pdftotext failed on {document}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def parse_values(text, names):
+    names = list(names)
+    wanted = set(names)
+
+    # a name can come again in a later chapter under a marker layer, as Cnt.c does inside DigiBnd,
+    # so only the first line that opens with it counts
+    lines = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in wanted and fields[0] not in lines:
+            lines[fields[0]] = line
+
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise KitRuleError(f"no rule line for {', '.join(missing)} in the layout rules")
+
+    # a wrapped description keeps its value on the first line
+    values, unread = {}, []
+    for name in names:
+        fields = lines[name].split()
+        if len(fields) < 3 or not VALUE.fullmatch(fields[-1]):
+            unread.append(f"{name}: {lines[name].strip()!r}")
+        else:
+            values[name] = float(fields[-1])
+    if unread:
+        raise KitRuleError("no value at the end of the rule line for " + "; ".join(unread))
+    return values
+
+
+def kit_values(names=RULES, document=None):
+    return parse_values(document_text(document or rules_document()), names)
+
+
+def drift(kit, table=RULES):
+    # the tolerance only absorbs float noise: V1.c is 0.01, so a 10% change is a single nanometre
+    differences = []
+    for name, (value, _) in table.items():
+        if name not in kit:
+            differences.append(f"{name}: table {value:g}, kit has no value")
+        elif abs(value - kit[name]) > GRID / 1000:
+            differences.append(f"{name}: table {value:g}, kit {kit[name]:g}")
+    return differences
