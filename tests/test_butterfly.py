@@ -31,14 +31,19 @@ STEEP_A = [(0.0, 1.2), (0.5, 1.2), (0.7, 0.0), (1.2, 0.0)]
 STEEP_B = [(0.0, 1.2), (0.3, 1.2), (0.5, 0.0), (1.2, 0.0)]
 DISTURBED_A = [(0.0, 1.2), (0.5, 1.2), (0.7, 0.6), (1.2, 0.6)]
 
+# folded rises six times as fast as its input up to 0.2 V, so q - qb runs backwards there, and
+# still follows its input exactly up to 0.2 V, so q - qb stands still; np.interp needs both refused
+FOLDED = [(0.0, 0.0), (0.2, 1.2), (0.5, 1.2), (0.7, 0.0), (1.2, 0.0)]
+STILL = [(0.0, 0.0), (0.2, 0.2), (1.2, 0.0)]
+
 LARGE, SMALL = 3.7 / 7, 2.3 / 7
 KEPT, LOST = 0.55, -1.3 / 7
 TOLERANCE = 0.2e-3
 
 
-def curve(knees):
+def curve(knees, sweep=SWEEP):
     inputs, outputs = zip(*knees)
-    return np.interp(SWEEP, inputs, outputs)
+    return np.interp(sweep, inputs, outputs)
 
 
 def butterfly_of(qb_of_q, q_of_qb):
@@ -55,8 +60,17 @@ def write_sweeps(folder, read, hold=None):
     return folder
 
 
+def write_sweep(path, sweep, forced=None):
+    forced = sweep if forced is None else forced
+    rows = [f" {x:.8e}  {f:.8e}  {y:.8e}" for x, f, y in zip(sweep, forced, curve(STEEP_A, sweep))]
+    path.write_text(" v-sweep  v(xdut.q)  v(xdut.qb)\n" + "\n".join(rows) + "\n")
+    return path
+
+
 def post(folder, vdd=VDD):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "PATH": "/usr/bin:/bin"}
+    environment = {"SIGNOFF_VDD": str(vdd), "PATH": "/usr/bin:/bin"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
@@ -178,4 +192,68 @@ def test_post_refuses_a_run_without_supply(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, timeout=120)
     assert done.returncode != 0
     assert "SIGNOFF_VDD" in done.stderr
+    assert " = " not in done.stdout
+
+
+# one forced point moved, in units of the 1 % of vdd allowed
+@pytest.mark.parametrize("offset, kept", [(0.99, True), (1.01, False), (-1.01, False)])
+def test_load_sweep_refuses_a_forced_node_off_the_sweep(tmp_path, offset, kept):
+    forced = SWEEP.copy()
+    forced[600] += offset * 0.01 * VDD
+    path = write_sweep(tmp_path / "read_q.txt", SWEEP, forced)
+    if kept:
+        assert butterfly.load_sweep(path, VDD)[2] == pytest.approx(STEP)
+    else:
+        with pytest.raises(butterfly.ButterflyError, match="the forced node does not follow the sweep"):
+            butterfly.load_sweep(path, VDD)
+
+
+def test_load_sweep_refuses_a_late_start(tmp_path):
+    path = write_sweep(tmp_path / "read_q.txt", SWEEP[100:])
+    with pytest.raises(butterfly.ButterflyError, match="the sweep runs from 0.1 to 1.2 V"):
+        butterfly.load_sweep(path, VDD)
+
+
+# first and last points moved, in steps; a negative last drops the point at vdd first
+@pytest.mark.parametrize("first, last, kept", [(0.49, 0.0, True), (0.51, 0.0, False), (-0.51, 0.0, False),
+                                               (0.0, -1.0, True), (0.0, -1.02, False), (0.0, 1.02, False)])
+def test_load_sweep_ends_at_their_edges(tmp_path, first, last, kept):
+    sweep = SWEEP[:-1].copy() if last < 0 else SWEEP.copy()
+    sweep[0], sweep[-1] = first * STEP, VDD + last * STEP
+    path = write_sweep(tmp_path / "read_q.txt", sweep)
+    if kept:
+        assert butterfly.load_sweep(path, VDD)[2] == pytest.approx(STEP)
+    else:
+        with pytest.raises(butterfly.ButterflyError, match="the sweep runs from"):
+            butterfly.load_sweep(path, VDD)
+
+
+@pytest.mark.parametrize("knees", [FOLDED, STILL])
+def test_lobes_refuse_a_curve_folding_back(knees):
+    with pytest.raises(butterfly.ButterflyError, match="qb against q folds back"):
+        butterfly_of(knees, STEEP_B)
+    with pytest.raises(butterfly.ButterflyError, match="q against qb folds back"):
+        butterfly_of(STEEP_A, knees)
+
+
+# both inverters stuck at vdd meet at a single point of the diagonal, and apart once the q sweep is halved
+@pytest.mark.parametrize("length", [len(SWEEP), 600])
+def test_lobes_refuse_curves_without_a_shared_stretch(length):
+    stuck = np.full(len(SWEEP), VDD)
+    with pytest.raises(butterfly.ButterflyError, match="share no stretch"):
+        butterfly.lobes(SWEEP[:length], stuck[:length], SWEEP, stuck)
+
+
+def test_post_refuses_a_run_without_folder():
+    done = post(None)
+    assert done.returncode == 1
+    assert "error: snm post: no run folder: set SIGNOFF_DIR or give --dir" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_post_refuses_a_folder_that_does_not_exist(tmp_path):
+    done = post(tmp_path / "absent")
+    assert done.returncode == 1
+    assert "error: snm post:" in done.stderr
+    assert f"{tmp_path / 'absent'}" in done.stderr
     assert " = " not in done.stdout

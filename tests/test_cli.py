@@ -1,0 +1,92 @@
+import fnmatch
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kelbit import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pending_rows():
+    return [line.split()[0] for line in (ROOT / "signoff/pending").read_text().split("\n") if line.strip()]
+
+
+def test_no_command_prints_the_usage(capsys):
+    assert cli.main([]) == 2
+    assert capsys.readouterr().out.strip() == cli.USAGE
+
+
+@pytest.mark.parametrize("flag", ["-h", "--help"])
+def test_help_prints_the_usage(capsys, flag):
+    assert cli.main([flag]) == 0
+    assert capsys.readouterr().out.strip() == cli.USAGE
+
+
+def test_usage_names_every_command():
+    listed = re.fullmatch(r"usage: kelbit \{([a-z0-9,]+)\} \.\.\.", cli.USAGE).group(1).split(",")
+    assert sorted(listed) == sorted([*cli.PENDING, "layout"])
+
+
+def test_unknown_command_exits_with_the_usage(capsys):
+    assert cli.main(["sise"]) == 2
+    printed = capsys.readouterr()
+    assert "kelbit: unknown command 'sise'" in printed.err
+    assert cli.USAGE in printed.err
+    assert printed.out == ""
+
+
+@pytest.mark.parametrize("command", sorted(cli.PENDING))
+def test_command_not_built_names_its_pending_row(capsys, command):
+    assert cli.main([command, "--help"]) == 2
+    row = cli.PENDING[command]
+    assert f"kelbit {command} is not built yet; see {row} in signoff/pending" in capsys.readouterr().err
+    assert fnmatch.filter(pending_rows(), row)
+
+
+def test_layout_refuses_a_missing_design_point(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", str(tmp_path / "absent.json"), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")])
+    assert str(stop.value.code).startswith(f"kelbit layout: can't use the design point {tmp_path / 'absent.json'}")
+    assert not (tmp_path / "gds").exists()
+
+
+def test_layout_without_design_point_prints_its_usage(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout"])
+    assert stop.value.code == 2
+    assert "usage: kelbit layout" in capsys.readouterr().err
+
+
+def test_layout_draws_the_design_point(tmp_path, capsys):
+    assert not cli.main(["layout", str(ROOT / "design/bitcell.json"), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")])
+    assert capsys.readouterr().out.startswith("bitcell ")
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["bitcell.gds", "bitcell_tap.gds"]
+    assert (tmp_path / "lef/bitcell.lef").is_file()
+
+
+def test_entry_point_is_the_cli():
+    scripts = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["scripts"]
+    assert scripts == {"kelbit": "kelbit.cli:main"}
+
+
+def kelbit(*arguments):
+    return subprocess.run([sys.executable, "-m", "kelbit.cli", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_module_exits_with_the_code_of_main(tmp_path):
+    done = kelbit()
+    assert (done.returncode, done.stdout.strip()) == (2, cli.USAGE)
+
+    done = kelbit("mc")
+    assert done.returncode == 2
+    assert "see kelbit:mc in signoff/pending" in done.stderr
+
+    absent = tmp_path / "absent.json"
+    done = kelbit("layout", str(absent), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"))
+    assert done.returncode == 1
+    assert f"kelbit layout: can't use the design point {absent}" in done.stderr
