@@ -228,6 +228,22 @@ def test_load_sweep_ends_at_their_edges(tmp_path, first, last, kept):
             butterfly.load_sweep(path, VDD)
 
 
+# a step of 2**-10 V keeps every point and difference exact, so the start can sit on the edge itself
+@pytest.mark.parametrize("first, kept", [(0.5, True), (0.5 + 2**-20, False)])
+def test_load_sweep_start_at_exactly_half_a_step(tmp_path, first, kept):
+    step = 2**-10
+    sweep = np.arange(round(VDD / step) + 1) * step
+    sweep[0] = first * step
+    rows = [f" {float(x)!r}  {float(x)!r}  {float(y)!r}" for x, y in zip(sweep, curve(STEEP_A, sweep))]
+    path = tmp_path / "read_q.txt"
+    path.write_text(" v-sweep  v(xdut.q)  v(xdut.qb)\n" + "\n".join(rows) + "\n")
+    if kept:
+        assert butterfly.load_sweep(path, VDD)[2] == step
+    else:
+        with pytest.raises(butterfly.ButterflyError, match="the sweep runs from"):
+            butterfly.load_sweep(path, VDD)
+
+
 @pytest.mark.parametrize("knees", [FOLDED, STILL])
 def test_lobes_refuse_a_curve_folding_back(knees):
     with pytest.raises(butterfly.ButterflyError, match="qb against q folds back"):

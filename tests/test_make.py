@@ -1,0 +1,41 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ["corners", "gds", "lef", "netlist", "reports", "signoff", "spice", "xschem"]
+
+
+def project_copy(tmp_path):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    copy = tmp_path / "project"
+    (copy / "xschem").mkdir(parents=True)
+    for name in ["Makefile", "pyproject.toml", "xschem/netlist.mk"]:
+        shutil.copy(ROOT / name, copy / name)
+    for name in [*BUILT, "venv"]:
+        (copy / "build" / name).mkdir(parents=True)
+        (copy / "build" / name / "kept").write_text("")
+    return copy
+
+
+def test_clean_keeps_only_the_python_environment(tmp_path):
+    copy = project_copy(tmp_path)
+    subprocess.run(["make", "clean"], cwd=copy, check=True, capture_output=True)
+    assert [path.name for path in (copy / "build").iterdir()] == ["venv"]
+    assert (copy / "build/venv/kept").is_file()
+
+
+def test_distclean_removes_the_build_folder(tmp_path):
+    copy = project_copy(tmp_path)
+    subprocess.run(["make", "distclean"], cwd=copy, check=True, capture_output=True)
+    assert not (copy / "build").exists()
+
+
+def test_clean_without_build_folder(tmp_path):
+    copy = project_copy(tmp_path)
+    shutil.rmtree(copy / "build")
+    subprocess.run(["make", "clean"], cwd=copy, check=True, capture_output=True)
+    assert not (copy / "build").exists()
