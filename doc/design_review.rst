@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and two of its findings concern parts that are built now. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - pd = pg = 0.15/0.13 um gives 141 mV at fs, 125 C on the schematic
      - high
      - The entry stays and is expected to miss. The design is not weakened.
-     - The ``[[fault]]`` pd_equals_pg of the signoff run: 162.542 mV read SNM after extraction at fs, 125 C, a miss listed as ``bitcell:faults:pd_equals_pg``. Four other design points were tried with ``python -m kelbit.corners --sizes``; only one catches the fault, and it breaks the area row (``design/bitcell.md``, section "The pd_equals_pg fault").
+     - The ``[[fault]]`` pd_equals_pg of the signoff run, planted in ``kelbit.cell.load_design_point``: 162.542 mV read SNM after extraction at fs, 125 C (the fault's run in ``signoff run signoff/bitcell.toml``, 2026-12-24), a miss listed as ``bitcell:faults:pd_equals_pg``. Four other design points were tried with ``python -m kelbit.corners --sizes``. Only one catches the fault, and it breaks the area row (the bitcell design point report, section "The pd_equals_pg fault").
    * - 2
      - Full-width Metal1 rails short the shared edge contacts
      - a Metal1 rail along a shared contact row joins BL, VDD and VSS
@@ -38,7 +38,7 @@ First review
      - The area budget did not add up and left out the word-line strap contact
      - the width items summed to 2.86 um against 3.09 um
      - high
-     - The budget was corrected. The drawn cell is 1.02 by 4.02 um, 4.1004 um2; the extra height goes to the cross-couple contacts between the pull-ups (``design/bitcell.md``, section "Layout").
+     - The budget was corrected. The drawn cell is 1.02 by 4.02 um, 4.1004 um2; the extra height goes to the cross-couple contacts between the pull-ups (the bitcell design point report, section "Layout").
      - ``tests/test_layout.py`` holds the outline against a hand sum of the rules and against the 5.0 um2 row. The signoff row cell_area is open as ``bitcell:spec:cell_area`` with a 'tool:' reason, since signoff sizes the row cell by its drawn bounding box. The 3.5 um2 stretch row is missed.
    * - 5
      - S1 and the sigma check used the wrong statistic
@@ -118,3 +118,31 @@ Second review
      - The supply ends, 1.08 V and 1.32 V, are never run at the corners that bind writing and reading.
      - the rows read_snm_supply, hold_snm_supply, write_trip_supply and read_current_supply of the signoff run, at all five corners and both supply ends, after extraction.
      - Fixed. The mechanism holds: the write trip at sf, -40 C falls from 296.6 mV at 1.2 V to 242.59 mV at 1.08 V, and the read SNM at fs, 125 C from 189.05 to 176.91 mV, both still inside their rows. The DAC at ss, -40 C and 1.08 V is part of ``kelbit:crossings``.
+
+Review of the plan's changes
+----------------------------
+
+Findings 16 and 17 of this review concern the planted fault and the tap, both of which are built. Findings 14, 15 and 18 are not entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The pd_equals_pg patch breaks at cell ratio 1.0
+     - a patch on the design point's ``"w": 0.45`` line is skipped as already applied on a design point whose pull-down is 0.30 um, and with ``--batch`` it is applied in reverse, so the run measures the cell-ratio 1.5 cell and records it as the expected miss
+     - medium
+     - The patch gives the pull-down the access device's W and L inside ``kelbit.cell.load_design_point``, which the schematic writer and the layout generator both call, so it applies at every design point.
+     - The faults check of the signoff run: a measured miss, 162.542 mV read SNM after extraction at fs, 125 C (2026-12-24), listed as ``bitcell:faults:pd_equals_pg``. ``tests/test_cell.py`` applies the patch to a copy of the package and loads both the design point and one whose pull-down already equals the access device, with the same result.
+   * - 17
+     - The tap's decoupling size had no path into its schematic
+     - when the cell's height shrinks, the drawn decoupling device changes while ``make netlists`` writes only design-point sizes into the schematics, so LVS with sizes fails on the tap
+     - medium
+     - ``kelbit.layout.tap.decap`` gives W and L from the design point. The tap's layout and ``xschem/set_sizes.py`` both take them from it, and the decoupling device fills the room above the n-well, so it fits at every pull-down width.
+     - ``tests/test_layout.py`` draws bitcell and tap for pull-down widths from 0.30 to 0.60 um and for every point of the attempts table, and checks the drawn W and L against ``tap.decap``. ``tests/test_schematic.py`` holds the tap schematic's sizes equal to it. lvs of bitcell_tap in the signoff run at the design point. DRC, LVS, extraction and LEF of fourteen other sizings passed in copies of the project, outside CI (the bitcell design point report, section "The pd_equals_pg fault").

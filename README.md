@@ -11,7 +11,7 @@ Two commands do all of the set-up, including a Python environment under `build/v
 | `make` | sizes the schematics from the design point, writes their netlists, draws the layouts and LEF views, and tabulates the schematic figures at the five corners in `build/reports/bitcell_corners.md` |
 | `make test` | runs the unit tests, then `signoff run signoff/bitcell.toml` |
 
-`.ci/run` checks that the tools below are present, calls `make test` and prints `signoff/pending`. After a change of the design point, `make views` copies the rebuilt LEF views into `lef/`, where `signoff` expects them to equal the built ones.
+`.ci/run` installs `patch` and `poppler-utils` where they are missing, checks that the tools below are present, calls `make test` and prints `signoff/pending`. It fails when `make test` fails or when no sign-off verdict is printed. After a change of the design point, `make views` copies the rebuilt LEF views into `lef/`, where `signoff` expects them to equal the built ones.
 
 ## Tools
 
@@ -23,6 +23,8 @@ Two commands do all of the set-up, including a Python environment under `build/v
 | KLayout (Python module `klayout`) | layouts, drawn with `klayout.db` |
 | Magic and Netgen | extraction and comparison inside `signoff` |
 | IHP SG13G2 under `PDK_ROOT` | models, symbols, layout rules and rule decks |
+| `pdftotext` (poppler-utils) | reads the kit's layout rules document, against which a test holds `kelbit/layout/rules.py` |
+| `patch` | plants the faults of `tests/faults/` in copies of the project |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | installed into `build/venv` by `make` |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which names what is not built or not met yet.
@@ -37,7 +39,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `design/` | the committed design point and its report |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lef/` | committed LEF views, compared with the built ones by `signoff` |
-| `tests/` | unit tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` planted by `signoff` |
+| `tests/` | unit tests, their inputs in `cases/`, and in `faults/` the patches that `signoff` plants as faults |
 | `doc/` | the design review table |
 
-Built files go to `build/`, which is not committed.
+Built files go to `build/`, which is not committed. `make clean` removes all of them but the Python environment, and `make distclean` removes `build/` whole.

@@ -7,7 +7,7 @@ The design point is `design/bitcell.json`, written by `python -m kelbit.cell fir
 | pd1, pd2 | 0.45 | 0.13 | 3.46 |
 | pg1, pg2 | 0.30 | 0.13 | 2.31 |
 | pu1, pu2 | 0.30 | 0.13 | 2.31 |
-| dcap (in bitcell_tap) | 0.30 | 0.30 | 1.00 |
+| dcap (in bitcell_tap) | 0.46 | 0.30 | 1.53 |
 
 ## Derivation
 
@@ -55,9 +55,11 @@ The cell is 1.02 um along the bit line by 4.02 um across it, 4.1004 um2, against
 
 The 3.5 um2 stretch row is missed. The plan's budget of about 3.09 um across the word line assumes that the cross-couple needs no room between the two pull-up stripes. Without a shared (butted) contact, which the kit does not allow (Cnt.a fixes the contact size, and Cnt.e keeps a poly contact 0.14 um off Activ), each gate of the cross-couple needs a poly contact in that gap. The gap of 0.72 um is then set on Metal1, where the strap from that contact passes the pull-up supply pad of the shared contact row. The 0.15 um of extra pull-down width adds 0.30 um more.
 
+The tap, `bitcell_tap`, is 1.60 um wide and as high as the cell. It holds the n-well tie between the two VDD lines, the substrate ties of the VSS lines and a decoupling nmos with its gate on VDD and its source and drain on VSS. The decoupling device sits above the n-well and takes all of the room there. Its Activ starts NW.d above the n-well and ends one Gat.c end cap and half a Gat.b space below the tap's top edge, so its width follows the cell height and comes to the pull-down width plus 0.01 um (0.46 um at the design point). Its length is 0.30 um. The function `kelbit.layout.tap.decap` gives W and L from the design point, and both the layout generator and `xschem/set_sizes.py` take them from it, so that LVS of the tap compares equal sizes at any design point. `tests/test_layout.py` draws bitcell and tap for pull-down widths from 0.30 to 0.60 um and for every point of the attempts table below.
+
 ## The pd_equals_pg fault
 
-The planted fault sets the pull-down width to the access width, 0.30 um. After extraction the cell still gives 162.542 mV read SNM at fs and 125 C (`signoff run signoff/bitcell.toml`, the fault's own run), above the 120 mV row, so the fault is missed and stays listed as `bitcell:faults:pd_equals_pg`. Four design points were tried, each with its fault, on the schematic with `python -m kelbit.corners --sizes ...`. The figures are read SNM at fs and 125 C and the cell area that `kelbit.layout.build.bounding_box` gives.
+The planted fault (`tests/faults/pd_equals_pg.patch`) gives the pull-down the access device's W and L inside `kelbit.cell.load_design_point`, the one loader of the design point, so the schematics, the layout and the tap all take the fault at any design point. At the design point the pull-down becomes 0.30/0.13 um and the cell 3.72 um high. After extraction the cell still gives 162.542 mV read SNM at fs and 125 C, above the 120 mV row (the pd_equals_pg run of the faults check in `signoff run signoff/bitcell.toml`, 2026-12-24, with the design point of this file). The fault is missed and stays listed as `bitcell:faults:pd_equals_pg`. Four other design points were tried, each with its fault, on the schematic with `python -m kelbit.corners --sizes ...`. The figures are read SNM at fs and 125 C and the cell area that `kelbit.layout.build.bounding_box` gives.
 
 | Attempt | --sizes | Read SNM (mV) | Read SNM with the fault (mV) | Area (um2) | Outcome |
 |---|---|---|---|---|---|
@@ -68,3 +70,5 @@ The planted fault sets the pull-down width to the access width, 0.30 um. After e
 | 4, both, strong | pd=0.60/0.18,pu=0.30/0.26 and pd=0.30/0.18,pu=0.30/0.26 | 151.8 | 108.3 | 5.5296 | caught, area row broken |
 
 Only attempt 4 catches the fault, and it breaks the 5.0 um2 row and gives up 37 mV of read SNM, so the design point is kept.
+
+Bitcell and tap were also drawn at each of the eight sizings of this table and at pull-down widths of 0.30, 0.35, 0.40, 0.50, 0.55 and 0.60 um (L 0.13 um), each in a copy of the project, and `signoff run signoff/bitcell.toml --only drc,lvs,pex,lef` passed at all fourteen. That run is not part of CI, where signoff draws only the design point and its planted faults.
