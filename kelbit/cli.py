@@ -1,11 +1,15 @@
+import importlib
 import sys
 
 PENDING = {
-    "size": "kelbit:size",
-    "butterfly": "kelbit:butterfly",
-    "mc": "kelbit:mc",
     "rtn": "kelbit:rtn:*",
     "dac": "kelbit:dac",
+}
+BUILT = {
+    "size": ("kelbit.size", "main"),
+    "butterfly": ("kelbit.butterfly", "command"),
+    "mc": ("kelbit.mc", "main"),
+    "layout": ("kelbit.layout.build", "main"),
 }
 USAGE = "usage: kelbit {size,butterfly,mc,rtn,dac,layout} ..."
 
@@ -16,9 +20,9 @@ def main(argv=None):
         print(USAGE)
         return 0 if argv else 2
     command, rest = argv[0], argv[1:]
-    if command == "layout":
-        from .layout.build import main as layout
-        return layout(rest)
+    if command in BUILT:
+        module, function = BUILT[command]
+        return getattr(importlib.import_module(module), function)(rest)
     if command in PENDING:
         print(f"kelbit {command} is not built yet; see {PENDING[command]} in signoff/pending", file=sys.stderr)
         return 2

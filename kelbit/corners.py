@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 from . import spice
+from .cell import devices, load_design_point
+from .netlist import NetlistError, build_point
 
 BENCHES = {
     "snm": ("benches/snm.sp", "python3 -m kelbit.butterfly post", ["read_snm_mv", "hold_snm_mv", "read_margin_q0_mv", "read_margin_q1_mv"]),
@@ -15,16 +17,6 @@ BENCHES = {
     "iread": ("benches/iread.sp", None, ["read_current_ua"]),
 }
 COLUMNS = [figure for _, _, figures in BENCHES.values() for figure in figures]
-
-
-def resized(text, sizes):
-    """The netlist with each device group's w and l replaced, for sizes like {"pd": (0.60, 0.18)}."""
-    for device, (width, length) in sizes.items():
-        pattern = re.compile(rf"^(X{device}\d+\s.*?)\bw=\S+\s+l=\S+", re.M | re.I)
-        text, count = pattern.subn(lambda match: f"{match[1]}w={width:g}u l={length:g}u", text)
-        if count == 0:
-            raise ValueError(f"the netlist has no device {device}1, {device}2, ... to resize")
-    return text
 
 
 def parse_sizes(text):
@@ -64,14 +56,23 @@ def points(supplies):
     return found
 
 
-def table(netlist, supplies, folder, workers):
-    chosen = points(supplies)
-    jobs = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        for point in chosen:
-            for bench in BENCHES:
-                place = Path(folder) / f"{point.name}_{point.vdd:g}V" / bench
-                jobs[point, bench] = pool.submit(one, bench, netlist, point, place)
+def workers():
+    """A process pool's size: every core that the machine has free, at least one."""
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cores = os.cpu_count() or 1
+    busy = int(os.getloadavg()[0] + 0.5)
+    return max(1, cores - busy)
+
+
+def submit(pool, netlist, chosen, folder):
+    return {(point, bench): pool.submit(one, bench, netlist, point, Path(folder) / f"{point.name}_{point.vdd:g}V" / bench)
+            for point in chosen for bench in BENCHES}
+
+
+def collect(jobs, chosen):
+    """(point, figures) for each point, raising the first failure among its runs."""
     rows = []
     for point in chosen:
         found = {}
@@ -79,6 +80,14 @@ def table(netlist, supplies, folder, workers):
             found |= jobs[point, bench].result()
         rows.append((point, found))
     return rows
+
+
+def table(netlist, supplies, folder, workers, pool=None):
+    chosen = points(supplies)
+    if pool is not None:
+        return collect(submit(pool, netlist, chosen, folder), chosen)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return collect(submit(pool, netlist, chosen, folder), chosen)
 
 
 def markdown(rows, command):
@@ -96,8 +105,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/netlist/bitcell.spice")
     parser.add_argument("--supply", default="", help="more supply voltages to run at every corner, such as 1.08,1.32")
     parser.add_argument("--folder", default="build/corners")
-    parser.add_argument("--sizes", default="", help="devices resized in a copy of the netlist, such as pd=0.60/0.18,pu=0.30/0.18 (W/L in um)")
-    parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--design", default="design/bitcell.json", help="the design point that --sizes changes")
+    parser.add_argument("--sizes", default="", help="devices resized from --design and netlisted anew, such as pd=0.60/0.18,pu=0.30/0.18 (W/L in um)")
+    parser.add_argument("--workers", type=int, default=workers())
     arguments = parser.parse_args(argv)
     netlist = arguments.netlist
     try:
@@ -105,14 +115,17 @@ def main(argv=None):
         spice.require_empty(arguments.folder)
         sizes = parse_sizes(arguments.sizes)
         if sizes:
-            Path(arguments.folder).mkdir(parents=True, exist_ok=True)
-            netlist = Path(arguments.folder) / "resized.spice"
-            netlist.write_text(resized(Path(arguments.netlist).read_text(), sizes))
+            point = load_design_point(arguments.design)
+            for device, (width, length) in sizes.items():
+                if device not in devices:
+                    raise ValueError(f"{device} is not a device of the design point ({', '.join(devices)})")
+                point[device] = {"w": width, "l": length}
+            netlist = build_point(point, Path(arguments.folder) / "resized")
         rows = table(netlist, supplies, arguments.folder, arguments.workers)
-    except (spice.SpiceError, KeyError, ValueError, OSError) as error:
+    except (spice.SpiceError, NetlistError, KeyError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    command = "python -m kelbit.corners --netlist " + arguments.netlist + (f" --supply {arguments.supply}" if supplies else "") + (f" --sizes {arguments.sizes}" if sizes else "")
+    command = "python -m kelbit.corners --netlist " + arguments.netlist + (f" --supply {arguments.supply}" if supplies else "") + (f" --design {arguments.design} --sizes {arguments.sizes}" if sizes else "")
     sys.stdout.write(markdown(rows, command))
     return 0
 

@@ -3,6 +3,7 @@ import dataclasses
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -178,6 +179,18 @@ def require_empty(folder):
     folder = Path(folder)
     if folder.exists() and (not folder.is_dir() or any(folder.iterdir())):
         raise SpiceError(f"{folder} already holds files; give an absent or empty folder, so that no old result is read")
+
+
+def fresh(folder, command):
+    """An empty output folder for a command: one that the same command wrote before is emptied, any other that holds files is refused."""
+    folder = Path(folder)
+    marker = folder / ".made_by"
+    if folder.is_dir() and marker.is_file() and marker.read_text().strip() == command:
+        shutil.rmtree(folder)
+    require_empty(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    marker.write_text(command + "\n")
+    return folder
 
 
 def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, may_fail=()):

@@ -29,7 +29,7 @@ def test_help_prints_the_usage(capsys, flag):
 
 def test_usage_names_every_command():
     listed = re.fullmatch(r"usage: kelbit \{([a-z0-9,]+)\} \.\.\.", cli.USAGE).group(1).split(",")
-    assert sorted(listed) == sorted([*cli.PENDING, "layout"])
+    assert sorted(listed) == sorted([*cli.PENDING, *cli.BUILT])
 
 
 def test_unknown_command_exits_with_the_usage(capsys):
@@ -82,9 +82,9 @@ def test_module_exits_with_the_code_of_main(tmp_path):
     done = kelbit()
     assert (done.returncode, done.stdout.strip()) == (2, cli.USAGE)
 
-    done = kelbit("mc")
+    done = kelbit("rtn")
     assert done.returncode == 2
-    assert "see kelbit:mc in signoff/pending" in done.stderr
+    assert "see kelbit:rtn:* in signoff/pending" in done.stderr
 
     absent = tmp_path / "absent.json"
     done = kelbit("layout", str(absent), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"))

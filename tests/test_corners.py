@@ -6,26 +6,6 @@ from kelbit import corners, spice
 
 STAND_IN = Path(__file__).resolve().parent / "cases" / "bitcell_stand_in.spice"
 
-NETLIST = """.subckt bitcell BL BLB WL VDD VSS
-Xpg1 BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xpd1 q qb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-Xpd2 qb q VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-.ends
-"""
-
-
-def test_resized_changes_only_the_named_group():
-    text = corners.resized(NETLIST, {"pd": (0.60, 0.18)})
-    assert "Xpd1 q qb VSS VSS sg13_lv_nmos w=0.6u l=0.18u" in text
-    assert "Xpd2 qb q VSS VSS sg13_lv_nmos w=0.6u l=0.18u" in text
-    assert "Xpg1 BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u" in text
-
-
-def test_resized_fails_on_a_device_it_lacks():
-    with pytest.raises(ValueError, match="no device pu1"):
-        corners.resized(NETLIST, {"pu": (0.30, 0.13)})
-
-
 @pytest.mark.parametrize("text", ["pd", "pd=0.3", "pd=0.3/", "pd=a/b", "pd:0.3/0.13"])
 def test_garbled_sizes_fail(text):
     with pytest.raises(ValueError):
@@ -82,3 +62,15 @@ def test_folder_with_files_is_refused(tmp_path, capsys):
 def test_garbled_supply_fails(tmp_path, capsys):
     assert corners.main(["--netlist", str(tmp_path / "absent.spice"), "--supply", "1.08,1.3x", "--folder", str(tmp_path / "runs"), "--workers", "1"]) == 1
     assert "'1.3x'" in capsys.readouterr().err
+
+
+def test_sizes_of_an_unknown_device_fail(tmp_path, capsys):
+    assert corners.main(["--sizes", "pq=0.30/0.13", "--folder", str(tmp_path / "runs"), "--workers", "1"]) == 1
+    assert "pq is not a device of the design point" in capsys.readouterr().err
+
+
+def test_sizes_are_netlisted_through_the_schematic(tmp_path):
+    from kelbit import netlist
+    made = netlist.build_point({"pd": {"w": 0.6, "l": 0.18}, "pg": {"w": 0.3, "l": 0.13}, "pu": {"w": 0.3, "l": 0.13}}, tmp_path)
+    text = made.read_text()
+    assert text.count("w=0.6u l=0.18u") == 2 and text.count("w=0.3u l=0.13u") == 4
