@@ -1,8 +1,11 @@
 PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 
-.PHONY: all venv netlists layout views signoff test unit corners clean distclean
-all: netlists layout corners
+.PHONY: all venv netlists layout views signoff test unit corners butterfly mc size size-bench clean distclean
+KELBIT := build/venv/bin/kelbit
+
+# the user's flow on the committed design point, as far as it is built
+all: netlists layout corners butterfly mc
 
 include xschem/netlist.mk
 
@@ -27,6 +30,25 @@ build/reports/bitcell_corners.md: build/netlist/bitcell.spice signoff/bitcell.li
 	$(PYTHON) -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32 > $@.tmp
 	mv $@.tmp $@
 	cat $@
+
+# the read butterfly of the committed design point at tt, with each lobe's square and signed margin
+butterfly: build/butterfly/read_butterfly.png
+build/butterfly/read_butterfly.png: design/bitcell.json benches/snm.sp kelbit/butterfly.py kelbit/netlist.py kelbit/spice.py $(VENV)
+	$(KELBIT) butterfly design/bitcell.json --mode read --signed
+
+# 40 mismatch samples of the committed design point at each of the five corners, seeds 11 to 50
+mc: build/mc/summary.json
+build/mc/summary.json: design/bitcell.json benches/snm.sp kelbit/mc.py kelbit/netlist.py kelbit/spice.py kelbit/butterfly.py $(VENV)
+	$(KELBIT) mc design/bitcell.json --runs 40 --seed 11
+
+# the sizer's search, some 20 minutes on eight cores; it writes build/cell.json, which is committed
+# as design/bitcell.json only after signoff passes with it
+size: $(VENV)
+	$(KELBIT) size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area
+
+# a benchmark, not a test: the trials that the sizer needs on a 36-point grid scanned exhaustively
+size-bench: $(VENV)
+	$(PYTHON) -m kelbit.size_bench
 
 # the committed LEF views, which signoff compares with the built ones
 views: layout

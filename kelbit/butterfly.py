@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "snm.sp"
+COMMAND = "kelbit butterfly"
 ROOT2 = math.sqrt(2.0)
 MODES = ("hold", "read")
 SHORTEST = 50
@@ -25,6 +28,12 @@ class Lobes:
     margin_q0: float
     margin_q1: float
     step: float
+    # (q, qb) of each square's centre, None when no square fits, and the two ends of each
+    # lobe's greatest separation, on the qb against q curve first
+    centre_q0: tuple = None
+    centre_q1: tuple = None
+    separation_q0: tuple = None
+    separation_q1: tuple = None
 
     @property
     def square(self):
@@ -78,7 +87,7 @@ def nested(grid, upper, lower, centres):
     count = len(grid)
     index = np.flatnonzero(centres)
     roof, floor = upper[index].copy(), lower[index].copy()
-    best = 0.0
+    best, centre = 0.0, None
     for reach in range(count):
         if reach:
             left, right = index - reach, index + reach
@@ -92,9 +101,12 @@ def nested(grid, upper, lower, centres):
         fits = room >= reach * step
         if not np.any(fits):
             break
-        best = max(best, float(np.minimum(room[fits], (reach + 1) * step).max()))
+        sizes = np.where(fits, np.minimum(room, (reach + 1) * step), -1.0)
+        widest = int(np.argmax(sizes))
+        if sizes[widest] > best:
+            best, centre = float(sizes[widest]), plane(grid[index[widest]], (roof[widest] + floor[widest]) / 2)
         index, roof, floor = index[fits], roof[fits], floor[fits]
-    return best * ROOT2
+    return best * ROOT2, centre
 
 
 def lobes(q_forced, qb_read, qb_forced, q_read, step=None):
@@ -126,20 +138,151 @@ def lobes(q_forced, qb_read, qb_forced, q_read, step=None):
 
     if step is None:
         step = float(np.median(np.diff(q_forced)))
-    return Lobes(square_q0=nested(grid, upper, lower, side_q0), square_q1=nested(grid, lower, upper, side_q1),
-                 margin_q0=float(gap[side_q0].max() / ROOT2), margin_q1=float((-gap[side_q1]).max() / ROOT2), step=step)
+    square_q0, centre_q0 = nested(grid, upper, lower, side_q0)
+    square_q1, centre_q1 = nested(grid, lower, upper, side_q1)
+    widest_q0 = np.flatnonzero(side_q0)[np.argmax(gap[side_q0])]
+    widest_q1 = np.flatnonzero(side_q1)[np.argmax(-gap[side_q1])]
+    return Lobes(square_q0=square_q0, square_q1=square_q1,
+                 margin_q0=float(gap[side_q0].max() / ROOT2), margin_q1=float((-gap[side_q1]).max() / ROOT2), step=step,
+                 centre_q0=centre_q0, centre_q1=centre_q1,
+                 separation_q0=(plane(grid[widest_q0], upper[widest_q0]), plane(grid[widest_q0], lower[widest_q0])),
+                 separation_q1=(plane(grid[widest_q1], upper[widest_q1]), plane(grid[widest_q1], lower[widest_q1])))
+
+
+def plane(u, v):
+    return float(u + v) / ROOT2, float(v - u) / ROOT2
+
+
+def mode_curves(folder, mode, vdd):
+    q_forced, qb_read, step_q = load_sweep(Path(folder) / sweep_file(mode, "q"), vdd)
+    qb_forced, q_read, step_qb = load_sweep(Path(folder) / sweep_file(mode, "qb"), vdd)
+    return q_forced, qb_read, qb_forced, q_read, max(step_q, step_qb)
 
 
 def mode_lobes(folder, mode, vdd):
-    q_forced, qb_read, step_q = load_sweep(Path(folder) / sweep_file(mode, "q"), vdd)
-    qb_forced, q_read, step_qb = load_sweep(Path(folder) / sweep_file(mode, "qb"), vdd)
-    return lobes(q_forced, qb_read, qb_forced, q_read, max(step_q, step_qb))
+    return lobes(*mode_curves(folder, mode, vdd))
 
 
 def figures(folder, vdd):
     hold, read = (mode_lobes(folder, mode, vdd) for mode in MODES)
     return {"read_snm_mv": 1e3 * read.square, "hold_snm_mv": 1e3 * hold.square,
             "read_margin_q0_mv": 1e3 * read.margin_q0, "read_margin_q1_mv": 1e3 * read.margin_q1}
+
+
+def check_inverts(mode, forced, other, swept, landed, vdd):
+    for level, value, high in (("0 V", landed[0], True), (f"vdd = {vdd:g} V", landed[-1], False)):
+        if (value <= vdd / 2) if high else (value >= vdd / 2):
+            raise ButterflyError(f"{mode} sweep: with {forced} forced to {level}, {other} landed at {value:.3f} V, not {'above' if high else 'below'} "
+                                 f"vdd/2 = {vdd / 2:g} V, so the inverter driving {other} does not invert (swapped ports or a dead inverter?)")
+
+
+def check_states(mode, q_forced, qb_read, qb_forced, q_read, vdd):
+    check_inverts(mode, "q", "qb", q_forced, qb_read, vdd)
+    check_inverts(mode, "qb", "q", qb_forced, q_read, vdd)
+
+
+def write_curves(folder, mode, q_forced, qb_read, qb_forced, q_read):
+    paths = []
+    for forced, columns in (("q", (q_forced, qb_read)), ("qb", (q_read, qb_forced))):
+        path = Path(folder) / f"{mode}_{forced}_forced.csv"
+        np.savetxt(path, np.column_stack(columns), fmt="%.6e", delimiter=",", header="q_v,qb_v", comments="")
+        paths.append(path)
+    return paths
+
+
+def plot(path, title, q_forced, qb_read, qb_forced, q_read, found, signed):
+    # imported here so that the sign-off post keeps to numpy and the standard library
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.patches import Rectangle
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 6.4))
+    axes.plot(q_forced, qb_read, color="C0", label="qb against q, q forced")
+    axes.plot(q_read, qb_forced, color="C1", label="q against qb, qb forced")
+
+    # labels go inside the square, in the corners off the diagonal that the separation runs along
+    for lobe in ("q0", "q1"):
+        side, centre = getattr(found, f"square_{lobe}"), getattr(found, f"centre_{lobe}")
+        if centre is not None:
+            left, bottom = centre[0] - side / 2, centre[1] - side / 2
+            axes.add_patch(Rectangle((left, bottom), side, side, fill=False, color="C2", linewidth=1.5,
+                                     label="nested square" if lobe == "q0" else None))
+            axes.annotate(f"{1e3 * side:.1f} mV", (left + side, bottom), xytext=(-3, 3), textcoords="offset points",
+                          ha="right", va="bottom", color="C2", fontsize=9)
+        if signed:
+            ends = getattr(found, f"separation_{lobe}")
+            axes.plot(*zip(*ends), color="C3", linewidth=1.5, marker="o", markersize=3,
+                      label="greatest separation" if lobe == "q0" else None)
+            anchor = np.mean(ends, axis=0) if centre is None else (left, bottom + side)
+            axes.annotate(f"{1e3 * getattr(found, f'margin_{lobe}'):.1f} mV", anchor, xytext=(3, -3),
+                          textcoords="offset points", ha="left", va="top", color="C3", fontsize=9)
+
+    top = max(np.max(q_forced), np.max(qb_forced), np.max(q_read), np.max(qb_read))
+    axes.set_xlim(-0.02 * top, 1.02 * top)
+    axes.set_ylim(-0.02 * top, 1.02 * top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("q (V)")
+    axes.set_ylabel("qb (V)")
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper right", fontsize=9)
+    figure.savefig(path, dpi=120, bbox_inches="tight")
+    pyplot.close(figure)
+    return path
+
+
+def command(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="the hold or read butterfly of a design point and the squares nested in its lobes")
+    parser.add_argument("cell", help="design point, such as build/cell.json")
+    parser.add_argument("--mode", choices=MODES, required=True)
+    parser.add_argument("--signed", action="store_true", help="also give each lobe's signed margin, negative when the lobe has vanished")
+    parser.add_argument("--corner", default="tt", help="a corner of the limits (default tt)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default the corner's)")
+    parser.add_argument("-o", "--folder", default="build/butterfly", help="output folder (default build/butterfly)")
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+
+    from . import netlist, spice
+    from .cell import DesignPointError, load_design_point
+
+    mode = arguments.mode
+    try:
+        names = [one.name for one in spice.corners()]
+        if arguments.corner not in names:
+            raise ButterflyError(f"no corner {arguments.corner!r} in {spice.LIMITS}, which has {', '.join(names)}")
+        point = spice.corner(arguments.corner)
+        if arguments.vdd is not None:
+            if not (math.isfinite(arguments.vdd) and arguments.vdd > 0):
+                raise ButterflyError(f"--vdd must be a positive number of volts, not {arguments.vdd:g}")
+            point = dataclasses.replace(point, vdd=arguments.vdd)
+        load_design_point(arguments.cell)
+
+        folder = spice.fresh(arguments.folder, COMMAND)
+        cell_netlist = netlist.build(arguments.cell, folder)
+        done = spice.run(DECK, cell_netlist, point, folder=folder / "run")
+
+        *curves, step = mode_curves(done.folder, mode, point.vdd)
+        check_states(mode, *curves, point.vdd)
+        found = lobes(*curves, step)
+        written = write_curves(folder, mode, *curves)
+        title = f"{mode} butterfly, {point.name}, vdd {point.vdd:g} V, {point.temp:g} C"
+        written.append(plot(folder / f"{mode}_butterfly.png", title, *curves, found, arguments.signed))
+    except (ButterflyError, DesignPointError, netlist.NetlistError, spice.SpiceError, OSError) as error:
+        print(f"error: {COMMAND}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{arguments.cell}: {mode} butterfly at {point.name}, vdd {point.vdd:g} V, {point.temp:g} C")
+    shown = {"square_q0_mv": found.square_q0, "square_q1_mv": found.square_q1}
+    if arguments.signed:
+        shown |= {"margin_q0_mv": found.margin_q0, "margin_q1_mv": found.margin_q1}
+    shown[f"{mode}_snm_mv"] = found.square
+    for name, value in shown.items():
+        print(f"{name} = {1e3 * value:.3f}")
+    print("wrote " + ", ".join(map(str, written)))
+    return 0
 
 
 def main(argv=None):

@@ -237,7 +237,8 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
 
 
 def post(command, run, corner, seed=None):
-    environment = os.environ | {"SIGNOFF_DIR": str(run.folder), "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
+    # one thread a post as a run: numpy's thread pool would take every core
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "SIGNOFF_DIR": str(run.folder), "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
                                 "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_SEED": "" if seed is None else str(seed)}
     done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment, capture_output=True,
                           text=True, timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)

@@ -24,6 +24,14 @@ def bounding_box(point):
     return g.width, g.height
 
 
+def drawn_area(point):
+    """The bitcell's area in um2 for a design point, after drawing both cells' shapes in memory; ValueError names what the generator refuses."""
+    g = bitcell.from_design(point)
+    bitcell.whole(g)
+    tap.shapes(g, tap.decap(point))
+    return round(g.width * g.height, 6)
+
+
 def write(point, g, gds_folder, lef_folder):
     gds_folder, lef_folder = Path(gds_folder), Path(lef_folder)
     gds_folder.mkdir(parents=True, exist_ok=True)

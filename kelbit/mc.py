@@ -1,0 +1,255 @@
+import argparse
+import concurrent.futures
+import csv
+import dataclasses
+import json
+import math
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, spice
+from .butterfly import FIGURES
+from .cell import load_design_point
+from .netlist import NetlistError, build
+
+COMMAND = "kelbit mc"
+DECK = spice.ROOT / "benches" / "snm.sp"
+POST = "python3 -m kelbit.butterfly post"
+SIGMAS = 4
+COLUMNS = ("corner", "process", "vdd", "temp", "seed", "status", *FIGURES, "reason")
+MARGINS = {"margin_q0": "read_margin_q0_mv", "margin_q1": "read_margin_q1_mv"}
+
+
+@dataclasses.dataclass
+class Sample:
+    point: spice.Corner
+    seed: int
+    figures: dict
+    reason: str = ""
+
+    @property
+    def status(self):
+        return "failed" if self.reason else "ok"
+
+
+def label(point):
+    return f"{point.name}_{point.vdd:g}V"
+
+
+def points(names, supplies=()):
+    """The named corners in the given order, each at its own supply and then at every one of supplies."""
+    known = [corner.name for corner in spice.corners()]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"no corner {', '.join(map(repr, unknown))} in {spice.LIMITS.name}, whose corners are {', '.join(known)}")
+    every = corners.points(supplies)
+    return [point for name in dict.fromkeys(names) for point in every if point.name == name]
+
+
+def one(netlist, point, seed, folder):
+    """One mismatch sample of the snm bench, or a failed one with its reason."""
+    try:
+        done = spice.run(DECK, netlist, point, folder=folder, seed=seed, mismatch=True)
+        printed = spice.post(POST, done, point, seed)
+    except (spice.SpiceError, subprocess.SubprocessError, OSError) as error:
+        return Sample(point, seed, {}, str(error))
+    missing = [name for name in FIGURES if not math.isfinite(printed.get(name, math.nan))]
+    if missing:
+        return Sample(point, seed, {}, f"the snm post printed no finite {', '.join(missing)} (see {folder})")
+    return Sample(point, seed, {name: printed[name] for name in FIGURES})
+
+
+def samples(netlist, points, runs, seed, folder, pool):
+    """The samples of seeds seed to seed + runs - 1 at every point, run on pool in folders under folder/runs."""
+    jobs = [pool.submit(one, netlist, point, number, Path(folder) / "runs" / label(point) / f"seed_{number}")
+            for point in points for number in range(seed, seed + runs)]
+    return [job.result() for job in jobs]
+
+
+def statistics(values):
+    values = np.asarray(values, dtype=float)
+    return {"mean": float(values.mean()) if len(values) else None,
+            "sigma": float(values.std(ddof=1)) if len(values) > 1 else None}
+
+
+def groups(samples):
+    found = {}
+    for sample in samples:
+        found.setdefault(sample.point, []).append(sample)
+    return found
+
+
+def summary(samples):
+    """For each point in order of appearance, its counts and the statistics over the samples that ran."""
+    entries = []
+    for point, group in groups(samples).items():
+        ran = [sample for sample in group if not sample.reason]
+        snm = statistics([sample.figures["read_snm_mv"] for sample in ran])
+        least = min(ran, key=lambda sample: sample.figures["read_snm_mv"], default=None)
+        spread = None if snm["sigma"] is None else snm["mean"] - SIGMAS * snm["sigma"]
+        entries.append({
+            "corner": point.name, "process": point.process, "vdd": point.vdd, "vcell": point.vdd, "vwl": point.vdd,
+            "temp": point.temp, "seed": min(sample.seed for sample in group), "runs": len(group),
+            "samples": len(ran), "failed": len(group) - len(ran),
+            "read_snm": snm | {f"mean_minus_{SIGMAS}sigma": spread,
+                               "least": None if least is None else least.figures["read_snm_mv"],
+                               "least_seed": None if least is None else least.seed},
+            **{key: statistics([sample.figures[figure] for sample in ran]) for key, figure in MARGINS.items()},
+            "failures": [{"seed": sample.seed, "reason": sample.reason} for sample in group if sample.reason],
+        })
+    return entries
+
+
+def plot(group, path):
+    from matplotlib.figure import Figure
+    from scipy import stats
+
+    point = group[0].point
+    values = np.array([sample.figures["read_snm_mv"] for sample in group if not sample.reason])
+    mean, sigma = values.mean(), values.std(ddof=1)
+    figure = Figure(figsize=(10, 4.2))
+    histogram, quantiles = figure.subplots(1, 2)
+
+    histogram.hist(values, bins="auto", density=True, color="tab:blue", alpha=0.6, edgecolor="white")
+    if sigma > 0:
+        grid = np.linspace(min(values.min(), mean - SIGMAS * sigma), max(values.max(), mean + SIGMAS * sigma), 300)
+        histogram.plot(grid, stats.norm.pdf(grid, mean, sigma), color="tab:red", label=f"normal fit, {mean:.1f} mV, sigma {sigma:.2f} mV")
+        histogram.axvline(mean - SIGMAS * sigma, color="tab:red", linestyle="--", label=f"mean - {SIGMAS} sigma, {mean - SIGMAS * sigma:.1f} mV")
+        histogram.legend(fontsize="small")
+    histogram.set_xlabel("read snm (mV)")
+    histogram.set_ylabel("density")
+    histogram.set_title("histogram")
+
+    stats.probplot(values, dist="norm", plot=quantiles)
+    quantiles.set_title("normal qq plot")
+    quantiles.set_xlabel("normal quantile")
+    quantiles.set_ylabel("read snm (mV)")
+
+    figure.suptitle(f"{point.name}, {point.vdd:g} V, {point.temp:g} C, {len(values)} samples")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def number(value, digits=1):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def markdown(entries, command):
+    lines = [f"Made by `{command}`.", "",
+             f"| corner | process | vdd (V) | temp (C) | samples | failed | read snm mean (mV) | sigma (mV) | mean - {SIGMAS} sigma (mV) "
+             "| least (mV) | least seed | margin q0 mean (mV) | sigma (mV) | margin q1 mean (mV) | sigma (mV) |",
+             "|---" * 15 + "|"]
+    for entry in entries:
+        snm, low, high = entry["read_snm"], entry["margin_q0"], entry["margin_q1"]
+        cells = [entry["corner"], entry["process"], f"{entry['vdd']:g}", f"{entry['temp']:g}", str(entry["samples"]), str(entry["failed"]),
+                 number(snm["mean"]), number(snm["sigma"], 2), number(snm[f"mean_minus_{SIGMAS}sigma"]), number(snm["least"]),
+                 "-" if snm["least_seed"] is None else str(snm["least_seed"]),
+                 number(low["mean"]), number(low["sigma"], 2), number(high["mean"]), number(high["sigma"], 2)]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "The read SNM is the smaller lobe's nested square and each margin is the signed margin of its lobe, q0 being the lobe "
+              "that holds q at 0. The word line and the cell supply are at vdd. The statistics are over the samples that ran, "
+              "with sigma over n - 1."]
+    failures = [(entry, failure) for entry in entries for failure in entry["failures"]]
+    if failures:
+        lines += ["", "## Failed samples", ""]
+        lines += [f"- {entry['corner']} at {entry['vdd']:g} V, seed {failure['seed']}: {failure['reason']}" for entry, failure in failures]
+    return "\n".join(lines) + "\n"
+
+
+def table(entries):
+    rows = [("corner", "vdd", "samples", "failed", "mean", "sigma", f"mean-{SIGMAS}sigma", "least", "seed")]
+    for entry in entries:
+        snm = entry["read_snm"]
+        rows.append((entry["corner"], f"{entry['vdd']:g}", str(entry["samples"]), str(entry["failed"]), number(snm["mean"]),
+                     number(snm["sigma"], 2), number(snm[f"mean_minus_{SIGMAS}sigma"]), number(snm["least"]),
+                     "-" if snm["least_seed"] is None else str(snm["least_seed"])))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "read snm (mV)\n" + "\n".join(lines) + "\n"
+
+
+def write(folder, found, entries, command):
+    with open(folder / "samples.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for sample in found:
+            point = sample.point
+            writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}", sample.seed, sample.status,
+                             *(f"{sample.figures[name]:.3f}" if name in sample.figures else "" for name in FIGURES), sample.reason])
+    (folder / "summary.json").write_text(json.dumps({"command": command, "points": entries}, indent=2) + "\n")
+    (folder / "summary.md").write_text(markdown(entries, command))
+
+    for point, group in groups(found).items():
+        if sum(not sample.reason for sample in group) < 2:
+            print(f"{COMMAND}: no plot at {point.name} {point.vdd:g} V, since fewer than two samples ran", file=sys.stderr)
+            continue
+        plot(group, folder / f"{label(point)}.png")
+
+
+def supplies(text):
+    found = []
+    for part in filter(None, (piece.strip() for piece in text.split(","))):
+        try:
+            value = float(part)
+        except ValueError:
+            raise ValueError(f"--supply {text!r}: {part!r} is not a voltage, such as 1.08") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"--supply {text!r}: {part!r} is not a positive voltage")
+        found.append(value)
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog=COMMAND, description="fixed-seed mismatch Monte Carlo of the read and hold SNM of a design point")
+    parser.add_argument("cell", help="the design point, such as build/cell.json")
+    parser.add_argument("--runs", type=int, required=True, help="samples at each corner and supply, at least 2")
+    parser.add_argument("--seed", type=int, required=True, help="the first seed, the samples taking seed to seed + runs - 1")
+    parser.add_argument("--corners", default=",".join(corner.name for corner in spice.corners()), help="corners of the limits, such as tt,ss")
+    parser.add_argument("--supply", default="", help="more supply voltages run at every corner, such as 1.08,1.32")
+    parser.add_argument("-o", "--folder", default="build/mc")
+    parser.add_argument("--workers", type=int, default=corners.workers())
+    arguments = parser.parse_args(argv)
+    command = " ".join([COMMAND, shlex.join(argv)])
+
+    try:
+        if arguments.runs < 2:
+            raise ValueError(f"--runs {arguments.runs}: at least 2 samples are needed for a sigma")
+        if arguments.seed < 0:
+            raise ValueError(f"--seed {arguments.seed}: a seed must not be negative")
+        if arguments.workers < 1:
+            raise ValueError(f"--workers {arguments.workers}: at least 1 worker is needed")
+        names = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+        if not names:
+            raise ValueError("--corners names no corner")
+        chosen = points(names, supplies(arguments.supply))
+        load_design_point(arguments.cell)
+        folder = spice.fresh(arguments.folder, COMMAND)
+        netlist = build(arguments.cell, folder)
+    except (ValueError, spice.SpiceError, NetlistError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+
+    count = min(arguments.workers, len(chosen) * arguments.runs)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=count) as pool:
+        found = samples(netlist, chosen, arguments.runs, arguments.seed, folder, pool)
+    entries = summary(found)
+    write(folder, found, entries, command)
+
+    for sample in found:
+        if sample.reason:
+            print(f"{COMMAND}: {sample.point.name} at {sample.point.vdd:g} V, seed {sample.seed} failed: {sample.reason}", file=sys.stderr)
+    for entry in entries:
+        if entry["failed"]:
+            print(f"{COMMAND}: {entry['failed']} of {entry['runs']} samples failed at {entry['corner']} {entry['vdd']:g} V", file=sys.stderr)
+    sys.stdout.write(table(entries))
+    print(f"written to {folder}")
+    return 1 if any(entry["failed"] for entry in entries) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kelbit import netlist, sensitivity, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "bitcell.json"
+
+CELL = """.subckt bitcell BL BLB WL VDD VSS
+*.PININFO BL:B BLB:B WL:I VDD:B VSS:B
+Xpg1 BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpu1 q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+Xpd1 q qb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+Xpu2 qb q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+Xpd2 qb q VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+Xpg2 BLB WL qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends
+"""
+GATES = {"pg1": "WL", "pu1": "qb", "pd1": "qb", "pu2": "q", "pd2": "q", "pg2": "WL"}
+
+
+def test_each_device_gets_one_gate_source():
+    text = sensitivity.gate_sources(CELL)
+    for name, gate in GATES.items():
+        sources = re.findall(rf"^Vdv_{name} (\S+) (\S+) \{{dv_{name}\}}$", text, re.M)
+        assert len(sources) == 1
+        inner = f"dv_gate_{name}"
+
+        # the nmos gate is dv below its net and the pmos gate dv above it, so either is weakened
+        assert sources[0] == ((inner, gate) if name.startswith("pu") else (gate, inner))
+        assert re.search(rf"^X{name} \S+ {inner} ", text, re.M)
+        assert f".param dv_{name}=0" in text
+
+
+def test_a_missing_device_is_refused():
+    with pytest.raises(sensitivity.SensitivityError, match="no line for Xpd2"):
+        sensitivity.gate_sources(re.sub(r"(?m)^Xpd2 .*\n", "", CELL))
+
+
+def test_sizes_come_from_the_netlist():
+    found = {device.name: device for device in sensitivity.devices(CELL)}
+    assert (found["pd1"].kind, found["pd1"].w, found["pd1"].l) == ("nmos", 0.45, 0.13)
+    assert found["pu2"].kind == "pmos"
+
+
+def test_kit_coefficients_and_sigma():
+    assert sensitivity.coefficients() == {"nmos": 0.0039, "pmos": 0.0022}
+    assert sensitivity.sigma_vth(0.0039, 0.45, 0.13) == pytest.approx(0.0039 / math.sqrt(0.0585))
+    assert 1e3 * sensitivity.sigma_vth(0.0039, 0.45, 0.13) == pytest.approx(16.12, abs=0.005)
+
+
+def test_rss_in_either_order():
+    assert sensitivity.rss([3.0, -4.0]) == pytest.approx(5.0)
+    assert sensitivity.rss([-4.0, 3.0]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("text, arguments, message", [
+    ('{"pd": {"w": 0.45', [], "not valid json"),
+    ("design", ["--corner", "hot"], "no corner 'hot'"),
+    ("design", ["--vdd", "0"], "--vdd must be a positive number of volts"),
+])
+def test_refusals(tmp_path, capsys, text, arguments, message):
+    cell = tmp_path / "cell.json"
+    cell.write_text(DESIGN.read_text() if text == "design" else text)
+    assert sensitivity.main([str(cell), "-o", str(tmp_path / "out"), *arguments]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_weaker_pull_down_shrinks_the_lobe_it_holds(tmp_path):
+    shifted = tmp_path / "bitcell_dv.spice"
+    shifted.write_text(sensitivity.gate_sources(netlist.build(DESIGN, tmp_path).read_text()))
+    corner = spice.corner("tt")
+    nominal = sensitivity.read_lobes(shifted, corner, tmp_path / "nominal", {})
+    weaker = sensitivity.read_lobes(shifted, corner, tmp_path / "weaker", {"pd1": 0.02})
+
+    # pd1 holds q low against pg1, and it also sets the trip point that the q1 lobe reads against
+    assert weaker.margin_q0 < nominal.margin_q0 - 0.004
+    assert weaker.margin_q1 > nominal.margin_q1 + 0.004

@@ -8,10 +8,25 @@ Two commands do all of the set-up, including a Python environment under `build/v
 
 | Command | What it does |
 |---|---|
-| `make` | sizes the schematics from the design point, writes their netlists, draws the layouts and LEF views, and tabulates the schematic figures at the five corners in `build/reports/bitcell_corners.md` |
+| `make` | sizes the schematics from the design point, writes their netlists, draws the layouts and LEF views, tabulates the schematic figures at the five corners in `build/reports/bitcell_corners.md`, and runs `kelbit butterfly` and `kelbit mc` on the committed design point |
 | `make test` | runs the unit tests, then `signoff run signoff/bitcell.toml` |
 
 `.ci/run` installs `patch` and `poppler-utils` where they are missing, checks that the tools below are present, calls `make test` and prints `signoff/pending`. It fails when `make test` fails or when no sign-off verdict is printed. After a change of the design point, `make views` copies the rebuilt LEF views into `lef/`, where `signoff` expects them to equal the built ones.
+
+## Commands
+
+The `kelbit` command is installed into `build/venv/bin` by `make`. The user's flow runs in this order:
+
+| Command | State | What it does |
+|---|---|---|
+| `kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area` | works | starts from the ratio equations, then searches with Optuna's TPE sampler (seed 1, 200 trials) for the least drawn area that meets every bench row at the five corners and at 1.08, 1.2 and 1.32 V, checks the read SNM over 40 mismatch samples, and writes `build/cell.json` and `build/reports/size.md`; `make size` runs it |
+| `kelbit butterfly CELL.json --mode hold\|read [--signed] [--corner NAME] [--vdd V]` | works | the hold or read butterfly: each lobe's nested square and, with `--signed`, its signed margin, the two curves as CSV and a plot in `build/butterfly/` |
+| `kelbit mc CELL.json --runs N --seed S [--corners ...]` | works | N mismatch samples of the snm bench at each corner with seeds S to S + N - 1: mean, sigma and mean minus 4 sigma of read SNM and of each lobe's signed margin, the least sample, a CSV row a sample, `summary.json`, a histogram and a normal QQ plot a corner in `build/mc/` |
+| `kelbit rtn ...` | pending | the read-margin loss to random telegraph noise (rows `kelbit:rtn:*` of `signoff/pending`) |
+| `kelbit dac ...` | pending | the 6-bit resistor-string DAC (row `kelbit:dac`) |
+| `kelbit layout CELL.json` | works | draws the bitcell and its tap and writes their GDS and LEF views |
+
+`make size-bench` is a benchmark of the sizer: it scans a 36-point grid with every bench, then counts the trials that the sizer needs on the same grid to reach its least-area feasible point, in `build/reports/size_bench.md`.
 
 ## Tools
 
@@ -25,7 +40,7 @@ Two commands do all of the set-up, including a Python environment under `build/v
 | IHP SG13G2 under `PDK_ROOT` | models, symbols, layout rules and rule decks |
 | `pdftotext` (poppler-utils) | reads the kit's layout rules document, against which a test holds `kelbit/layout/rules.py` |
 | `patch` | plants the faults of `tests/faults/` in copies of the project |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | installed into `build/venv` by `make` |
+| Python 3.11 with numpy, scipy, matplotlib, Optuna, tqdm, pytest | installed into `build/venv` by `make` |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which names what is not built or not met yet.
 
@@ -33,7 +48,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Folder | Contents |
 |---|---|
-| `kelbit/` | the Python package: design point (`cell`), ngspice runs (`spice`), butterfly figures (`butterfly`), layout generator (`layout/`) |
+| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), layout generator (`layout/`), the command (`cli`) |
 | `xschem/` | schematics and symbols of `bitcell` and `bitcell_tap`, and the script that writes the design point into them |
 | `benches/` | ngspice decks run by `signoff` and by kelbit |
 | `design/` | the committed design point and its report |
