@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and two of its findings concern parts that are built now. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and four of its findings concern parts that are built now. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - pd = pg = 0.15/0.13 um gives 141 mV at fs, 125 C on the schematic
      - high
      - The entry stays and is expected to miss. The design is not weakened.
-     - The ``[[fault]]`` pd_equals_pg of the signoff run, planted in ``kelbit.cell.load_design_point``: 162.542 mV read SNM after extraction at fs, 125 C (the fault's run in ``signoff run signoff/bitcell.toml``, 2026-12-24), a miss listed as ``bitcell:faults:pd_equals_pg``. Four other design points were tried with ``python -m kelbit.corners --sizes``. Only one catches the fault, and it breaks the area row (the bitcell design point report, section "The pd_equals_pg fault").
+     - The ``[[fault]]`` pd_equals_pg of the signoff run, planted in ``kelbit.cell.load_design_point``. At the sized design point the pull-down already equals the access device, so the fault changes no size and the read SNM stays 162.542 mV after extraction at fs, 125 C (the fault's run in ``signoff run signoff/bitcell.toml``, 2026-12-24), a miss listed as ``bitcell:faults:pd_equals_pg``. At the previous design point (pull-down 0.45/0.13 um) four other design points were tried with ``python -m kelbit.corners --sizes``. Only one caught the fault, and it broke the area row (the bitcell design point report, section "The pd_equals_pg fault").
    * - 2
      - Full-width Metal1 rails short the shared edge contacts
      - a Metal1 rail along a shared contact row joins BL, VDD and VSS
@@ -38,14 +38,14 @@ First review
      - The area budget did not add up and left out the word-line strap contact
      - the width items summed to 2.86 um against 3.09 um
      - high
-     - The budget was corrected. The drawn cell is 1.02 by 4.02 um, 4.1004 um2; the extra height goes to the cross-couple contacts between the pull-ups (the bitcell design point report, section "Layout").
+     - The budget was corrected. The drawn cell at the sized design point is 1.02 by 3.72 um, 3.7944 um2. The height above the budget goes to the cross-couple contacts between the pull-ups (the bitcell design point report, section "Layout").
      - ``tests/test_layout.py`` holds the outline against a hand sum of the rules and against the 5.0 um2 row. The signoff row cell_area is open as ``bitcell:spec:cell_area`` with a 'tool:' reason, since signoff sizes the row cell by its drawn bounding box. The 3.5 um2 stretch row is missed.
    * - 5
      - S1 and the sigma check used the wrong statistic
      - the smaller-lobe square and the q = 0 lobe have different sigma
      - medium
      - The snm bench prints each lobe's signed margin beside the nested square.
-     - ``read_margin_q0_mv`` and ``read_margin_q1_mv`` of the snm bench, and ``tests/test_butterfly.py`` (unequal lobes in both orders, a vanished lobe). Their use in S1, the sigma check and the bias search stands as ``kelbit:mc`` and ``kelbit:rtn:*``.
+     - ``read_margin_q0_mv`` and ``read_margin_q1_mv`` of the snm bench, and ``tests/test_butterfly.py`` (unequal lobes in both orders, a vanished lobe). ``kelbit mc`` gives the mean and sigma of each lobe's signed margin in its ``summary.json`` (``margin_q0`` for S1), tested with unequal values in ``tests/test_mc.py``. Their use in S1 and the bias search stands as ``kelbit:rtn:*``.
    * - 6
      - The sense of the equation 5 sources was ambiguous
      - a reversed source passes both the linear and the sigma check
@@ -57,7 +57,7 @@ First review
      - pd 0.28 in the design point against 0.30 in the schematic fails LVS
      - medium
      - ``make netlists`` writes the sizes of ``design/bitcell.json`` into copies of the schematics (``xschem/set_sizes.py``) before netlisting; make never reads ``build/cell.json``.
-     - ``tests/test_schematic.py`` holds the committed schematics equal to the design point; lvs of bitcell in the signoff run; the planted fault pd_equals_pg reaches its spec row, not LVS. ``kelbit size cell`` stands as ``kelbit:size``.
+     - ``tests/test_schematic.py`` holds the committed schematics equal to the design point; lvs of bitcell in the signoff run; the planted fault pd_equals_pg reaches its spec row, not LVS. ``kelbit size cell`` writes only ``build/cell.json``; its result is committed as ``design/bitcell.json`` after the signoff run.
    * - 8
      - The pattern schedule forced every read onto the row just written
      - 16 cycles of one write and one read never read a row after another used the bit lines
@@ -93,7 +93,7 @@ First review
      - ``set rndseed`` in ``.control`` gave three different lobes from one seed
      - low
      - kelbit writes ``.options seed=N`` in the deck header (``kelbit/spice.py``).
-     - ``tests/test_benches.py::test_seed_fixes_the_mismatch_draw``: two runs with one seed are equal and another seed differs. ``kelbit mc`` stands as ``kelbit:mc``.
+     - ``tests/test_benches.py::test_seed_fixes_the_mismatch_draw``: two runs with one seed are equal and another seed differs. ``tests/test_mc.py::test_same_seed_gives_the_same_figures`` does the same for ``kelbit mc``.
 
 Second review
 -------------
@@ -122,7 +122,7 @@ Second review
 Review of the plan's changes
 ----------------------------
 
-Findings 16 and 17 of this review concern the planted fault and the tap, both of which are built. Findings 14, 15 and 18 are not entered here.
+Findings 14 and 18 concern the sized design point and its layout, and findings 16 and 17 the planted fault and the tap, all of which are built. Finding 15 is not entered here.
 
 .. list-table::
    :header-rows: 1
@@ -134,15 +134,27 @@ Findings 16 and 17 of this review concern the planted fault and the tap, both of
      - Severity
      - Fix
      - Covered by
+   * - 14
+     - The end-of-life criterion for choosing the design point mixed statistics
+     - with one lobe's sigma near 18 mV, the smaller-lobe mean minus 4 sigma of the row (97.5 mV at fs, 1.08 V) is a 1.4e-3 quantile, while the 3.2e-5 point of the stored lobe is about 80 mV, so the statistic moves the answer three times more than the RTN loss of 5 to 7 mV at 1e13
+     - medium
+     - The RTN study no longer chooses the design point. ``kelbit size`` takes the least-area point that meets every row less a 5 % margin and the mean minus 4 sigma goal, and that point is committed once signed off. The margin study is to report its end-of-life margin as a figure with its statistic named.
+     - The signoff run of the sized point (2026-12-24): every row at the five corners and both supply ends after extraction, and mean minus 4 sigma from 108.26 mV (fs) to 203.15 mV (sf) against the 40 mV goal. The margin study stands as ``kelbit:rtn:study``.
    * - 16
      - The pd_equals_pg patch breaks at cell ratio 1.0
      - a patch on the design point's ``"w": 0.45`` line is skipped as already applied on a design point whose pull-down is 0.30 um, and with ``--batch`` it is applied in reverse, so the run measures the cell-ratio 1.5 cell and records it as the expected miss
      - medium
      - The patch gives the pull-down the access device's W and L inside ``kelbit.cell.load_design_point``, which the schematic writer and the layout generator both call, so it applies at every design point.
-     - The faults check of the signoff run: a measured miss, 162.542 mV read SNM after extraction at fs, 125 C (2026-12-24), listed as ``bitcell:faults:pd_equals_pg``. ``tests/test_cell.py`` applies the patch to a copy of the package and loads both the design point and one whose pull-down already equals the access device, with the same result.
+     - The faults check of the signoff run: a measured miss, 162.542 mV read SNM after extraction at fs, 125 C at the sized point, whose pull-down already equals the access device (2026-12-24), listed as ``bitcell:faults:pd_equals_pg``. ``tests/test_cell.py`` applies the patch to a copy of the package and loads both the design point and one whose pull-down already equals the access device, with the same result.
    * - 17
      - The tap's decoupling size had no path into its schematic
      - when the cell's height shrinks, the drawn decoupling device changes while ``make netlists`` writes only design-point sizes into the schematics, so LVS with sizes fails on the tap
      - medium
      - ``kelbit.layout.tap.decap`` gives W and L from the design point. The tap's layout and ``xschem/set_sizes.py`` both take them from it, and the decoupling device fills the room above the n-well, so it fits at every pull-down width.
      - ``tests/test_layout.py`` draws bitcell and tap for pull-down widths from 0.30 to 0.60 um and for every point of the attempts table, and checks the drawn W and L against ``tap.decap``. ``tests/test_schematic.py`` holds the tap schematic's sizes equal to it. lvs of bitcell_tap in the signoff run at the design point. DRC, LVS, extraction and LEF of fourteen other sizings passed in copies of the project, outside CI (the bitcell design point report, section "The pd_equals_pg fault").
+   * - 18
+     - The layout budget's text kept stale figures
+     - the paragraph still worked from 3.09 um and 1.13 um along the bit line, while the cell is 1.02 um along it, so 3.5 um2 needs at most 3.43 um across, which only the 0.44 um gap with pd 0.30 reaches (3.42 um)
+     - low
+     - The layout section of the bitcell design point report gives one set of figures, those of the drawn cell at the sized point, 1.02 by 3.72 um.
+     - The cell_area_stretch row of the signoff run, missed at 7.7988 um2 by signoff's bounding box, and 3.7944 um2 by the outline, against 3.5 um2 (2026-12-24). It stays missed until a 0.44 um gap between the pull-ups passes DRC.

@@ -3,6 +3,6 @@ VERSION 5.8 ;
 SITE kelbit_col
   CLASS CORE ;
   SYMMETRY X Y ;
-  SIZE 0.020 BY 4.020 ;
+  SIZE 0.020 BY 3.720 ;
 END kelbit_col
 END LIBRARY

@@ -12,21 +12,29 @@ root = Path(__file__).resolve().parent.parent
 committed = root / "design" / "bitcell.json"
 
 
-def test_first_design_point_reproduces_committed_file():
-    assert cell.design_point_text(cell.first_design_point()) == committed.read_text()
+FIRST = {"made_by": "kelbit.cell.first_design_point", "pd": {"w": 0.45, "l": 0.13}, "pg": {"w": 0.30, "l": 0.13}, "pu": {"w": 0.30, "l": 0.13}}
 
 
-def test_module_command_prints_committed_file():
+def test_first_design_point_gives_the_ratio_equation_sizes():
+    assert cell.first_design_point() == FIRST
+
+
+def test_module_command_prints_the_first_design_point():
     result = subprocess.run(
         [sys.executable, "-m", "kelbit.cell", "first"],
         cwd=root, capture_output=True, text=True, check=True,
     )
-    assert result.stdout == committed.read_text()
+    assert json.loads(result.stdout) == FIRST
 
 
-def test_committed_ratios_hold():
+def test_committed_point_is_the_sizers():
     point = cell.load_design_point(committed)
-    values = cell.check_ratios(point)
+    assert point["made_by"].startswith("kelbit size cell ")
+    assert (point["seed"], point["trials"]) == (1, 200)
+
+
+def test_first_point_ratios_hold():
+    values = cell.check_ratios(cell.first_design_point())
     assert values["cell_ratio"] == pytest.approx(1.5)
     assert values["pull_up_ratio"] <= 1.0 + 1e-9
 
@@ -43,9 +51,11 @@ def test_first_design_point_follows_rules():
     assert point["made_by"] == "kelbit.cell.first_design_point"
 
 
-def test_command_check_accepts_committed_file():
+def test_command_check_accepts_the_first_point(tmp_path):
+    path = tmp_path / "bitcell.json"
+    path.write_text(cell.design_point_text(cell.first_design_point()))
     result = subprocess.run(
-        [sys.executable, "-m", "kelbit.cell", "check", str(committed)],
+        [sys.executable, "-m", "kelbit.cell", "check", str(path)],
         cwd=root, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr
@@ -129,8 +139,8 @@ def test_ratio_limits_just_inside_and_past(pd_width, pu_width, passes):
             cell.check_ratios(point)
 
 
-# the fault patch, applied to a copy of the package, at the committed point and at one whose pull-down already equals pg
-@pytest.mark.parametrize("pd", [None, {"w": 0.30, "l": 0.13}])
+# the fault patch, applied to a copy of the package, at the first point (cell ratio 1.5), at a wider pull-down and at the committed point
+@pytest.mark.parametrize("pd", [FIRST["pd"], {"w": 0.60, "l": 0.18}, None])
 def test_pd_equals_pg_fault_applies_at_any_design_point(tmp_path, pd):
     copy = tmp_path / "copy"
     shutil.copytree(root / "kelbit", copy / "kelbit", ignore=shutil.ignore_patterns("__pycache__"))

@@ -42,11 +42,11 @@ def cell_area_limit():
 
 def test_outline_against_rule_budget():
     # along the bit line: four halves of a contacted gate pitch, Cnt.a / 2 + Cnt.f + Gat.a / 2 = 0.255 um each
-    # across it: 2 x (band 0.28 + pd 0.45 + NW.d 0.31 + NW.c 0.31 + pu 0.30 + half gap 0.36)
+    # across it: 2 x (band 0.28 + pd 0.30 + NW.d 0.31 + NW.c 0.31 + pu 0.30 + half gap 0.36)
     g = bitcell.from_design(POINT)
     assert g.width == pytest.approx(1.02, abs=1e-9)
-    assert g.height == pytest.approx(4.02, abs=1e-9)
-    assert build.bounding_box(POINT) == pytest.approx((1.02, 4.02))
+    assert g.height == pytest.approx(3.72, abs=1e-9)
+    assert build.bounding_box(POINT) == pytest.approx((1.02, 3.72))
 
 
 def test_outline_is_drawn_boundary(tmp_path):
@@ -62,7 +62,7 @@ def test_outline_is_drawn_boundary(tmp_path):
 def test_committed_outline_meets_cell_area():
     area, ok = lef.area_within(lef.read(ROOT / "lef/bitcell.lef"), cell_area_limit())
     assert ok, f"{area} um2"
-    assert area == pytest.approx(1.02 * 4.02)
+    assert area == pytest.approx(1.02 * 3.72)
 
 
 @pytest.mark.parametrize("width, height, expected", [(1.0, 5.0, True), (1.0, 5.001, False), (2.5, 2.0, True), (2.0, 2.5005, False)])
@@ -156,11 +156,16 @@ def test_tap_decap_length_edge(length, fits):
             tap.shapes(g, size)
 
 
-@pytest.mark.parametrize("width, message", [(0.465, "below the tap's top edge"), (0.295, "narrower than a contacted")])
-def test_tap_refuses_a_decoupling_width_it_cannot_hold(width, message):
-    g = bitcell.from_design(POINT)
-    assert tap.decap(POINT) == {"w": 0.46, "l": 0.30}
-    tap.shapes(g, {"w": 0.46, "l": 0.30})
+# the committed point (pull-down 0.30 um) and the first point of the ratio equations (0.45 um)
+@pytest.mark.parametrize("pull_down, room, width, message", [
+    (0.30, 0.31, 0.315, "below the tap's top edge"), (0.30, 0.31, 0.295, "narrower than a contacted"),
+    (0.45, 0.46, 0.465, "below the tap's top edge"), (0.45, 0.46, 0.295, "narrower than a contacted"),
+])
+def test_tap_refuses_a_decoupling_width_it_cannot_hold(pull_down, room, width, message):
+    point = POINT | {"pd": {"w": pull_down, "l": 0.13}}
+    g = bitcell.from_design(point)
+    assert tap.decap(point) == {"w": pytest.approx(room), "l": 0.30}
+    tap.shapes(g, {"w": room, "l": 0.30})
     with pytest.raises(ValueError, match=message):
         tap.shapes(g, {"w": width, "l": 0.30})
 

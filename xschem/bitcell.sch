@@ -55,7 +55,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=pd1
 l=0.13u
-w=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 1 {name=pd2
 l=0.13u
-w=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -12,7 +12,7 @@ C {iopin.sym} -60 -60 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -60 -30 0 0 {name=p2 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=dcap
 l=0.3u
-w=0.46u
+w=0.31u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -48,7 +48,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Folder | Contents |
 |---|---|
-| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), layout generator (`layout/`), the command (`cli`) |
+| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), threshold sensitivities of the read margins (`sensitivity`), layout generator (`layout/`), the command (`cli`) |
 | `xschem/` | schematics and symbols of `bitcell` and `bitcell_tap`, and the script that writes the design point into them |
 | `benches/` | ngspice decks run by `signoff` and by kelbit |
 | `design/` | the committed design point and its report |
