@@ -4,6 +4,7 @@ import dataclasses
 import math
 import os
 import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -11,8 +12,10 @@ from . import spice
 from .cell import devices, load_design_point
 from .netlist import NetlistError, build_point
 
+# the post runs under this interpreter, since python3 on the PATH may lack numpy
+POST = f"{shlex.quote(sys.executable)} -m kelbit.butterfly post"
 BENCHES = {
-    "snm": ("benches/snm.sp", "python3 -m kelbit.butterfly post", ["read_snm_mv", "hold_snm_mv", "read_margin_q0_mv", "read_margin_q1_mv"]),
+    "snm": ("benches/snm.sp", POST, ["read_snm_mv", "hold_snm_mv", "read_margin_q0_mv", "read_margin_q1_mv"]),
     "write": ("benches/write.sp", None, ["write_trip_mv"]),
     "iread": ("benches/iread.sp", None, ["read_current_ua"]),
 }

@@ -18,7 +18,7 @@ from .netlist import NetlistError, build
 
 COMMAND = "kelbit mc"
 DECK = spice.ROOT / "benches" / "snm.sp"
-POST = "python3 -m kelbit.butterfly post"
+POST = corners.POST
 SIGMAS = 4
 COLUMNS = ("corner", "process", "vdd", "temp", "seed", "status", *FIGURES, "reason")
 MARGINS = {"margin_q0": "read_margin_q0_mv", "margin_q1": "read_margin_q1_mv"}
