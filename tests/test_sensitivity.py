@@ -80,3 +80,22 @@ def test_a_weaker_pull_down_shrinks_the_lobe_it_holds(tmp_path):
     # pd1 holds q low against pg1, and it also sets the trip point that the q1 lobe reads against
     assert weaker.margin_q0 < nominal.margin_q0 - 0.004
     assert weaker.margin_q1 > nominal.margin_q1 + 0.004
+
+
+def test_lesser_of_two_equal_independent_figures():
+    # the least of two independent N(mu, s) has mean mu - s / sqrt(pi) and variance s^2 (1 - 1 / pi)
+    mean, sigma = sensitivity.lesser(0.2, 0.01, 0.2, 0.01, 0.0)
+    assert mean == pytest.approx(0.2 - 0.01 / math.sqrt(math.pi))
+    assert sigma == pytest.approx(0.01 * math.sqrt(1 - 1 / math.pi))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lesser_of_far_apart_figures_is_the_lower_one_in_either_order(order):
+    figures = [(0.15, 0.01), (0.30, 0.02)]
+    first, second = (figures[index] for index in order)
+    mean, sigma = sensitivity.lesser(*first, *second, -0.5)
+    assert (mean, sigma) == pytest.approx((0.15, 0.01), abs=1e-9)
+
+
+def test_lesser_of_fully_correlated_equal_figures_is_either():
+    assert sensitivity.lesser(0.2, 0.01, 0.2, 0.01, 1.0) == (0.2, 0.01)
