@@ -1,11 +1,11 @@
 PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 
-.PHONY: all venv netlists layout views signoff test unit corners butterfly mc size size-bench clean distclean
+.PHONY: all venv netlists layout views signoff test unit corners butterfly mc rtn rtn-check rtn-bench size size-bench clean distclean
 KELBIT := build/venv/bin/kelbit
 
 # the user's flow on the committed design point, as far as it is built
-all: netlists layout corners butterfly mc
+all: netlists layout corners butterfly mc rtn
 
 include xschem/netlist.mk
 
@@ -40,6 +40,21 @@ build/butterfly/read_butterfly.png: design/bitcell.json benches/snm.sp kelbit/bu
 mc: build/mc/summary.json
 build/mc/summary.json: design/bitcell.json benches/snm.sp kelbit/mc.py kelbit/netlist.py kelbit/spice.py kelbit/butterfly.py $(VENV)
 	$(KELBIT) mc design/bitcell.json --runs 40 --seed 11
+
+# the read-margin loss to telegraph noise of the committed design point at tt and the nominal bias, with the
+# chapter's example trap means; S1 takes the q0 lobe of the mc summary above
+rtn: build/rtn/rtn.json
+build/rtn/rtn.json: build/mc/summary.json design/bitcell.json benches/snm.sp $(wildcard kelbit/rtn/*.py) $(VENV)
+	$(KELBIT) rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
+
+# the fast method against the Markov chain of equation 7, and the chance of a trap set against its joint chain
+rtn-check: $(VENV)
+	$(PYTHON) -m kelbit.rtn.check
+	$(PYTHON) -m kelbit.rtn.check --joint --seed 7
+
+# a benchmark, not a test: cells a second of the sampled form on 1e6 cells at three read counts, one core
+rtn-bench: $(VENV)
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m kelbit.rtn.bench
 
 # the sizer's search, some 20 minutes on eight cores; it writes build/cell.json, which is committed
 # as design/bitcell.json only after signoff passes with it

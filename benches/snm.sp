@@ -1,10 +1,12 @@
 bitcell static noise margin, hold and read butterflies
 .param vdd=1.2
+.param vcell={vdd}
+.param vwl={vdd}
 
-vdd vdd 0 {vdd}
-vwl wl 0 {vdd}
-vbl bl 0 {vdd}
-vblb blb 0 {vdd}
+vdd vdd 0 {vcell}
+vwl wl 0 {vwl}
+vbl bl 0 {vcell}
+vblb blb 0 {vcell}
 xdut bl blb wl vdd 0 bitcell
 
 * each storage node is forced through its own switch resistor, opened while the other one is swept
@@ -17,8 +19,13 @@ rqb force_qb xdut.qb 1e-3
 set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
+let level = @vwl[dc]
 
-* read, WL at vdd
+* the post takes the sweeps' end from here, since the cell supply may differ from vdd
+echo "vcell = $&supply" > supply.txt
+echo "vwl = $&level" >> supply.txt
+
+* read, WL at vwl
 alter rqb resistance = 1e12
 dc vq 0 $&supply 1m
 wrdata read_q.txt v(xdut.q) v(xdut.qb)

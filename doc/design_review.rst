@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and four of its findings concern parts that are built now. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and all five of its findings concern parts that are built now. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
 
 First review
 ------------
@@ -51,7 +51,7 @@ First review
      - a reversed source passes both the linear and the sigma check
      - medium
      - The source raises the threshold magnitude by definition; the signs of a_pd1 and a_pg1 are tested; one coefficient is compared by another route.
-     - not built: ``kelbit:rtn:coefficients``.
+     - ``tests/test_coefficients.py`` holds a_pd1 < 0 and a_pg1 > 0 on design/bitcell.json at tt, 1.2 V, the sense of the gate source and of the kit's delvto on a lone device of each kind, and a_pg1, a_pd1, a_pd2 and a_pu2 against a regression on the delvto of 200 mismatch samples. ``kelbit rtn`` fits them at the corner and bias of its run (the RTN read-margin engine manual, section "Coefficients").
    * - 7
      - The design point never reached the schematic netlist
      - pd 0.28 in the design point against 0.30 in the schematic fails LVS
@@ -75,13 +75,13 @@ First review
      - a swapped occupancy leaves both methods in agreement
      - medium
      - The Markov run draws its own traps with separate code and seed.
-     - not built: ``kelbit:rtn:markov``.
+     - ``kelbit.rtn.markov`` draws with its own code and a seed stream mixed with a fixed word. ``tests/test_rtn_fast.py`` and ``tests/test_rtn_markov.py`` hold each method's drawn population to closed form, including the fraction of traps above the Fermi level that start bad, which a swapped occupancy changes, and the window ratio by hand. ``tests/test_rtn_check.py`` holds the fast method within a factor of 2 of the chain on the fail-bit count and its increase at N = 16, 1e3 and 1e4 (ratios 0.93 to 1.05 at seed 1), and keeps the chain on the fast method's own cells as a diagnostic. ``tests/test_rtn_check.py::test_swapped_occupancy_is_caught`` plants a swapped S4 occupancy in a copy of the fast method (``tests/faults/rtn_swapped_occupancy.patch``): the increase ratios become 4.1 to 7.6, and the fraction above the Fermi level that starts bad leaves its closed form. A swap in the fast method's draw and chance together, tried outside the tests, agrees with the chain, since the energies are symmetric, and only the population test and the diagnostic see it.
    * - 11
      - The fast method misses its time budget in plain Python
      - 16 to 98 us a cell against 40 us available
      - medium
      - Cells are settled in bulk with numpy bounds; a benchmark reports cells per second.
-     - not built: ``kelbit:rtn:fast``.
+     - ``make rtn-bench`` reports the sampled form: 1e6 cells at N = 16, 1e4 and 1e13 on one core in 26 s at a nominal margin and 133 s at an accelerated one, against the plan's two minutes (the RTN read-margin engine manual, section "Benchmark"). The integrated form stands as ``kelbit:rtn:fast``.
    * - 12
      - A 1 ppm guard band cannot be read from 1e6 cells
      - one expected failure at the target
@@ -122,7 +122,7 @@ Second review
 Review of the plan's changes
 ----------------------------
 
-Findings 14 and 18 concern the sized design point and its layout, and findings 16 and 17 the planted fault and the tap, all of which are built. Finding 15 is not entered here.
+Findings 14 and 18 concern the sized design point and its layout, findings 16 and 17 the planted fault and the tap, and finding 15 the equation 5 coefficients, all of which are built.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,12 @@ Findings 14 and 18 concern the sized design point and its layout, and findings 1
      - medium
      - The RTN study no longer chooses the design point. ``kelbit size`` takes the least-area point that meets every row less a 5 % margin and the mean minus 4 sigma goal, and that point is committed once signed off. The margin study is to report its end-of-life margin as a figure with its statistic named.
      - The signoff run of the sized point (2026-12-24): every row at the five corners and both supply ends after extraction, and mean minus 4 sigma from 108.26 mV (fs) to 203.15 mV (sf) against the 40 mV goal. The margin study stands as ``kelbit:rtn:study``.
+   * - 15
+     - The regression route cannot tell the sign of small coefficients
+     - over 40 samples with the kit's mobility, width and length draws, each slope has a standard error near 0.064, so a reversed pu1 or pg2 source is 1.6 to 2.5 errors away and a sign check would fail a correct build for about 30 % of seeds
+     - medium
+     - The sense of each source is tested on a lone device, and the regression compares only coefficients at least four standard errors from zero, over about 200 samples.
+     - ``tests/test_coefficients.py``: the drain current of a lone nmos and a lone pmos falls at +20 mV of the gate source and of delvto; the regression over seeds 1 to 200 qualifies pg1, pd1, pu2 and pd2 (7.5 to 33.9 standard errors) and they agree with the series fit within three combined standard errors (0.71 at most); pu1 and pg2 (1.2 and 0.8 errors) are not compared.
    * - 16
      - The pd_equals_pg patch breaks at cell ratio 1.0
      - a patch on the design point's ``"w": 0.45`` line is skipped as already applied on a design point whose pull-down is 0.30 um, and with ``--batch`` it is applied in reverse, so the run measures the cell-ratio 1.5 cell and records it as the expected miss

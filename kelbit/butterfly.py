@@ -12,6 +12,9 @@ DECK = ROOT / "benches" / "snm.sp"
 COMMAND = "kelbit butterfly"
 ROOT2 = math.sqrt(2.0)
 MODES = ("hold", "read")
+SUPPLY = "supply.txt"
+LEVELS = ("vcell", "vwl")
+LEVEL_TOLERANCE = 1e-5
 SHORTEST = 50
 FIGURES = ("read_snm_mv", "hold_snm_mv", "read_margin_q0_mv", "read_margin_q1_mv")
 
@@ -153,6 +156,40 @@ def plane(u, v):
     return float(u + v) / ROOT2, float(v - u) / ROOT2
 
 
+def supply(folder):
+    """The cell supply and word-line level that the snm deck wrote into its run folder, in volts."""
+    path = Path(folder) / SUPPLY
+    if not path.is_file():
+        raise ButterflyError(f"{path} is missing, so the cell supply of the run is unknown (the snm deck writes it before its sweeps)")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or name not in LEVELS or name in found:
+            raise ButterflyError(f"{path}:{number}: {line.strip()!r} is not 'vcell = V' or 'vwl = V', each given once (garbled)")
+        try:
+            volts = float(value)
+        except ValueError:
+            volts = math.nan
+        if not (math.isfinite(volts) and volts > 0):
+            raise ButterflyError(f"{path}:{number}: {name} = {value!r} is not a positive number of volts (garbled)")
+        found[name] = volts
+    missing = [name for name in LEVELS if name not in found]
+    if missing:
+        raise ButterflyError(f"{path} gives no {' or '.join(missing)} (truncated?)")
+    return found
+
+
+def check_levels(folder, wanted):
+    """The levels of a finished run, which must be those asked for within the six digits that the deck prints."""
+    ran = supply(folder)
+    wrong = [f"{name} {ran[name]:g} V, not {value:g} V" for name, value in wanted.items() if abs(ran[name] - value) > LEVEL_TOLERANCE * value]
+    if wrong:
+        raise ButterflyError(f"the deck ran at {' and '.join(wrong)} (see {folder})")
+    return ran
+
+
 def mode_curves(folder, mode, vdd):
     q_forced, qb_read, step_q = load_sweep(Path(folder) / sweep_file(mode, "q"), vdd)
     qb_forced, q_read, step_qb = load_sweep(Path(folder) / sweep_file(mode, "qb"), vdd)
@@ -163,8 +200,9 @@ def mode_lobes(folder, mode, vdd):
     return lobes(*mode_curves(folder, mode, vdd))
 
 
-def figures(folder, vdd):
-    hold, read = (mode_lobes(folder, mode, vdd) for mode in MODES)
+def figures(folder):
+    vcell = supply(folder)["vcell"]
+    hold, read = (mode_lobes(folder, mode, vcell) for mode in MODES)
     return {"read_snm_mv": 1e3 * read.square, "hold_snm_mv": 1e3 * hold.square,
             "read_margin_q0_mv": 1e3 * read.margin_q0, "read_margin_q1_mv": 1e3 * read.margin_q1}
 
@@ -289,16 +327,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kelbit.butterfly")
     commands = parser.add_subparsers(dest="command", required=True)
     post = commands.add_parser("post", help="print the figures of a finished snm run")
-    post.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    post.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply in volts (default $SIGNOFF_VDD)")
+    post.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR), whose supply.txt gives the cell supply")
     arguments = parser.parse_args(argv)
 
     try:
         if not arguments.dir:
             raise ButterflyError("no run folder: set SIGNOFF_DIR or give --dir")
-        if arguments.vdd is None or not arguments.vdd > 0:
-            raise ButterflyError("no supply: set SIGNOFF_VDD or give --vdd")
-        found = figures(arguments.dir, arguments.vdd)
+        found = figures(arguments.dir)
     except ButterflyError as error:
         print(f"error: snm post: {error}", file=sys.stderr)
         return 1

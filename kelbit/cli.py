@@ -2,13 +2,13 @@ import importlib
 import sys
 
 PENDING = {
-    "rtn": "kelbit:rtn:*",
     "dac": "kelbit:dac",
 }
 BUILT = {
     "size": ("kelbit.size", "main"),
     "butterfly": ("kelbit.butterfly", "command"),
     "mc": ("kelbit.mc", "main"),
+    "rtn": ("kelbit.rtn.command", "main"),
     "layout": ("kelbit.layout.build", "main"),
 }
 USAGE = "usage: kelbit {size,butterfly,mc,rtn,dac,layout} ..."

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, spice
-from .butterfly import FIGURES
+from .butterfly import FIGURES, ButterflyError, check_levels
 from .cell import load_design_point
 from .netlist import NetlistError, build
 
@@ -20,8 +20,9 @@ COMMAND = "kelbit mc"
 DECK = spice.ROOT / "benches" / "snm.sp"
 POST = corners.POST
 SIGMAS = 4
-COLUMNS = ("corner", "process", "vdd", "temp", "seed", "status", *FIGURES, "reason")
+COLUMNS = ("corner", "process", "vdd", "vcell", "vwl", "temp", "seed", "status", *FIGURES, "reason")
 MARGINS = {"margin_q0": "read_margin_q0_mv", "margin_q1": "read_margin_q1_mv"}
+SIZES = ("pd", "pg", "pu")
 
 
 @dataclasses.dataclass
@@ -30,6 +31,12 @@ class Sample:
     seed: int
     figures: dict
     reason: str = ""
+    vcell: float = None
+    vwl: float = None
+
+    def __post_init__(self):
+        self.vcell = self.point.vdd if self.vcell is None else self.vcell
+        self.vwl = self.point.vdd if self.vwl is None else self.vwl
 
     @property
     def status(self):
@@ -50,22 +57,31 @@ def points(names, supplies=()):
     return [point for name in dict.fromkeys(names) for point in every if point.name == name]
 
 
-def one(netlist, point, seed, folder):
-    """One mismatch sample of the snm bench, or a failed one with its reason."""
+def levels(point, vcell=None, vwl=None):
+    return {"vcell": point.vdd if vcell is None else vcell, "vwl": point.vdd if vwl is None else vwl}
+
+
+def one(netlist, point, seed, folder, vcell=None, vwl=None):
+    """One mismatch sample of the snm bench at the given cell supply and word line, or a failed one with its reason."""
+    wanted = levels(point, vcell, vwl)
+    given = {name: value for name, value in (("vcell", vcell), ("vwl", vwl)) if value is not None}
     try:
-        done = spice.run(DECK, netlist, point, folder=folder, seed=seed, mismatch=True)
+        done = spice.run(DECK, netlist, point, folder=folder, seed=seed, mismatch=True, params=given)
         printed = spice.post(POST, done, point, seed)
-    except (spice.SpiceError, subprocess.SubprocessError, OSError) as error:
-        return Sample(point, seed, {}, str(error))
+
+        # the deck's own record of its levels catches a parameter that ngspice dropped
+        check_levels(done.folder, wanted)
+    except (spice.SpiceError, ButterflyError, subprocess.SubprocessError, OSError) as error:
+        return Sample(point, seed, {}, str(error), **wanted)
     missing = [name for name in FIGURES if not math.isfinite(printed.get(name, math.nan))]
     if missing:
-        return Sample(point, seed, {}, f"the snm post printed no finite {', '.join(missing)} (see {folder})")
-    return Sample(point, seed, {name: printed[name] for name in FIGURES})
+        return Sample(point, seed, {}, f"the snm post printed no finite {', '.join(missing)} (see {folder})", **wanted)
+    return Sample(point, seed, {name: printed[name] for name in FIGURES}, **wanted)
 
 
-def samples(netlist, points, runs, seed, folder, pool):
+def samples(netlist, points, runs, seed, folder, pool, vcell=None, vwl=None):
     """The samples of seeds seed to seed + runs - 1 at every point, run on pool in folders under folder/runs."""
-    jobs = [pool.submit(one, netlist, point, number, Path(folder) / "runs" / label(point) / f"seed_{number}")
+    jobs = [pool.submit(one, netlist, point, number, Path(folder) / "runs" / label(point) / f"seed_{number}", vcell, vwl)
             for point in points for number in range(seed, seed + runs)]
     return [job.result() for job in jobs]
 
@@ -92,7 +108,7 @@ def summary(samples):
         least = min(ran, key=lambda sample: sample.figures["read_snm_mv"], default=None)
         spread = None if snm["sigma"] is None else snm["mean"] - SIGMAS * snm["sigma"]
         entries.append({
-            "corner": point.name, "process": point.process, "vdd": point.vdd, "vcell": point.vdd, "vwl": point.vdd,
+            "corner": point.name, "process": point.process, "vdd": point.vdd, "vcell": group[0].vcell, "vwl": group[0].vwl,
             "temp": point.temp, "seed": min(sample.seed for sample in group), "runs": len(group),
             "samples": len(ran), "failed": len(group) - len(ran),
             "read_snm": snm | {f"mean_minus_{SIGMAS}sigma": spread,
@@ -108,7 +124,7 @@ def plot(group, path):
     from matplotlib.figure import Figure
     from scipy import stats
 
-    point = group[0].point
+    point, vcell, vwl = group[0].point, group[0].vcell, group[0].vwl
     values = np.array([sample.figures["read_snm_mv"] for sample in group if not sample.reason])
     mean, sigma = values.mean(), values.std(ddof=1)
     figure = Figure(figsize=(10, 4.2))
@@ -129,7 +145,7 @@ def plot(group, path):
     quantiles.set_xlabel("normal quantile")
     quantiles.set_ylabel("read snm (mV)")
 
-    figure.suptitle(f"{point.name}, {point.vdd:g} V, {point.temp:g} C, {len(values)} samples")
+    figure.suptitle(f"{point.name}, vdd {point.vdd:g} V, cell {vcell:g} V, word line {vwl:g} V, {point.temp:g} C, {len(values)} samples")
     figure.tight_layout()
     figure.savefig(path, dpi=120)
 
@@ -138,20 +154,26 @@ def number(value, digits=1):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def markdown(entries, command):
-    lines = [f"Made by `{command}`.", "",
-             f"| corner | process | vdd (V) | temp (C) | samples | failed | read snm mean (mV) | sigma (mV) | mean - {SIGMAS} sigma (mV) "
+def sizes(point):
+    return ", ".join(f"{name} {point[name]['w']:g}/{point[name]['l']:g}" for name in SIZES)
+
+
+def markdown(entries, command, design):
+    lines = [f"Made by `{command}`.", "", f"Design point {design['file']}: {sizes(design)} um (w/l).", "",
+             f"| corner | process | vdd (V) | vcell (V) | vwl (V) | temp (C) | samples | failed | read snm mean (mV) | sigma (mV) | mean - {SIGMAS} sigma (mV) "
              "| least (mV) | least seed | margin q0 mean (mV) | sigma (mV) | margin q1 mean (mV) | sigma (mV) |",
-             "|---" * 15 + "|"]
+             "|---" * 17 + "|"]
     for entry in entries:
         snm, low, high = entry["read_snm"], entry["margin_q0"], entry["margin_q1"]
-        cells = [entry["corner"], entry["process"], f"{entry['vdd']:g}", f"{entry['temp']:g}", str(entry["samples"]), str(entry["failed"]),
+        cells = [entry["corner"], entry["process"], f"{entry['vdd']:g}", f"{entry['vcell']:g}", f"{entry['vwl']:g}", f"{entry['temp']:g}",
+                 str(entry["samples"]), str(entry["failed"]),
                  number(snm["mean"]), number(snm["sigma"], 2), number(snm[f"mean_minus_{SIGMAS}sigma"]), number(snm["least"]),
                  "-" if snm["least_seed"] is None else str(snm["least_seed"]),
                  number(low["mean"]), number(low["sigma"], 2), number(high["mean"]), number(high["sigma"], 2)]
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "The read SNM is the smaller lobe's nested square and each margin is the signed margin of its lobe, q0 being the lobe "
-              "that holds q at 0. The word line and the cell supply are at vdd. The statistics are over the samples that ran, "
+              "that holds q at 0. The cell supply vcell feeds the cell and both bit lines, and the word line sits at vwl in the read sweeps "
+              "and at 0 in hold. The statistics are over the samples that ran, "
               "with sigma over n - 1."]
     failures = [(entry, failure) for entry in entries for failure in entry["failures"]]
     if failures:
@@ -161,10 +183,10 @@ def markdown(entries, command):
 
 
 def table(entries):
-    rows = [("corner", "vdd", "samples", "failed", "mean", "sigma", f"mean-{SIGMAS}sigma", "least", "seed")]
+    rows = [("corner", "vdd", "vcell", "vwl", "samples", "failed", "mean", "sigma", f"mean-{SIGMAS}sigma", "least", "seed")]
     for entry in entries:
         snm = entry["read_snm"]
-        rows.append((entry["corner"], f"{entry['vdd']:g}", str(entry["samples"]), str(entry["failed"]), number(snm["mean"]),
+        rows.append((entry["corner"], f"{entry['vdd']:g}", f"{entry['vcell']:g}", f"{entry['vwl']:g}", str(entry["samples"]), str(entry["failed"]), number(snm["mean"]),
                      number(snm["sigma"], 2), number(snm[f"mean_minus_{SIGMAS}sigma"]), number(snm["least"]),
                      "-" if snm["least_seed"] is None else str(snm["least_seed"])))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
@@ -172,16 +194,16 @@ def table(entries):
     return "read snm (mV)\n" + "\n".join(lines) + "\n"
 
 
-def write(folder, found, entries, command):
+def write(folder, found, entries, command, design):
     with open(folder / "samples.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(COLUMNS)
         for sample in found:
             point = sample.point
-            writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}", sample.seed, sample.status,
+            writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{sample.vcell:g}", f"{sample.vwl:g}", f"{point.temp:g}", sample.seed, sample.status,
                              *(f"{sample.figures[name]:.3f}" if name in sample.figures else "" for name in FIGURES), sample.reason])
-    (folder / "summary.json").write_text(json.dumps({"command": command, "points": entries}, indent=2) + "\n")
-    (folder / "summary.md").write_text(markdown(entries, command))
+    (folder / "summary.json").write_text(json.dumps({"command": command, "design": design, "points": entries}, indent=2) + "\n")
+    (folder / "summary.md").write_text(markdown(entries, command, design))
 
     for point, group in groups(found).items():
         if sum(not sample.reason for sample in group) < 2:
@@ -203,6 +225,22 @@ def supplies(text):
     return found
 
 
+def level(text, option):
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{option} {text!r} is not a voltage, such as 1.2") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{option} {text!r} is not a positive, finite voltage")
+    return value
+
+
+def design_record(path, point):
+    return {"file": str(path), **{name: {"w": point[name]["w"], "l": point[name]["l"]} for name in SIZES}}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=COMMAND, description="fixed-seed mismatch Monte Carlo of the read and hold SNM of a design point")
@@ -211,6 +249,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, required=True, help="the first seed, the samples taking seed to seed + runs - 1")
     parser.add_argument("--corners", default=",".join(corner.name for corner in spice.corners()), help="corners of the limits, such as tt,ss")
     parser.add_argument("--supply", default="", help="more supply voltages run at every corner, such as 1.08,1.32")
+    parser.add_argument("--vcell", help="cell and bit-line supply in volts (default each point's vdd)")
+    parser.add_argument("--vwl", help="word-line level of the read sweeps in volts (default each point's vdd)")
     parser.add_argument("-o", "--folder", default="build/mc")
     parser.add_argument("--workers", type=int, default=corners.workers())
     arguments = parser.parse_args(argv)
@@ -227,7 +267,8 @@ def main(argv=None):
         if not names:
             raise ValueError("--corners names no corner")
         chosen = points(names, supplies(arguments.supply))
-        load_design_point(arguments.cell)
+        vcell, vwl = level(arguments.vcell, "--vcell"), level(arguments.vwl, "--vwl")
+        design = design_record(arguments.cell, load_design_point(arguments.cell))
         folder = spice.fresh(arguments.folder, COMMAND)
         netlist = build(arguments.cell, folder)
     except (ValueError, spice.SpiceError, NetlistError) as error:
@@ -236,9 +277,9 @@ def main(argv=None):
 
     count = min(arguments.workers, len(chosen) * arguments.runs)
     with concurrent.futures.ProcessPoolExecutor(max_workers=count) as pool:
-        found = samples(netlist, chosen, arguments.runs, arguments.seed, folder, pool)
+        found = samples(netlist, chosen, arguments.runs, arguments.seed, folder, pool, vcell, vwl)
     entries = summary(found)
-    write(folder, found, entries, command)
+    write(folder, found, entries, command, design)
 
     for sample in found:
         if sample.reason:

@@ -85,11 +85,11 @@ def microns(number, unit):
     return float(number) * {"": 1e6, "u": 1.0, "n": 1e-3}[unit.lower()]
 
 
-def devices(text):
+def devices(text, names=NAMES):
     found = {}
     for match in DEVICE.finditer(text):
         name = match["name"].lower()
-        if name not in NAMES:
+        if name not in names:
             continue
         if name in found:
             raise SensitivityError(f"the netlist has more than one line for X{name}")
@@ -98,19 +98,22 @@ def devices(text):
             raise SensitivityError(f"the line of X{name} gives no w or l")
         m = float(sizes["m"][0]) if "m" in sizes else 1.0
         found[name] = Device(name, match["kind"].lower() + "mos", microns(*sizes["w"]), microns(*sizes["l"]), m)
-    missing = [name for name in NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise SensitivityError(f"the netlist has no line for {', '.join('X' + name for name in missing)}")
-    return [found[name] for name in NAMES]
+    return [found[name] for name in names]
 
 
-def gate_sources(text):
-    """The netlist with a source in series with the gate of each device, of value dv_<device>, positive for a weaker device."""
-    devices(text)
+def gate_sources(text, names=NAMES):
+    """The netlist with a source in series with the gate of each of the named devices, of value dv_<device>, positive for a weaker device."""
+    unknown = [name for name in names if name not in NAMES]
+    if unknown or not names:
+        raise SensitivityError(f"gate sources go on devices of the cell ({', '.join(NAMES)}), not on {', '.join(unknown) or 'none'}")
+    devices(text, names)
 
     def replace(match):
         name = match["name"].lower()
-        if name not in NAMES:
+        if name not in names:
             return match[0]
         inner = f"dv_gate_{name}"
         if re.search(rf"\b{inner}\b", text):
@@ -120,7 +123,7 @@ def gate_sources(text):
         ends = (match["gate"], inner) if match["kind"].lower() == "n" else (inner, match["gate"])
         return f"{match['head']}{inner}{match['tail']}\nVdv_{name} {ends[0]} {ends[1]} {{dv_{name}}}"
 
-    defaults = "".join(f".param dv_{name}=0\n" for name in NAMES)
+    defaults = "".join(f".param dv_{name}=0\n" for name in names)
     return defaults + DEVICE.sub(replace, text)
 
 

@@ -193,7 +193,23 @@ def fresh(folder, command):
     return folder
 
 
-def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, may_fail=()):
+def param_lines(params, *texts):
+    """.param lines for params, each of which the deck or its netlist must define already."""
+    lines = []
+    for name, value in (params or {}).items():
+        if not re.fullmatch(r"[A-Za-z_]\w*", str(name)):
+            raise SpiceError(f"{name!r} is not a parameter name")
+        if not any(re.search(rf"(?im)^\s*\.param\b.*\b{name}\s*=", text) for text in texts):
+            raise SpiceError(f"neither the deck nor the netlist defines the parameter {name}, so setting it would change nothing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpiceError(f"parameter {name} = {value!r} is not a finite number")
+        if str(name).lower() == "vdd":
+            raise SpiceError("vdd comes from the corner, not from params")
+        lines.append(f".param {name}={value:.9g}\n")
+    return "".join(lines)
+
+
+def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, may_fail=(), params=None):
     if isinstance(deck, Path) or "\n" not in str(deck):
         path = Path(deck)
         name, text = path.stem, path.read_text()
@@ -205,6 +221,7 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
     init = spiceinit(kit)
     top = header(corner, seed, mismatch, kit)
     title, rest = body(text)
+    extra = param_lines(params, rest, netlist.read_text(errors="replace"))
 
     if folder is None:
         base = ROOT / "build" / "spice"
@@ -215,9 +232,9 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(init)
 
-    # the deck may carry a default vdd, so the corner's is given again after it
+    # the deck may carry a default vdd, so the corner's is given again after it, and params after that
     script = folder / f"{name}.sp"
-    script.write_text(f"{title}\n{top}.include \"{netlist}\"\n{rest}\n.param vdd={corner.vdd:g}\n.end\n")
+    script.write_text(f"{title}\n{top}.include \"{netlist}\"\n{rest}\n.param vdd={corner.vdd:g}\n{extra}.end\n")
 
     environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": kit, "SPICE_USERINIT_DIR": str(folder)}
     try:

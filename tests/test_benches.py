@@ -45,8 +45,13 @@ def test_bench_keeps_the_deck_conventions(name):
     assert lines[0] and not lines[0].startswith((".", "*"))
     assert not [line for line in lines if re.match(r"\.(lib|include|inc|temp|subckt|options?\s+seed)\b", line)]
     assert "xdut bl blb wl vdd 0 bitcell" in lines
-    assert "vdd vdd 0 {vdd}" in lines
+    assert "vdd vdd 0 {vcell}" in lines if name == "snm" else "vdd vdd 0 {vdd}" in lines
     assert lines[-2:] == [".end", ""]
+
+
+def test_snm_bias_defaults_to_vdd():
+    lines = [line.strip().lower() for line in BENCHES["snm"].read_text().split("\n")]
+    assert {".param vcell={vdd}", ".param vwl={vdd}", "vwl wl 0 {vwl}", "vbl bl 0 {vcell}", "vblb blb 0 {vcell}"} <= set(lines)
 
 
 def test_deck_with_its_own_models_is_refused(tmp_path):
@@ -59,7 +64,7 @@ def test_deck_with_its_own_models_is_refused(tmp_path):
 def test_figures_at_corner(tmp_path, name):
     corner = spice.corner(name)
     snm = spice.run(BENCHES["snm"], STAND_IN, corner, folder=tmp_path / "snm")
-    figures = butterfly.figures(snm.folder, corner.vdd)
+    figures = butterfly.figures(snm.folder)
     write = spice.run(BENCHES["write"], STAND_IN, corner, folder=tmp_path / "write").figure("write_trip_mv")
     read = spice.run(BENCHES["iread"], STAND_IN, corner, folder=tmp_path / "iread").figure("read_current_ua")
 
@@ -81,8 +86,42 @@ def test_post_reads_ngspice_output(tmp_path):
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
-    expected = butterfly.figures(snm.folder, corner.vdd)
+    expected = butterfly.figures(snm.folder)
     assert printed == pytest.approx(expected, abs=1e-3)
+
+
+# the last .param vdd of the deck sets both levels unless params give them
+@pytest.mark.parametrize("params, vcell, vwl", [(None, 1.08, 1.08), ({"vcell": 0.95, "vwl": 1.32}, 0.95, 1.32), ({"vwl": 1.0}, 1.08, 1.0)])
+def test_snm_runs_at_the_given_bias(tmp_path, params, vcell, vwl):
+    corner = spice.Corner("tt", "tt", 1.08, 27)
+    snm = spice.run(BENCHES["snm"], STAND_IN, corner, folder=tmp_path, params=params)
+    assert butterfly.supply(snm.folder) == {"vcell": vcell, "vwl": vwl}
+    for mode in butterfly.MODES:
+        for forced in ("q", "qb"):
+            last = (tmp_path / butterfly.sweep_file(mode, forced)).read_text().strip().split("\n")[-1].split()
+            assert float(last[0]) == pytest.approx(vcell, abs=1e-9)
+    assert butterfly.figures(snm.folder)["read_snm_mv"] > 0
+
+
+def test_a_higher_word_line_shrinks_the_read_lobes_only(tmp_path):
+    corner = spice.corner("tt")
+    figures = {level: butterfly.figures(spice.run(BENCHES["snm"], STAND_IN, corner, folder=tmp_path / str(level), params={"vwl": level}).folder)
+               for level in (1.2, 1.32)}
+    assert figures[1.32]["read_snm_mv"] < figures[1.2]["read_snm_mv"] - 5
+    assert figures[1.32]["hold_snm_mv"] == figures[1.2]["hold_snm_mv"]
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"vcel": 1.0}, "defines the parameter vcel"),
+    ({"vdd": 1.0}, "vdd comes from the corner"),
+    ({"vcell": float("nan")}, "is not a finite number"),
+    ({"vcell": "1.0"}, "is not a finite number"),
+    ({"1vcell": 1.0}, "is not a parameter name"),
+])
+def test_bad_params_are_refused(tmp_path, params, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(BENCHES["snm"], STAND_IN, spice.corner("tt"), folder=tmp_path, params=params)
+    assert not tmp_path.joinpath("snm.sp").exists()
 
 
 @pytest.mark.parametrize("weak, smaller", [(PD1, "q0"), (PD2, "q1")])

@@ -50,8 +50,13 @@ def butterfly_of(qb_of_q, q_of_qb):
     return butterfly.lobes(SWEEP, curve(qb_of_q), SWEEP, curve(q_of_qb))
 
 
+def write_supply(folder, vcell=VDD, vwl=VDD):
+    (folder / butterfly.SUPPLY).write_text(f"vcell = {vcell:g}\nvwl = {vwl:g}\n")
+
+
 def write_sweeps(folder, read, hold=None):
     folder.mkdir(parents=True, exist_ok=True)
+    write_supply(folder)
     for mode, (qb_of_q, q_of_qb) in (("read", read), ("hold", hold or read)):
         for forced, other, knees in (("q", "qb", qb_of_q), ("qb", "q", q_of_qb)):
             rows = [f" {x:.8e}  {x:.8e}  {y:.8e}" for x, y in zip(SWEEP, curve(knees))]
@@ -68,7 +73,7 @@ def write_sweep(path, sweep, forced=None):
 
 
 def post(folder, vdd=VDD):
-    environment = {"SIGNOFF_VDD": str(vdd), "PATH": "/usr/bin:/bin"}
+    environment = {"SIGNOFF_VDD": f"{vdd:g}", "PATH": "/usr/bin:/bin"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, env=environment,
@@ -186,13 +191,48 @@ def test_post_refuses_bad_data(tmp_path, damage):
     assert "error: snm post:" in done.stderr
 
 
-def test_post_refuses_a_run_without_supply(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (None, "supply.txt is missing"),
+    ("", "gives no vcell or vwl"),
+    ("vcell = 1.2\n", "gives no vwl"),
+    ("vwl = 1.2\n", "gives no vcell"),
+    ("vcell = 1.2x\nvwl = 1.2\n", "vcell = '1.2x' is not a positive number of volts"),
+    ("vcell = 0\nvwl = 1.2\n", "vcell = '0' is not a positive number of volts"),
+    ("vcell = -1.2\nvwl = 1.2\n", "vcell = '-1.2' is not a positive number of volts"),
+    ("vcell = nan\nvwl = 1.2\n", "vcell = 'nan' is not a positive number of volts"),
+    ("vcell = 1.2\nvwl = 1.2\nvcell = 1.2\n", "is not 'vcell = V' or 'vwl = V', each given once"),
+    ("vdd = 1.2\nvcell = 1.2\nvwl = 1.2\n", "is not 'vcell = V' or 'vwl = V', each given once"),
+    ("vcell 1.2\nvwl = 1.2\n", "is not 'vcell = V' or 'vwl = V', each given once"),
+])
+def test_post_refuses_a_missing_or_garbled_supply(tmp_path, text, message):
     write_sweeps(tmp_path, (STEEP_A, STEEP_B))
-    done = subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, timeout=120)
-    assert done.returncode != 0
-    assert "SIGNOFF_VDD" in done.stderr
+    if text is None:
+        (tmp_path / butterfly.SUPPLY).unlink()
+    else:
+        (tmp_path / butterfly.SUPPLY).write_text(text)
+    done = post(tmp_path)
+    assert done.returncode == 1
+    assert "error: snm post:" in done.stderr and message in done.stderr
     assert " = " not in done.stdout
+
+
+# sweeps to 1.0 V pass against a supply file of 1.0 V whatever SIGNOFF_VDD says, and fail against one of 1.2 V
+@pytest.mark.parametrize("vcell, kept", [(1.0, True), (1.2, False)])
+def test_post_takes_the_cell_supply_from_the_run(tmp_path, vcell, kept):
+    sweep = np.round(np.arange(1001) * STEP, 9)
+    scaled = [(x / 1.2, y / 1.2) for x, y in STEEP_A]
+    rows = [f" {x:.8e}  {x:.8e}  {y:.8e}" for x, y in zip(sweep, curve(scaled, sweep))]
+    for mode in butterfly.MODES:
+        for forced, other in (("q", "qb"), ("qb", "q")):
+            (tmp_path / butterfly.sweep_file(mode, forced)).write_text(f" v-sweep  v(xdut.{forced})  v(xdut.{other})\n" + "\n".join(rows) + "\n")
+    write_supply(tmp_path, vcell, 1.3)
+    done = post(tmp_path, vdd=1.2)
+    if kept:
+        assert done.returncode == 0, done.stderr
+        assert done.stdout.startswith("read_snm_mv = ")
+    else:
+        assert done.returncode == 1
+        assert "not from 0 to vdd = 1.2 V" in done.stderr
 
 
 # one forced point moved, in units of the 1 % of vdd allowed

@@ -82,9 +82,9 @@ def test_module_exits_with_the_code_of_main(tmp_path):
     done = kelbit()
     assert (done.returncode, done.stdout.strip()) == (2, cli.USAGE)
 
-    done = kelbit("rtn")
+    done = kelbit("dac")
     assert done.returncode == 2
-    assert "see kelbit:rtn:* in signoff/pending" in done.stderr
+    assert "see kelbit:dac in signoff/pending" in done.stderr
 
     absent = tmp_path / "absent.json"
     done = kelbit("layout", str(absent), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"))

@@ -30,6 +30,13 @@ def sample(seed, read_snm, margin_q0=None):
     ("design", ["--seed", "-1"], "--seed -1: a seed must not be negative"),
     ("design", ["--supply", "1.08,1.3x"], "'1.3x' is not a voltage"),
     ("design", ["--supply", "1.08,-1.32"], "'-1.32' is not a positive voltage"),
+    ("design", ["--vcell", "0"], "--vcell '0' is not a positive, finite voltage"),
+    ("design", ["--vcell", "-0.9"], "--vcell '-0.9' is not a positive, finite voltage"),
+    ("design", ["--vcell", "nan"], "--vcell 'nan' is not a positive, finite voltage"),
+    ("design", ["--vcell", "inf"], "--vcell 'inf' is not a positive, finite voltage"),
+    ("design", ["--vcell", "0.9V"], "--vcell '0.9V' is not a voltage"),
+    ("design", ["--vwl", "1.3x"], "--vwl '1.3x' is not a voltage"),
+    ("design", ["--vwl", "-1.32"], "--vwl '-1.32' is not a positive, finite voltage"),
 ])
 def test_refusals(tmp_path, capsys, text, arguments, message):
     cell = tmp_path / "cell.json"
@@ -58,11 +65,18 @@ def test_mean_and_sigma_over_n_minus_one():
     assert (entry["samples"], entry["failed"], entry["seed"], entry["runs"]) == (3, 0, 1, 3)
 
 
-def test_failed_sample_is_counted_and_fails_the_command(tmp_path, monkeypatch, capsys):
+def stand_in_run(vcell=1.2, vwl=1.2, fail=()):
     def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, **rest):
-        if seed == 12:
+        if seed in fail:
             raise spice.SpiceError("ngspice failed on snm at tt: timestep too small")
+        Path(folder).mkdir(parents=True)
+        (Path(folder) / "supply.txt").write_text(f"vcell = {vcell}\nvwl = {vwl}\n")
         return spice.Run(Path(folder), Path(deck), "", {})
+    return run
+
+
+def test_failed_sample_is_counted_and_fails_the_command(tmp_path, monkeypatch, capsys):
+    run = stand_in_run(fail=(12,))
 
     values = {10: 230.0, 11: 240.0, 13: 250.0}
     monkeypatch.setattr(spice, "run", run)
@@ -81,6 +95,63 @@ def test_failed_sample_is_counted_and_fails_the_command(tmp_path, monkeypatch, c
     assert rows[2]["read_snm_mv"] == "" and "timestep too small" in rows[2]["reason"]
     assert "seed 12: ngspice failed" in (folder / "summary.md").read_text()
     assert (folder / "tt_1.2V.png").is_file()
+
+
+def test_summary_records_the_bias_and_the_design_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", stand_in_run(0.95, 1.32))
+    monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: 200.0 + seed for name in mc.FIGURES})
+    monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", concurrent.futures.ThreadPoolExecutor)
+    folder = tmp_path / "mc"
+    argv = [str(DESIGN), "--runs", "2", "--seed", "1", "--corners", "tt", "--vcell", "0.95", "--vwl", "1.32", "-o", str(folder), "--workers", "1"]
+    assert mc.main(argv) == 0
+
+    summary = json.loads((folder / "summary.json").read_text())
+    entry, = summary["points"]
+    assert (entry["vdd"], entry["vcell"], entry["vwl"]) == (1.2, 0.95, 1.32)
+    assert summary["design"] == {"file": str(DESIGN), "pd": {"w": 0.3, "l": 0.13}, "pg": {"w": 0.3, "l": 0.13}, "pu": {"w": 0.3, "l": 0.13}}
+    rows = list(csv.DictReader(open(folder / "samples.csv")))
+    assert [(row["vcell"], row["vwl"]) for row in rows] == [("0.95", "1.32")] * 2
+    assert "| tt | tt | 1.2 | 0.95 | 1.32 | 27 |" in (folder / "summary.md").read_text()
+
+
+# the run's own record of its levels may differ from the request by 1e-5 of it, on either side
+@pytest.mark.parametrize("ran, kept", [(0.950009, True), (0.949991, True), (0.950011, False), (0.949989, False)])
+def test_a_run_at_another_bias_fails(tmp_path, monkeypatch, ran, kept):
+    monkeypatch.setattr(spice, "run", stand_in_run(ran, 1.32))
+    monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: 200.0 for name in mc.FIGURES})
+    found = mc.one(tmp_path / "bitcell.spice", TT, 1, tmp_path / "run", vcell=0.95, vwl=1.32)
+    if kept:
+        assert found.status == "ok", found.reason
+    else:
+        assert found.status == "failed"
+        assert f"the deck ran at vcell {ran:g} V, not 0.95 V" in found.reason
+
+
+def test_a_run_without_its_supply_record_fails(tmp_path, monkeypatch):
+    def run(deck, netlist, corner, folder=None, **rest):
+        Path(folder).mkdir(parents=True)
+        return spice.Run(Path(folder), Path(deck), "", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: 200.0 for name in mc.FIGURES})
+    found = mc.one(tmp_path / "bitcell.spice", TT, 1, tmp_path / "run")
+    assert found.status == "failed"
+    assert "supply.txt is missing" in found.reason
+
+
+def test_default_bias_follows_vdd(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", stand_in_run(1.08, 1.08))
+    monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: 200.0 for name in mc.FIGURES})
+    found = mc.one(tmp_path / "bitcell.spice", spice.Corner("tt", "tt", 1.08, 27), 1, tmp_path / "run")
+    assert (found.status, found.vcell, found.vwl) == ("ok", 1.08, 1.08)
+
+
+def test_a_sample_at_a_low_cell_supply_runs(tmp_path):
+    made = netlist.build(DESIGN, tmp_path)
+    low = mc.one(made, TT, 3, tmp_path / "low", vcell=1.0, vwl=1.2)
+    nominal = mc.one(made, TT, 3, tmp_path / "nominal")
+    assert (low.status, low.vcell, low.vwl) == ("ok", 1.0, 1.2), low.reason
+    assert low.figures["hold_snm_mv"] < nominal.figures["hold_snm_mv"] - 20
 
 
 def test_same_seed_gives_the_same_figures(tmp_path):

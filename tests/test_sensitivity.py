@@ -35,6 +35,18 @@ def test_each_device_gets_one_gate_source():
         assert f".param dv_{name}=0" in text
 
 
+def test_gate_sources_on_some_devices_only():
+    text = sensitivity.gate_sources(re.sub(r"(?m)^X(?!pd1 |pu2 ).*\n", "", CELL), names=("pd1", "pu2"))
+    assert re.findall(r"(?m)^Vdv_(\w+) ", text) == ["pd1", "pu2"]
+    assert re.findall(r"(?m)^\.param dv_(\w+)=0$", text) == ["pd1", "pu2"]
+
+
+@pytest.mark.parametrize("names, message", [(("pd1", "pd3"), "not on pd3"), ((), "not on none")])
+def test_gate_sources_refuse_names_outside_the_cell(names, message):
+    with pytest.raises(sensitivity.SensitivityError, match=message):
+        sensitivity.gate_sources(CELL, names=names)
+
+
 def test_a_missing_device_is_refused():
     with pytest.raises(sensitivity.SensitivityError, match="no line for Xpd2"):
         sensitivity.gate_sources(re.sub(r"(?m)^Xpd2 .*\n", "", CELL))

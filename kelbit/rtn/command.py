@@ -1,0 +1,514 @@
+import argparse
+import dataclasses
+import json
+import math
+import shlex
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import spice
+from ..butterfly import ButterflyError
+from ..cell import DesignPointError, load_design_point
+from ..netlist import NetlistError
+from . import coefficients, fast
+from .population import EXAMPLE_AMPLITUDE, INTERVAL, NAMES, PULSE, WINDOW, Population, PopulationError, devices
+
+COMMAND = "kelbit rtn"
+MC_SUMMARY = spice.ROOT / "build" / "mc" / "summary.json"
+MC_RUNS = 40
+MC_SEED = 11
+DENSITY = 1000
+BINS = 40
+
+# a stored summary must name the same bias to this many volts
+LEVEL_TOLERANCE = 1e-6
+
+
+class CommandError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Margin:
+    mean: float
+    sigma: float
+    source: str
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise CommandError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CommandError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+def parse_traps(text):
+    found = {}
+    for part in (piece.strip() for piece in text.split(",")):
+        kind, colon, value = part.partition(":")
+        kind = kind.strip().lower()
+        if not colon or kind not in ("n", "p"):
+            raise CommandError(f"--traps {text!r}: {part!r} is not n:MEAN or p:MEAN, such as n:0.52,p:1.90")
+        if kind in found:
+            raise CommandError(f"--traps {text!r} gives the {kind} mean twice")
+        mean = number(value, f"--traps {text!r}")
+        if mean < 0:
+            raise CommandError(f"--traps {text!r}: a mean trap count cannot be negative")
+        found[kind] = mean
+    missing = [kind for kind in ("n", "p") if kind not in found]
+    if missing:
+        raise CommandError(f"--traps {text!r} gives no {' or '.join(missing)} mean")
+    return found
+
+
+def parse_disturbs(text):
+    found = []
+    for part in (piece.strip() for piece in text.split(",")):
+        value = number(part, f"--disturbs {text!r}")
+        if value < 1:
+            raise CommandError(f"--disturbs {text!r}: {part} reads is below 1")
+        if value != math.floor(value) or value > 2 ** 62:
+            raise CommandError(f"--disturbs {text!r}: {part} is not a whole number of reads")
+        found.append(int(value))
+    return sorted(set(found))
+
+
+def parse_margin(text):
+    parts = text.split(",")
+    if len(parts) != 2:
+        raise CommandError(f"--margin {text!r} is not MEAN,SIGMA in mV")
+    mean, sigma = (number(part, f"--margin {text!r}") for part in parts)
+    if sigma <= 0:
+        raise CommandError(f"--margin {text!r}: the sigma must be above 0 mV")
+    return Margin(mean, sigma, f"--margin {text}")
+
+
+def parse_window(text):
+    parts = text.split(",")
+    if len(parts) != 3:
+        raise CommandError(f"--window {text!r} is not TAU_LOW,TAU_HIGH,ENERGY (s, s, kT)")
+    low, high, energy = (number(part, f"--window {text!r}") for part in parts)
+    if not (0 < low < high and energy > 0):
+        raise CommandError(f"--window {text!r}: tau must rise from a positive low end, and the energy must be above 0")
+    return low, high, energy
+
+
+def positive(text, what):
+    value = number(text, what)
+    if value <= 0:
+        raise CommandError(f"{what} must be above 0, not {text}")
+    return value
+
+
+def count(text, what):
+    value = number(text, what)
+    if value < 1 or value != math.floor(value):
+        raise CommandError(f"{what} must be a whole number of at least 1, not {text}")
+    return int(value)
+
+
+ROLES = ("pd", "pg", "pu")
+
+
+def sizes(design):
+    return {role: {"w": float(design[role]["w"]), "l": float(design[role]["l"])} for role in ROLES}
+
+
+def same_cell(stored, design):
+    try:
+        return {role: {"w": float(stored[role]["w"]), "l": float(stored[role]["l"])} for role in ROLES} == sizes(design)
+    except (KeyError, TypeError, ValueError):
+        return False
+
+
+def read_margin(path, design, corner, vcell, vwl):
+    """Mean and sigma of the q0 lobe's signed margin from a kelbit mc summary at the same cell and bias."""
+    path = Path(path)
+    try:
+        summary = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CommandError(f"no mc summary at {path}") from None
+    except (OSError, ValueError) as error:
+        raise CommandError(f"{path} is not a readable mc summary ({error})") from None
+    if not isinstance(summary, dict) or not isinstance(summary.get("points"), list):
+        raise CommandError(f"{path} has no list of points, so it is no mc summary")
+    stored = summary.get("design")
+    if not same_cell(stored, design):
+        raise CommandError(f"{path} does not name the sizes of this design point (it gives {stored})")
+
+    for entry in summary["points"]:
+        try:
+            same = (entry["corner"] == corner.name and abs(entry["vcell"] - vcell) <= LEVEL_TOLERANCE
+                    and abs(entry["vwl"] - vwl) <= LEVEL_TOLERANCE and abs(entry["vdd"] - corner.vdd) <= LEVEL_TOLERANCE)
+        except (KeyError, TypeError):
+            raise CommandError(f"{path} has a point without corner, vdd, vcell or vwl") from None
+        if not same:
+            continue
+        lobe = entry.get("margin_q0")
+        if not isinstance(lobe, dict):
+            raise CommandError(f"{path} gives no margin_q0 at {corner.name}")
+        mean, sigma = lobe.get("mean"), lobe.get("sigma")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (mean, sigma)):
+            raise CommandError(f"{path} gives no finite mean and sigma of margin_q0 at {corner.name}")
+        if sigma <= 0:
+            raise CommandError(f"{path} gives a sigma of {sigma} mV at {corner.name}, so no margin distribution")
+        return Margin(float(mean), float(sigma), f"{path}, {entry.get('samples')} samples of `{summary.get('command', 'kelbit mc')}`")
+    raise CommandError(f"{path} has no point at {corner.name} with cell supply {vcell:g} V and word line {vwl:g} V")
+
+
+def matching_summary(path, design, corner, vcell, vwl):
+    """The margin from a stored summary of this cell at this bias, or None where there is no such summary."""
+    try:
+        return read_margin(path, design, corner, vcell, vwl)
+    except CommandError:
+        return None
+
+
+def run_mc(cell, corner, vcell, vwl, folder, workers):
+    from .. import mc
+
+    argv = [str(cell), "--runs", str(MC_RUNS), "--seed", str(MC_SEED), "--corners", corner.name,
+            "--vcell", f"{vcell:g}", "--vwl", f"{vwl:g}", "-o", str(folder), "--workers", str(workers)]
+    print(f"{COMMAND}: no mc summary of this cell at this bias, so running kelbit mc {shlex.join(argv)}", file=sys.stderr)
+    if mc.main(argv) != 0:
+        raise CommandError(f"kelbit mc failed in {folder}")
+    return Path(folder) / "summary.json"
+
+
+def coefficients_of(arguments, cell, design, corner, vcell, vwl, folder):
+    if arguments.coefficients:
+        found = coefficients.Fit.from_json(arguments.coefficients)
+        if not same_cell(found.design, design):
+            raise CommandError(f"{arguments.coefficients} was fitted on other sizes ({found.design})")
+        if found.corner.name != corner.name or abs(found.vcell - vcell) > LEVEL_TOLERANCE or abs(found.vwl - vwl) > LEVEL_TOLERANCE:
+            raise CommandError(f"{arguments.coefficients} was fitted at {found.corner.name}, cell supply {found.vcell:g} V and word line "
+                               f"{found.vwl:g} V, not at {corner.name}, {vcell:g} V and {vwl:g} V")
+        source = f"{arguments.coefficients}"
+    else:
+        found = coefficients.fit(cell, corner, folder / "coefficients", vcell=vcell, vwl=vwl, workers=arguments.workers)
+        (folder / "coefficients.json").write_text(found.to_json())
+        source = "series gate sources at 0, +-5, +-10 and +-20 mV (kelbit.rtn.coefficients)"
+    return found, source
+
+
+@dataclasses.dataclass
+class Tally:
+    disturbs: list
+    cells: int = 0
+    first: int = 0
+    fails: dict = dataclasses.field(default_factory=dict)
+    bounds: dict = dataclasses.field(default_factory=dict)
+    greedy: dict = dataclasses.field(default_factory=dict)
+    searched: dict = dataclasses.field(default_factory=dict)
+    at_limit: dict = dataclasses.field(default_factory=dict)
+    candidates: dict = dataclasses.field(default_factory=dict)
+    traps: np.ndarray = None
+    amplitude: np.ndarray = None
+    bad: int = 0
+    above: int = 0
+    bad_above: int = 0
+
+    def __post_init__(self):
+        for table in (self.fails, self.bounds, self.greedy, self.searched, self.at_limit, self.candidates):
+            table.update({disturbs: 0 for disturbs in self.disturbs})
+        self.traps = np.zeros(len(NAMES))
+        self.amplitude = np.zeros(len(NAMES))
+
+    def add_draw(self, draw):
+        self.cells += draw.cells
+        self.first += int(np.sum(draw.margins < 0))
+        self.traps += np.bincount(draw.device, minlength=len(NAMES))
+        self.amplitude += np.bincount(draw.device, weights=draw.amplitude, minlength=len(NAMES))
+        self.bad += int(draw.start_bad.sum())
+        above = draw.energy > 0
+        self.above += int(above.sum())
+        self.bad_above += int((draw.start_bad & above).sum())
+
+    def add(self, disturbs, decision):
+        self.fails[disturbs] += int(decision.fails.sum())
+        self.bounds[disturbs] += decision.by_bounds
+        self.greedy[disturbs] += decision.by_greedy
+        self.searched[disturbs] += decision.searched
+        self.at_limit[disturbs] += len(decision.at_limit)
+
+
+def simulate(population, margin, disturbs, cells, seed, confidence, limit, density, progress=True):
+    from tqdm import tqdm
+
+    generator = np.random.default_rng(seed)
+    tally = Tally(disturbs)
+    losses = {value: [] for value in disturbs}
+    limited = {value: 0 for value in disturbs}
+    chunks = math.ceil(cells / fast.CHUNK)
+    with tqdm(total=cells, unit="cell", desc=COMMAND, file=sys.stderr, disable=None if progress else True) as bar:
+        for chunk in range(chunks):
+            size = min(fast.CHUNK, cells - chunk * fast.CHUNK)
+            draw = fast.draw(population, margin.mean, margin.sigma, size, generator)
+            tally.add_draw(draw)
+            most = fast.reach(draw, population)
+            for value in disturbs:
+                tally.add(value, fast.decide(draw, population, value, confidence, limit, most))
+
+            # the worst-loss density comes from the first cells of the run
+            wanted = min(size, density - chunk * fast.CHUNK)
+            if wanted > 0:
+                for value in disturbs:
+                    found, stopped = fast.worst(draw, population, value, confidence, np.arange(wanted), limit)
+                    losses[value].append(found)
+                    limited[value] += len(stopped)
+                    index, _ = fast.candidates(draw, population, value, confidence, np.arange(wanted))
+                    tally.candidates[value] += len(index)
+            bar.update(size)
+    return tally, {value: np.concatenate(parts) if parts else np.zeros(0) for value, parts in losses.items()}, limited
+
+
+def gamma_fit(values):
+    from scipy import stats
+
+    positive = values[values > 0]
+    if len(positive) < 3 or np.ptp(positive) == 0:
+        return None
+    shape, _, scale = stats.gamma.fit(positive, floc=0)
+    return {"shape": float(shape), "scale_mv": float(scale), "mean_mv": float(shape * scale)}
+
+
+def density_entry(values, sigma, limited):
+    entry = {"cells": int(len(values)), "zero": int(np.sum(values == 0)), "at_limit": int(limited),
+             "mean_mv": float(values.mean()) if len(values) else None,
+             "largest_mv": float(values.max()) if len(values) else None}
+    fit = gamma_fit(values)
+    entry["gamma"] = fit
+    if fit:
+        entry["gamma"]["mean_sigma"] = fit["mean_mv"] / sigma
+    return entry
+
+
+def plot_densities(path, densities, losses, sigma, command):
+    from matplotlib.figure import Figure
+    from scipy import stats
+
+    figure = Figure(figsize=(6.4 * min(len(losses), 3), 4.4))
+    panels = figure.subplots(1, len(losses), squeeze=False)[0]
+    for panel, (disturbs, values) in zip(panels, losses.items()):
+        positive = values[values > 0]
+        entry = densities[str(disturbs)]
+        fit = entry["gamma"]
+        if len(positive):
+            panel.hist(positive / sigma, bins=BINS, density=True, color="tab:blue", alpha=0.6, edgecolor="white", label="worst loss")
+        if fit:
+            grid = np.linspace(0, max(positive.max() / sigma, 1e-6), 300)
+            panel.plot(grid, stats.gamma.pdf(grid, fit["shape"], scale=fit["scale_mv"] / sigma), color="tab:red",
+                       label=f"gamma, shape {fit['shape']:.2f}, mean {fit['mean_sigma']:.3f} sigma")
+        share = entry["zero"] / max(entry["cells"], 1)
+        panel.set_title(f"N = {disturbs:.3g}, {100 * share:.1f} % of cells lose nothing")
+        panel.set_xlabel("worst loss / sigma")
+        panel.set_ylabel("density of the cells that lose")
+        panel.legend(fontsize="small")
+    figure.suptitle(command, fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def plot_counts(path, result, command):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6.4, 4.4))
+    axes = figure.subplots()
+    rows = [(1, result["first_read"])] + [(row["disturbs"], row["fbc"]) for row in result["fbc"] if row["disturbs"] > 1]
+    axes.plot([row[0] for row in rows], [row[1] for row in rows], marker="o")
+    axes.set_xscale("log")
+    axes.set_xlabel("reads N")
+    axes.set_ylabel(f"fail-bit count of {result['cells']:.3g} cells")
+    axes.grid(alpha=0.3)
+    axes.set_title(command, fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def report(result):
+    command = result["command"]
+    margin, population = result["margin"], result["population"]
+    lines = [f"Made by `{command}`, seed {result['seed']}.", "",
+             f"Corner {result['corner']['name']} ({result['corner']['temp']:g} C), cell supply {result['vcell']:g} V, word line {result['vwl']:g} V.",
+             f"Margin of the q0 lobe {margin['mean']:.2f} mV, sigma {margin['sigma']:.2f} mV, from {margin['source']}.", "",
+             "| device | W (um) | L (um) | a (mV/mV) | fit residual (mV) | traps, expected | traps, drawn | amplitude, expected (mV) | amplitude, drawn (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in result["devices"]:
+        residual = "-" if row["residual_mv"] is None else f"{row['residual_mv']:.3f}"
+        lines.append(f"| {row['name']} | {row['w']:g} | {row['l']:g} | {row['coefficient']:+.4f} | {residual} | {row['traps_expected']:.3f} "
+                     f"| {row['traps_drawn']:.3f} | {row['amplitude_expected_mv']:.4f} | {row['amplitude_drawn_mv']:.4f} |")
+    lines += ["", f"Coefficients from {result['coefficients_source']}.", "",
+              f"Traps lie uniformly in tau from {population['tau_low_s']:g} s to {population['tau_high_s']:g} s and within "
+              f"{population['energy_kt']:.2f} kT of the Fermi level, {population['ratio']:.3f} times the measured window "
+              f"({population['window'][0]:g} s to {population['window'][1]:g} s, {population['window'][2]:.2f} kT). "
+              f"Reads come every {population['interval_s']:g} s. "
+              f"Of the traps drawn, {100 * population['bad_drawn']:.2f} % start bad (expected 50 %), and of those above the Fermi level "
+              f"{100 * population['bad_above_drawn']:.2f} % (expected {100 * population['bad_above_expected']:.2f} %).", "",
+              "| N | FBC | increase over the first read | settled by bounds | by the greedy set | searched | at the node limit | candidates a cell, first cells |",
+              "|---|---|---|---|---|---|---|---|",
+              f"| 1 | {result['first_read']} | 0 | | | | | |"]
+    for row in result["fbc"]:
+        lines.append(f"| {row['disturbs']:.3g} | {row['fbc']} | {row['increase']} | {row['by_bounds']} | {row['by_greedy']} | {row['searched']} "
+                     f"| {row['at_limit']} | {'-' if row['candidates_per_cell'] is None else format(row['candidates_per_cell'], '.2f')} |")
+    lines += ["", f"FBC counts fails among {result['cells']} cells. A cell whose search reached the node limit of {result['node_limit']} "
+              "is counted with the heaviest set found, so the FBC can be short by at most the cells at the limit.", "",
+              f"| N | cells | losing nothing | mean worst loss (mV) | largest (mV) | gamma shape | gamma mean (mV) | gamma mean (sigma) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for disturbs, entry in result["density"].items():
+        fit = entry["gamma"]
+        lines.append(f"| {float(disturbs):.3g} | {entry['cells']} | {entry['zero']} | {entry['mean_mv']:.4f} | {entry['largest_mv']:.4f} | "
+                     + (f"{fit['shape']:.3f} | {fit['mean_mv']:.4f} | {fit['mean_sigma']:.4f} |" if fit else "- | - | - |"))
+    lines += ["", *result["notes"]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog=COMMAND, description="read-margin loss to random telegraph noise by the fast Monte Carlo, steps S1 to S6")
+    parser.add_argument("cell", help="the design point, such as build/cell.json")
+    parser.add_argument("--traps", required=True, help="mean traps a device in the measured window, such as n:0.52,p:1.90")
+    parser.add_argument("--disturbs", required=True, help="read counts N, such as 16,1e4,1e13")
+    parser.add_argument("--corner", default="tt", help="a corner of the limits (default tt)")
+    parser.add_argument("--vcell", help="cell supply in volts (default the corner's vdd)")
+    parser.add_argument("--vwl", help="word-line level in volts (default the corner's vdd)")
+    parser.add_argument("--margin", help="MEAN,SIGMA of the q0 lobe's signed margin in mV, in place of a kelbit mc summary")
+    parser.add_argument("--mc", help="a kelbit mc summary.json at the same cell and bias (default build/mc/summary.json, run when it does not match)")
+    parser.add_argument("--coefficients", help="a coefficients.json of kelbit.rtn.coefficients, in place of the fit")
+    parser.add_argument("--amplitude", default=f"{EXAMPLE_AMPLITUDE:g}", help="Lambda in mV um2, the mean amplitude times the channel area (an example default)")
+    parser.add_argument("--window", default=",".join(f"{value:g}" for value in WINDOW), help="the measured window TAU_LOW,TAU_HIGH,ENERGY in s, s and kT")
+    parser.add_argument("--interval", default=f"{INTERVAL:g}", help="read interval T in s")
+    parser.add_argument("--pulse", default=f"{PULSE:g}", help="read pulse width in s, the shortest tau")
+    parser.add_argument("--confidence", default="0.5", help="least chance of seeing the worst set in N reads")
+    parser.add_argument("--cells", default="1e6")
+    parser.add_argument("--seed", default="1")
+    parser.add_argument("--nodes", default=str(fast.NODE_LIMIT), help="node limit of each cell's search")
+    parser.add_argument("--density", default=str(DENSITY), help="cells whose worst loss is searched in full for the densities")
+    parser.add_argument("-o", "--folder", default="build/rtn")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+    command = " ".join([COMMAND, shlex.join(argv)])
+
+    try:
+        traps = parse_traps(arguments.traps)
+        disturbs = parse_disturbs(arguments.disturbs)
+        window = parse_window(arguments.window)
+        amplitude = positive(arguments.amplitude, "--amplitude")
+        interval = positive(arguments.interval, "--interval")
+        pulse = positive(arguments.pulse, "--pulse")
+        confidence = number(arguments.confidence, "--confidence")
+        if not 0 < confidence < 1:
+            raise CommandError(f"--confidence must lie between 0 and 1, not {arguments.confidence}")
+        cells = count(arguments.cells, "--cells")
+        seed = int(number(arguments.seed, "--seed"))
+        if seed < 0:
+            raise CommandError(f"--seed must not be negative, not {arguments.seed}")
+        limit = count(arguments.nodes, "--nodes")
+        density = int(number(arguments.density, "--density"))
+        if density < 0:
+            raise CommandError(f"--density must not be negative, not {arguments.density}")
+        if arguments.workers < 1:
+            raise CommandError(f"--workers must be at least 1, not {arguments.workers}")
+        margin_given = parse_margin(arguments.margin) if arguments.margin else None
+
+        names = [one.name for one in spice.corners()]
+        if arguments.corner not in names:
+            raise CommandError(f"no corner {arguments.corner!r} in {spice.LIMITS.name}, whose corners are {', '.join(names)}")
+        corner = spice.corner(arguments.corner)
+        vcell = corner.vdd if arguments.vcell is None else positive(arguments.vcell, "--vcell")
+        vwl = corner.vdd if arguments.vwl is None else positive(arguments.vwl, "--vwl")
+        design = load_design_point(arguments.cell)
+        folder = spice.fresh(arguments.folder, COMMAND)
+
+        # S1
+        if margin_given:
+            margin = margin_given
+        elif arguments.mc:
+            margin = read_margin(arguments.mc, design, corner, vcell, vwl)
+        else:
+            margin = matching_summary(MC_SUMMARY, design, corner, vcell, vwl)
+            if margin is None:
+                margin = read_margin(run_mc(arguments.cell, corner, vcell, vwl, folder / "mc", arguments.workers), design, corner, vcell, vwl)
+
+        found, source = coefficients_of(arguments, arguments.cell, design, corner, vcell, vwl, folder)
+        population = Population(devices(design, found.coefficients), traps, amplitude, pulse, interval, max(disturbs), window).check()
+    except (CommandError, PopulationError, DesignPointError, coefficients.CoefficientsError, NetlistError, ButterflyError,
+            spice.SpiceError, OSError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+
+    tally, losses, limited = simulate(population, margin, disturbs, cells, seed, confidence, limit, density)
+    result = summarise(command, seed, corner, vcell, vwl, margin, found, source, population, tally, losses, limited, limit, confidence, density)
+    (folder / "rtn.json").write_text(json.dumps(result, indent=2) + "\n")
+    (folder / "report.md").write_text(report(result))
+    plot_densities(folder / "densities.png", result["density"], losses, margin.sigma, command)
+    plot_counts(folder / "fbc.png", result, command)
+
+    print(table(result))
+    print(f"written to {folder}")
+    return 0
+
+
+def summarise(command, seed, corner, vcell, vwl, margin, found, source, population, tally, losses, limited, limit, confidence, density):
+    rows = []
+    for index, device in enumerate(population.devices):
+        drawn = tally.traps[index]
+        rows.append({"name": device.name, "kind": device.kind, "w": device.w, "l": device.l, "coefficient": device.coefficient,
+                     "residual_mv": found.residual.get(device.name),
+                     "traps_expected": population.mean_count(device), "traps_drawn": drawn / tally.cells,
+                     "amplitude_expected_mv": population.mean_amplitude(device),
+                     "amplitude_drawn_mv": tally.amplitude[index] / drawn if drawn else math.nan})
+    total = tally.traps.sum()
+    notes = [f"The trap means ({', '.join(f'{kind}:{value:g}' for kind, value in population.traps.items())} a device in the measured window) "
+             "were measured on a 40 nm array and are example inputs only, as is the amplitude scale "
+             f"Lambda = {population.amplitude:g} mV um2."]
+    if all(tally.fails[value] == 0 for value in tally.disturbs) and tally.first == 0:
+        expected = tally.cells * 0.5 * math.erfc(margin.mean / margin.sigma / math.sqrt(2))
+        notes.append(f"No cell failed at any N. At this bias the first read is expected to fail {expected:.3g} of {tally.cells} cells, "
+                     "so the sampled form cannot resolve the fail-bit ratio. The integrated form that can is not built yet "
+                     "(kelbit:rtn:fast and kelbit:rtn:fast:nominal_tail in signoff/pending).")
+    return {
+        "command": command, "seed": seed, "cells": tally.cells, "confidence": confidence, "node_limit": limit,
+        "corner": dataclasses.asdict(corner), "vcell": vcell, "vwl": vwl,
+        "margin": dataclasses.asdict(margin), "coefficients_source": source,
+        "coefficients": {device.name: device.coefficient for device in population.devices},
+        "devices": rows,
+        "population": {"traps": population.traps, "ratio": population.ratio, "window": list(population.window),
+                       "tau_low_s": population.tau_low, "tau_high_s": population.tau_high, "energy_kt": population.energy,
+                       "interval_s": population.interval, "amplitude_mv_um2": population.amplitude,
+                       "traps_per_cell": total / tally.cells, "bad_drawn": tally.bad / total if total else math.nan,
+                       "bad_above_drawn": tally.bad_above / tally.above if tally.above else math.nan,
+                       "bad_above_expected": population.fraction_bad(above=True)},
+        "first_read": tally.first,
+        "fbc": [{"disturbs": value, "fbc": tally.fails[value], "increase": tally.fails[value] - tally.first,
+                 "by_bounds": tally.bounds[value], "by_greedy": tally.greedy[value], "searched": tally.searched[value],
+                 "at_limit": tally.at_limit[value], "candidates_per_cell": tally.candidates[value] / min(density, tally.cells) if density else None}
+                for value in tally.disturbs],
+        "density": {str(value): density_entry(losses[value], margin.sigma, limited[value]) for value in tally.disturbs},
+        "notes": notes,
+    }
+
+
+def table(result):
+    lines = [f"{result['command']}",
+             f"margin {result['margin']['mean']:.2f} mV, sigma {result['margin']['sigma']:.2f} mV; {result['cells']} cells, seed {result['seed']}",
+             "coefficients (mV/mV): " + ", ".join(f"{name} {value:+.4f}" for name, value in result["coefficients"].items()),
+             f"{'N':>10}  {'FBC':>8}  {'increase':>8}  {'at limit':>8}  {'worst loss, gamma mean (mV)':>28}",
+             f"{1:>10}  {result['first_read']:>8}  {0:>8}  {0:>8}"]
+    for row in result["fbc"]:
+        fit = result["density"][str(row["disturbs"])]["gamma"]
+        shown = f"{fit['mean_mv']:.4f}" if fit else "-"
+        lines.append(f"{row['disturbs']:>10.3g}  {row['fbc']:>8}  {row['increase']:>8}  {row['at_limit']:>8}  {shown:>28}")
+    lines += result["notes"]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

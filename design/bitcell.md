@@ -86,6 +86,10 @@ The kit draws each device's threshold shift with a sigma of A / sqrt(W L), where
 
 The 200-sample Monte Carlo above gives 16.50 and 15.39 mV, so the estimate is 9 % low on average. Mobility, width and length mismatch are left out of it. For the smaller of the two lobes, whose correlation is -0.61 in the estimate, the same sensitivities give a read SNM mean of 207.35 mV and a sigma of 10.08 mV (Clark's formula for the least of two normal variables), against 206.3 and 10.67 mV from the 200 samples. At the previous point the estimate was 12.39 mV a lobe and 8.72 mV for the read SNM, against 9.87 mV from the signoff run's 40 extracted samples.
 
+### Equation 5 coefficients
+
+The coefficients of margin_q0 by a series gate source on each device, and their check by a regression on the kit's sampled delvto, are given in the RTN read-margin engine manual, section "Coefficients". At tt and 1.2 V the access device and both pull-downs weigh 0.37 to 0.44 mV per mV, the pull-up of the high side 0.19, and the other two next to nothing.
+
 ## Layout
 
 The cell is 1.02 um along the bit line by 3.72 um across it, 3.7944 um2, against the 5.0 um2 row. The bit lines, supplies and Activ stripes run along x, and the gates across them. Each side of the cell along x is a row of contacts (BL, VDD and VSS on one side, VSS, VDD and BLB on the other) shared with the mirrored neighbour of the same column. The word-line poly contacts lie on the top and bottom boundaries, shared with the neighbouring cell of the same word, and are strapped on Metal3 down the middle of the cell. BL, BLB and one VSS and one VDD line for each inverter run on Metal2. Metal1 carries only the pads and the cross-couple. The upper half of the cell is the lower half turned by 180 degrees.
