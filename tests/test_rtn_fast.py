@@ -17,7 +17,7 @@ def population(longest=1e4, traps=None, amplitude=0.04):
 
 
 def cell(margins, traps):
-    """A draw by hand: traps as (cell, device, amplitude in mV, tau in s, energy in kT, start bad)."""
+    """A draw written out: traps as (cell, device, amplitude in mV, tau in s, energy in kT, start bad)."""
     columns = list(zip(*traps)) if traps else [[]] * 6
     cells, device, amplitude, tau, energy, bad = (np.array(column) for column in columns)
     return fast.Draw(np.array(margins, dtype=float), cells.astype(int), device.astype(int), amplitude.astype(float),
