@@ -75,7 +75,7 @@ First review
      - a swapped occupancy leaves both methods in agreement
      - medium
      - The Markov run draws its own traps with separate code and seed.
-     - ``kelbit.rtn.markov`` draws with its own code and a seed stream mixed with a fixed word. ``tests/test_rtn_fast.py`` and ``tests/test_rtn_markov.py`` hold each method's drawn population to closed form, including the fraction of traps above the Fermi level that start bad, which a swapped occupancy changes, and the window ratio by hand. ``tests/test_rtn_check.py`` holds the fast method within a factor of 2 of the chain on the fail-bit count and its increase at N = 16, 1e3 and 1e4 (ratios 0.93 to 1.05 at seed 1), and keeps the chain on the fast method's own cells as a diagnostic. ``tests/test_rtn_check.py::test_swapped_occupancy_is_caught`` plants a swapped S4 occupancy in a copy of the fast method (``tests/faults/rtn_swapped_occupancy.patch``): the increase ratios become 4.1 to 7.6, and the fraction above the Fermi level that starts bad leaves its closed form. A swap in the fast method's draw and chance together, tried outside the tests, agrees with the chain, since the energies are symmetric, and only the population test and the diagnostic see it.
+     - ``kelbit.rtn.markov`` draws with its own code and a seed stream mixed with a fixed word. ``tests/test_rtn_fast.py`` and ``tests/test_rtn_markov.py`` hold each method's drawn population to closed form, including the fraction of traps above the Fermi level that start bad, which a swapped occupancy changes, and the window ratio against its formula written out in the test. ``tests/test_rtn_check.py`` holds the fast method within a factor of 2 of the chain on the fail-bit count and its increase at N = 16, 1e3 and 1e4 (ratios 0.93 to 1.05 at seed 1), and keeps the chain on the fast method's own cells as a diagnostic. ``tests/test_rtn_check.py::test_swapped_occupancy_is_caught`` plants a swapped S4 occupancy in a copy of the fast method (``tests/faults/rtn_swapped_occupancy.patch``): the increase ratios become 4.1 to 7.6, and the fraction above the Fermi level that starts bad leaves its closed form. A swap in the fast method's draw and chance together, tried outside the tests, agrees with the chain, since the energies are symmetric, and only the population test and the diagnostic see it.
    * - 11
      - The fast method misses its time budget in plain Python
      - 16 to 98 us a cell against 40 us available
