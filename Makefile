@@ -52,7 +52,8 @@ rtn-check: $(VENV)
 	$(PYTHON) -m kelbit.rtn.check
 	$(PYTHON) -m kelbit.rtn.check --joint --seed 7
 
-# a benchmark, not a test: cells a second of the sampled form on 1e6 cells at three read counts, one core
+# a benchmark, not a test: cells a second of the sampled and integrated forms on 1e6 cells at three read
+# counts, and of the Markov chain on the cells that it must step at N = 1e4, on one core
 rtn-bench: $(VENV)
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m kelbit.rtn.bench
 

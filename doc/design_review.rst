@@ -69,7 +69,7 @@ First review
      - 1e6 sampled cells give FBR = 0 at M of 10 to 13
      - medium
      - The integrated form of S1, in log space, is the default.
-     - not built: ``kelbit:rtn:fast``, ``kelbit:rtn:margin``.
+     - ``kelbit rtn`` averages the normal tail over importance-weighted trap draws in log space and gives M(N) by equation 11 (``kelbit.rtn.margin``). ``tests/test_rtn_integrated.py`` holds the integrated form against the sampled form at the accelerated setting of the Markov check, on independent draws and on the sampled form's own cells, within binomial scatter at N = 16 and 1e4. ``tests/test_rtn_margin.py`` holds the inversion to 1e-9 in M both ways on ``tests/cases/margin_round_trip.csv`` (M from 0 to 38, three ratios below 1e-300, written with mpmath by its generator beside it), and refuses a ratio of 0 or 1, negative, non-numeric and garbled input. On the design point at tt, 1.2 V, ``make rtn`` gives M = 17.2689 at the first read and 16.8364 after 1e13 reads (the RTN read-margin engine manual, section "Results").
    * - 10
      - The Markov-chain check shared S1 to S4 with the method it checks
      - a swapped occupancy leaves both methods in agreement
@@ -81,13 +81,13 @@ First review
      - 16 to 98 us a cell against 40 us available
      - medium
      - Cells are settled in bulk with numpy bounds; a benchmark reports cells per second.
-     - ``make rtn-bench`` reports the sampled form: 1e6 cells at N = 16, 1e4 and 1e13 on one core in 26 s at a nominal margin and 133 s at an accelerated one, against the plan's two minutes (the RTN read-margin engine manual, section "Benchmark"). The integrated form stands as ``kelbit:rtn:fast``.
+     - ``make rtn-bench`` reports both forms on 1e6 cells at N = 16, 1e4 and 1e13 on one core (the RTN read-margin engine manual, section "Benchmark", runs of 2026-12-24): the sampled form in 15.7 s at a nominal margin and 36.5 s at an accelerated one, within the plan's two minutes, since the first descent of the branch and bound runs on all open cells at once; the integrated form at the nominal margin in 372.9 s, three times the budget, as it searches about one cell in seven in full, and in 45.5 s on its default of 1e5 cells; and the Markov chain to N = 1e4, which steps the 5.6 % of cells that can fail, at 8729 cells a second against 316969 for the sampled form on the same setting, 36 times slower.
    * - 12
      - A 1 ppm guard band cannot be read from 1e6 cells
      - one expected failure at the target
      - medium
      - The probability comes from the integrated form with gamma-fitted tails.
-     - not built: ``kelbit:rtn:guard_band``.
+     - The integrated form is built and gives ratios far below 1 ppm at the nominal bias. The guard band, its screened tail and the check of the gamma fits against sampled counts near 1e-3 to 1e-4 are part of the margin study: ``kelbit:rtn:guard_band``.
    * - 13
      - The Monte Carlo seed did not fix the kit's mismatch
      - ``set rndseed`` in ``.control`` gave three different lobes from one seed
@@ -113,7 +113,7 @@ Second review
    * - 2
      - At the nominal bias, 1e5 trap draws miss the rare large losses that dominate the fail-bit ratio, so the integrated form reports about half the RTN loss.
      - ``python doc/second_review_case2.py``: M without traps 12.14, by integration 10.70 (1.45 sigma lost), from 1e5 draws 11.41 (0.73 sigma lost, 11.17 to 11.52 over 20 sets).
-     - The case holds. Not built yet: ``kelbit:rtn:fast:nominal_tail`` asks for importance sampling of the amplitudes and a test against the integral for one trap near M = 12.
+     - The case holds, and the integrated form now draws the amplitudes of the traps that can join a worst set from a mixture with a heavy exponential and weights each cell by the density ratio. ``tests/test_rtn_integrated.py::test_nominal_tail_against_quadrature_with_the_plain_draw_beside_it`` runs the case through the integrated form on 1e5 cells (numpy seed 11): M by quadrature 10.6960, by the weighted draw 10.6953, by the plain draw 11.5227. The test holds the weighted draw within 0.05 of the quadrature.
    * - 3
      - The supply ends, 1.08 V and 1.32 V, are never run at the corners that bind writing and reading.
      - the rows read_snm_supply, hold_snm_supply, write_trip_supply and read_current_supply of the signoff run, at all five corners and both supply ends, after extraction.

@@ -9,6 +9,10 @@ on q, and it fails when the signed margin of the q0 lobe falls below zero on a r
 
    kelbit rtn build/cell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
 
+The result is the effective margin M(N) of equation 11 after N reads, in units of the margin's sigma,
+and its loss against the first read. By default the normal margin of S1 is integrated out, which gives
+M at the nominal bias, where no sampled cell fails (see `The integrated form`_).
+
 Model
 -----
 
@@ -51,7 +55,7 @@ The steps are those of the chapter.
      - ``--confidence 0.5``, reads every ``--interval`` 1 us
    * - S6
      - the cell fails by read N when its margin less that set's loss is below zero
-     - FBC(N) over ``--cells`` 1e6 cells, ``--seed`` 1
+     - FBR(N) over ``--cells`` cells, ``--seed`` 1: the weighted mean of the normal tail (integrated form, 1e5 cells) or FBC(N) of drawn margins (sampled form, 1e6 cells)
 
 The trap means typed with ``--traps`` were measured on a 40 nm array and the amplitude scale is a
 rough figure (:math:`q / C_{ox}` of a 0.039 um2 device is near 0.27 mV with the 2.24 nm oxide of the kit's lv models, and measured single-trap
@@ -259,6 +263,94 @@ settled in this order.
 The worst-loss densities come from a full search, without a target, on the first ``--density`` cells
 (1000), and each is fitted with a gamma distribution (location 0) over the cells that lose anything.
 
+The integrated form
+-------------------
+
+At the nominal bias the first read alone fails about 4e-67 of the cells (M near 17), so no feasible
+number of sampled cells holds a fail. The integrated form keeps each cell's trap draw and its worst loss
+:math:`L_c` from S5, and integrates the normal margin of S1 out,
+
+.. math::
+
+   \mathrm{FBR}(N) = \frac{1}{n} \sum_{c=1}^{n} w_c \, \Phi\!\left(\frac{L_c - \mu}{\sigma}\right),
+
+summed as logarithms (``scipy.special.log_ndtr``), so that ratios far below 1e-300 stay finite. It is
+the default of ``kelbit rtn`` (``--form integrated``, 1e5 cells). ``--form sampled`` draws a margin for
+every cell and counts fails, as above (1e6 cells), and is what the Markov-chain check compares.
+
+**Importance weights.** At the nominal bias the ratio is carried by the few cells with large losses,
+because the normal tail grows about as :math:`e^{\theta L}` with :math:`\theta = \mu / \sigma^2`
+(1.38 per mV at tt). A plain draw seldom reaches them. Only the amplitudes of the exposed traps can
+change a loss: those that start good, sit on a device with a coefficient other than zero, and alone are
+seen with the confidence at the largest N, which covers every candidate at a smaller N. Each exposed
+trap of a cell holding K of them is drawn with chance min(1/2, 1/K) from a heavy exponential, and
+otherwise from the stated one. The heavy mean weight on device i is
+:math:`m_i / (1 - \theta m_i)`, with :math:`\theta m_i` capped at 0.9, or :math:`\mu - \sigma^2 / m_i`
+where that is larger, which is the loss at which the integrand of a lone trap peaks. Each cell carries
+the product :math:`w_c` of the density ratios p/q of its exposed traps, so the weighted mean is
+unbiased. The ratio of a mixture is at most 1 / (1 - share), so :math:`w_c` is at most 4 (at K = 2) whatever
+the trap count. The report gives the heavy means, the mean weight (expected 1) and the weighted amplitude
+mean of every device against its closed form.
+
+**The bracket.** A full search costs about 2 ms a cell at 1e13 reads (see `Benchmark`_), so most cells
+keep bounds. Each loss is bracketed by the heaviest lone candidate below and the fractional knapsack bound
+above, which brackets FBR. Cells are then searched in full, widest contribution first, in rounds, until
+M is bracketed within ``--tolerance`` (0.005 sigma) of the middle. Each round takes as many cells as
+would close the bracket if each came out at its upper bound, and at least 256, doubling from round to
+round, and searched 4096 at a time (``fast.SEARCH_CHUNK``) to bound the memory that the terms of
+equation 7 take. A cell that reaches the node limit keeps the best set found below and its bound above, and the
+report says where the bracket stays wider than the tolerance. M is taken at the middle of the bracket
+of FBR. Its standard error comes from the spread of the weighted contributions.
+
+**M(N).** At N = 1 no trap has moved, so M(1) = mu / sigma exactly. The loss
+:math:`\Delta M = M(1) - M(N)` is given in sigma and, times sigma, in mV. A straight line through M
+against :math:`\log_{10} N` at the values of N above 1 gives the slope a decade and its rms residual
+(``margin.png``). The sampled form gives M(N) from FBC(N) over the cells, and where no cell or every
+cell fails it says that equation 11 gives no M.
+
+.. list-table:: ``tests/test_rtn_integrated.py``
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Figures
+   * - the second review's case 2: mu 170 mV, sigma 14 mV, one trap a cell whose loss is exponential with a 2 mV mean, 1e5 cells (numpy seed 11)
+     - M by quadrature 10.6960, weighted draw 10.6953 (-0.0008), plain draw 11.5227 (+0.83), no traps 12.1429; the test holds the weighted draw within 0.05 of the quadrature, and the plain draw more than 0.3 above it
+   * - the sampled form's own cells (6000, margin 17 mV, sigma 10 mV, N = 16 and 1e4)
+     - FBR within 1 % of the mean of the normal tail over the fully searched losses; the sampled count within 4 binomial sigma of its sum
+   * - independent draws at the accelerated setting of the Markov check (20000 cells each)
+     - FBC and its increase over the first read within 4 binomial sigma of the integrated FBR at N = 16 and 1e4
+   * - the bracket (3000 cells, margin 60 mV, sigma 10 mV, N = 1e4)
+     - holds the fully searched ratio at tolerances 0.05 and 0.005, within the tolerance, with more cells searched at the tighter one
+   * - two cells in either order, one with a wide bracket
+     - the wide one is searched first and the bracket closes after one search
+
+Equation 11
+-----------
+
+A fail-bit ratio is turned into the effective margin M in sigma by inverting equation 11 as
+:math:`M=\Phi^{-1}(1-\mathrm{FBR})`. ``kelbit.rtn.margin`` takes the ratio as a number (``margin``), as
+fail bits over cells (``margin_from_counts``) or as text in either form, such as ``3.2e-5`` or
+``17/40000`` (``read``). A ratio above one half gives a negative M. Ratios below the normal doubles (M
+above about 37.5) are inverted in log form by ``margin_from_log``, which stays finite for a log ratio of
+-1e4 (M = 141.4), and text is always read through the log of the exact decimal.
+
+A ratio of exactly 0 or 1 or outside that range, nan, inf, a bool or other non-number, a log ratio of 0
+or above, negative, fractional or bool counts, more fails than cells, no cells and unreadable text all
+raise ``MarginError``, so no infinite or nan M is ever returned.
+
+The round trip is checked against ``tests/cases/margin_round_trip.csv``, which its generator writes with
+mpmath at 60 digits for 82 margins from 0 to 38 (three ratios below 1e-300). Every error in M must stay
+below 1e-9, and the table must match its generator byte for byte. With scipy 1.17, the worst errors
+found by ``python -m pytest -q tests/test_rtn_margin.py`` were:
+
+==================  ===========  ==========================================
+Direction           Worst error  At M
+==================  ===========  ==========================================
+ratio to M          7.1e-15      37.9 in log form, 37.0 from the plain ratio
+M to ratio          4.8e-15      23.5 in both forms
+==================  ===========  ==========================================
+
 Output
 ------
 
@@ -271,13 +363,15 @@ Output
    * - File
      - Contents
    * - ``rtn.json``
-     - every input, the coefficients and their source, the margin and its source, the trap population drawn against its closed form, FBC(N) with the cells settled at each stage and those at the node limit, and the worst-loss densities with their gamma fits
+     - every input, the coefficients and their source, the margin and its source, the trap population drawn against its closed form, M(N) with its bracket, standard error and loss against the first read (``margin_n``), the straight-line fit of M against log N (``trend``), FBC(N) with the cells settled at each stage in the sampled form, the heavy means and mean weight in the integrated form, and the worst-loss densities with their gamma fits
    * - ``report.md``
      - the same as tables
+   * - ``margin.png``
+     - M against log10 N with the fit, in sigma and in mV
    * - ``densities.png``
      - the worst-loss histogram at each N, normalised by the margin's sigma, with its gamma fit
    * - ``fbc.png``
-     - FBC against N
+     - FBC against N, in the sampled form
    * - ``coefficients.json``
      - the fit of the run, unless ``--coefficients`` gave one
    * - ``mc/``
@@ -285,20 +379,68 @@ Output
 
 Bad input ends the command with a message and exit code 1: a malformed ``--traps``, an N below 1, a
 missing or garbled cell file, mc summary or coefficients file, a summary or fit made for other sizes or
-another bias, and a sigma of 0.
-
-At the nominal bias no cell fails in any feasible sampled run, since the first read is expected to fail
-about 1e-61 of the cells. The command says so and names the pending rows of the integrated form,
-``kelbit:rtn:fast`` and ``kelbit:rtn:fast:nominal_tail``.
+another bias, a sigma of 0, a tolerance that is not above 0, and in the integrated form a margin so far
+below zero that the weighted ratio reaches 1. An unknown ``--form`` is refused by the argument parser
+with exit code 2. The worst-loss densities of both forms come from the first 1000 cells of a plain draw
+at the seed, the same cells in both, because the weighted cells lean towards large amplitudes.
 
 Results
 -------
 
-``make rtn`` runs the command as typed at the top on the design point, with the q0 lobe of ``make mc``
-at tt and 1.2 V (mean 216.10 mV, sigma 12.51 mV over seeds 11 to 50) and the coefficients fitted in the
-run. No cell of the 1e6 fails. The worst losses of the first 1000 cells are these.
+``make rtn`` runs the command as typed at the top on the design point, in the integrated form on 1e5
+cells, with the q0 lobe of ``make mc`` at tt and 1.2 V (mean 216.10 mV, sigma 12.51 mV over seeds 11 to
+50) and the coefficients fitted in the run (pg1 +0.4411, pd1 -0.3727, pu2 -0.1932, pd2 +0.4333, the
+others below 0.001). It took 61 s on one core, with the mc summary already made.
 
-.. list-table:: design/bitcell.json at tt, 1.2 V (``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13``)
+.. list-table:: design/bitcell.json at tt, 1.2 V (``make rtn``, 2026-12-24)
+   :header-rows: 1
+
+   * - N
+     - FBR
+     - M (sigma)
+     - bracket (sigma)
+     - standard error (sigma)
+     - Delta M (sigma)
+     - Delta M (mV)
+     - cells searched
+   * - 1
+     - 4.031e-67
+     - 17.2689
+     - exact
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 16
+     - 8.094e-67
+     - 17.2287
+     - 17.2248 to 17.2328
+     - 0.0006
+     - 0.0403
+     - 0.504
+     - 256
+   * - 1e4
+     - 3.982e-66
+     - 17.1362
+     - 17.1317 to 17.1412
+     - 0.0017
+     - 0.1327
+     - 1.661
+     - 14473
+   * - 1e13
+     - 6.597e-64
+     - 16.8364
+     - 16.8318 to 16.8415
+     - 0.0064
+     - 0.4325
+     - 5.412
+     - 11378
+
+M falls 0.0333 sigma (0.416 mV) a decade of N, with an rms residual of 0.0002 sigma about the straight
+line. The heavy means were pg1 1.204, pd1 0.809, pu2 0.273 and pd2 1.149 mV, and the mean weight 1.0002.
+No cell reached the node limit. The worst losses of the first 1000 cells of the plain draw are these.
+
+.. list-table:: Worst-loss densities of the same run
    :header-rows: 1
 
    * - N
@@ -307,40 +449,73 @@ run. No cell of the 1e6 fails. The worst losses of the first 1000 cells are thes
      - largest (mV)
      - gamma shape
      - gamma mean over sigma
-     - candidates a cell
    * - 16
      - 179
      - 0.284
      - 3.35
      - 0.36
      - 0.028
-     - 1.76
    * - 1e4
      - 1
      - 0.999
      - 4.97
      - 1.62
      - 0.080
-     - 7.62
    * - 1e13
      - 0
      - 3.530
      - 8.34
      - 8.89
      - 0.282
-     - 46.12
 
-The same command on ``build/cell.json``, the output of ``kelbit size``, gives the same figures, since the
-sizer's point is the committed one. With the example trap inputs the mean loss at 1e13 reads, 0.28 of
-the lobe's sigma, lies near the chapter's 0.25 sigma, and the densities take the gamma shapes of its
-section 5, their mode moving up with N. These depend on the example inputs and are no prediction for
-the kit.
+At 1e13 reads the loss in M, 0.43 sigma, is larger than the mean worst loss of a cell, 0.28 sigma. At
+the nominal bias the fail-bit ratio is carried by the few cells with the largest losses, since the
+normal tail there grows about as :math:`e^{\theta L}` with :math:`\theta` = 1.38 per mV, so M falls
+with the upper tail of the loss density, not its mean. The mean loss, 0.28 sigma, lies near the
+chapter's 0.25 sigma, and the densities take the gamma shapes of its section 5, their mode moving up
+with N. All these figures depend on the example trap inputs and are no prediction for the kit.
 
-A run at an accelerated bias, ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs
-16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 -o build/rtn_accel``, ran ``kelbit mc`` at that bias
-(q0 lobe 28.96 mV, sigma 12.62 mV), fitted the coefficients there (pg1 +0.426, pd1 -0.413, pd2 +0.380,
-pu2 -0.207) and gave FBC 1125, 1196, 1372 and 2272 of 1e5 cells at N = 1, 16, 1e4 and 1e13. The bias of
-the margin study is chosen later.
+``kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area`` (four workers, 154 trials)
+chose the committed sizes again (every device 0.300/0.130 um, 3.7944 um2), and ``kelbit rtn
+build/cell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13`` on its output gave the same figures to
+the last digit.
+
+Two runs at an accelerated bias, cell supply 0.95 V and word line 1.32 V, on 1e5 cells each, took the
+q0 lobe from ``kelbit mc`` at that bias (28.96 mV, sigma 12.62 mV, which the integrated run made in
+``build/rtn_accel_int/mc`` and the sampled run read with ``--mc``) and fitted the coefficients there
+(pg1 +0.426, pd1 -0.413, pd2 +0.380, pu2 -0.207).
+
+.. list-table:: design/bitcell.json at tt, cell supply 0.95 V, word line 1.32 V (2026-12-24)
+   :header-rows: 1
+
+   * - Run
+     - M(1)
+     - M(16)
+     - M(1e4)
+     - M(1e13)
+     - Delta M at 1e13 (sigma, mV)
+     - slope a decade (sigma)
+   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 --form sampled --mc build/rtn_accel_int/mc/summary.json -o build/rtn_accel``, FBC 1125, 1196, 1372, 2272
+     - 2.2818
+     - 2.2584
+     - 2.2052
+     - 2.0006
+     - 0.2813, 3.549
+     - -0.0221
+   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 -o build/rtn_accel_int``, integrated, FBR 1.085e-2, 1.154e-2, 1.346e-2, 2.251e-2
+     - 2.2955
+     - 2.2722
+     - 2.2126
+     - 2.0044
+     - 0.2910, 3.672
+     - -0.0228
+
+The two forms agree within the binomial scatter of the sampled count (1125 fails against the 1085
+that the normal tail gives at N = 1). Here most fails come from cells whose margin is already small, so
+Delta M at 1e13 is close to the mean worst loss. The integrated form is the slow one at this bias: a
+cell's bracket matters wherever its margin is, so it searched 36907 of the cells at 1e4 and 85395 at
+1e13, and the run took 5 min (4.5 of them after its mc run) on one core, at most 1.4 GB, against 21 s for the
+sampled form. The bias of the margin study is chosen later.
 
 The Markov-chain check
 ----------------------
@@ -417,48 +592,137 @@ a fault that swaps the occupancy everywhere in the fast method (in S4 and in the
 in agreement with the chain, since with energies symmetric about the Fermi level it only relabels the
 traps. The diagnostic on the same cells and the population test both catch it.
 
+Trap counter
+------------
+
+``kelbit.rtn.counter.count`` finds the number of traps in one device from its sampled effective
+threshold (equation 3, in mV) by the simple algorithm of the chapter, section 2. The samples are
+sorted, the gaps between neighbours wider than the threshold (0.5 mV unless set) are counted as *m*,
+and :math:`n = \lceil \log_2 (m + 1) \rceil` (equation 4). The result also holds the samples either
+side of each gap and the mean level between gaps. ``CounterError`` is raised for an empty or
+one-sample waveform, a sample that is not a finite real number, a threshold that is not a positive
+finite number and a constant waveform. A real reading always carries noise, so a stuck one is refused
+rather than counted as 0 traps.
+
+``telegraph`` draws waveforms with a known trap count. Each trap is a two-state Markov chain that
+starts bad with probability :math:`\tau_1 / (\tau_0 + \tau_1)` (equation 2) and changes state between
+samples with the chances of equation 7. The amplitudes of the bad traps add (equation 6), and white
+Gaussian noise of the stated sigma is added to the sum.
+
+Equation 4 is exact only when every sum of amplitudes is a level of its own, at least one threshold
+from its neighbours. Equal amplitudes share levels, so three 1 mV traps give *m* = 3 and *n* = 2, and
+a trap below the threshold is not seen. The cases below are those of ``tests/test_rtn_counter.py``
+(``build/venv/bin/python -m pytest -q tests/test_rtn_counter.py``, 75 passed and 1 expected failure),
+with 1e4 samples 1 us apart and 0.05 mV of noise unless noted.
+
+========================================  =====  ====  =========  ============
+Amplitudes (mV)                           Traps  *m*   Counted n  Expected n
+========================================  =====  ====  =========  ============
+none                                      0      0     0          0
+1                                         1      1     1          1
+1, 2                                      2      3     2          2
+1, 2, 4                                   3      7     3          3
+1, 2, 4, 8                                4      15    4          4
+0.51 at 0.5 mV threshold, no noise        1      1     1          1
+0.49 at 0.5 mV threshold, no noise        1      0     0          0
+2.01 at 2 mV threshold, no noise          1      1     1          1
+1.99 at 2 mV threshold, no noise          1      0     0          0
+1, 1                                      2      2     2          2
+1, 1, 1 (expected failure)                3      3     2          3
+1, 2, no noise (levels 0, 1, 2, 3 mV)     2      3     2          2
+========================================  =====  ====  =========  ============
+
 Benchmark
 ---------
 
-``make rtn-bench`` runs the sampled form on 1e6 cells at N = 16, 1e4 and 1e13 in one process and one
-thread, with the coefficients of the check and the rectangle of :math:`N_{\max} = 10^{13}` (212 traps a
-cell). It is a benchmark, not a test.
+``make rtn-bench`` runs ``python -m kelbit.rtn.bench`` in one process pinned to one core, with one
+thread for numpy: the sampled form at a nominal and an accelerated margin, and the integrated form at
+the nominal margin, each on 1e6 cells at N = 16, 1e4 and 1e13, with the coefficients of the check and
+the rectangle of :math:`N_{\max} = 10^{13}` (212 traps a cell); then the Markov chain of the check and
+the sampled form on the check's own setting to N = 1e4. It is a benchmark, not a test. The figures
+below come from two runs on 2026-12-24, ``--parts sampled --cpu 2`` and ``--parts integrated,markov
+--cpu 7`` (``--cells 1000000 --seed 1``), while other runs took other cores of the machine.
 
-.. list-table:: ``python -m kelbit.rtn.bench --cells 1000000 --seed 1``, seconds on one core of this machine
+.. list-table:: ``python -m kelbit.rtn.bench --cells 1000000 --seed 1``, seconds on one core
    :header-rows: 1
 
-   * - Margin (mV)
+   * - Form, margin (mV)
      - draw
      - N = 16
      - N = 1e4
      - N = 1e13
      - total
      - cells a second
-     - FBC at 16, 1e4, 1e13
+     - result at 16, 1e4, 1e13
      - searched at 16, 1e4, 1e13
-   * - 216.1, sigma 12.5
-     - 26.0
+   * - sampled, 216.1, sigma 12.5
+     - 15.6
      - 0.0
      - 0.0
      - 0.0
-     - 26.0
-     - 38507
+     - 15.7
+     - 63860
+     - FBC 0, 0, 0
      - 0, 0, 0
-     - 0, 0, 0
-   * - 17, sigma 10
-     - 31.0
-     - 6.3
-     - 9.7
-     - 86.4
-     - 133.4
-     - 7495
-     - 47374, 55191, 91092
-     - 261, 2834, 22106
+   * - sampled, 17, sigma 10
+     - 16.9
+     - 1.4
+     - 2.1
+     - 16.0
+     - 36.5
+     - 27394
+     - FBC 47374, 55191, 91092
+     - 214, 1461, 8522
+   * - integrated, 216.1, sigma 12.5
+     - 44.6
+     - 2.0
+     - 45.7
+     - 280.5
+     - 372.9
+     - 2682
+     - M 17.2478, 17.1550, 16.8607
+     - 950, 136479, 130010
 
-The plan's budget is 1e6 cells at three N in under two minutes on one core. The nominal margin meets it,
-since every cell is settled by the sum of its good traps' weights and the time goes to drawing 2.1e8
-traps. The accelerated margin misses it by 13 s: at 1e13 some 2.2 % of the cells are left to the
-branch and bound after the bulk bounds, and each takes about 4 ms in Python, more than 80 % of them
-failing once the first, heaviest-first descent of the search is made. A bulk lower bound built heaviest
-first would settle most of them, but it needs the least chance over every prefix of each set, which the
-slowest-first greedy set avoids.
+The plan's budget, 1e6 cells at three N in under two minutes on one core, is for the sampled form, and
+it is met at both margins. At the nominal margin every cell is settled by the sum of its good traps'
+weights, and the time goes to drawing 2.1e8 traps. At the accelerated margin the first descent of the
+branch and bound runs on all open cells at once, heaviest trap first, and settles most cells that the
+bulk bounds leave; 8522 cells are searched one by one at 1e13.
+
+The integrated form takes 6.2 minutes for 1e6 cells, three times the budget. It searches about one cell in
+seven in full at 1e4 and 1e13, some 2 ms a cell in the Python branch and bound, because at the nominal
+bias a cell's term grows as :math:`e^{\theta L}` (:math:`\theta` = 1.38 per mV) and the bracket of a
+loss, between the heaviest lone candidate and the fractional knapsack bound, spans a factor of several
+in the term; the share of cells that must be searched to bring M within 0.005 sigma stays about the same
+as the cells grow. Its default of 1e5 cells, which the plan sets for the integrated form, took 45.5 s
+(``--cells 100000 --parts integrated --cpu 2``, M 17.2482, 17.1608, 16.8636). At an accelerated bias it
+is slower still (see `Results`_), and the sampled form is the one to use there.
+
+.. list-table:: The Markov chain against the sampled form on the check's setting, 1e6 cells each, to N = 1e4 (same run)
+   :header-rows: 1
+
+   * - Method
+     - draw (s)
+     - settle or step (s)
+     - total (s)
+     - cells a second
+     - cells stepped or searched
+     - FBC at 1e4
+   * - Markov chain
+     - 4.5
+     - 110.1
+     - 114.6
+     - 8729
+     - 56235
+     - 55152
+   * - sampled form
+     - 2.5
+     - 0.7
+     - 3.2
+     - 316969
+     - 1374
+     - 55361
+
+The chain steps only the cells that can fail at all (those with a margin above zero that their good
+traps could overcome, 5.6 % of them), some 2 ms a stepped cell, and the sampled form settles 36 times
+as many cells a second. The two fail counts differ by 0.4 %.

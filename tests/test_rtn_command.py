@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from kelbit import spice
 from kelbit.cell import load_design_point
 from kelbit.rtn import command
+from kelbit.rtn.margin import margin_from_counts
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "bitcell.json"
@@ -99,22 +101,49 @@ def test_missing_or_garbled_summary_is_refused(tmp_path, text):
 
 # the command
 
-def test_command_writes_its_report(tmp_path, capsys):
-    assert run(tmp_path) == 0
+def test_sampled_form_writes_its_report(tmp_path, capsys):
+    assert run(tmp_path, "--form", "sampled") == 0
     found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert found["form"] == "sampled"
     assert [row["disturbs"] for row in found["fbc"]] == [16, 10000]
     assert found["first_read"] <= found["fbc"][0]["fbc"] <= found["fbc"][1]["fbc"]
     assert found["coefficients"]["pd1"] < 0 < found["coefficients"]["pg1"]
     assert found["command"].startswith("kelbit rtn ")
-    for name in ("report.md", "densities.png", "fbc.png"):
+    for name in ("report.md", "densities.png", "fbc.png", "margin.png"):
         assert (tmp_path / "rtn" / name).is_file()
     assert "example inputs only" in capsys.readouterr().out
 
+    # M(N) from the counts, falling as N grows, and its loss in sigma and mV
+    rows = found["margin_n"]
+    assert [row["disturbs"] for row in rows] == [1, 16, 10000]
+    assert rows[0]["margin"] == pytest.approx(margin_from_counts(found["first_read"], 3000))
+    assert rows[0]["margin"] >= rows[1]["margin"] >= rows[2]["margin"]
+    assert rows[2]["delta_mv"] == pytest.approx(rows[2]["delta_sigma"] * 10.0)
 
-def test_nominal_margin_says_that_nothing_fails(tmp_path, capsys):
+
+def test_integrated_form_is_the_default_and_gives_m_at_each_n(tmp_path, capsys):
     assert run(tmp_path, margin="217,12") == 0
     printed = capsys.readouterr().out
-    assert "No cell failed" in printed and "kelbit:rtn:fast:nominal_tail" in printed
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert found["form"] == "integrated"
+    rows = found["margin_n"]
+    assert [row["disturbs"] for row in rows] == [1, 16, 10000]
+    assert rows[0]["margin"] == pytest.approx(217 / 12)
+    for row in rows[1:]:
+        assert 0 < row["delta_sigma"] < 1 and row["low"] <= row["margin"] <= row["high"]
+        assert row["high"] - row["low"] <= 2 * found["tolerance"] * (1 + 1e-6)
+    assert found["trend"]["slope_sigma"] < 0 and found["trend"]["residual_sigma"] is None
+    assert (tmp_path / "rtn" / "margin.png").is_file() and not (tmp_path / "rtn" / "fbc.png").exists()
+    assert "M falls" in printed and "No cell failed" not in printed
+
+
+def test_sampled_form_at_the_nominal_margin_says_why_it_gives_no_m(tmp_path, capsys):
+    assert run(tmp_path, "--form", "sampled", margin="217,12") == 0
+    printed = capsys.readouterr().out
+    assert "Equation 11 gives no M" in printed and "cannot resolve" in printed and "--form integrated" in printed
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert all(row["margin"] is None and row["delta_sigma"] is None for row in found["margin_n"])
+    assert found["trend"] is None
 
 
 @pytest.mark.parametrize("extra, message", [
@@ -125,9 +154,12 @@ def test_nominal_margin_says_that_nothing_fails(tmp_path, capsys):
     (["--cells", "0"], "--cells"),
     (["--vcell", "0.95"], "not at tt, 0.95 V"),
     (["--corner", "nokit"], "no corner 'nokit'"),
+    (["--tolerance", "0"], "--tolerance must be above 0"),
+    (["--tolerance", "x"], "--tolerance"),
+    (["--form", "nokit"], "invalid choice"),
 ])
 def test_bad_input_fails_with_a_message(tmp_path, capsys, extra, message):
-    assert run(tmp_path, *extra) == 1
+    assert run(tmp_path, *extra) in (1, 2)
     assert message in capsys.readouterr().err
 
 
@@ -167,3 +199,44 @@ def test_gamma_fit_needs_three_different_losses():
     assert command.gamma_fit(np.array([0.0, 0.0, 1.0, 2.0])) is None
     assert command.gamma_fit(np.array([1.0, 1.0, 1.0])) is None
     assert command.gamma_fit(np.array([0.5, 1.0, 2.0])) is not None
+
+
+# the straight line of M against log N
+
+def rows(*pairs):
+    return [{"disturbs": disturbs, "margin": margin} for disturbs, margin in pairs]
+
+
+def test_trend_through_points_on_a_line_in_either_order():
+    points = [(16, 5.0 - 0.1 * math.log10(16)), (10 ** 4, 4.6), (10 ** 13, 3.7), (1, 9.0)]
+    for order in (points, points[::-1]):
+        found = command.trend(rows(*order))
+        assert found["points"] == 3
+        assert found["slope_sigma"] == pytest.approx(-0.1) and found["intercept_sigma"] == pytest.approx(5.0)
+        assert found["residual_sigma"] == pytest.approx(0.0, abs=1e-12)
+        assert (found["from_log10"], found["to_log10"]) == (pytest.approx(math.log10(16)), 13.0)
+
+
+def test_trend_residual_of_a_known_bend():
+    # three points at log N = 1, 2, 3 with the middle one 0.3 above the line through the ends
+    found = command.trend(rows((10, 3.0), (100, 2.3), (1000, 1.0)))
+    assert found["slope_sigma"] == pytest.approx(-1.0)
+    assert found["residual_sigma"] == pytest.approx(math.sqrt((0.1 ** 2 + 0.2 ** 2 + 0.1 ** 2) / 3))
+
+
+def test_trend_needs_two_margins_above_one_read():
+    assert command.trend(rows((1, 5.0), (16, 4.9))) is None
+    assert command.trend(rows((16, 4.9), (10 ** 4, None))) is None
+    assert command.trend(rows((16, 4.9), (10 ** 4, 4.5)))["residual_sigma"] is None
+
+
+def test_losses_against_the_first_read():
+    found = command.with_losses(rows((1, 2.0), (16, 1.9), (10 ** 4, None)), 12.0)
+    assert [row["delta_sigma"] for row in found] == [0.0, pytest.approx(0.1), None]
+    assert found[1]["delta_mv"] == pytest.approx(1.2)
+    assert all(row["delta_sigma"] is None for row in command.with_losses(rows((1, None), (16, 1.9)), 12.0))
+
+
+def test_integrated_form_far_below_zero_fails_with_a_message(tmp_path, capsys):
+    assert run(tmp_path, "--margin=-200,1", margin=None) == 1
+    assert "use the sampled form" in capsys.readouterr().err

@@ -157,6 +157,154 @@ def test_search_with_a_target_stops_once_beaten():
     assert found.loss > 2.5 and found.complete
 
 
+# the bulk sets against the search
+
+def random_cells(rng, count, disturbs):
+    """A draw of count cells with 1 to 7 good traps each on pd1, heaviest first a cell, as (draw, index, weights)."""
+    traps = []
+    for number in range(count):
+        for _ in range(rng.integers(1, 8)):
+            traps.append((number, 2, rng.exponential(1.0), 10 ** rng.uniform(-9, 0), rng.uniform(-4, 6), False))
+    draw = cell(np.zeros(count), traps)
+    index, weights = fast.candidates(draw, population(), disturbs, 0.5)
+    return draw, index, weights
+
+
+def in_order(weights, taus, energies, disturbs, order):
+    """The loss of the set built by adding traps in the given order while its chance stays at 0.5."""
+    where = fast.grid(disturbs)
+    found = fast.terms(np.array(taus, dtype=float), np.array(energies, dtype=float), INTERVAL, where)
+    members = []
+    for index in order:
+        if fast.chance(found, np.array(members + [index]), where) >= 0.5:
+            members.append(index)
+    return sum(weights[index] for index in members)
+
+
+def one_cell(draw, index, weights, number):
+    mine = index[draw.cell[index] == number]
+    return list(weights[mine]), list(draw.tau[mine]), list(draw.energy[mine])
+
+
+@pytest.mark.parametrize("disturbs", [16, 10 ** 4, 10 ** 13])
+def test_heaviest_first_sets_against_one_by_one_and_the_exhaustive_best(disturbs):
+    rng = np.random.default_rng(13)
+    draw, index, weights = random_cells(rng, 30, disturbs)
+    cells = np.arange(draw.cells)
+    value, nodes = fast.heaviest(draw, population(), index, weights, fast.grid(disturbs), 0.5, cells)
+    for number in cells:
+        heft, taus, energies = one_cell(draw, index, weights, number)
+        assert nodes[number] == len(heft)
+        assert value[number] == pytest.approx(in_order(heft, taus, energies, disturbs, range(len(heft))))
+        assert value[number] <= exhaustive(heft, taus, energies, disturbs) + 1e-12
+
+
+@pytest.mark.parametrize("disturbs", [16, 10 ** 4, 10 ** 13])
+def test_heaviest_first_with_targets_stops_where_the_search_does(disturbs):
+    rng = np.random.default_rng(17)
+    draw, index, weights = random_cells(rng, 40, disturbs)
+    cells = np.arange(draw.cells)
+    best = np.array([exhaustive(*one_cell(draw, index, weights, number), disturbs) for number in cells])
+    targets = best * rng.uniform(0.3, 1.1, len(cells))
+    value, nodes = fast.heaviest(draw, population(), index, weights, fast.grid(disturbs), 0.5, cells, targets)
+    passed = 0
+    for number in cells:
+        heft, taus, energies = one_cell(draw, index, weights, number)
+        if not heft:
+            continue
+        found, _ = search_cell(heft, taus, energies, disturbs, target=float(targets[number]))
+        if value[number] > targets[number]:
+            passed += 1
+            assert found.loss > targets[number] and found.nodes == nodes[number]
+    assert passed > 5
+
+
+def test_heaviest_first_takes_the_heavier_of_two_exclusive_traps_in_either_order():
+    for weights in ([1.0, 2.0], [2.0, 1.0]):
+        draw = cell([0.0], [(0, 2, weight / 0.39, 1e-7, energy, False) for weight, energy in zip(weights, [2.0, 2.2])])
+        index, full = fast.candidates(draw, population(), 16, 0.5)
+        value, nodes = fast.heaviest(draw, population(), index, full, fast.grid(16), 0.5, np.array([0]))
+        assert value[0] == pytest.approx(2.0) and nodes[0] == 2
+
+
+@pytest.mark.parametrize("disturbs", [16, 10 ** 4, 10 ** 13])
+def test_slowest_first_sets_against_one_by_one_and_the_exhaustive_best(disturbs):
+    rng = np.random.default_rng(19)
+    draw, index, weights = random_cells(rng, 30, disturbs)
+    cells = np.arange(draw.cells)
+    value = fast.greedy(draw, population(), index, weights, fast.grid(disturbs), 0.5, cells)
+    for number in cells:
+        heft, taus, energies = one_cell(draw, index, weights, number)
+        slowest = np.argsort(-np.array(taus), kind="stable")
+        assert value[number] == pytest.approx(in_order(heft, taus, energies, disturbs, slowest))
+        assert value[number] <= exhaustive(heft, taus, energies, disturbs) + 1e-12
+
+
+def test_slowest_first_takes_the_slower_of_two_exclusive_traps_in_either_order():
+    # each trap alone is seen, the two together are not
+    taus, energies = [1e-7, 3e-7], [2.0, 2.2]
+    assert set_chance(taus, energies, 16) < 0.5 < min(set_chance([tau], [energy], 16) for tau, energy in zip(taus, energies))
+    for traps in ([(2.0, 1e-7, 2.0), (1.0, 3e-7, 2.2)], [(1.0, 3e-7, 2.2), (2.0, 1e-7, 2.0)]):
+        draw = cell([0.0], [(0, 2, weight / 0.39, tau, energy, False) for weight, tau, energy in traps])
+        index, weights = fast.candidates(draw, population(), 16, 0.5)
+        assert fast.greedy(draw, population(), index, weights, fast.grid(16), 0.5, np.array([0]))[0] == pytest.approx(1.0)
+        value, _ = fast.heaviest(draw, population(), index, weights, fast.grid(16), 0.5, np.array([0]))
+        assert value[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("disturbs", [2, 16, 10 ** 4, 10 ** 13])
+@pytest.mark.parametrize("confidence", [0.05, 0.5, 0.95])
+def test_candidates_are_the_traps_seen_alone(disturbs, confidence):
+    pop = population()
+    draw = fast.draw(pop, 5.0, 3.0, 300, np.random.default_rng(23))
+    weights = draw.weights(pop)
+    chance = fast.single(draw.tau, draw.energy, pop.interval, disturbs)
+    cells = np.arange(0, draw.cells, 3)
+    expected = np.flatnonzero(~draw.start_bad & (weights > 0) & (chance >= confidence) & np.isin(draw.cell, cells))
+    index, weight = fast.alone(draw, pop, disturbs, confidence, cells)
+    assert list(index) == list(expected) and list(weight) == list(weights[expected])
+    assert sorted(fast.candidates(draw, pop, disturbs, confidence, cells)[0]) == list(expected)
+
+
+def test_draw_keeps_its_stream():
+    pop = population()
+    draw = fast.draw(pop, 10.0, 5.0, 500, np.random.default_rng(29))
+    generator = np.random.default_rng(29)
+    means = np.array([pop.mean_count(device) for device in pop.devices])
+    amplitudes = np.array([pop.mean_amplitude(device) for device in pop.devices])
+    margins = generator.normal(10.0, 5.0, 500)
+    counts = generator.poisson(means, size=(500, len(means)))
+    device = np.repeat(np.tile(np.arange(len(means)), 500), counts.ravel())
+    amplitude = generator.exponential(1.0, len(device)) * amplitudes[device]
+    tau = np.exp(generator.uniform(math.log(pop.tau_low), math.log(pop.tau_high), len(device)))
+    energy = generator.uniform(-pop.energy, pop.energy, len(device))
+    start_bad = generator.random(len(device)) < occupancy(energy)
+    for mine, theirs in zip((draw.margins, draw.device, draw.amplitude, draw.tau, draw.energy, draw.start_bad),
+                            (margins, device, amplitude, tau, energy, start_bad)):
+        assert np.array_equal(mine, theirs)
+
+
+def test_bulk_settlement_agrees_with_searching_every_cell_at_many_reads():
+    pop = population()
+    draw = fast.draw(pop, 5.0, 3.0, 600, np.random.default_rng(7))
+    decided = fast.decide(draw, pop, 10 ** 6, 0.5)
+    assert decided.by_greedy > 0 and decided.searched > 0
+    losses, stopped = fast.worst(draw, pop, 10 ** 6, 0.5, np.arange(draw.cells))
+    assert len(stopped) == 0
+    assert list(decided.fails) == list(draw.margins < losses)
+
+
+def test_worst_in_chunks_equals_worst_at_once(monkeypatch):
+    pop = population()
+    draw = fast.draw(pop, 5.0, 3.0, 300, np.random.default_rng(7))
+    cells = np.arange(0, draw.cells, 3)[::-1]
+    whole, _ = fast.worst(draw, pop, 10 ** 6, 0.5, cells)
+    monkeypatch.setattr(fast, "SEARCH_CHUNK", 7)
+    chunked, stopped = fast.worst(draw, pop, 10 ** 6, 0.5, cells)
+    assert len(stopped) == 0 and whole.max() > 0
+    assert list(chunked) == list(whole)
+
+
 # one cell through S5 and S6
 
 @pytest.mark.parametrize("step", [1e-4, -1e-4])

@@ -12,7 +12,8 @@ from .. import spice
 from ..butterfly import ButterflyError
 from ..cell import DesignPointError, load_design_point
 from ..netlist import NetlistError
-from . import coefficients, fast
+from . import coefficients, fast, integrated
+from .margin import MarginError, margin_from_counts
 from .population import EXAMPLE_AMPLITUDE, INTERVAL, NAMES, PULSE, WINDOW, Population, PopulationError, devices
 
 COMMAND = "kelbit rtn"
@@ -21,6 +22,7 @@ MC_RUNS = 40
 MC_SEED = 11
 DENSITY = 1000
 BINS = 40
+CELLS = {"integrated": 100000, "sampled": 1000000}
 
 # a stored summary must name the same bias to this many volts
 LEVEL_TOLERANCE = 1e-6
@@ -237,6 +239,17 @@ class Tally:
         self.at_limit[disturbs] += len(decision.at_limit)
 
 
+def worst_losses(draw, population, disturbs, confidence, wanted, limit, found):
+    """The full S5 search on the first cells of a draw, for the worst-loss densities."""
+    losses, limited, candidates = found
+    for value in disturbs:
+        loss, stopped = fast.worst(draw, population, value, confidence, np.arange(wanted), limit)
+        losses[value].append(loss)
+        limited[value] += len(stopped)
+        index, _ = fast.candidates(draw, population, value, confidence, np.arange(wanted))
+        candidates[value] += len(index)
+
+
 def simulate(population, margin, disturbs, cells, seed, confidence, limit, density, progress=True):
     from tqdm import tqdm
 
@@ -257,14 +270,31 @@ def simulate(population, margin, disturbs, cells, seed, confidence, limit, densi
             # the worst-loss density comes from the first cells of the run
             wanted = min(size, density - chunk * fast.CHUNK)
             if wanted > 0:
-                for value in disturbs:
-                    found, stopped = fast.worst(draw, population, value, confidence, np.arange(wanted), limit)
-                    losses[value].append(found)
-                    limited[value] += len(stopped)
-                    index, _ = fast.candidates(draw, population, value, confidence, np.arange(wanted))
-                    tally.candidates[value] += len(index)
+                worst_losses(draw, population, disturbs, confidence, wanted, limit, (losses, limited, tally.candidates))
             bar.update(size)
     return tally, {value: np.concatenate(parts) if parts else np.zeros(0) for value, parts in losses.items()}, limited
+
+
+def integrate(population, margin, disturbs, cells, seed, confidence, limit, density, tolerance, progress=True):
+    """The integrated form at each N, with the worst-loss densities from the first chunk of a plain draw.
+
+    The densities come from the same cells as those of the sampled form at the same seed, because the
+    weighted cells lean towards large amplitudes and would bias them.
+    """
+    from tqdm import tqdm
+
+    weighted = integrated.draw(population, margin.mean, margin.sigma, cells, np.random.default_rng([seed, 1]), max(disturbs), confidence)
+    estimates = []
+    for value in tqdm(sorted({1, *disturbs}), unit="N", desc=COMMAND, file=sys.stderr, disable=None if progress else True):
+        estimates.append(integrated.estimate(weighted, population, margin.mean, margin.sigma, value, confidence, tolerance, limit))
+
+    losses = {value: [] for value in disturbs}
+    limited = {value: 0 for value in disturbs}
+    candidates = {value: 0 for value in disturbs}
+    if density > 0:
+        plain = fast.draw(population, margin.mean, margin.sigma, min(fast.CHUNK, max(cells, density)), np.random.default_rng(seed))
+        worst_losses(plain, population, disturbs, confidence, min(density, plain.cells), limit, (losses, limited, candidates))
+    return weighted, estimates, {value: np.concatenate(parts) if parts else np.zeros(0) for value, parts in losses.items()}, limited, candidates
 
 
 def gamma_fit(values):
@@ -314,7 +344,7 @@ def plot_densities(path, densities, losses, sigma, command):
     figure.savefig(path, dpi=110)
 
 
-def plot_counts(path, result, command):
+def plot_counts(path, result, title):
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(6.4, 4.4))
@@ -325,7 +355,41 @@ def plot_counts(path, result, command):
     axes.set_xlabel("reads N")
     axes.set_ylabel(f"fail-bit count of {result['cells']:.3g} cells")
     axes.grid(alpha=0.3)
-    axes.set_title(command, fontsize="small")
+    axes.set_title(title, fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def plot_margin(path, result, title):
+    from matplotlib.figure import Figure
+
+    sigma = result["margin"]["sigma"]
+    rows = [row for row in result["margin_n"] if row["margin"] is not None]
+    figure = Figure(figsize=(6.4, 4.4))
+    axes = figure.subplots()
+    if rows:
+        where = [math.log10(row["disturbs"]) for row in rows]
+        axes.plot(where, [row["margin"] for row in rows], marker="o", linestyle="none", label=f"M(N), {result['form']} form")
+        low = [row["margin"] - row["low"] for row in rows if row.get("low") is not None]
+        if len(low) == len(rows):
+            axes.errorbar(where, [row["margin"] for row in rows], yerr=[low, [row["high"] - row["margin"] for row in rows]],
+                          linestyle="none", color="tab:blue", capsize=3)
+    trend = result["trend"]
+    if trend:
+        span = np.linspace(trend["from_log10"], trend["to_log10"], 50)
+        axes.plot(span, trend["intercept_sigma"] + trend["slope_sigma"] * span, linestyle="--", color="tab:red",
+                  label=f"fit, {trend['slope_sigma']:+.4f} sigma ({trend['slope_sigma'] * sigma:+.3f} mV) a decade"
+                  + ("" if trend["residual_sigma"] is None else f", residual {trend['residual_sigma']:.4f} sigma"))
+    axes.set_xlabel("log10 N")
+    axes.set_ylabel("M (sigma)")
+    right = axes.secondary_yaxis("right", functions=(lambda value: value * sigma, lambda value: value / sigma))
+    right.set_ylabel(f"M sigma (mV), sigma {sigma:.2f} mV")
+    axes.grid(alpha=0.3)
+    if rows:
+        axes.legend(fontsize="small")
+    else:
+        axes.text(0.5, 0.5, "equation 11 gives no M at any N", transform=axes.transAxes, ha="center")
+    axes.set_title(title, fontsize="small")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
 
@@ -333,7 +397,7 @@ def plot_counts(path, result, command):
 def report(result):
     command = result["command"]
     margin, population = result["margin"], result["population"]
-    lines = [f"Made by `{command}`, seed {result['seed']}.", "",
+    lines = [f"Made by `{command}`, seed {result['seed']}, {result['form']} form of S1.", "",
              f"Corner {result['corner']['name']} ({result['corner']['temp']:g} C), cell supply {result['vcell']:g} V, word line {result['vwl']:g} V.",
              f"Margin of the q0 lobe {margin['mean']:.2f} mV, sigma {margin['sigma']:.2f} mV, from {margin['source']}.", "",
              "| device | W (um) | L (um) | a (mV/mV) | fit residual (mV) | traps, expected | traps, drawn | amplitude, expected (mV) | amplitude, drawn (mV) |",
@@ -348,23 +412,110 @@ def report(result):
               f"({population['window'][0]:g} s to {population['window'][1]:g} s, {population['window'][2]:.2f} kT). "
               f"Reads come every {population['interval_s']:g} s. "
               f"Of the traps drawn, {100 * population['bad_drawn']:.2f} % start bad (expected 50 %), and of those above the Fermi level "
-              f"{100 * population['bad_above_drawn']:.2f} % (expected {100 * population['bad_above_expected']:.2f} %).", "",
-              "| N | FBC | increase over the first read | settled by bounds | by the greedy set | searched | at the node limit | candidates a cell, first cells |",
-              "|---|---|---|---|---|---|---|---|",
-              f"| 1 | {result['first_read']} | 0 | | | | | |"]
-    for row in result["fbc"]:
-        lines.append(f"| {row['disturbs']:.3g} | {row['fbc']} | {row['increase']} | {row['by_bounds']} | {row['by_greedy']} | {row['searched']} "
-                     f"| {row['at_limit']} | {'-' if row['candidates_per_cell'] is None else format(row['candidates_per_cell'], '.2f')} |")
-    lines += ["", f"FBC counts fails among {result['cells']} cells. A cell whose search reached the node limit of {result['node_limit']} "
-              "is counted with the heaviest set found, so the FBC can be short by at most the cells at the limit.", "",
-              f"| N | cells | losing nothing | mean worst loss (mV) | largest (mV) | gamma shape | gamma mean (mV) | gamma mean (sigma) |",
+              f"{100 * population['bad_above_drawn']:.2f} % (expected {100 * population['bad_above_expected']:.2f} %).", ""]
+    if result["form"] == "sampled":
+        lines += ["| N | FBC | increase over the first read | settled by bounds | by the greedy set | searched | at the node limit | candidates a cell, first cells |",
+                  "|---|---|---|---|---|---|---|---|",
+                  f"| 1 | {result['first_read']} | 0 | | | | | |"]
+        for row in result["fbc"]:
+            lines.append(f"| {row['disturbs']:.3g} | {row['fbc']} | {row['increase']} | {row['by_bounds']} | {row['by_greedy']} | {row['searched']} "
+                         f"| {row['at_limit']} | {'-' if row['candidates_per_cell'] is None else format(row['candidates_per_cell'], '.2f')} |")
+        lines += ["", f"FBC counts fails among {result['cells']} cells. A cell whose search reached the node limit of {result['node_limit']} "
+                  "is counted with the heaviest set found, so the FBC can be short by at most the cells at the limit.", ""]
+    else:
+        proposal = result["proposal"]
+        lines += [f"FBR(N) is the weighted mean of Phi((loss - mean) / sigma) over {result['cells']} cells. The amplitudes of the traps "
+                  "that can join a worst set come from a mixture with a heavy exponential, whose mean weight is "
+                  + ", ".join(f"{name} {value:.3f} mV" for name, value in proposal["heavy_mean_mv"].items() if value > 0)
+                  + f", and each cell carries its weight (mean {proposal['mean_weight']:.4f}, expected 1). Cells are searched in full, widest "
+                  f"bracket first, until M is bracketed within {result['tolerance']:g} sigma.", ""]
+    lines += ["| N | FBR | M (sigma) | bracket (sigma) | standard error (sigma) | Delta M (sigma) | Delta M (mV) | cells searched | at the node limit |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for row in result["margin_n"]:
+        lines.append(f"| {row['disturbs']:.3g} | {ratio_text(row)} | {number_text(row['margin'], '.4f')} | {bracket_text(row)} "
+                     f"| {number_text(row.get('error'), '.4f')} | {number_text(row['delta_sigma'], '.4f')} | {number_text(row['delta_mv'], '.3f')} "
+                     f"| {row.get('searched', '-')} | {row.get('at_limit', '-')} |")
+    trend = result["trend"]
+    if trend:
+        lines += ["", f"A straight line through M at the {trend['points']} values of N above 1 falls {-trend['slope_sigma']:.4f} sigma "
+                  f"({-trend['slope_sigma'] * margin['sigma']:.3f} mV) a decade of N"
+                  + ("." if trend["residual_sigma"] is None else f", with an rms residual of {trend['residual_sigma']:.4f} sigma.")]
+    lines += ["", f"| N | cells | losing nothing | mean worst loss (mV) | largest (mV) | gamma shape | gamma mean (mV) | gamma mean (sigma) |",
               "|---|---|---|---|---|---|---|---|"]
     for disturbs, entry in result["density"].items():
         fit = entry["gamma"]
-        lines.append(f"| {float(disturbs):.3g} | {entry['cells']} | {entry['zero']} | {entry['mean_mv']:.4f} | {entry['largest_mv']:.4f} | "
+        lines.append(f"| {float(disturbs):.3g} | {entry['cells']} | {entry['zero']} | {number_text(entry['mean_mv'], '.4f')} | "
+                     f"{number_text(entry['largest_mv'], '.4f')} | "
                      + (f"{fit['shape']:.3f} | {fit['mean_mv']:.4f} | {fit['mean_sigma']:.4f} |" if fit else "- | - | - |"))
     lines += ["", *result["notes"]]
     return "\n".join(lines) + "\n"
+
+
+def number_text(value, spec):
+    return "-" if value is None else format(value, spec)
+
+
+def ratio_text(row):
+    if row.get("log10_ratio") is not None:
+        exponent = math.floor(row["log10_ratio"])
+        return f"{10 ** (row['log10_ratio'] - exponent):.3f}e{exponent}"
+    return row.get("fbr_text", "-")
+
+
+def bracket_text(row):
+    if row.get("low") is None:
+        return "-"
+    return f"{row['low']:.4f} to {row['high']:.4f}"
+
+
+def trend(rows):
+    """Least-squares line of M against log10 N through the rows with N above 1 and a finite M."""
+    points = sorted((math.log10(row["disturbs"]), row["margin"]) for row in rows if row["disturbs"] > 1 and row["margin"] is not None)
+    if len(points) < 2:
+        return None
+    where, value = (np.array(column) for column in zip(*points))
+    slope, intercept = np.polyfit(where, value, 1)
+    residual = value - (intercept + slope * where)
+    return {"points": len(points), "slope_sigma": float(slope), "intercept_sigma": float(intercept),
+            "residual_sigma": float(np.sqrt(np.mean(residual ** 2))) if len(points) > 2 else None,
+            "from_log10": float(where[0]), "to_log10": float(where[-1])}
+
+
+def with_losses(rows, sigma):
+    """Delta M of each row against the first read, in sigma and in mV, where both margins exist."""
+    first = next((row["margin"] for row in rows if row["disturbs"] == 1), None)
+    for row in rows:
+        known = first is not None and row["margin"] is not None
+        row["delta_sigma"] = first - row["margin"] if known else None
+        row["delta_mv"] = (first - row["margin"]) * sigma if known else None
+    return rows
+
+
+def counted_margins(result):
+    """M(N) of the sampled form from its fail-bit counts, or the reason that equation 11 gives none."""
+    rows = []
+    for disturbs, fails in [(1, result["first_read"])] + [(row["disturbs"], row["fbc"]) for row in result["fbc"] if row["disturbs"] > 1]:
+        try:
+            found, reason = margin_from_counts(fails, result["cells"]), None
+        except MarginError as error:
+            found, reason = None, str(error)
+        rows.append({"disturbs": disturbs, "fbr_text": f"{fails}/{result['cells']}", "margin": found, "reason": reason})
+    return with_losses(rows, result["margin"]["sigma"])
+
+
+def integrated_margins(estimates, sigma):
+    rows = []
+    for estimate in estimates:
+        low, high = estimate.bracket
+        rows.append({"disturbs": estimate.disturbs, "log10_ratio": estimate.log_ratio / math.log(10), "margin": estimate.margin,
+                     "low": low, "high": high, "error": estimate.margin_error, "searched": estimate.searched, "at_limit": estimate.at_limit,
+                     "rounds": estimate.rounds, "reason": None})
+    return with_losses(rows, sigma)
+
+
+def title(result):
+    return (f"{result['cell']}, {result['corner']['name']}, cell supply {result['vcell']:g} V, word line {result['vwl']:g} V, "
+            f"{result['form']} form")
 
 
 def main(argv=None):
@@ -373,6 +524,8 @@ def main(argv=None):
     parser.add_argument("cell", help="the design point, such as build/cell.json")
     parser.add_argument("--traps", required=True, help="mean traps a device in the measured window, such as n:0.52,p:1.90")
     parser.add_argument("--disturbs", required=True, help="read counts N, such as 16,1e4,1e13")
+    parser.add_argument("--form", choices=("integrated", "sampled"), default="integrated",
+                        help="integrated: FBR as the mean normal tail over weighted trap draws (default); sampled: a margin drawn for every cell")
     parser.add_argument("--corner", default="tt", help="a corner of the limits (default tt)")
     parser.add_argument("--vcell", help="cell supply in volts (default the corner's vdd)")
     parser.add_argument("--vwl", help="word-line level in volts (default the corner's vdd)")
@@ -384,7 +537,8 @@ def main(argv=None):
     parser.add_argument("--interval", default=f"{INTERVAL:g}", help="read interval T in s")
     parser.add_argument("--pulse", default=f"{PULSE:g}", help="read pulse width in s, the shortest tau")
     parser.add_argument("--confidence", default="0.5", help="least chance of seeing the worst set in N reads")
-    parser.add_argument("--cells", default="1e6")
+    parser.add_argument("--cells", help="cells drawn (default 1e5 for the integrated form, 1e6 for the sampled form)")
+    parser.add_argument("--tolerance", default=f"{integrated.TOLERANCE:g}", help="half-width of the bracket of M in the integrated form, in sigma")
     parser.add_argument("--seed", default="1")
     parser.add_argument("--nodes", default=str(fast.NODE_LIMIT), help="node limit of each cell's search")
     parser.add_argument("--density", default=str(DENSITY), help="cells whose worst loss is searched in full for the densities")
@@ -406,7 +560,8 @@ def main(argv=None):
         confidence = number(arguments.confidence, "--confidence")
         if not 0 < confidence < 1:
             raise CommandError(f"--confidence must lie between 0 and 1, not {arguments.confidence}")
-        cells = count(arguments.cells, "--cells")
+        cells = count(arguments.cells if arguments.cells is not None else str(CELLS[arguments.form]), "--cells")
+        tolerance = positive(arguments.tolerance, "--tolerance")
         seed = int(number(arguments.seed, "--seed"))
         if seed < 0:
             raise CommandError(f"--seed must not be negative, not {arguments.seed}")
@@ -444,68 +599,138 @@ def main(argv=None):
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
 
-    tally, losses, limited = simulate(population, margin, disturbs, cells, seed, confidence, limit, density)
-    result = summarise(command, seed, corner, vcell, vwl, margin, found, source, population, tally, losses, limited, limit, confidence, density)
+    setting = {"command": command, "cell": arguments.cell, "seed": seed, "corner": corner, "vcell": vcell, "vwl": vwl, "margin": margin,
+               "fit": found, "source": source, "population": population, "limit": limit, "confidence": confidence, "density": density}
+    if arguments.form == "sampled":
+        tally, losses, limited = simulate(population, margin, disturbs, cells, seed, confidence, limit, density)
+        result = summarise(setting, drawn_by_count(tally), losses, limited, tally.candidates, cells)
+        result["form"] = "sampled"
+        result.update(fbc_entries(tally, density, cells))
+        result["margin_n"] = counted_margins(result)
+    else:
+        try:
+            weighted, estimates, losses, limited, candidates = integrate(population, margin, disturbs, cells, seed, confidence, limit, density,
+                                                                         tolerance)
+        except (integrated.IntegratedError, MarginError) as error:
+            print(f"{COMMAND}: {error}", file=sys.stderr)
+            return 1
+        result = summarise(setting, drawn_by_weight(weighted), losses, limited, candidates, cells)
+        result["form"] = "integrated"
+        result["tolerance"] = tolerance
+        result["proposal"] = {"heavy_mean_mv": dict(zip(NAMES, map(float, weighted.heavy_mean))),
+                              "mean_weight": float(np.exp(weighted.log_weight).mean())}
+        result["margin_n"] = integrated_margins(estimates, margin.sigma)
+    result["trend"] = trend(result["margin_n"])
+    result["notes"] += notes(result)
+
     (folder / "rtn.json").write_text(json.dumps(result, indent=2) + "\n")
     (folder / "report.md").write_text(report(result))
-    plot_densities(folder / "densities.png", result["density"], losses, margin.sigma, command)
-    plot_counts(folder / "fbc.png", result, command)
+    plot_densities(folder / "densities.png", result["density"], losses, margin.sigma, title(result))
+    plot_margin(folder / "margin.png", result, title(result))
+    if result["form"] == "sampled":
+        plot_counts(folder / "fbc.png", result, title(result))
 
     print(table(result))
     print(f"written to {folder}")
     return 0
 
 
-def summarise(command, seed, corner, vcell, vwl, margin, found, source, population, tally, losses, limited, limit, confidence, density):
+def drawn_by_count(tally):
+    return {"cells": tally.cells, "traps": tally.traps, "amplitude": tally.amplitude, "bad": tally.bad, "above": tally.above, "bad_above": tally.bad_above}
+
+
+def drawn_by_weight(weighted):
+    return {"cells": weighted.cells, "traps": weighted.trap_count, "amplitude": weighted.amplitude_sum, "bad": weighted.bad,
+            "above": weighted.above, "bad_above": weighted.bad_above}
+
+
+def fbc_entries(tally, density, cells):
+    return {"first_read": tally.first,
+            "fbc": [{"disturbs": value, "fbc": tally.fails[value], "increase": tally.fails[value] - tally.first,
+                     "by_bounds": tally.bounds[value], "by_greedy": tally.greedy[value], "searched": tally.searched[value],
+                     "at_limit": tally.at_limit[value],
+                     "candidates_per_cell": tally.candidates[value] / min(density, cells) if density else None}
+                    for value in tally.disturbs]}
+
+
+def notes(result):
+    found = []
+    unresolved = [row for row in result["margin_n"] if row["margin"] is None]
+    if unresolved:
+        found.append("Equation 11 gives no M at N = " + ", ".join(f"{row['disturbs']:.3g}" for row in unresolved)
+                     + f" ({unresolved[0]['reason']}).")
+    if result["form"] == "sampled" and unresolved and result["first_read"] == 0:
+        mean, sigma = result["margin"]["mean"], result["margin"]["sigma"]
+        expected = result["cells"] * 0.5 * math.erfc(mean / sigma / math.sqrt(2))
+        found.append(f"At this bias the first read is expected to fail {expected:.3g} of {result['cells']} cells, so the sampled form "
+                     "cannot resolve the fail-bit ratio. The integrated form (--form integrated, the default) can.")
+    wide = [row for row in result["margin_n"] if row.get("low") is not None and row["high"] - row["low"] > 2 * result["tolerance"] * (1 + 1e-9)]
+    if wide:
+        found.append("The bracket of M is wider than the tolerance at N = " + ", ".join(f"{row['disturbs']:.3g}" for row in wide)
+                     + ", because cells reached the node limit; M there is the middle of the bracket.")
+    return found
+
+
+def summarise(setting, drawn, losses, limited, candidates, cells):
+    population, margin, found = setting["population"], setting["margin"], setting["fit"]
     rows = []
     for index, device in enumerate(population.devices):
-        drawn = tally.traps[index]
+        count = drawn["traps"][index]
         rows.append({"name": device.name, "kind": device.kind, "w": device.w, "l": device.l, "coefficient": device.coefficient,
                      "residual_mv": found.residual.get(device.name),
-                     "traps_expected": population.mean_count(device), "traps_drawn": drawn / tally.cells,
+                     "traps_expected": population.mean_count(device), "traps_drawn": count / drawn["cells"],
                      "amplitude_expected_mv": population.mean_amplitude(device),
-                     "amplitude_drawn_mv": tally.amplitude[index] / drawn if drawn else math.nan})
-    total = tally.traps.sum()
+                     "amplitude_drawn_mv": drawn["amplitude"][index] / count if count else math.nan})
+    total = drawn["traps"].sum()
     notes = [f"The trap means ({', '.join(f'{kind}:{value:g}' for kind, value in population.traps.items())} a device in the measured window) "
              "were measured on a 40 nm array and are example inputs only, as is the amplitude scale "
              f"Lambda = {population.amplitude:g} mV um2."]
-    if all(tally.fails[value] == 0 for value in tally.disturbs) and tally.first == 0:
-        expected = tally.cells * 0.5 * math.erfc(margin.mean / margin.sigma / math.sqrt(2))
-        notes.append(f"No cell failed at any N. At this bias the first read is expected to fail {expected:.3g} of {tally.cells} cells, "
-                     "so the sampled form cannot resolve the fail-bit ratio. The integrated form that can is not built yet "
-                     "(kelbit:rtn:fast and kelbit:rtn:fast:nominal_tail in signoff/pending).")
+    density = setting["density"]
     return {
-        "command": command, "seed": seed, "cells": tally.cells, "confidence": confidence, "node_limit": limit,
-        "corner": dataclasses.asdict(corner), "vcell": vcell, "vwl": vwl,
-        "margin": dataclasses.asdict(margin), "coefficients_source": source,
+        "command": setting["command"], "cell": setting["cell"], "seed": setting["seed"], "cells": cells, "confidence": setting["confidence"],
+        "node_limit": setting["limit"], "corner": dataclasses.asdict(setting["corner"]), "vcell": setting["vcell"], "vwl": setting["vwl"],
+        "margin": dataclasses.asdict(margin), "coefficients_source": setting["source"],
         "coefficients": {device.name: device.coefficient for device in population.devices},
         "devices": rows,
         "population": {"traps": population.traps, "ratio": population.ratio, "window": list(population.window),
                        "tau_low_s": population.tau_low, "tau_high_s": population.tau_high, "energy_kt": population.energy,
                        "interval_s": population.interval, "amplitude_mv_um2": population.amplitude,
-                       "traps_per_cell": total / tally.cells, "bad_drawn": tally.bad / total if total else math.nan,
-                       "bad_above_drawn": tally.bad_above / tally.above if tally.above else math.nan,
+                       "traps_per_cell": total / drawn["cells"], "bad_drawn": drawn["bad"] / total if total else math.nan,
+                       "bad_above_drawn": drawn["bad_above"] / drawn["above"] if drawn["above"] else math.nan,
                        "bad_above_expected": population.fraction_bad(above=True)},
-        "first_read": tally.first,
-        "fbc": [{"disturbs": value, "fbc": tally.fails[value], "increase": tally.fails[value] - tally.first,
-                 "by_bounds": tally.bounds[value], "by_greedy": tally.greedy[value], "searched": tally.searched[value],
-                 "at_limit": tally.at_limit[value], "candidates_per_cell": tally.candidates[value] / min(density, tally.cells) if density else None}
-                for value in tally.disturbs],
-        "density": {str(value): density_entry(losses[value], margin.sigma, limited[value]) for value in tally.disturbs},
+        "density": {str(value): density_entry(losses[value], margin.sigma, limited[value]) for value in losses},
+        "candidates_per_cell": {str(value): candidates[value] / density if density else None for value in losses},
         "notes": notes,
     }
 
 
 def table(result):
+    sigma = result["margin"]["sigma"]
     lines = [f"{result['command']}",
-             f"margin {result['margin']['mean']:.2f} mV, sigma {result['margin']['sigma']:.2f} mV; {result['cells']} cells, seed {result['seed']}",
-             "coefficients (mV/mV): " + ", ".join(f"{name} {value:+.4f}" for name, value in result["coefficients"].items()),
-             f"{'N':>10}  {'FBC':>8}  {'increase':>8}  {'at limit':>8}  {'worst loss, gamma mean (mV)':>28}",
-             f"{1:>10}  {result['first_read']:>8}  {0:>8}  {0:>8}"]
-    for row in result["fbc"]:
-        fit = result["density"][str(row["disturbs"])]["gamma"]
-        shown = f"{fit['mean_mv']:.4f}" if fit else "-"
-        lines.append(f"{row['disturbs']:>10.3g}  {row['fbc']:>8}  {row['increase']:>8}  {row['at_limit']:>8}  {shown:>28}")
+             f"{result['form']} form; margin {result['margin']['mean']:.2f} mV, sigma {sigma:.2f} mV; {result['cells']} cells, seed {result['seed']}",
+             "coefficients (mV/mV): " + ", ".join(f"{name} {value:+.4f}" for name, value in result["coefficients"].items())]
+    if result["form"] == "sampled":
+        lines.append(f"{'N':>10}  {'FBC':>8}  {'increase':>8}  {'at limit':>8}  {'M (sigma)':>10}  {'Delta M (sigma)':>15}  {'Delta M (mV)':>12}  "
+                     f"{'worst loss, gamma mean (mV)':>28}")
+        counts = {1: (result["first_read"], 0, 0)} | {row["disturbs"]: (row["fbc"], row["increase"], row["at_limit"]) for row in result["fbc"]}
+        for row in result["margin_n"]:
+            fails, increase, stopped = counts[row["disturbs"]]
+            fit = result["density"].get(str(row["disturbs"]), {}).get("gamma")
+            lines.append(f"{row['disturbs']:>10.3g}  {fails:>8}  {increase:>8}  {stopped:>8}  {number_text(row['margin'], '.4f'):>10}  "
+                         f"{number_text(row['delta_sigma'], '.4f'):>15}  {number_text(row['delta_mv'], '.3f'):>12}  "
+                         f"{number_text(fit['mean_mv'] if fit else None, '.4f'):>28}")
+    else:
+        lines.append(f"{'N':>10}  {'FBR':>12}  {'M (sigma)':>10}  {'bracket (sigma)':>19}  {'error':>7}  {'Delta M (sigma)':>15}  "
+                     f"{'Delta M (mV)':>12}  {'searched':>8}  {'worst loss, gamma mean (mV)':>28}")
+        for row in result["margin_n"]:
+            fit = result["density"].get(str(row["disturbs"]), {}).get("gamma")
+            lines.append(f"{row['disturbs']:>10.3g}  {ratio_text(row):>12}  {row['margin']:>10.4f}  {bracket_text(row):>19}  "
+                         f"{row['error']:>7.4f}  {row['delta_sigma']:>15.4f}  {row['delta_mv']:>12.3f}  {row['searched']:>8}  "
+                         f"{number_text(fit['mean_mv'] if fit else None, '.4f'):>28}")
+    if result["trend"]:
+        trend = result["trend"]
+        lines.append(f"M falls {-trend['slope_sigma']:.4f} sigma ({-trend['slope_sigma'] * sigma:.3f} mV) a decade of N"
+                     + ("" if trend["residual_sigma"] is None else f", fit residual {trend['residual_sigma']:.4f} sigma"))
     lines += result["notes"]
     return "\n".join(lines)
 

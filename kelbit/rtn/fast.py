@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import math
 
@@ -9,6 +10,8 @@ from .population import occupancy
 FIRST = 32
 PER_DECADE = 8
 CHUNK = 20000
+# cells a worst-loss search takes at once, which bounds its memory to some 1 GB at N = 1e13
+SEARCH_CHUNK = 4096
 NODE_LIMIT = 20000
 
 
@@ -77,9 +80,11 @@ def draw(population, mean, sigma, cells, generator):
     cell = np.repeat(np.arange(cells), counts.sum(axis=1))
     device = np.repeat(np.tile(np.arange(len(means)), cells), counts.ravel())
 
-    # S3
-    amplitude = generator.exponential(1.0, total) * amplitudes[device]
-    tau = np.exp(generator.uniform(math.log(population.tau_low), math.log(population.tau_high), total))
+    # S3, worked in place to spare the memory of a chunk's temporaries
+    amplitude = generator.exponential(1.0, total)
+    amplitude *= amplitudes[device]
+    tau = generator.uniform(math.log(population.tau_low), math.log(population.tau_high), total)
+    np.exp(tau, out=tau)
     energy = generator.uniform(-population.energy, population.energy, total)
 
     # S4
@@ -211,30 +216,29 @@ def search(weight, price, found, where, confidence, limit=NODE_LIMIT, target=Non
     by_ratio = np.argsort(-np.where(price > 0, weight / np.maximum(price, 1e-300), np.inf), kind="stable")
     floor = -math.inf if target is None else target
 
-    ranked_weight, ranked_price = weight[by_ratio], price[by_ratio]
+    ranked = [(int(item), float(weight[item]), float(price[item])) for item in by_ratio]
 
     def bound(first, room):
-        keep = (by_ratio >= first) & (ranked_price <= room)
-        prices = ranked_price[keep]
-        if not len(prices):
-            return 0.0
-        weights = ranked_weight[keep]
-        spent = np.cumsum(prices)
-        part = int(np.searchsorted(spent, room, side="right"))
-        value = float(weights[:part].sum())
-        if part < len(prices):
-            left = room - (spent[part - 1] if part else 0.0)
-            value += float(weights[part]) * max(left, 0.0) / float(prices[part])
+        value = spent = 0.0
+        for item, heft, fee in ranked:
+            if item < first or fee > room:
+                continue
+            if spent + fee > room:
+                return value + heft * max(room - spent, 0.0) / fee
+            spent += fee
+            value += heft
         return value
 
-    # each entry carries its set in order of falling tau with the running sums of its prefixes;
-    # the prefixes slower than a new trap were checked when the set was built, so only the rest are
+    # each entry carries its set in order of falling tau, the negated taus in that order, and the
+    # running sums of its prefixes from the empty one up; the prefixes slower than a new trap were
+    # checked when the set was built, so only the rest are
+    weights, prices, taus = weight.tolist(), price.tolist(), found.tau.tolist()
     width = len(where.nodes)
-    empty = (np.zeros((0, width)), np.zeros((0, width)), np.zeros(0))
+    empty = (np.zeros((1, width)), np.zeros((1, width)), np.zeros(1))
     best, chosen, nodes = start, (), 0
-    stack = [(0, 0.0, 0.0, (), empty)]
+    stack = [(0, 0.0, 0.0, (), (), empty)]
     while stack:
-        first, value, spent, members, sums = stack.pop()
+        first, value, spent, members, slower, sums = stack.pop()
         if first == count:
             continue
         if value + bound(first, allowance - spent) <= max(best, floor):
@@ -242,23 +246,25 @@ def search(weight, price, found, where, confidence, limit=NODE_LIMIT, target=Non
         if nodes >= limit:
             return Found(best, nodes, False, chosen)
 
-        # exclude pushed first, so that the include branch is searched first
-        stack.append((first + 1, value, spent, members, sums))
+        # exclude pushed first, so that the include branch is searched first; a trap over what is left
+        # of the cost budget cannot join, so its chance is not worked out
+        stack.append((first + 1, value, spent, members, slower, sums))
         nodes += 1
-        place = sum(found.tau[member] > found.tau[first] for member in members)
+        if spent + prices[first] > allowance:
+            continue
+        place = bisect.bisect_left(slower, -taus[first])
         rise, step, stay = sums
-        below = (rise[place - 1], step[place - 1], stay[place - 1]) if place else (np.zeros(width), np.zeros(width), 0.0)
-        fresh = (np.vstack([below[0], rise[place:]]) + found.rise[first], np.vstack([below[1], step[place:]]) + found.step[first],
-                 np.append(below[2], stay[place:]) + found.stay[first])
+        fresh = (rise[place:] + found.rise[first], step[place:] + found.step[first], stay[place:] + found.stay[first])
         if probability(*fresh, where).min() >= confidence:
-            heavier = value + float(weight[first])
+            heavier = value + weights[first]
             grown = members[:place] + (first,) + members[place:]
             if heavier > best:
                 best, chosen = heavier, grown
                 if target is not None and best > target:
                     return Found(best, nodes, True, chosen)
-            joined = tuple(np.concatenate([part[:place], new]) for part, new in zip(sums, fresh))
-            stack.append((first + 1, heavier, spent + float(price[first]), grown, joined))
+            joined = tuple(np.concatenate([part[:place + 1], new]) for part, new in zip(sums, fresh))
+            faster = slower[:place] + (-taus[first],) + slower[place:]
+            stack.append((first + 1, heavier, spent + prices[first], grown, faster, joined))
     return Found(best, nodes, True, chosen)
 
 
@@ -281,13 +287,34 @@ def candidates(draw, population, disturbs, confidence, cells=None):
     weights = draw.weights(population)
     if disturbs <= 1:
         return np.zeros(0, dtype=int), weights
-    index = np.flatnonzero(~draw.start_bad & (weights > 0))
-    if cells is not None:
-        index = index[np.isin(draw.cell[index], cells)]
-    chance = single(draw.tau[index], draw.energy[index], population.interval, disturbs)
-    index = index[chance >= confidence]
-    order = np.lexsort((-weights[index], draw.cell[index]))
+    index, weight = alone(draw, population, disturbs, confidence, cells)
+    order = np.lexsort((-weight, draw.cell[index]))
     return index[order], weights
+
+
+def magnitudes(population):
+    """The magnitude of each device's coefficient, the weight of a trap per mV of amplitude."""
+    return np.abs(np.array([device.coefficient for device in population.devices]))
+
+
+def alone(draw, population, disturbs, confidence, cells=None):
+    """The candidates of candidates() in the order of the draw, with their weights."""
+    good = ~draw.start_bad
+    if disturbs > 1 and 0 < confidence < 1:
+        # drop first, with two comparisons, the traps whose P01(T) is below half the least that
+        # reaches the confidence, as P01(T) is at most T / tau and at most exp(-E)
+        least = -math.expm1(math.log1p(-confidence) / (disturbs - 1))
+        good &= (draw.tau <= 2.0 * population.interval / least) & (draw.energy <= math.log(2.0 / least))
+    if cells is not None:
+        wanted = np.zeros(draw.cells, dtype=bool)
+        wanted[cells] = True
+        good &= wanted[draw.cell]
+    index = np.flatnonzero(good)
+    weight = magnitudes(population)[draw.device[index]] * draw.amplitude[index]
+    keep = weight > 0
+    index, weight = index[keep], weight[keep]
+    keep = single(draw.tau[index], draw.energy[index], population.interval, disturbs) >= confidence
+    return index[keep], weight[keep]
 
 
 def greedy(draw, population, index, weights, where, confidence, cells):
@@ -297,31 +324,134 @@ def greedy(draw, population, index, weights, where, confidence, cells):
     is the whole set and one chance a step is enough.
     """
     count = len(cells)
-    value = np.zeros(count)
     if not len(index) or not len(where.nodes):
-        return value
+        return np.zeros(count)
     index = index[np.lexsort((-draw.tau[index], draw.cell[index]))]
-    position = np.searchsorted(cells, draw.cell[index])
     found = terms(draw.tau[index], draw.energy[index], population.interval, where)
-    rank = np.arange(len(index)) - np.searchsorted(position, position)
+    price = cost(draw.tau[index], draw.energy[index], population.interval, where.disturbs)
+    return slowest_first(found, weights[index], price, np.searchsorted(cells, draw.cell[index]), count, where, confidence)
+
+
+def slowest_first(found, weight, price, position, count, where, confidence):
+    """The sets of greedy() from rows given with their terms, weights and costs.
+
+    The rows come sorted by position, the place of their cell among count, and then by falling tau.
+    """
+    value = np.zeros(count)
+    if not len(position):
+        return value
+    allowance = budget(where.disturbs, confidence)
+    rank = np.arange(len(position)) - np.searchsorted(position, position)
     width = len(where.nodes)
-    rise, step, stay = np.zeros((count, width)), np.zeros((count, width)), np.zeros(count)
+    rise, step, stay, spent = np.zeros((count, width)), np.zeros((count, width)), np.zeros(count), np.zeros(count)
     for level in range(int(rank.max()) + 1):
         rows = np.flatnonzero(rank == level)
         owner = position[rows]
+
+        # a trap over what is left of the cost budget cannot join, so its chance is not worked out
+        affordable = spent[owner] + price[rows] <= allowance
+        rows, owner = rows[affordable], owner[affordable]
         grown = (rise[owner] + found.rise[rows], step[owner] + found.step[rows], stay[owner] + found.stay[rows])
         keep = probability(*grown, where) >= confidence
         rows, owner = rows[keep], owner[keep]
         rise[owner], step[owner], stay[owner] = grown[0][keep], grown[1][keep], grown[2][keep]
-        value[owner] += weights[index[rows]]
+        value[owner] += weight[rows]
+        spent[owner] += price[rows]
     return value
+
+
+def heaviest(draw, population, index, weights, where, confidence, cells, targets=None):
+    """The first descent of search() on many cells at once, each cell's candidates joining its set heaviest first while feasible.
+
+    Returns the loss of each set, a lower bound, and the nodes search() takes to build it. With targets
+    a cell stops as soon as its loss passes its target, as search() does.
+    """
+    count = len(cells)
+    value, nodes = np.zeros(count), np.zeros(count, dtype=int)
+    if not len(index) or not len(where.nodes):
+        return value, nodes
+    index = index[np.lexsort((-weights[index], draw.cell[index]))]
+    position = np.searchsorted(cells, draw.cell[index])
+    sizes = np.bincount(position, minlength=count)
+    starts = np.cumsum(sizes) - sizes
+    allowance = budget(where.disturbs, confidence)
+
+    # each set in order of falling tau, with the running sums of its prefixes by length kept as rows
+    # of a store that grows with the sets, row 0 being the empty prefix
+    width, depth = len(where.nodes), int(sizes.max()) + 1
+    rise, step, stay, used = np.zeros((count + 1, width)), np.zeros((count + 1, width)), np.zeros(count + 1), 1
+    prefix = np.zeros((count, depth), dtype=int)
+    slowest = np.full((count, depth), -np.inf)
+    members = np.zeros(count, dtype=int)
+    spent = np.zeros(count)
+    going = np.ones(count, dtype=bool)
+    for level in range(depth - 1):
+        live = np.flatnonzero(going & (sizes > level))
+        if not len(live):
+            break
+        nodes[live] = level + 1
+
+        # a trap over what is left of the cost budget cannot join, so its chance is not worked out
+        rows = index[starts[live] + level]
+        price = cost(draw.tau[rows], draw.energy[rows], population.interval, where.disturbs)
+        affordable = spent[live] + price <= allowance
+        live, rows, price = live[affordable], rows[affordable], price[affordable]
+        if not len(live):
+            continue
+        tau = draw.tau[rows]
+        found = terms(tau, draw.energy[rows], population.interval, where)
+        place = (slowest[live] > tau[:, None]).sum(axis=1)
+        size = members[live]
+
+        # the whole set with the new trap fails most often, so it is tried first
+        below = prefix[live, size]
+        whole = (rise[below] + found.rise[:-1], step[below] + found.step[:-1], stay[below] + found.stay[:-1])
+        keep = probability(*whole, where) >= confidence
+
+        # then the prefixes from the new trap's place up to the whole set, a run of rows a set
+        ask = np.flatnonzero(keep & (place < size))
+        length = size[ask] - place[ask]
+        first = np.cumsum(length) - length
+        pick = np.repeat(ask, length)
+        slot = place[pick] + np.arange(len(pick)) - np.repeat(first, length)
+        cell = live[pick]
+        below = prefix[cell, slot]
+        fresh = (rise[below] + found.rise[pick], step[below] + found.step[pick], stay[below] + found.stay[pick])
+        if len(ask):
+            keep[ask] = np.minimum.reduceat(probability(*fresh, where), first) >= confidence
+
+        # join the feasible ones, the prefixes from the new trap's place on taking new rows
+        joined = np.flatnonzero(keep)
+        owner = live[joined]
+        kept = keep[pick]
+        cell, slot = cell[kept], slot[kept]
+        added = len(slot) + len(joined)
+        if used + added > len(stay):
+            more = max(added, len(stay))
+            rise, step = (np.concatenate([part, np.zeros((more, width))]) for part in (rise, step))
+            stay = np.concatenate([stay, np.zeros(more)])
+        new = np.arange(used, used + added)
+        rise[new] = np.concatenate([fresh[0][kept], whole[0][joined]])
+        step[new] = np.concatenate([fresh[1][kept], whole[1][joined]])
+        stay[new] = np.concatenate([fresh[2][kept], whole[2][joined]])
+        used += added
+        prefix[cell, slot + 1] = new[:len(slot)]
+        prefix[owner, size[joined] + 1] = new[len(slot):]
+        slowest[cell, slot + 1] = slowest[cell, slot]
+        slowest[owner, place[joined]] = tau[joined]
+        members[owner] += 1
+        value[owner] += weights[rows[joined]]
+        spent[owner] += price[joined]
+        if targets is not None:
+            going[owner] = value[owner] <= targets[owner]
+    return value, nodes
 
 
 def reach(draw, population):
     """The loss of each cell with every trap that starts good turned bad, the most that it can lose."""
-    weights = draw.weights(population)
-    good = ~draw.start_bad
-    return np.bincount(draw.cell[good], weights=weights[good], minlength=draw.cells)
+    good = np.flatnonzero(~draw.start_bad)
+    weight = magnitudes(population)[draw.device[good]] * draw.amplitude[good]
+    return np.bincount(draw.cell[good], weights=weight, minlength=draw.cells)
 
 
 def decide(draw, population, disturbs, confidence, limit=NODE_LIMIT, most=None):
@@ -331,59 +461,90 @@ def decide(draw, population, disturbs, confidence, limit=NODE_LIMIT, most=None):
     fails = margins < 0
     most = reach(draw, population) if most is None else most
     open_cells = np.flatnonzero(~fails & (margins < most))
-    if not len(open_cells):
+    if not len(open_cells) or disturbs <= 1:
         return Decision(fails, np.zeros(count, dtype=int), count, 0, 0, np.zeros(0, dtype=int))
-    index, weights = candidates(draw, population, disturbs, confidence, open_cells)
-    per_cell = np.bincount(draw.cell[index], minlength=count)
+    index, weight = alone(draw, population, disturbs, confidence, open_cells)
+    owner = draw.cell[index]
+    per_cell = np.bincount(owner, minlength=count)
     if not len(index):
         return Decision(fails, per_cell, count, 0, 0, np.zeros(0, dtype=int))
 
-    # bulk bounds
+    # bulk bounds, the fractional one only where the sum of all candidates is above the margin
     where = grid(disturbs)
     allowance = budget(disturbs, confidence)
-    owner = draw.cell[index]
-    upper = fractional(owner, weights[index], cost(draw.tau[index], draw.energy[index], population.interval, disturbs), allowance, count)
     lower = np.zeros(count)
-    np.maximum.at(lower, owner, weights[index])
+    np.maximum.at(lower, owner, weight)
     fails |= lower > margins
+    wanted = (np.bincount(owner, weights=weight, minlength=count) > margins) & ~fails
+    chosen = wanted[owner]
+    price = cost(draw.tau[index[chosen]], draw.energy[index[chosen]], population.interval, disturbs)
+    upper = fractional(owner[chosen], weight[chosen], price, allowance, count)
     open_cells = np.flatnonzero((upper > margins) & ~fails)
     by_bounds = count - len(open_cells)
+    if not len(open_cells):
+        return Decision(fails, per_cell, by_bounds, 0, 0, np.zeros(0, dtype=int))
 
-    # greedy lower bound on the cells left
-    chosen = np.isin(owner, open_cells)
-    rows = index[chosen]
-    if len(open_cells):
-        better = greedy(draw, population, rows, weights, where, confidence, open_cells)
-        failing = better > margins[open_cells]
-        fails[open_cells[failing]] = True
-        start = np.maximum(better, lower[open_cells])
-        left, start = open_cells[~failing], start[~failing]
-    else:
-        left, start = open_cells, np.zeros(0)
-    by_greedy = len(open_cells) - len(left)
+    # the first descent of the search in bulk; a cell whose set passes its margin within the node
+    # limit is one that search() fails at the same node
+    weights = np.zeros(len(draw.tau))
+    weights[index] = weight
+    is_open = np.zeros(count, dtype=bool)
+    is_open[open_cells] = True
+    rows = index[is_open[owner]]
+    value, nodes = heaviest(draw, population, rows, weights, where, confidence, open_cells, margins[open_cells])
+    settled = (value > margins[open_cells]) & (nodes <= limit)
+    fails[open_cells[settled]] = True
+    undecided = open_cells[~settled]
+    if not len(undecided):
+        return Decision(fails, per_cell, by_bounds, len(open_cells), 0, np.zeros(0, dtype=int))
+
+    # greedy lower bound on the cells left, with the terms the search uses
+    is_open[open_cells[settled]] = False
+    rows = rows[is_open[draw.cell[rows]]]
+    rows = rows[np.lexsort((-weights[rows], draw.cell[rows]))]
+    position = np.searchsorted(undecided, draw.cell[rows])
+    found = terms(draw.tau[rows], draw.energy[rows], population.interval, where)
+    price = cost(draw.tau[rows], draw.energy[rows], population.interval, disturbs)
+    row_weight = weights[rows]
+    order = np.lexsort((-draw.tau[rows], position))
+    better = slowest_first(found.rows(order), row_weight[order], price[order], position[order], len(undecided), where, confidence)
+    failing = better > margins[undecided]
+    fails[undecided[failing]] = True
+    start = np.maximum(better, lower[undecided])
+    searched = np.flatnonzero(~failing)
 
     # branch and bound on the undecided
     at_limit = []
-    if len(left):
-        rows = index[np.isin(owner, left)]
-        found = terms(draw.tau[rows], draw.energy[rows], population.interval, where)
-        bounds = np.searchsorted(draw.cell[rows], np.concatenate([left, [count]]))
-        price = cost(draw.tau[rows], draw.energy[rows], population.interval, disturbs)
-        for number, cell in enumerate(left):
-            span = slice(bounds[number], bounds[number + 1])
-            part = found.rows(np.r_[np.arange(span.start, span.stop), -1])
-            result = search(weights[rows][span], price[span], part, where, confidence, limit,
-                            target=float(margins[cell]), start=float(start[number]))
-            if result.loss > margins[cell]:
-                fails[cell] = True
-            if not result.complete:
-                at_limit.append(cell)
-    return Decision(fails, per_cell, by_bounds, by_greedy, len(left), np.array(at_limit, dtype=int))
+    bounds = np.searchsorted(position, np.arange(len(undecided) + 1))
+    for number in searched:
+        cell = undecided[number]
+        span = slice(bounds[number], bounds[number + 1])
+        part = Terms(found.rise[span], found.step[span], found.stay[span], found.tau[span])
+        result = search(row_weight[span], price[span], part, where, confidence, limit,
+                        target=float(margins[cell]), start=float(start[number]))
+        if result.loss > margins[cell]:
+            fails[cell] = True
+        if not result.complete:
+            at_limit.append(cell)
+    return Decision(fails, per_cell, by_bounds, len(open_cells) - len(searched), len(searched), np.array(at_limit, dtype=int))
 
 
 def worst(draw, population, disturbs, confidence, cells, limit=NODE_LIMIT):
-    """The worst loss of S5 for each of the given cells, with the cells whose search reached the limit."""
+    """The worst loss of S5 for each of the given cells, with the cells whose search reached the limit.
+
+    The cells go SEARCH_CHUNK at a time, since the terms of equation 7 take a row of the read grid
+    for every candidate.
+    """
     cells = np.unique(np.asarray(cells, dtype=int))
+    losses, at_limit = np.zeros(len(cells)), []
+    for start in range(0, len(cells), SEARCH_CHUNK):
+        part = slice(start, start + SEARCH_CHUNK)
+        losses[part], stopped = worst_of(draw, population, disturbs, confidence, cells[part], limit)
+        at_limit.append(stopped)
+    return losses, np.concatenate(at_limit) if at_limit else np.zeros(0, dtype=int)
+
+
+def worst_of(draw, population, disturbs, confidence, cells, limit):
     losses = np.zeros(len(cells))
     index, weights = candidates(draw, population, disturbs, confidence, cells)
     if not len(index):
@@ -393,13 +554,14 @@ def worst(draw, population, disturbs, confidence, cells, limit=NODE_LIMIT):
     found = terms(draw.tau[index], draw.energy[index], population.interval, where)
     price = cost(draw.tau[index], draw.energy[index], population.interval, disturbs)
     bounds = np.searchsorted(draw.cell[index], np.concatenate([cells, [draw.cells]]))
+    picked = weights[index]
     at_limit = []
     for number, cell in enumerate(cells):
         span = slice(bounds[number], bounds[number + 1])
         if span.start == span.stop:
             continue
         part = found.rows(np.r_[np.arange(span.start, span.stop), -1])
-        result = search(weights[index][span], price[span], part, where, confidence, limit, start=float(start[number]))
+        result = search(picked[span], price[span], part, where, confidence, limit, start=float(start[number]))
         losses[number] = result.loss
         if not result.complete:
             at_limit.append(cell)

@@ -23,11 +23,11 @@ The `kelbit` command is installed into `build/venv/bin` by `make`. The user's fl
 | `kelbit butterfly CELL.json --mode hold\|read [--signed] [--corner NAME] [--vdd V]` | works | the hold or read butterfly: each lobe's nested square and, with `--signed`, its signed margin, the two curves as CSV and a plot in `build/butterfly/` |
 | `kelbit mc CELL.json --runs N --seed S [--corners ...] [--vcell V] [--vwl V]` | works | N mismatch samples of the snm bench at each corner with seeds S to S + N - 1, with the cell and bit lines at `--vcell` and the word line at `--vwl` (each the corner's vdd unless given): mean, sigma and mean minus 4 sigma of read SNM and of each lobe's signed margin, the least sample, a CSV row a sample, `summary.json` with the bias and the design point's sizes, a histogram and a normal QQ plot a corner in `build/mc/` |
 | `python -m kelbit.rtn.coefficients CELL.json [--corner tt] [--vcell V] [--vwl V] [--samples 200 --seed 1]` | works | the equation 5 coefficients of margin_q0 by a series gate source on each device, checked against a regression on the delvto of mismatch samples, in `build/coefficients/` |
-| `kelbit rtn CELL.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 [--corner tt] [--vcell V] [--vwl V] [--margin MEAN,SIGMA] [--cells 1e6] [--seed 1]` | works, sampled form | the fast Monte Carlo of RTN read-margin loss, steps S1 to S6: fits the equation 5 coefficients at the corner and bias, takes the q0 lobe's margin from the `kelbit mc` summary of the same cell and bias (running `kelbit mc` when none matches), and reports FBC(N), the worst-loss densities with gamma fits and the trap population in `build/rtn/`; the integrated form and M(N) are pending (`kelbit:rtn:*` rows of `signoff/pending`); `make rtn` runs it on the design point |
+| `kelbit rtn CELL.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 [--form integrated\|sampled] [--corner tt] [--vcell V] [--vwl V] [--margin MEAN,SIGMA] [--cells N] [--tolerance 0.005] [--seed 1]` | works | the fast Monte Carlo of RTN read-margin loss, steps S1 to S6: fits the equation 5 coefficients at the corner and bias, takes the q0 lobe's margin from the `kelbit mc` summary of the same cell and bias (running `kelbit mc` when none matches), and reports M(N) by equation 11 with its loss against the first read in sigma and mV, the slope of M against log N, the worst-loss densities with gamma fits and the trap population in `build/rtn/`. The integrated form (the default, 1e5 cells) averages the normal tail of S1 over importance-weighted trap draws, so it gives M at the nominal bias; the sampled form (1e6 cells) draws a margin for every cell and counts FBC(N). `make rtn` runs it on the design point |
 | `kelbit dac ...` | pending | the 6-bit resistor-string DAC (row `kelbit:dac`) |
 | `kelbit layout CELL.json` | works | draws the bitcell and its tap and writes their GDS and LEF views |
 
-`make rtn-check` prints the fast method's fail-bit counts against the Markov chain of equation 7 and the chance of random trap sets against their exact joint chain, and `make rtn-bench` is a benchmark of the sampled form (cells a second on one core). `make size-bench` is a benchmark of the sizer: it scans a 36-point grid with every bench, then counts the trials that the sizer needs on the same grid to reach its least-area feasible point, in `build/reports/size_bench.md`.
+`make rtn-check` prints the fast method's fail-bit counts against the Markov chain of equation 7 and the chance of random trap sets against their exact joint chain, and `make rtn-bench` is a benchmark of the sampled and integrated forms on 1e6 cells and of the Markov chain on the cells it must step to N = 1e4 (cells a second on one core). `make size-bench` is a benchmark of the sizer: it scans a 36-point grid with every bench, then counts the trials that the sizer needs on the same grid to reach its least-area feasible point, in `build/reports/size_bench.md`.
 
 ## Tools
 
@@ -49,7 +49,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Folder | Contents |
 |---|---|
-| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), threshold sensitivities of the read margins (`sensitivity`), the RTN engine (`rtn/`: the command, the equation 5 coefficients, the fast method, the Markov-chain check and its benchmark), layout generator (`layout/`), the command (`cli`) |
+| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), threshold sensitivities of the read margins (`sensitivity`), the RTN engine (`rtn/`: the command, the equation 5 coefficients, the fast method in its sampled and integrated forms, equation 11, the trap counter of equation 4, the Markov-chain check and the benchmark), layout generator (`layout/`), the command (`cli`) |
 | `xschem/` | schematics and symbols of `bitcell` and `bitcell_tap`, and the script that writes the design point into them |
 | `benches/` | ngspice decks run by `signoff` and by kelbit |
 | `design/` | the committed design point and its report |
