@@ -342,14 +342,15 @@ raise ``MarginError``, so no infinite or nan M is ever returned.
 The round trip is checked against ``tests/cases/margin_round_trip.csv``, which its generator writes with
 mpmath at 60 digits for 82 margins from 0 to 38 (three ratios below 1e-300). Every error in M must stay
 below 1e-9, and the table must match its generator byte for byte. With scipy 1.17, the worst errors
-found by ``python -m pytest -q tests/test_rtn_margin.py`` were:
+over the table, in the log and the plain form together, as printed by ``python -m pytest -q -s
+tests/test_rtn_margin.py -k printed`` on 2026-12-24, were:
 
-==================  ===========  ==========================================
+==================  ===========  ===============
 Direction           Worst error  At M
-==================  ===========  ==========================================
-ratio to M          7.1e-15      37.9 in log form, 37.0 from the plain ratio
-M to ratio          4.8e-15      23.5 in both forms
-==================  ===========  ==========================================
+==================  ===========  ===============
+ratio to M          7.1e-15      37.9, log form
+M to ratio          4.8e-15      23.5, log form
+==================  ===========  ===============
 
 Output
 ------

@@ -60,6 +60,17 @@ def test_forward_gives_the_ratio(m, text, logarithm):
         assert error is None or error < LIMIT
 
 
+def test_worst_round_trip_errors_are_printed():
+    found = {"ratio to M": [], "M to ratio": []}
+    for m, text, logarithm in ROWS:
+        for name, errors in (("ratio to M", inverse_errors(m, text, logarithm)), ("M to ratio", forward_errors(m, text, logarithm))):
+            found[name] += [(error, m, form) for error, form in zip(errors, ("log", "plain")) if error is not None]
+    for name, errors in found.items():
+        error, m, form = max(errors)
+        print(f"round trip, {name}: worst error {error:.2g} in M at M = {m:g} ({form} form)")
+        assert error < LIMIT
+
+
 def test_table_matches_its_generator():
     spec = importlib.util.spec_from_file_location("margin_round_trip", GENERATOR)
     generator = importlib.util.module_from_spec(spec)
