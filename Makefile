@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 
-.PHONY: all venv netlists layout views signoff test unit corners butterfly mc rtn rtn-check rtn-bench size size-bench clean distclean
+.PHONY: all venv netlists layout views rules signoff test unit corners butterfly mc rtn rtn-check rtn-bench size size-bench clean distclean
 KELBIT := build/venv/bin/kelbit
 
 # the user's flow on the committed design point, as far as it is built
@@ -19,7 +19,7 @@ $(VENV): pyproject.toml
 $(bitcell_sized): $(VENV)
 
 layout: build/gds/bitcell.gds
-build/gds/bitcell.gds build/gds/bitcell_tap.gds build/lef/bitcell.lef build/lef/bitcell_tap.lef: design/bitcell.json kelbit/cell.py $(wildcard kelbit/layout/*.py) $(VENV)
+build/gds/bitcell.gds build/gds/bitcell_tap.gds build/gds/array8x8.gds build/gds/bitcell_strip.gds build/lef/bitcell.lef build/lef/bitcell_tap.lef build/lef/array8x8.lef &: design/bitcell.json kelbit/cell.py $(wildcard kelbit/layout/*.py) $(VENV)
 	$(PYTHON) -m kelbit.layout.build design/bitcell.json -o build/gds --lef build/lef
 
 # the schematic figures of the design point at the five corners
@@ -76,7 +76,11 @@ signoff: netlists layout
 unit: netlists layout
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+# kelbit's own scripts for LU.b and the wide-metal spacing, on the array and on a strip of tap, bitcell and tap
+rules: layout
+	$(PYTHON) -m kelbit.checks.run build/gds
+
+test: unit rules signoff
 
 # everything that the build writes but the Python environment, which distclean removes too
 clean:

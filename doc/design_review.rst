@@ -33,7 +33,7 @@ First review
      - each column's n-well is an island, so a tap at a row end ties one column
      - high
      - Bit lines run along x, so the signoff row is a memory column, and bitcell_tap holds the n-well and substrate ties for the column's ends.
-     - lvs of bitcell with bitcell_tap declared as its tap, drc of the bitcell between two taps (signoff run). The array with taps at both ends of every column, its LVS with bodies compared, and the own LU.b script stand as ``kelbit:layout:array8x8`` and ``kelbit:rules:lu_b``.
+     - lvs of bitcell with bitcell_tap declared as its tap, drc of the bitcell between two taps (signoff run). lvs of array8x8 in the signoff run, a block with a tap at both ends of every column, bodies compared, 400 devices and 26 ports matched. The own LU.b script (``make rules``, ``python -m kelbit.checks.run build/gds``) gives a largest distance of 5.527 um from N+ Activ to a substrate tie in array8x8 and 3.085 um in a strip of tap, bitcell and tap, against 20 um (the 8x8 array report).
    * - 4
      - The area budget did not add up and left out the word-line strap contact
      - the width items summed to 2.86 um against 3.09 um
@@ -63,7 +63,7 @@ First review
      - 16 cycles of one write and one read never read a row after another used the bit lines
      - medium
      - Each cycle writes a word and reads it, and from cycle 4 also reads the word written four cycles earlier, 224 bits.
-     - not built: ``bitcell:spec:pattern_*``.
+     - The pattern bench (``benches/pattern.sp``, written by ``kelbit.pattern``) on the extracted array8x8 with wiring resistance, at the five corners of the signoff run: pattern_errors 0 and pattern_bits 224 at every corner, least split 562 mV at ss against a 100 mV decision threshold. ``tests/test_pattern.py`` holds the schedule (28 reads, 224 bits, the complement in cycles 8 to 15, the reads four cycles back) and the decision at and around the threshold. The planted fault wl_open_gate, a word line left off one access gate, is caught by pattern_errors (2 errors at every corner). The 8x8 array report gives the timing and the split.
    * - 9
      - Equation 11 had no answer at the nominal bias
      - 1e6 sampled cells give FBR = 0 at M of 10 to 13

@@ -40,6 +40,11 @@ MACRO bitcell_tap
         RECT 1.200 0.705 1.400 3.015 ;
     END
   END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.000 0.330 1.600 0.530 ;
+      RECT 0.000 3.190 1.600 3.390 ;
+  END
 END bitcell_tap
 
 END LIBRARY

@@ -7,14 +7,14 @@ PYTHON ?= build/venv/bin/python
 BUILD ?= build
 BITCELL_DESIGN ?= design/bitcell.json
 
-bitcell_cells := bitcell bitcell_tap
+bitcell_cells := bitcell bitcell_tap array8x8
 
 bitcell_sized := $(bitcell_cells:%=$(BUILD)/xschem/%.sch)
 bitcell_symbols := $(bitcell_cells:%=$(BUILD)/xschem/%.sym)
 bitcell_netlists := $(bitcell_cells:%=$(BUILD)/netlist/%.spice)
 
-# top_is_subckt writes the cell as a .subckt with no .end
-xschem_netlist = xschem -n -s -q -x \
+# top_is_subckt writes the cell as a .subckt with no .end; the sized cells' folder is searched for the array's symbols
+xschem_netlist = XSCHEM_USER_LIBRARY_PATH=$(abspath $(BUILD)/xschem) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -42,5 +42,8 @@ $(bitcell_netlists): $(BUILD)/netlist/%.spice: $(BUILD)/xschem/%.sch $(BUILD)/xs
 	! grep -Eiq '^\.(global|include|lib|end)\b|is missing' $@.tmp || { echo "$@: missing symbol or stray control line" >&2; exit 1; }
 	rm -f $@.xschem
 	mv $@.tmp $@
+
+# the array's netlist holds the sized cells beside it
+$(BUILD)/netlist/array8x8.spice: $(BUILD)/xschem/bitcell.sch $(BUILD)/xschem/bitcell.sym $(BUILD)/xschem/bitcell_tap.sch $(BUILD)/xschem/bitcell_tap.sym
 
 .DEFAULT_GOAL := $(bitcell_default_goal)

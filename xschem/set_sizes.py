@@ -23,6 +23,7 @@ cells = {
         "pg2": "pg",
     },
     "bitcell_tap": {"dcap": "tap_decap"},
+    "array8x8": {},
 }
 
 instance_start = re.compile(r"^C \{[^}]*\} \S+ \S+ \S+ \S+ \{", re.MULTILINE)

@@ -5,9 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cell import DesignPointError, load_design_point
-from . import bitcell, lef, tap
+from . import array, bitcell, lef, tap
 
-PORTS = {"bitcell": ["BL", "BLB", "WL", "VDD", "VSS"], "bitcell_tap": ["VDD", "VSS"]}
+PORTS = {"bitcell": ["BL", "BLB", "WL", "VDD", "VSS"], "bitcell_tap": ["VDD", "VSS"], array.NAME: array.ports()}
 
 
 def load(path):
@@ -49,9 +49,23 @@ def write(point, g, gds_folder, lef_folder):
         (lef_folder / f"{name}.lef").write_text(lef.macro(name, width, g.height, nets, PORTS[name]))
     (lef_folder / f"{lef.SITE}.lef").write_text(lef.site(g.height))
 
+    # the array and the strip of tap, bitcell and tap, each with its cells in the same file
+    for name in (array.NAME, "bitcell_strip"):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cells = {"bitcell": bitcell.draw(layout, g), "bitcell_tap": tap.draw(layout, g, decap)}
+        if name == array.NAME:
+            array.draw(layout, g, cells)
+        else:
+            array.draw_strip(layout, cells, g)
+        layout.write(str(gds_folder / f"{name}.gds"))
+    width, height = array.outline(g)
+    nets = array.flat(g, decap).nets()
+    (lef_folder / f"{array.NAME}.lef").write_text(lef.macro(array.NAME, width, height, nets, PORTS[array.NAME], block=True))
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kelbit layout", description="draw the bitcell and its tap from a design point")
+    parser = argparse.ArgumentParser(prog="kelbit layout", description="draw the bitcell, its tap and the 8x8 array from a design point")
     parser.add_argument("design", help="design point, such as design/bitcell.json")
     parser.add_argument("-o", "--gds", default="build/gds", help="folder for the GDS files")
     parser.add_argument("--lef", default="build/lef", help="folder for the LEF views")

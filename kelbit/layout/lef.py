@@ -41,15 +41,17 @@ def site(height):
     ])
 
 
-def macro(name, width, height, nets, ports):
-    """A row-cell abstract: every metal of a port's net under its PIN, the rest under OBS."""
-    lines = [WRITTEN, "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
-             f"  FOREIGN {name} 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+def macro(name, width, height, nets, ports, block=False):
+    """A row-cell abstract, or with block a CLASS BLOCK one: every metal of a port's net under its PIN, the rest under OBS."""
+    lines = [WRITTEN, "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}"]
+    lines += ["  CLASS BLOCK ;" if block else "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    if not block:
+        lines += ["  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for port in ports:
         use = SUPPLIES.get(port, "SIGNAL")
-        direction = "INPUT" if port == "WL" else "INOUT"
+        direction = "INPUT" if port.startswith("WL") else "INOUT"
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use != "SIGNAL":
+        if use != "SIGNAL" and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT"] + rects(nets[port], "      ") + ["    END", f"  END {port}"]
     inner = {}

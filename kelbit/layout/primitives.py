@@ -80,7 +80,10 @@ def substrate_tie(shapes, x1, y1, x2, y2, contacts, net):
 
 
 def draw(layout, name, shapes, labels):
-    cell = layout.create_cell(name)
+    return draw_into(layout, layout.create_cell(name), shapes, labels)
+
+
+def draw_into(layout, cell, shapes, labels):
     for layer, x1, y1, x2, y2, _ in shapes:
         cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
     for layer, text, x, y in labels:

@@ -36,6 +36,10 @@ def shapes(g, size):
     for y, net in ((vss_low, "VSS"), (vdd_low, "VDD"), (vdd_high, "VDD"), (vss_high, "VSS")):
         add("Metal2", 0, y - line, WIDTH, y + line, net)
 
+    # the bit lines pass through to the periphery beyond the tap
+    for y, net in ((g.n_contact, "BL"), (height - g.n_contact, "BLB")):
+        add("Metal2", 0, y - line, WIDTH, y + line, net)
+
     # substrate tie below the n-well
     tie_top = g.well - rule("NW.f") - 0.07
     tie_contact = g.n_bottom + c + rule("Cnt.c")

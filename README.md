@@ -1,6 +1,6 @@
 # kelbit
 
-kelbit is a six-transistor SRAM bitcell on IHP SG13G2 with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V. The cell is drawn under the kit's ordinary logic rules, without any marker layer that relaxes them, and is signed off after extraction at five process corners and under mismatch. A study of the read margin lost to random telegraph noise and a 6-bit resistor-string DAC that sets the lowered cell supply follow in later releases.
+kelbit is a six-transistor SRAM bitcell on IHP SG13G2 with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V. The cell is drawn under the kit's ordinary logic rules, without any marker layer that relaxes them, and is signed off after extraction at five process corners and under mismatch. An 8x8 array of the cell, with a tap at both ends of every column, is signed off with a 16-cycle write-and-read pattern on its extracted netlist. A study of the read margin lost to random telegraph noise and a 6-bit resistor-string DAC that sets the lowered cell supply follow in later releases.
 
 ## Use
 
@@ -9,7 +9,7 @@ Two commands do all of the set-up, including a Python environment under `build/v
 | Command | What it does |
 |---|---|
 | `make` | sizes the schematics from the design point, writes their netlists, draws the layouts and LEF views, tabulates the schematic figures at the five corners in `build/reports/bitcell_corners.md`, and runs `kelbit butterfly`, `kelbit mc` and `kelbit rtn` on the committed design point |
-| `make test` | runs the unit tests, then `signoff run signoff/bitcell.toml` |
+| `make test` | runs the unit tests and kelbit's own rule scripts, then `signoff run signoff/bitcell.toml` |
 
 `.ci/run` installs `patch` and `poppler-utils` where they are missing, checks that the tools below are present, calls `make test` and prints `signoff/pending`. It fails when `make test` fails or when no sign-off verdict is printed. After a change of the design point, `make views` copies the rebuilt LEF views into `lef/`, where `signoff` expects them to equal the built ones.
 
@@ -25,7 +25,9 @@ The `kelbit` command is installed into `build/venv/bin` by `make`. The user's fl
 | `python -m kelbit.rtn.coefficients CELL.json [--corner tt] [--vcell V] [--vwl V] [--samples 200 --seed 1]` | works | the equation 5 coefficients of margin_q0 by a series gate source on each device, checked against a regression on the delvto of mismatch samples, in `build/coefficients/` |
 | `kelbit rtn CELL.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 [--form integrated\|sampled] [--corner tt] [--vcell V] [--vwl V] [--margin MEAN,SIGMA] [--cells N] [--tolerance 0.005] [--seed 1]` | works | the fast Monte Carlo of RTN read-margin loss, steps S1 to S6: fits the equation 5 coefficients at the corner and bias, takes the q0 lobe's margin from the `kelbit mc` summary of the same cell and bias (running `kelbit mc` when none matches), and reports M(N) by equation 11 with its loss against the first read in sigma and mV, the slope of M against log N, the worst-loss densities with gamma fits and the trap population in `build/rtn/`. The integrated form (the default, 1e5 cells) averages the normal tail of S1 over importance-weighted trap draws, so it gives M at the nominal bias; the sampled form (1e6 cells) draws a margin for every cell and counts FBC(N). `make rtn` runs it on the design point |
 | `kelbit dac ...` | pending | the 6-bit resistor-string DAC (row `kelbit:dac`) |
-| `kelbit layout CELL.json` | works | draws the bitcell and its tap and writes their GDS and LEF views |
+| `kelbit layout CELL.json` | works | draws the bitcell, its tap, the 8x8 array `array8x8` and a strip of tap, bitcell and tap, and writes their GDS and the LEF views of the first three |
+
+`make rules` runs kelbit's own KLayout scripts for the substrate-tie distance (LU.b) and the wide-metal spacing rules on `array8x8` and on the strip of tap, bitcell and tap (`python -m kelbit.checks.run build/gds`). The pattern bench `benches/pattern.sp`, which signoff runs on the extracted array, is written by `python -m kelbit.pattern deck`, and its post, `python -m kelbit.pattern post`, decides the bits.
 
 `make rtn-check` prints the fast method's fail-bit counts against the Markov chain of equation 7 and the chance of random trap sets against their exact joint chain, and `make rtn-bench` is a benchmark of the sampled and integrated forms on 1e6 cells and of the Markov chain on the cells it must step to N = 1e4 (cells a second on one core). `make size-bench` is a benchmark of the sizer: it scans a 36-point grid with every bench, then counts the trials that the sizer needs on the same grid to reach its least-area feasible point, in `build/reports/size_bench.md`.
 
@@ -49,10 +51,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Folder | Contents |
 |---|---|
-| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), threshold sensitivities of the read margins (`sensitivity`), the RTN engine (`rtn/`: the command, the equation 5 coefficients, the fast method in its sampled and integrated forms, equation 11, the trap counter of equation 4, the Markov-chain check and the benchmark), layout generator (`layout/`), the command (`cli`) |
-| `xschem/` | schematics and symbols of `bitcell` and `bitcell_tap`, and the script that writes the design point into them |
+| `kelbit/` | the Python package: design point (`cell`), netlists of a design point (`netlist`), ngspice runs (`spice`), butterfly figures (`butterfly`), the sizer (`size`) and its benchmark (`size_bench`), mismatch Monte Carlo (`mc`), threshold sensitivities of the read margins (`sensitivity`), the RTN engine (`rtn/`: the command, the equation 5 coefficients, the fast method in its sampled and integrated forms, equation 11, the trap counter of equation 4, the Markov-chain check and the benchmark), layout generator (`layout/`, with the array), the pattern bench's writer and post (`pattern`), the own rule scripts (`checks/`), the command (`cli`) |
+| `xschem/` | schematics and symbols of `bitcell`, `bitcell_tap` and `array8x8`, the script that writes the design point into them, and the script that writes the array's schematic and symbol |
 | `benches/` | ngspice decks run by `signoff` and by kelbit |
-| `design/` | the committed design point and its report |
+| `design/` | the committed design point and its report, and the array's report |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lef/` | committed LEF views, compared with the built ones by `signoff` |
 | `tests/` | unit tests, their inputs in `cases/`, and in `faults/` the patches that `signoff` plants as faults |

@@ -1,0 +1,104 @@
+# 8x8 array
+
+array8x8 holds 64 bitcells in eight columns of eight, with a bitcell_tap at both ends of every column. A column runs along x, so its bit lines BLj and BLBj and its VDD and VSS lines are the Metal2 lines of the bitcell, continued through the taps. Word k is the k-th cell of every column, and its word line WLk is the Metal3 strap of those cells, which is continuous across the columns. `kelbit.layout.array` draws it from the bitcell and the tap only, and `make layout` (or `kelbit layout design/bitcell.json`) writes `build/gds/array8x8.gds` and `build/lef/array8x8.lef`.
+
+| Port | Layer | Note |
+|---|---|---|
+| WL0 to WL7 | Metal3 | one strap a word, across all eight columns |
+| BL0 to BL7, BLB0 to BLB7 | Metal2 | one pair a column, the port on a 0.40 um stub outside the left tap |
+| VDD, VSS | Metal3 | straps over both columns of taps, joining the Metal2 supply lines of every column |
+
+## Floorplan
+
+The cells of a column alternate between the drawn cell and its mirror image along x, so that the BL, VSS and VDD contacts on a cell's side land on those of its neighbour. The columns alternate between the drawn column and its mirror image along y, so that the word-line poly contacts on the boundary between two columns, and their Metal1 and Metal2 pads, are shared. The tap at the left end of a column is placed as drawn and the one at the right end mirrored, so that each tap turns the side it was drawn for toward the cells.
+
+Each column's n-well is one strip from tap to tap, tied to VDD by the n-well tie in both taps. The substrate ties of the taps hold every N+ area within reach of LU.b. The tap carries BL and BLB through on Metal2, so the bit lines run from the ports on the left to the array's right edge. Two Metal3 straps over each column of taps, one on the VDD lines and one on the VSS lines, join the supplies of all columns, so the block has one VDD and one VSS.
+
+| Item | Value |
+|---|---|
+| outline (LEF) | 11.76 by 29.76 um, 349.98 um2 |
+| column pitch | 3.72 um |
+| cell pitch along the column | 1.02 um |
+| tap width | 1.60 um |
+
+## Sign-off of the layout
+
+`signoff run signoff/bitcell.toml --only drc,lvs,pex,lef` (2026-12-24) gave for array8x8:
+
+| Check | Result |
+|---|---|
+| drc | no violation in the kit's deck |
+| lvs | 400 devices and 26 ports match, bodies compared, in the configuration's port order |
+| pex | 212.45 fF of wiring and 2016 resistors (`parasitics = "rc"`) |
+| lef | 26 pins, every piece of metal under a PIN or OBS, 11.76 by 29.76 um |
+
+signoff's area figure for the block, array8x8.area_um2 = 353.51 um2, is the bounding box of every drawn layer and so includes the n-well and pSD that reach past the outline.
+
+The schematic `xschem/array8x8.sch` and its symbol `xschem/array8x8.sym` are written by `xschem/array8x8.py`. The schematic places one bitcell symbol for each word and bit and a bitcell_tap at each end of every column, and joins their pins by net labels.
+
+## Own rule scripts
+
+`make rules` runs `python -m kelbit.checks.run build/gds`, which applies kelbit's two KLayout scripts to array8x8 and to `bitcell_strip` (a tap, one bitcell and a mirrored tap). The lone bitcell is not checked, because it carries no substrate tie by design. Each script exits with 1 on a violation and with 2 when it can't read its input.
+
+`kelbit.checks.latchup` measures LU.b. N+ Activ is Activ outside NWell without pSD, and a substrate tie is Activ in pSD outside NWell. The script bisects the reach of the ties to 1 nm and then takes the exact distance at the corners of the N+ left out of reach, so the figure is at most about 2 nm short. N+ with no tie at all is a violation. `kelbit.checks.wide_space` finds the parts of each metal wider than the rule's width, by sizing down and up, and measures the space from them to any metal over a parallel run longer than the rule's.
+
+| Rule | Limit | array8x8 | bitcell_strip |
+|---|---|---|---|
+| LU.b | 20 um from N+ to a substrate tie | 5.527 um at (6.080, 3.439) | 3.085 um at (2.113, 3.440) |
+| M1.e | 0.22 um beside Metal1 wider than 0.3 um, run above 1 um | no wide part runs over 1 um | the same |
+| M1.f, Mn.f | 0.6 um beside lines wider than 10 um, run above 10 um | no such line | no such line |
+| Mn.e | 0.24 um beside Metal2 to Metal5 wider than 0.39 um, run above 1 um | no such line | no such line |
+| TM2.bR | 5 um beside TopMetal2 wider than 5 um, run above 50 um | no such line | no such line |
+
+The only Metal1 parts wider than 0.3 um are the 0.31 by 0.31 um supply pads, and no Metal2 or Metal3 line is wider than its minimum of 0.20 um, so the wide-metal rules have nothing to measure in these layouts today. Both scripts ran on the layouts built from `design/bitcell.json` on 2026-12-24.
+
+The kit's main deck (`ihp-sg13g2.drc`, tables latchup, metal1, metaln and topmetal2, run with `run_drc.py --mp=1`) was run on the same generated layouts as the tests. It flags M1.e, M2.e, M1.f and TM2.bR on the same edges as the scripts in the layouts just past each limit and nothing in their twins just inside, and it finds nothing in array8x8 or the strip. For LU.b the two agree where an N+ area lies wholly out of reach (20.01 to 20.5 um from the tie, flagged by both on the same polygon). They disagree where only part of an N+ area is out of reach: the kit flags no N+ that has any part within 20 um, and its octagonal growth reaches up to about 21.7 um at 22.5 degrees, while the script flags every point beyond 20 um, as the rule's wording asks. `tests/test_latchup.py` and `tests/test_wide_space.py` hold the comparison of the wholly-out-of-reach case and of the wide-metal twins.
+
+## Pattern bench
+
+The pattern bench `benches/pattern.sp` writes and reads the array through bench-side precharge, write drivers and word-line drivers built from sg13_lv devices, with ideal sources only for the supply and the logic inputs. It is written by `python -m kelbit.pattern deck`, and the post `python3 -m kelbit.pattern post` reads the bit lines that the deck stores in `bitlines.txt` with the same schedule. A test holds the committed deck equal to the generator's output.
+
+| Circuit | Devices (W/L in um) | Gate input |
+|---|---|---|
+| precharge, each bit line | pmos 0.5/0.13 to VDD | one shared line, active low |
+| equaliser, each column | pmos 0.5/0.13 between BLj and BLBj | the same line |
+| precharge line driver | inverter, pmos 4/0.13, nmos 2/0.13 | PWL, active high |
+| word-line driver, each row | inverter, pmos 2/0.13, nmos 1/0.13 | PWL, active low |
+| write driver, each bit line | nmos 1/0.13 to ground | PWL, one for each bit line |
+
+A stored 1 has q high, so BL stays high in a read and BLB falls. A write of 1 pulls BLB low and a write of 0 pulls BL low, while the other line floats at its precharged level. Cycle c writes row c mod 8 and reads it back, and from cycle 4 on it also reads row (c - 4) mod 8, which gives 28 reads and 224 compared bits. Bit j of row k is 1 when j + k is odd or j = k, a checkerboard with its diagonal flipped, so that all eight words differ and so do all eight columns. Cycles 8 to 15 write the complement, so every cell holds both values.
+
+Every access is a precharge followed by one word-line pulse.
+
+| Phase | Length (ps) |
+|---|---|
+| precharge line on | 200 |
+| logic edges | 20 |
+| precharge off to word line on | 50 |
+| word-line pulse of a write, write drivers on alongside | 250 |
+| word-line pulse of a read | 200 |
+| word line off to precharge on | 40 |
+
+The 44 accesses take 24.1 ns. The deck runs with a largest step of 50 ps and `.options klu`, because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower.
+
+A read decides each bit from v(BLj) - v(BLBj) at the end of its word-line pulse, which is a breakpoint of the deck's sources. A bit is correct only if the split has the sign of the written value and is at least 100 mV. That is room for the input offset of a latch sense amplifier built near minimum size, and it is well below the splits that the array gives. The post prints bit_errors, bits_checked and min_split_mv, the least split in the direction of the written value, which goes negative when a bit reads wrong. It also checks that at the end of every pulse the scheduled word line is the only one above vdd/2. A missing, garbled or short waveform file, or one with a gap wider than the step, stops the post with one line on stderr and exit code 1.
+
+### Results
+
+The schematic figures below come from `kelbit.spice.run` on the schematic netlist, four runs in parallel on one core each, and `signoff sim signoff/bitcell.toml pattern --corner ss --schematic` gave the same ss figures in 17 s. The extracted figures come from `signoff run signoff/bitcell.toml` (2026-12-24, 8 cores), on Magic's netlist of the array with wiring resistance (2016 resistors, 212.45 fF), and the run times from the same folders of that run. Every run gave bit_errors = 0 and bits_checked = 224.
+
+| Corner | min split, schematic (mV) | run time, schematic (s) | min split, extracted (mV) | run time, extracted (s) |
+|---|---|---|---|---|
+| tt, 27 C | 1411 | 19 | 822 | 98 |
+| ss, 125 C | 1279 | 18 | 562 | 95 |
+| ff, -40 C | 1434 | 20 | 1049 | 96 |
+| fs, 125 C | 1377 | 23 | 785 | 95 |
+| sf, -40 C | 1412 | 24 | 807 | 115 |
+
+The worst corner is ss. On the extracted netlist at ss, a read pulse of 75 ps fails every bit (split 34 mV) and 100 ps passes with 112 mV, and a write pulse of 100 ps fails 112 bits while 125 ps passes. The pulses used are twice the shortest that passed. A 150 ps precharge left up to 20 mV between BL and BLB at the start of a read at ss, and 200 ps leaves 3 mV.
+
+The bit-line capacitance was measured by draining every bit line with 10 uA, word lines low and the bench's devices attached, between 1.1 and 0.6 V at ss. It is 4.0 fF on the schematic and 7.8 fF (BL) and 8.4 fF (BLB) after extraction. The hand estimate of the worst split at ss after extraction uses the extracted read current of 45.1 uA and the 145 ps from the word line crossing vdd/2 at its driver to the decision, which gives 45.1 uA x 145 ps / 7.8 fF = 0.84 V against 0.56 V simulated (BL3 in the read of row 7 in cycle 7, falling from 1.27 V to 0.70 V). The estimate is 1.5 times high, because the cell's current grows with its word line, which is still rising at the far end, and falls once the bit line drops below about 0.7 V. On the schematic the same estimate, 1.83 V, exceeds the swing, and the falling bit line reaches 0.12 V (split 1.28 V).
+
+When the precharge line rises, the gate charge of the precharge and equaliser devices lifts both bit lines above VDD, by up to 0.25 V on the schematic and 0.1 V after extraction, because the bit lines are small. The lift is equal on both lines, so it leaves the split unchanged.
+
+The planted fault `wl_open_gate` (`tests/faults/wl_open_gate.patch`) removes the Via2 between the word-line strap and the pad of pg1 in the cell of bit 0, word 0, at the array's edge, where that pad is not shared. Its gate then floats. In the faults check of the same signoff run, bit_errors was 2 at every corner, the two reads of row 0 after its complement was written (least split -577 mV at ss), so spec:pattern_errors caught it. An extracted run takes about five times as long as a schematic one, so the five corners and the five fault runs take about 17 minutes of one core.
