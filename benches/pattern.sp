@@ -205,8 +205,8 @@ vwrite_blb7 write_blb7 0
 + 16460p 0 19470p 0 19490p {vdd} 19720p {vdd} 19740p 0 24140p 0)
 Xwrite_blb7 blb7 write_blb7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-* klu for speed on the extracted netlist, gear where the trapezoidal rule stalled on it
-.options klu method=gear
+* klu for speed on the extracted netlist, gear and a tighter reltol where the defaults stalled on it
+.options klu method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

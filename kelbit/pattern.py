@@ -146,8 +146,8 @@ def deck():
                       device(f"write_{line}", line, f"write_{line}", "0", "0", "nmos", DRIVER_SIZE)]
 
     vectors = ["v(vdd)"] + [f"v({port})" for port in ports]
-    lines += ["", "* klu for speed on the extracted netlist, gear where the trapezoidal rule stalled on it",
-              ".options klu method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+    lines += ["", "* klu for speed on the extracted netlist, gear and a tighter reltol where the defaults stalled on it",
+              ".options klu method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
               f"tran 1p {end}p 0 {STEP}p",
               f"wrdata {WAVES} {' '.join(vectors)}", ".endc", "", ".end", ""]
     return "\n".join(lines)

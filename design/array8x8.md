@@ -81,7 +81,7 @@ Every access is a precharge followed by one word-line pulse.
 | word-line pulse of a read | 200 |
 | word line off to precharge on | 40 |
 
-The 44 accesses take 24.1 ns. The deck runs with a largest step of 50 ps and `.options klu method=gear`. KLU is named because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower. Gear integration is named because, with the trapezoidal rule, the run of the open-gate fault at ff stopped at 0.13 ns with a time step too small on a VSS node in one of two extractions of the same layout (Magic orders its output differently from run to run), while gear integration ran the same netlist to the end in about the same time.
+The 44 accesses take 24.1 ns. The deck runs with a largest step of 50 ps and `.options klu method=gear reltol=1e-4`. KLU is named because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower. Gear integration and the tighter reltol are named because runs of the open-gate fault stopped early with a time step too small on a VSS node: at ff after 0.13 ns with the trapezoidal rule, and at sf after 0.40 ns with gear integration alone, each in one of several extractions of the same layout (Magic orders its output differently from run to run). The sf netlist ran to the end with reltol at 1e-4 in 203 s, against about 90 s for a run that does not stall. Both stalls came early, while the cells that the operating point leaves near their metastable level are settling, and no run of the array without the fault has stalled.
 
 A read decides each bit from v(BLj) - v(BLBj) at the end of its word-line pulse, which is a breakpoint of the deck's sources. A bit is correct only if the split has the sign of the written value and is at least 100 mV. That is room for the input offset of a latch sense amplifier built near minimum size, and it is well below the splits that the array gives. The post prints bit_errors, bits_checked and min_split_mv, the least split in the direction of the written value, which goes negative when a bit reads wrong. It also checks that at the end of every pulse the scheduled word line is the only one above vdd/2. A missing, garbled or short waveform file, or one with a gap wider than the step, stops the post with one line on stderr and exit code 1.
 
