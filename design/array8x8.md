@@ -81,26 +81,26 @@ Every access is a precharge followed by one word-line pulse.
 | word-line pulse of a read | 200 |
 | word line off to precharge on | 40 |
 
-The 44 accesses take 24.1 ns. The deck runs with a largest step of 50 ps and `.options klu method=gear reltol=1e-4`. KLU is named because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower. Gear integration and the tighter reltol are named because runs of the open-gate fault stopped early with a time step too small on a VSS node: at ff after 0.13 ns with the trapezoidal rule, and at sf after 0.40 ns with gear integration alone, each in one of several extractions of the same layout (Magic orders its output differently from run to run). The sf netlist ran to the end with reltol at 1e-4 in 203 s, against about 90 s for a run that does not stall. Both stalls came early, while the cells that the operating point leaves near their metastable level are settling, and no run of the array without the fault has stalled.
+The 44 accesses take 24.1 ns. The deck runs with a largest step of 50 ps and `.options klu method=gear reltol=1e-4`. KLU is named because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower. Gear integration and the tighter reltol are named because runs of the open-gate fault stopped early with a time step too small on a VSS node: at ff after 0.13 ns with the trapezoidal rule, and at sf after 0.40 ns with gear integration alone, each in one of several extractions of the same layout (Magic orders its output differently from run to run). The sf netlist ran to the end with reltol at 1e-4 in 203 s, against about 90 s for the runs with gear alone on eight cores. Both stalls came early, while the cells that the operating point leaves near their metastable level are settling, and no run of the array without the fault has stalled.
 
 A read decides each bit from v(BLj) - v(BLBj) at the end of its word-line pulse, which is a breakpoint of the deck's sources. A bit is correct only if the split has the sign of the written value and is at least 100 mV. That is room for the input offset of a latch sense amplifier built near minimum size, and it is well below the splits that the array gives. The post prints bit_errors, bits_checked and min_split_mv, the least split in the direction of the written value, which goes negative when a bit reads wrong. It also checks that at the end of every pulse the scheduled word line is the only one above vdd/2. A missing, garbled or short waveform file, or one with a gap wider than the step, stops the post with one line on stderr and exit code 1.
 
 ### Results
 
-The schematic figures below come from `signoff sim signoff/bitcell.toml pattern --corner NAME --schematic`, one corner at a time on two cores. The extracted figures come from `signoff run signoff/bitcell.toml` (2026-12-24, 8 cores), on Magic's netlist of the array with wiring resistance (2016 resistors, 212.45 fF), and the run times from the times of the files in that run's folders, five corners at once. Every run gave bit_errors = 0 and bits_checked = 224.
+The schematic figures below come from `signoff sim signoff/bitcell.toml pattern --corner NAME --schematic`, one corner at a time on two cores. The extracted figures come from the `signoff run signoff/bitcell.toml` of `.ci/run` on a clean clone at commit cdfceaf (2026-12-24, two cores), on Magic's netlist of the array with wiring resistance (2016 resistors, 212.45 fF). The run times are from the times of the files in that run's folders, with the five corners sharing the two cores. Every run gave bit_errors = 0 and bits_checked = 224.
 
 | Corner | min split, schematic (mV) | run time, schematic (s) | min split, extracted (mV) | run time, extracted (s) |
 |---|---|---|---|---|
-| tt, 27 C | 1402 | 25 | 806 | 86 |
-| ss, 125 C | 1263 | 22 | 552 | 87 |
-| ff, -40 C | 1437 | 21 | 1027 | 92 |
-| fs, 125 C | 1372 | 20 | 766 | 85 |
-| sf, -40 C | 1403 | 18 | 795 | 88 |
+| tt, 27 C | 1402 | 25 | 824 | 187 |
+| ss, 125 C | 1263 | 22 | 561 | 173 |
+| ff, -40 C | 1437 | 21 | 1049 | 187 |
+| fs, 125 C | 1372 | 20 | 783 | 176 |
+| sf, -40 C | 1403 | 18 | 811 | 177 |
 
 The worst corner is ss. The pulse-length runs of this paragraph and the capacitance measurement below ran with the trapezoidal rule, before gear integration was set. On the extracted netlist at ss, a read pulse of 75 ps fails every bit (split 34 mV) and 100 ps passes with 112 mV, and a write pulse of 100 ps fails 112 bits while 125 ps passes. The pulses used are twice the shortest that passed. A 150 ps precharge left up to 20 mV between BL and BLB at the start of a read at ss, and 200 ps leaves 3 mV.
 
-The bit-line capacitance was measured by draining every bit line with 10 uA, word lines low and the bench's devices attached, between 1.1 and 0.6 V at ss. It is 4.0 fF on the schematic and 7.8 fF (BL) and 8.4 fF (BLB) after extraction. The hand estimate of the worst split at ss after extraction uses the extracted read current of 45.1 uA and the 145 ps from the word line crossing vdd/2 at its driver to the decision, which gives 45.1 uA x 145 ps / 7.8 fF = 0.84 V against 0.55 V simulated in the signoff run (0.56 V with the trapezoidal rule, BL3 in the read of row 7 in cycle 7, falling from 1.27 V to 0.70 V). The estimate is 1.5 times high, because the cell's current grows with its word line, which is still rising at the far end, and falls once the bit line drops below about 0.7 V. On the schematic the same estimate, 1.83 V, exceeds the swing, and the falling bit line reaches 0.12 V (split 1.28 V).
+The bit-line capacitance was measured by draining every bit line with 10 uA, word lines low and the bench's devices attached, between 1.1 and 0.6 V at ss. It is 4.0 fF on the schematic and 7.8 fF (BL) and 8.4 fF (BLB) after extraction. The hand estimate of the worst split at ss after extraction uses the extracted read current of 45.1 uA and the 145 ps from the word line crossing vdd/2 at its driver to the decision, which gives 45.1 uA x 145 ps / 7.8 fF = 0.84 V against 0.56 V simulated in the same signoff run (also 0.56 V with the trapezoidal rule, BL3 in the read of row 7 in cycle 7, falling from 1.27 V to 0.70 V). The estimate is 1.5 times high, because the cell's current grows with its word line, which is still rising at the far end, and falls once the bit line drops below about 0.7 V. On the schematic the same estimate, 1.83 V, exceeds the swing, and the falling bit line reaches 0.12 V (split 1.28 V).
 
 When the precharge line rises, the gate charge of the precharge and equaliser devices lifts both bit lines above VDD, by up to 0.25 V on the schematic and 0.1 V after extraction, because the bit lines are small. The lift is equal on both lines, so it leaves the split unchanged.
 
-The planted fault `wl_open_gate` (`tests/faults/wl_open_gate.patch`) removes the Via2 between the word-line strap and the pad of pg1 in the cell of bit 0, word 0, at the array's edge, where that pad is not shared. Its gate then floats. In the faults check of the same signoff run, bit_errors was 2 at every corner, the two reads of row 0 after its complement was written (least split -564 mV at ss), so spec:pattern_errors caught it. An extracted run takes about five times as long as a schematic one, so the five corners and the five fault runs take about 17 minutes of one core.
+The planted fault `wl_open_gate` (`tests/faults/wl_open_gate.patch`) removes the Via2 between the word-line strap and the pad of pg1 in the cell of bit 0, word 0, at the array's edge, where that pad is not shared. Its gate then floats. In the faults check of the same signoff run, bit_errors was 2 at every corner, the two reads of row 0 after its complement was written (least split -577 mV at ss), so spec:pattern_errors caught it. Two more extractions of the faulted layout, each run at the five corners by `signoff run signoff/bitcell.toml --only spec --items=pattern_errors`, gave 2 errors at every corner too. In that `.ci/run` on two cores, the spec check took 552 s and the faults check 1009 s, of a whole run of 1769 s.
