@@ -87,15 +87,15 @@ A read decides each bit from v(BLj) - v(BLBj) at the end of its word-line pulse,
 
 ### Results
 
-The schematic figures below come from `signoff sim signoff/bitcell.toml pattern --corner NAME --schematic`, one corner at a time on two cores. The extracted figures come from the `signoff run signoff/bitcell.toml` of `.ci/run` on a clean clone at commit cdfceaf (2026-12-24, two cores), on Magic's netlist of the array with wiring resistance (2016 resistors, 212.45 fF). The run times are from the times of the files in that run's folders, with the five corners sharing the two cores. Every run gave bit_errors = 0 and bits_checked = 224.
+The schematic figures below come from `signoff sim signoff/bitcell.toml pattern --corner NAME --schematic`, one corner at a time on two cores, on the deck as committed (gear integration, reltol 1e-4). The extracted figures come from the `signoff run signoff/bitcell.toml` of `.ci/run` on a clean clone at commit cdfceaf (2026-12-24, two cores), on Magic's netlist of the array with wiring resistance (2016 resistors, 212.45 fF). The run times are from the times of the files in that run's folders, with the five corners sharing the two cores. Every run gave bit_errors = 0 and bits_checked = 224.
 
 | Corner | min split, schematic (mV) | run time, schematic (s) | min split, extracted (mV) | run time, extracted (s) |
 |---|---|---|---|---|
-| tt, 27 C | 1402 | 25 | 824 | 187 |
-| ss, 125 C | 1263 | 22 | 561 | 173 |
-| ff, -40 C | 1437 | 21 | 1049 | 187 |
-| fs, 125 C | 1372 | 20 | 783 | 176 |
-| sf, -40 C | 1403 | 18 | 811 | 177 |
+| tt, 27 C | 1411 | 36 | 824 | 187 |
+| ss, 125 C | 1282 | 35 | 561 | 173 |
+| ff, -40 C | 1443 | 45 | 1049 | 187 |
+| fs, 125 C | 1382 | 37 | 783 | 176 |
+| sf, -40 C | 1414 | 45 | 811 | 177 |
 
 The worst corner is ss. The pulse-length runs of this paragraph and the capacitance measurement below ran with the trapezoidal rule, before gear integration was set. On the extracted netlist at ss, a read pulse of 75 ps fails every bit (split 34 mV) and 100 ps passes with 112 mV, and a write pulse of 100 ps fails 112 bits while 125 ps passes. The pulses used are twice the shortest that passed. A 150 ps precharge left up to 20 mV between BL and BLB at the start of a read at ss, and 200 ps leaves 3 mV.
 
