@@ -193,6 +193,57 @@ def fresh(folder, command):
     return folder
 
 
+def made_by(folder, command):
+    marker = Path(folder) / ".made_by"
+    try:
+        return marker.is_file() and marker.read_text().strip() == command
+    except OSError:
+        return False
+
+
+def start(folder, command):
+    """The folder a run writes into, <folder>.partial beside its output folder.
+
+    The output folder keeps the last good results until publish() moves the new ones in place, so a run
+    that fails or is stopped leaves them as they were, and its own files stay in the partial folder.
+    Decks in a published folder still name the partial folder in their include lines.
+    """
+    folder = Path(folder)
+    partial = folder.with_name(folder.name + ".partial")
+    for path in (folder, partial):
+        if path.exists() and not made_by(path, command) and (not path.is_dir() or any(path.iterdir())):
+            raise SpiceError(f"{path} already holds files that {command} did not write; give an absent or empty folder")
+    try:
+        if partial.exists():
+            shutil.rmtree(partial)
+        partial.mkdir(parents=True)
+        (partial / ".made_by").write_text(command + "\n")
+    except OSError as error:
+        raise SpiceError(f"cannot write {partial}: {error.strerror or error}") from None
+    return partial
+
+
+def publish(partial, folder):
+    """Move a finished run's partial folder in place of the output folder."""
+    partial, folder = Path(partial), Path(folder)
+    old = folder.with_name(folder.name + ".old")
+    command = (partial / ".made_by").read_text().strip() if (partial / ".made_by").is_file() else None
+    if command is None or (old.exists() and not made_by(old, command)):
+        raise SpiceError(f"cannot move {partial} to {folder}: {old if command else partial} was not written by this command")
+    try:
+        if old.exists():
+            shutil.rmtree(old)
+        if folder.exists():
+            folder.rename(old)
+        partial.rename(folder)
+    except OSError as error:
+        if old.exists() and not folder.exists():
+            old.rename(folder)
+        raise SpiceError(f"cannot move {partial} to {folder}: {error.strerror or error}") from None
+    shutil.rmtree(old, ignore_errors=True)
+    return folder
+
+
 def param_lines(params, *texts):
     """.param lines for params, each of which the deck or its netlist must define already."""
     lines = []

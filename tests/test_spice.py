@@ -104,3 +104,61 @@ def test_file_in_place_of_a_folder_is_refused(tmp_path):
     (tmp_path / "run").write_text("")
     with pytest.raises(spice.SpiceError, match="already holds files"):
         spice.require_empty(tmp_path / "run")
+
+
+def test_a_published_run_replaces_the_last_one(tmp_path):
+    folder = tmp_path / "out"
+    first = spice.start(folder, "kelbit test")
+    (first / "result.txt").write_text("first\n")
+    spice.publish(first, folder)
+    second = spice.start(folder, "kelbit test")
+    assert (folder / "result.txt").read_text() == "first\n"
+    (second / "result.txt").write_text("second\n")
+    spice.publish(second, folder)
+    assert (folder / "result.txt").read_text() == "second\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
+
+
+def test_a_failed_run_leaves_the_last_good_results(tmp_path):
+    folder = tmp_path / "out"
+    good = spice.start(folder, "kelbit test")
+    (good / "result.txt").write_text("good\n")
+    spice.publish(good, folder)
+    failed = spice.start(folder, "kelbit test")
+    (failed / "log.txt").write_text("failed\n")
+    assert (folder / "result.txt").read_text() == "good\n"
+    assert (failed / "log.txt").is_file()
+
+    # the next run clears the failed one's partial folder and nothing else
+    again = spice.start(folder, "kelbit test")
+    assert sorted(path.name for path in again.iterdir()) == [".made_by"]
+    assert (folder / "result.txt").read_text() == "good\n"
+
+
+def test_a_folder_of_another_command_is_refused(tmp_path):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    (folder / "keep.txt").write_text("")
+    with pytest.raises(spice.SpiceError, match="did not write"):
+        spice.start(folder, "kelbit test")
+    (tmp_path / "other.partial").mkdir()
+    (tmp_path / "other.partial" / "keep.txt").write_text("")
+    with pytest.raises(spice.SpiceError, match="did not write"):
+        spice.start(tmp_path / "other", "kelbit test")
+    assert (folder / "keep.txt").is_file() and (tmp_path / "other.partial" / "keep.txt").is_file()
+
+
+def test_an_old_folder_of_another_command_is_not_removed(tmp_path):
+    folder = tmp_path / "out"
+    (tmp_path / "out.old").mkdir()
+    (tmp_path / "out.old" / "keep.txt").write_text("")
+    partial = spice.start(folder, "kelbit test")
+    with pytest.raises(spice.SpiceError, match="was not written by this command"):
+        spice.publish(partial, folder)
+    assert (tmp_path / "out.old" / "keep.txt").is_file()
+
+
+def test_a_folder_that_cannot_be_written_gives_one_line(tmp_path):
+    (tmp_path / "file").write_text("")
+    with pytest.raises(spice.SpiceError, match=r"^cannot write .*file/out\.partial: Not a directory$"):
+        spice.start(tmp_path / "file" / "out", "kelbit test")
