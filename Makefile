@@ -26,14 +26,13 @@ build/gds/bitcell.gds build/gds/bitcell_tap.gds build/gds/array8x8.gds build/gds
 corners: build/reports/bitcell_corners.md
 build/reports/bitcell_corners.md: build/netlist/bitcell.spice signoff/bitcell.limits.toml $(wildcard benches/*.sp) kelbit/corners.py kelbit/spice.py kelbit/butterfly.py
 	mkdir -p $(@D)
-	rm -rf build/corners
 	$(PYTHON) -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32 > $@.tmp
 	mv $@.tmp $@
 	cat $@
 
 # the read butterfly of the committed design point at tt, with each lobe's square and signed margin
-butterfly: build/butterfly/read_butterfly.png
-build/butterfly/read_butterfly.png: design/bitcell.json benches/snm.sp kelbit/butterfly.py kelbit/netlist.py kelbit/spice.py $(VENV)
+butterfly: build/butterfly/read_tt_1.2V/read_tt_1.2V_butterfly.png
+build/butterfly/read_tt_1.2V/read_tt_1.2V_butterfly.png: design/bitcell.json benches/snm.sp kelbit/butterfly.py kelbit/netlist.py kelbit/spice.py $(VENV)
 	$(KELBIT) butterfly design/bitcell.json --mode read --signed
 
 # 40 mismatch samples of the committed design point at each of the five corners, seeds 11 to 50
@@ -57,7 +56,7 @@ rtn-check: $(VENV)
 rtn-bench: $(VENV)
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m kelbit.rtn.bench
 
-# the sizer's search, some 20 minutes on eight cores; it writes build/cell.json, which is committed
+# the sizer's search, 5730 ngspice runs in some 8 minutes on eight cores; it writes build/cell.json, which is committed
 # as design/bitcell.json only after signoff passes with it
 size: $(VENV)
 	$(KELBIT) size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area

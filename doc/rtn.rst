@@ -43,7 +43,7 @@ The steps are those of the chapter.
      - mean and sigma of the q0 lobe's signed margin from ``kelbit mc`` at the same corner and bias, or ``--margin MEAN,SIGMA``
    * - S2
      - trap count of each device, Poisson
-     - the ``--traps`` mean of its type times the window ratio
+     - the ``--traps`` mean of its type times the window ratio and its gate area over ``--trap-area`` (0.039 um2)
    * - S3
      - amplitude, exponential with mean :math:`\Lambda / (L W)`; :math:`\tau` log-uniform; :math:`E - E_F` uniform
      - ``--amplitude`` 0.04 mV um2; :math:`\tau` from the read pulse (``--pulse`` 1 ns) to 100 times the longest span :math:`N_{\max} T`; energy within :math:`\ln(N_{\max} / 10^{-3})` kT
@@ -52,14 +52,19 @@ The steps are those of the chapter.
      - equations 8 to 10
    * - S5
      - the heaviest set of traps, all good at the first read, whose joint bad state is seen in one read or more of N with at least the confidence
-     - ``--confidence 0.5``, reads every ``--interval`` 1 us
+     - ``--confidence 0.5``, reads every ``--interval`` 1/30000 s (33.3 us)
    * - S6
      - the cell fails by read N when its margin less that set's loss is below zero
      - FBR(N) over ``--cells`` cells, ``--seed`` 1: the weighted mean of the normal tail (integrated form, 1e5 cells) or FBC(N) of drawn margins (sampled form, 1e6 cells)
 
-The trap means typed with ``--traps`` were measured on a 40 nm array and the amplitude scale is a
-rough figure (:math:`q / C_{ox}` of a 0.039 um2 device is near 0.27 mV with the 2.24 nm oxide of the kit's lv models, and measured single-trap
-shifts run a few times above it). Both are example inputs, and every report says so.
+The trap means typed with ``--traps`` were measured on a 40 nm array, the gate area of the devices they
+are taken to count (``--trap-area``, that of a 0.30/0.13 um device) goes with them, and the amplitude
+scale is a rough figure (:math:`q / C_{ox}` of a 0.039 um2 device is near 0.27 mV with the 2.24 nm oxide of the kit's lv models, and measured single-trap
+shifts run a few times above it). All three are example inputs, and every report says so.
+
+The default read interval is the chapter's, section 5: in a 1 MB array with 512 bits on a word line,
+its word lines read evenly at 500 MHz, each cell is disturbed about 30000 times a second, so 1e13 reads
+span 10.6 years.
 
 Coefficients
 ------------
@@ -150,17 +155,24 @@ Traps lie uniformly in a rectangle of the E against log tau plane. Its energy ed
 bad in :math:`N_{\max}` reads. A trap above the edge is bad at a read with probability below
 :math:`e^{-E_b}`, and one below it starts good with a probability below the same figure. The trap
 means of ``--traps`` count the traps of the measured window (``--window``, by default tau from 1 s to
-1e4 s and :math:`|E| \le \ln 99`, where both states are seen at least 1 % of the time), so the mean
-count a device is that mean times the ratio of the two areas,
+1e4 s and :math:`|E| \le \ln 99`, where both states are seen at least 1 % of the time) on a device
+of gate area :math:`A_t` (``--trap-area``). The trap count falls with the channel area, as in the
+chapter, section 1, so the mean count of device *i* of type k is
 
 .. math::
 
-   r = \frac{2 E_b \log_{10}(\tau_{\max} / \tau_{\min})}{2 E_w \log_{10}(\tau_{w,\max} / \tau_{w,\min})}.
+   \lambda_i = \lambda_k \, r \, \frac{W_i L_i}{A_t}, \qquad
+   r = \frac{2 E_b \log_{10}(\tau_{\max} / \tau_{\min})}{2 E_w \log_{10}(\tau_{w,\max} / \tau_{w,\min})},
 
-At :math:`N_{\max} = 10^{13}` and a 1 us interval the rectangle spans 18 decades and 36.8 kT a side,
-:math:`r = 36.1`, and a cell holds 212 traps on average. The tests hold the drawn population to these
-closed forms: the mean count a device, the mean amplitude :math:`\Lambda / (L W)`, the fraction that
-starts bad (one half, by symmetry) and the fraction above the Fermi level that starts bad,
+where r is the ratio of the rectangle's area to that of the window. A 0.30/0.13 um device has
+:math:`W L = A_t` and keeps the window's count times r. At :math:`N_{\max} = 10^{13}` and the default
+interval of 1/30000 s the rectangle spans 19.5 decades (1 ns to 3.3e10 s) and 36.8 kT a side,
+:math:`r = 39.1`, and a cell of the design point holds 230 traps on average (the report of the first
+run under `Results`_). The fast method, the integrated form and the Markov chain each draw the counts
+with their own code, and ``tests/test_rtn_population.py`` holds all three to :math:`\lambda_i` with the
+pull-downs at 0.30 and 0.60 um, and the wide pull-down to twice the traps of the narrow one. The tests
+also hold the drawn population to these closed forms: the mean amplitude :math:`\Lambda / (L W)`, the
+fraction that starts bad (one half, by symmetry) and the fraction above the Fermi level that starts bad,
 
 .. math::
 
@@ -266,8 +278,8 @@ The worst-loss densities come from a full search, without a target, on the first
 The integrated form
 -------------------
 
-At the nominal bias the first read alone fails about 4e-67 of the cells (M near 17), so no feasible
-number of sampled cells holds a fail. The integrated form keeps each cell's trap draw and its worst loss
+At the nominal bias the first read alone fails 4.0e-67 of the cells (M = 216.098 / 12.514 = 17.27), so
+no feasible number of sampled cells holds a fail. The integrated form keeps each cell's trap draw and its worst loss
 :math:`L_c` from S5, and integrates the normal margin of S1 out,
 
 .. math::
@@ -355,7 +367,13 @@ M to ratio          4.8e-15      23.5, log form
 Output
 ------
 
-``kelbit rtn`` writes to ``build/rtn/`` (``-o``), each file naming the command that made it.
+``kelbit rtn`` writes to ``build/rtn/`` (``-o``), each file naming the command that made it. A run
+writes into ``build/rtn.partial/`` beside it, which is moved in place of the output folder only when
+the run succeeds, so a run that fails or is stopped leaves the last results as they were. An output
+folder that holds files of another command is refused. ``python -m kelbit.rtn.coefficients`` does the
+same with ``build/coefficients/``, and a fit whose two routes disagree stays in its partial folder.
+Every plot is titled with the design point and its sizes, the corner, the cell supply and the word
+line.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +388,7 @@ Output
    * - ``margin.png``
      - M against log10 N with the fit, in sigma and in mV
    * - ``densities.png``
-     - the worst-loss histogram at each N, normalised by the margin's sigma, with its gamma fit
+     - the worst-loss histogram at each N, one panel above the other, in sigma with mV on the top axis, with its gamma fit
    * - ``fbc.png``
      - FBC against N, in the sampled form
    * - ``coefficients.json``
@@ -378,9 +396,10 @@ Output
    * - ``mc/``
      - the ``kelbit mc`` run of 40 samples (seeds 11 to 50) at the corner and bias, when no summary of this cell at this bias was found
 
-Bad input ends the command with a message and exit code 1: a malformed ``--traps``, an N below 1, a
-missing or garbled cell file, mc summary or coefficients file, a summary or fit made for other sizes or
-another bias, a sigma of 0, a tolerance that is not above 0, and in the integrated form a margin so far
+Bad input ends the command with one line and exit code 1: a malformed ``--traps``, an N below 1, a
+trap area, interval or tolerance that is not a number above 0, a missing or garbled cell file, mc
+summary or coefficients file, a summary or fit made for other sizes or another bias, a sigma of 0, an
+output folder that cannot be written (one under a file, say), and in the integrated form a margin so far
 below zero that the weighted ratio reaches 1. An unknown ``--form`` is refused by the argument parser
 with exit code 2. The worst-loss densities of both forms come from the first 1000 cells of a plain draw
 at the seed, the same cells in both, because the weighted cells lean towards large amplitudes.
@@ -389,11 +408,15 @@ Results
 -------
 
 ``make rtn`` runs the command as typed at the top on the design point, in the integrated form on 1e5
-cells, with the q0 lobe of ``make mc`` at tt and 1.2 V (mean 216.10 mV, sigma 12.51 mV over seeds 11 to
-50) and the coefficients fitted in the run (pg1 +0.4411, pd1 -0.3727, pu2 -0.1932, pd2 +0.4333, the
-others below 0.001). It took 61 s on one core, with the mc summary already made.
+cells at the default interval of 1/30000 s, with the q0 lobe of ``make mc`` at tt and 1.2 V (mean
+216.10 mV, sigma 12.51 mV over seeds 11 to 50) and the coefficients fitted in the run (pg1 +0.4411, pd1
+-0.3727, pu2 -0.1932, pd2 +0.4333, the others below 0.001). The figures below come from that command
+with an output folder and three ngspice workers added, ``kelbit rtn design/bitcell.json --traps
+n:0.52,p:1.90 --disturbs 16,1e4,1e13 --workers 3 -o /tmp/kelbit_scratch/rtn/nominal``, run under
+``taskset -c 5,6,7`` with the mc summary already made. It took 65 s, most of it on one core, and at most
+1.6 GB.
 
-.. list-table:: design/bitcell.json at tt, 1.2 V (``make rtn``, 2026-12-24)
+.. list-table:: design/bitcell.json at tt, 1.2 V, reads every 1/30000 s
    :header-rows: 1
 
    * - N
@@ -413,33 +436,34 @@ others below 0.001). It took 61 s on one core, with the mc summary already made.
      - 0
      - 0
    * - 16
-     - 8.094e-67
-     - 17.2287
-     - 17.2248 to 17.2328
-     - 0.0006
-     - 0.0403
-     - 0.504
-     - 256
+     - 1.044e-66
+     - 17.2139
+     - 17.2095 to 17.2186
+     - 0.0007
+     - 0.0550
+     - 0.689
+     - 1189
    * - 1e4
-     - 3.982e-66
-     - 17.1362
-     - 17.1317 to 17.1412
-     - 0.0017
-     - 0.1327
-     - 1.661
-     - 14473
+     - 5.929e-66
+     - 17.1131
+     - 17.1085 to 17.1181
+     - 0.0015
+     - 0.1559
+     - 1.951
+     - 16841
    * - 1e13
-     - 6.597e-64
-     - 16.8364
-     - 16.8318 to 16.8415
-     - 0.0064
-     - 0.4325
-     - 5.412
-     - 11378
+     - 9.632e-64
+     - 16.8140
+     - 16.8095 to 16.8189
+     - 0.0044
+     - 0.4549
+     - 5.693
+     - 11222
 
-M falls 0.0333 sigma (0.416 mV) a decade of N, with an rms residual of 0.0002 sigma about the straight
+M falls 0.0337 sigma (0.422 mV) a decade of N, with an rms residual of 0.0027 sigma about the straight
 line. The heavy means were pg1 1.204, pd1 0.809, pu2 0.273 and pd2 1.149 mV, and the mean weight 1.0002.
-No cell reached the node limit. The worst losses of the first 1000 cells of the plain draw are these.
+No cell reached the node limit. A cell held 230.2 traps on average against 230.1 expected. The worst
+losses of the first 1000 cells of the plain draw are these.
 
 .. list-table:: Worst-loss densities of the same run
    :header-rows: 1
@@ -451,42 +475,51 @@ No cell reached the node limit. The worst losses of the first 1000 cells of the 
      - gamma shape
      - gamma mean over sigma
    * - 16
-     - 179
-     - 0.284
-     - 3.35
-     - 0.36
-     - 0.028
+     - 68
+     - 0.403
+     - 3.22
+     - 0.48
+     - 0.035
    * - 1e4
-     - 1
-     - 0.999
-     - 4.97
-     - 1.62
-     - 0.080
+     - 0
+     - 1.239
+     - 4.39
+     - 2.35
+     - 0.099
    * - 1e13
      - 0
-     - 3.530
-     - 8.34
-     - 8.89
-     - 0.282
+     - 3.831
+     - 9.41
+     - 9.37
+     - 0.306
 
-At 1e13 reads the loss in M, 0.43 sigma, is larger than the mean worst loss of a cell, 0.28 sigma. At
-the nominal bias the fail-bit ratio is carried by the few cells with the largest losses, since the
-normal tail there grows about as :math:`e^{\theta L}` with :math:`\theta` = 1.38 per mV, so M falls
-with the upper tail of the loss density, not its mean. The mean loss, 0.28 sigma, lies near the
-chapter's 0.25 sigma, and the densities take the gamma shapes of its section 5, their mode moving up
-with N. All these figures depend on the example trap inputs and are no prediction for the kit.
+At 30000 reads a second, N = 1e13 is 10.6 years, the span over which the chapter, section 5, puts the
+loss of its 40 nm array near 0.25 sigma. Here the loss in M at 1e13 is 0.45 sigma (5.7 mV), close to
+twice that, and the mean worst loss of a cell is 0.31 sigma. At the nominal bias the fail-bit ratio is
+carried by the few cells with the largest losses, since the normal tail there grows about as
+:math:`e^{\theta L}` with :math:`\theta` = 1.38 per mV, so M falls with the upper tail of the loss
+density, not its mean. The chapter's M(N) comes from accelerated arrays, with M near 1 to 2, and there
+the loss follows the mean more closely: the accelerated runs below lose 0.31 to 0.32 sigma at 1e13.
+The densities take the gamma shapes of the chapter's section 5, their mode moving up with N. All these
+figures depend on the example trap inputs and are no prediction for the kit.
+
+Against the earlier default of 1 us, the rectangle is 1.5 decades longer at the same :math:`N_{\max}`,
+so a cell holds 230 traps in place of 212, and traps 33 times slower are seen within the same N
+reads. The loss at 1e13 rose from 0.43 to 0.45 sigma and the slope from 0.0333 to 0.0337 sigma a
+decade.
 
 ``kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area`` (four workers, 154 trials)
-chose the committed sizes again (every device 0.300/0.130 um, 3.7944 um2), and ``kelbit rtn
-build/cell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13`` on its output gave the same figures to
-the last digit.
+chose the committed sizes again (every device 0.300/0.130 um, 3.7944 um2). The sizer was not re-run,
+and ``kelbit rtn build/cell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
+--workers 3 -o /tmp/kelbit_scratch/rtn/sizer`` on its stored output gave the figures above to the last
+digit (61 s).
 
 Two runs at an accelerated bias, cell supply 0.95 V and word line 1.32 V, on 1e5 cells each, took the
-q0 lobe from ``kelbit mc`` at that bias (28.96 mV, sigma 12.62 mV, which the integrated run made in
-``build/rtn_accel_int/mc`` and the sampled run read with ``--mc``) and fitted the coefficients there
-(pg1 +0.426, pd1 -0.413, pd2 +0.380, pu2 -0.207).
+q0 lobe from ``kelbit mc`` at that bias (28.96 mV, sigma 12.62 mV, which the integrated run made in its
+own ``mc`` folder and the sampled run read with ``--mc``) and fitted the coefficients there (pg1 +0.426,
+pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran under ``taskset -c 5,6,7``.
 
-.. list-table:: design/bitcell.json at tt, cell supply 0.95 V, word line 1.32 V (2026-12-24)
+.. list-table:: design/bitcell.json at tt, cell supply 0.95 V, word line 1.32 V, reads every 1/30000 s
    :header-rows: 1
 
    * - Run
@@ -496,27 +529,28 @@ q0 lobe from ``kelbit mc`` at that bias (28.96 mV, sigma 12.62 mV, which the int
      - M(1e13)
      - Delta M at 1e13 (sigma, mV)
      - slope a decade (sigma)
-   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 --form sampled --mc build/rtn_accel_int/mc/summary.json -o build/rtn_accel``, FBC 1125, 1196, 1372, 2272
-     - 2.2818
-     - 2.2584
-     - 2.2052
-     - 2.0006
-     - 0.2813, 3.549
-     - -0.0221
-   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 -o build/rtn_accel_int``, integrated, FBR 1.085e-2, 1.154e-2, 1.346e-2, 2.251e-2
+   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 --form sampled --mc /tmp/kelbit_scratch/rtn/accel_int/mc/summary.json --workers 3 -o /tmp/kelbit_scratch/rtn/accel``, FBC 1075, 1162, 1408, 2391
+     - 2.2991
+     - 2.2695
+     - 2.1951
+     - 1.9790
+     - 0.3201, 4.039
+     - -0.0245
+   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --workers 3 -o /tmp/kelbit_scratch/rtn/accel_int``, integrated, FBR 1.085e-2, 1.180e-2, 1.404e-2, 2.366e-2
      - 2.2955
-     - 2.2722
-     - 2.2126
-     - 2.0044
-     - 0.2910, 3.672
-     - -0.0228
+     - 2.2637
+     - 2.1962
+     - 1.9834
+     - 0.3120, 3.937
+     - -0.0237
 
-The two forms agree within the binomial scatter of the sampled count (1125 fails against the 1085
+The two forms agree within the binomial scatter of the sampled count (1075 fails against the 1085
 that the normal tail gives at N = 1). Here most fails come from cells whose margin is already small, so
-Delta M at 1e13 is close to the mean worst loss. The integrated form is the slow one at this bias: a
-cell's bracket matters wherever its margin is, so it searched 36907 of the cells at 1e4 and 85395 at
-1e13, and the run took 5 min (4.5 of them after its mc run) on one core, at most 1.4 GB, against 21 s for the
-sampled form. The bias of the margin study is chosen later.
+Delta M at 1e13 is close to the mean worst loss (0.305 sigma). The integrated form is the slow one at
+this bias: a cell's bracket matters wherever its margin is, so it searched 47349 of the cells at 1e4
+and 86241 at 1e13, and the run took 4.8 min (10 s of them in its mc run and 6 s in the fit), most of it
+on one core, at most 1.7 GB, against 13 s for the sampled form. The bias of the margin study is chosen
+later.
 
 The Markov-chain check
 ----------------------
@@ -530,8 +564,10 @@ first read, and cells that cannot fail with every trap bad are settled without s
 
 The check runs at an accelerated setting: margin 17 mV with a sigma of 10 mV (mean over sigma 1.7,
 4.5 % failing at the first read), the devices at 0.30/0.13 um with coefficients pg1 +0.44, pu1 0, pd1
--0.37, pu2 -0.19, pd2 +0.43 and pg2 0 (the fit below, rounded), the example trap inputs, and the rectangle of
-:math:`N_{\max} = 10^4`, 40000 cells a method.
+-0.37, pu2 -0.19, pd2 +0.43 and pg2 0 (the fit below, rounded), the example trap inputs, reads every
+1 us (set by the check itself, not taken from the command's default) and the rectangle of
+:math:`N_{\max} = 10^4`, 46.4 traps a cell, 40000 cells a method. ``--pd W`` widens both pull-downs to W um and
+``--trap-area`` sets :math:`A_t`, the rest staying as they are.
 
 .. list-table:: Fail-bit counts of 40000 cells a method (``python -m kelbit.rtn.check --cells 40000 --seed 1``)
    :header-rows: 1
@@ -593,6 +629,47 @@ a fault that swaps the occupancy everywhere in the fast method (in S4 and in the
 in agreement with the chain, since with energies symmetric about the Fermi level it only relabels the
 traps. The diagnostic on the same cells and the population test both catch it.
 
+Before the trap count scaled with the gate area, a wider pull-down kept the traps of a 0.039 um2
+device and only lost amplitude, so the fail-bit increase fell with the width. Now the count rises as
+the amplitude falls and the increase stays near that of the design point. The table gives the increase
+over the first read at N = 1e4 of the check's 40000 cells a method. The figures before come from
+``check.compare(40000, 1)`` at commit 9428344, run from a copy of that commit's package by a scratch
+script that replaced the check's population by one with both pull-downs widened (the script is not
+kept), and those after from ``python -m kelbit.rtn.check --cells 40000 --seed 1`` with ``--pd 0.45``
+or ``--pd 0.6`` added. The first-read counts (1715 fast, 1774 Markov) are the same in every run.
+
+.. list-table:: Fail-bit increase at N = 1e4 against the pull-down width, the other devices 0.30/0.13 um
+   :header-rows: 1
+
+   * - Pull-downs (um)
+     - traps a cell, after
+     - fast, before
+     - Markov, before
+     - fast, after
+     - Markov, after
+   * - 0.30/0.13 (design/bitcell.json)
+     - 46.4
+     - 440
+     - 420
+     - 440
+     - 420
+   * - 0.45/0.13
+     - 50.5
+     - 375
+     - 361
+     - 421
+     - 380
+   * - 0.60/0.13
+     - 54.6
+     - 348
+     - 323
+     - 422
+     - 383
+
+An independent review run had found 375 and 348 before and 421 and 422 after for the wider
+pull-downs, which are the fast method's figures above. Both methods move together, and the ratio of
+their increases stays between 0.90 and 1.11 at every N of every run.
+
 Trap counter
 ------------
 
@@ -638,9 +715,12 @@ Benchmark
 
 ``make rtn-bench`` runs ``python -m kelbit.rtn.bench`` in one process pinned to one core, with one
 thread for numpy: the sampled form at a nominal and an accelerated margin, and the integrated form at
-the nominal margin, each on 1e6 cells at N = 16, 1e4 and 1e13, with the coefficients of the check and
-the rectangle of :math:`N_{\max} = 10^{13}` (212 traps a cell); then the Markov chain of the check and
-the sampled form on the check's own setting to N = 1e4. It is a benchmark, not a test. The figures
+the nominal margin, each on 1e6 cells at N = 16, 1e4 and 1e13, with the coefficients, trap inputs and
+1 us read interval of the check and the rectangle of :math:`N_{\max} = 10^{13}` (212 traps a cell); then
+the Markov chain of the check and the sampled form on the check's own setting to N = 1e4. It is a
+benchmark, not a test. It was not re-run when the command's default interval became 1/30000 s and the
+trap count came to scale with the gate area, as neither changes its setting, whose devices are all
+0.30/0.13 um. The figures
 below come from two runs on 2026-12-24, ``--parts sampled --cpu 2`` and ``--parts integrated,markov
 --cpu 7`` (``--cells 1000000 --seed 1``), while other runs took other cores of the machine.
 

@@ -219,10 +219,15 @@ def check_states(mode, q_forced, qb_read, qb_forced, q_read, vdd):
     check_inverts(mode, "qb", "q", qb_forced, q_read, vdd)
 
 
-def write_curves(folder, mode, q_forced, qb_read, qb_forced, q_read):
+def run_name(mode, corner, vdd):
+    """The name of a run's folder and the start of its files' names, such as read_tt_1.2V."""
+    return f"{mode}_{corner}_{vdd:g}V"
+
+
+def write_curves(folder, name, q_forced, qb_read, qb_forced, q_read):
     paths = []
     for forced, columns in (("q", (q_forced, qb_read)), ("qb", (q_read, qb_forced))):
-        path = Path(folder) / f"{mode}_{forced}_forced.csv"
+        path = Path(folder) / f"{name}_{forced}_forced.csv"
         np.savetxt(path, np.column_stack(columns), fmt="%.6e", delimiter=",", header="q_v,qb_v", comments="")
         paths.append(path)
     return paths
@@ -277,7 +282,7 @@ def command(argv=None):
     parser.add_argument("--signed", action="store_true", help="also give each lobe's signed margin, negative when the lobe has vanished")
     parser.add_argument("--corner", default="tt", help="a corner of the limits (default tt)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default the corner's)")
-    parser.add_argument("-o", "--folder", default="build/butterfly", help="output folder (default build/butterfly)")
+    parser.add_argument("-o", "--folder", default="build/butterfly", help="folder that holds one subfolder per mode, corner and supply, such as read_tt_1.2V (default build/butterfly)")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit as stop:
@@ -298,18 +303,26 @@ def command(argv=None):
             point = dataclasses.replace(point, vdd=arguments.vdd)
         load_design_point(arguments.cell)
 
-        folder = spice.fresh(arguments.folder, COMMAND)
-        cell_netlist = netlist.build(arguments.cell, folder)
-        done = spice.run(DECK, cell_netlist, point, folder=folder / "run")
+        # each mode, corner and supply has its own folder, replaced only by a run that succeeds
+        name = run_name(mode, point.name, point.vdd)
+        folder = Path(arguments.folder) / name
+        netlist.writable(arguments.folder)
+        partial = spice.start(folder, COMMAND)
+        cell_netlist = netlist.build(arguments.cell, partial)
+        done = spice.run(DECK, cell_netlist, point, folder=partial / "run")
 
         *curves, step = mode_curves(done.folder, mode, point.vdd)
         check_states(mode, *curves, point.vdd)
         found = lobes(*curves, step)
-        written = write_curves(folder, mode, *curves)
+        written = write_curves(partial, name, *curves)
         title = f"{mode} butterfly, {point.name}, vdd {point.vdd:g} V, {point.temp:g} C"
-        written.append(plot(folder / f"{mode}_butterfly.png", title, *curves, found, arguments.signed))
-    except (ButterflyError, DesignPointError, netlist.NetlistError, spice.SpiceError, OSError) as error:
+        written.append(plot(partial / f"{name}_butterfly.png", title, *curves, found, arguments.signed))
+        spice.publish(partial, folder)
+    except (ButterflyError, DesignPointError, netlist.NetlistError, spice.SpiceError) as error:
         print(f"error: {COMMAND}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {COMMAND}: cannot write {error.filename or arguments.folder}: {error.strerror or error}", file=sys.stderr)
         return 1
 
     print(f"{arguments.cell}: {mode} butterfly at {point.name}, vdd {point.vdd:g} V, {point.temp:g} C")
@@ -319,7 +332,7 @@ def command(argv=None):
     shown[f"{mode}_snm_mv"] = found.square
     for name, value in shown.items():
         print(f"{name} = {1e3 * value:.3f}")
-    print("wrote " + ", ".join(map(str, written)))
+    print("wrote " + ", ".join(str(folder / path.name) for path in written))
     return 0
 
 

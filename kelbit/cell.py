@@ -11,9 +11,14 @@ gate_length_min = rule("Gat.a")
 contact_size = rule("Cnt.a")
 contact_activ_enclosure = rule("Cnt.c")
 
+# the ratio ranges shape the sizer's first point only
 cell_ratio_range = (1.5, 2.0)
 pull_up_ratio_max = 1.0
 cell_ratio_choice = 1.5
+
+# the sizer's search space, whose lower ends are the kit's contacted Activ width and least gate length
+width_range = (round(contact_size + 2 * contact_activ_enclosure, 3), 0.80)
+length_range = (gate_length_min, 0.26)
 
 devices = ("pd", "pg", "pu")
 
@@ -28,7 +33,7 @@ def snap_up(width):
 
 
 def contacted_width():
-    return round(contact_size + 2 * contact_activ_enclosure, 3)
+    return width_range[0]
 
 
 def aspect(device):
@@ -83,9 +88,24 @@ def check_ratios(point):
     return values
 
 
+def check_sizes(point):
+    """The ratios of a design point whose every size lies in the sizer's space on the drawing grid."""
+    kit = {"w": "the contacted Activ width (Cnt.a + 2 Cnt.c)", "l": "the least gate length (Gat.a)"}
+    for name in devices:
+        for key, (low, high) in (("w", width_range), ("l", length_range)):
+            value = point[name][key]
+            if value < low - 1e-9:
+                raise DesignPointError(f"{name}.{key} {value:g} um is below {kit[key]}, {low:g} um")
+            if value > high + 1e-9:
+                raise DesignPointError(f"{name}.{key} {value:g} um is above the sizer's largest, {high:g} um")
+            if abs(value / grid - round(value / grid)) > 1e-6:
+                raise DesignPointError(f"{name}.{key} {value:g} um is off the {grid:g} um drawing grid")
+    return ratios(point)
+
+
 def load_design_point(path):
     # every view loads its design point here, so a sizing fault planted in this function reaches
-    # the schematic and the layout alike; ratios are left to check_ratios for the same reason
+    # the schematic and the layout alike; sizes and ratios are left to the checks for the same reason
     path = Path(path)
     try:
         text = path.read_text()
@@ -117,7 +137,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kelbit.cell")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("first", help="print the first design point as json")
-    check = commands.add_parser("check", help="load a design point and check its ratios")
+    check = commands.add_parser("check", help="load a design point, check its sizes against the sizer's space and print its ratios")
     check.add_argument("path", nargs="?", default="design/bitcell.json")
     arguments = parser.parse_args(argv)
 
@@ -126,11 +146,16 @@ def main(argv=None):
         return 0
 
     try:
-        values = check_ratios(load_design_point(arguments.path))
+        point = load_design_point(arguments.path)
     except DesignPointError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"cell ratio {values['cell_ratio']:.3f}, pull-up ratio {values['pull_up_ratio']:.3f}")
+    try:
+        values = check_sizes(point)
+    except DesignPointError as error:
+        print(f"error: {arguments.path}: {error}", file=sys.stderr)
+        return 1
+    print(f"sizes inside the sizer's space; cell ratio {values['cell_ratio']:.3f}, pull-up ratio {values['pull_up_ratio']:.3f}")
     return 0
 
 

@@ -12,6 +12,8 @@ from . import spice
 from .cell import devices, load_design_point
 from .netlist import NetlistError, build_point
 
+COMMAND = "python -m kelbit.corners"
+
 # the post runs under this interpreter, since python3 on the PATH may lack numpy
 POST = f"{shlex.quote(sys.executable)} -m kelbit.butterfly post"
 BENCHES = {
@@ -113,9 +115,9 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=workers())
     arguments = parser.parse_args(argv)
     netlist = arguments.netlist
+    partial = None
     try:
         supplies = [float(value) for value in arguments.supply.split(",") if value.strip()]
-        spice.require_empty(arguments.folder)
         sizes = parse_sizes(arguments.sizes)
         if sizes:
             point = load_design_point(arguments.design)
@@ -123,12 +125,18 @@ def main(argv=None):
                 if device not in devices:
                     raise ValueError(f"{device} is not a device of the design point ({', '.join(devices)})")
                 point[device] = {"w": width, "l": length}
-            netlist = build_point(point, Path(arguments.folder) / "resized")
-        rows = table(netlist, supplies, arguments.folder, arguments.workers)
+
+        # the run goes to a partial folder, and the last good results stay in place until it succeeds
+        partial = spice.start(arguments.folder, COMMAND)
+        if sizes:
+            netlist = build_point(point, partial / "resized")
+        rows = table(netlist, supplies, partial, arguments.workers)
+        spice.publish(partial, arguments.folder)
     except (spice.SpiceError, NetlistError, KeyError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        kept = f"; {arguments.folder} keeps the last good results, and this run stays in {partial}" if partial and partial.exists() else ""
+        print(f"error: {error}{kept}", file=sys.stderr)
         return 1
-    command = "python -m kelbit.corners --netlist " + arguments.netlist + (f" --supply {arguments.supply}" if supplies else "") + (f" --design {arguments.design} --sizes {arguments.sizes}" if sizes else "")
+    command = f"{COMMAND} --netlist " + arguments.netlist + (f" --supply {arguments.supply}" if supplies else "") + (f" --design {arguments.design} --sizes {arguments.sizes}" if sizes else "")
     sys.stdout.write(markdown(rows, command))
     return 0
 

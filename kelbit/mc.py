@@ -79,10 +79,13 @@ def one(netlist, point, seed, folder, vcell=None, vwl=None):
     return Sample(point, seed, {name: printed[name] for name in FIGURES}, **wanted)
 
 
-def samples(netlist, points, runs, seed, folder, pool, vcell=None, vwl=None):
-    """The samples of seeds seed to seed + runs - 1 at every point, run on pool in folders under folder/runs."""
+def samples(netlist, points, runs, seed, folder, pool, vcell=None, vwl=None, progress=None):
+    """The samples of seeds seed to seed + runs - 1 at every point, run on pool in folders under folder/runs; progress() is called as each ends."""
     jobs = [pool.submit(one, netlist, point, number, Path(folder) / "runs" / label(point) / f"seed_{number}", vcell, vwl)
             for point in points for number in range(seed, seed + runs)]
+    if progress is not None:
+        for _ in concurrent.futures.as_completed(jobs):
+            progress()
     return [job.result() for job in jobs]
 
 
@@ -161,7 +164,7 @@ def sizes(point):
 def markdown(entries, command, design):
     lines = [f"Made by `{command}`.", "", f"Design point {design['file']}: {sizes(design)} um (w/l).", "",
              f"| corner | process | vdd (V) | vcell (V) | vwl (V) | temp (C) | samples | failed | read snm mean (mV) | sigma (mV) | mean - {SIGMAS} sigma (mV) "
-             "| least (mV) | least seed | margin q0 mean (mV) | sigma (mV) | margin q1 mean (mV) | sigma (mV) |",
+             "| least (mV) | worst seed | margin q0 mean (mV) | sigma (mV) | margin q1 mean (mV) | sigma (mV) |",
              "|---" * 17 + "|"]
     for entry in entries:
         snm, low, high = entry["read_snm"], entry["margin_q0"], entry["margin_q1"]
@@ -183,7 +186,7 @@ def markdown(entries, command, design):
 
 
 def table(entries):
-    rows = [("corner", "vdd", "vcell", "vwl", "samples", "failed", "mean", "sigma", f"mean-{SIGMAS}sigma", "least", "seed")]
+    rows = [("corner", "vdd", "vcell", "vwl", "samples", "failed", "mean", "sigma", f"mean-{SIGMAS}sigma", "least", "worst seed")]
     for entry in entries:
         snm = entry["read_snm"]
         rows.append((entry["corner"], f"{entry['vdd']:g}", f"{entry['vcell']:g}", f"{entry['vwl']:g}", str(entry["samples"]), str(entry["failed"]), number(snm["mean"]),
@@ -269,17 +272,23 @@ def main(argv=None):
         chosen = points(names, supplies(arguments.supply))
         vcell, vwl = level(arguments.vcell, "--vcell"), level(arguments.vwl, "--vwl")
         design = design_record(arguments.cell, load_design_point(arguments.cell))
-        folder = spice.fresh(arguments.folder, COMMAND)
-        netlist = build(arguments.cell, folder)
+
+        # the run goes to a partial folder, and the last good results stay in place until it succeeds
+        partial = spice.start(arguments.folder, COMMAND)
+        netlist = build(arguments.cell, partial)
     except (ValueError, spice.SpiceError, NetlistError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
 
     count = min(arguments.workers, len(chosen) * arguments.runs)
     with concurrent.futures.ProcessPoolExecutor(max_workers=count) as pool:
-        found = samples(netlist, chosen, arguments.runs, arguments.seed, folder, pool, vcell, vwl)
+        found = samples(netlist, chosen, arguments.runs, arguments.seed, partial, pool, vcell, vwl)
     entries = summary(found)
-    write(folder, found, entries, command, design)
+    try:
+        write(partial, found, entries, command, design)
+    except OSError as error:
+        print(f"{COMMAND}: cannot write the results into {partial}: {error.strerror or error}", file=sys.stderr)
+        return 1
 
     for sample in found:
         if sample.reason:
@@ -288,8 +297,18 @@ def main(argv=None):
         if entry["failed"]:
             print(f"{COMMAND}: {entry['failed']} of {entry['runs']} samples failed at {entry['corner']} {entry['vdd']:g} V", file=sys.stderr)
     sys.stdout.write(table(entries))
+
+    # a run with failed samples is no good result, so it stays beside the last good one
+    if any(entry["failed"] for entry in entries):
+        print(f"{COMMAND}: samples failed, so {arguments.folder} keeps the last good results and this run stays in {partial}", file=sys.stderr)
+        return 1
+    try:
+        folder = spice.publish(partial, arguments.folder)
+    except spice.SpiceError as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
     print(f"written to {folder}")
-    return 1 if any(entry["failed"] for entry in entries) else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -18,6 +18,13 @@ class NetlistError(RuntimeError):
     pass
 
 
+def writable(folder):
+    folder = Path(folder)
+    blocking = next((path for path in (folder, *folder.parents) if path.exists()), None)
+    if blocking is not None and not blocking.is_dir():
+        raise NetlistError(f"cannot write {folder}: {blocking} is a file, not a folder")
+
+
 def build(design, folder, cells=("bitcell",)):
     """Netlist a design point file into folder/netlist through the rules of xschem/netlist.mk, as make does."""
     design, folder = Path(design).resolve(), Path(folder).resolve()
@@ -28,6 +35,7 @@ def build(design, folder, cells=("bitcell",)):
     unknown = sorted(set(cells) - set(CELLS))
     if unknown:
         raise NetlistError(f"no schematic for {', '.join(unknown)}")
+    writable(folder)
 
     targets = [folder / "netlist" / f"{cell}.spice" for cell in cells]
     command = ["make", "-s", "-C", str(ROOT), "-f", RULES, f"BUILD={folder}", f"BITCELL_DESIGN={design}",
@@ -53,9 +61,13 @@ def build(design, folder, cells=("bitcell",)):
 def build_point(point, folder, cells=("bitcell",)):
     """Write a design point as folder/cell.json, then netlist it."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    design = folder / "cell.json"
-    design.write_text(design_point_text(point))
+    writable(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        design = folder / "cell.json"
+        design.write_text(design_point_text(point))
+    except OSError as error:
+        raise NetlistError(f"cannot write {folder}: {error.strerror or error}") from None
     return build(design, folder, cells)
 
 

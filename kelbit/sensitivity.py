@@ -212,6 +212,7 @@ def main(argv=None):
     parser.add_argument("-o", "--folder", default="build/sensitivity", help="output folder (default build/sensitivity)")
     arguments = parser.parse_args(argv)
 
+    partial = None
     try:
         point = spice.corner(arguments.corner)
         if arguments.vdd is not None:
@@ -222,10 +223,13 @@ def main(argv=None):
             raise SensitivityError(f"--step must be a positive number of millivolts, not {arguments.step:g}")
         load_design_point(arguments.design)
 
-        folder = spice.fresh(arguments.folder, COMMAND)
-        found = estimate(arguments.design, folder, point, arguments.step / 1e3)
+        # the run goes to a partial folder, and the last good results stay in place until it succeeds
+        partial = spice.start(arguments.folder, COMMAND)
+        found = estimate(arguments.design, partial, point, arguments.step / 1e3)
+        spice.publish(partial, arguments.folder)
     except (SensitivityError, DesignPointError, netlist.NetlistError, spice.SpiceError, butterfly.ButterflyError, OSError) as error:
-        print(f"error: {COMMAND}: {error}", file=sys.stderr)
+        kept = f"; {arguments.folder} keeps the last good results, and this run stays in {partial}" if partial and partial.exists() else ""
+        print(f"error: {COMMAND}: {error}{kept}", file=sys.stderr)
         return 1
 
     print(table(found, point, arguments.design))

@@ -1,7 +1,9 @@
 import argparse
 import concurrent.futures
+import contextlib
 import dataclasses
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -9,13 +11,13 @@ from pathlib import Path
 import optuna
 
 from . import corners, spec, spice
-from .cell import DesignPointError, design_point_text, devices, first_design_point
+from .cell import DesignPointError, design_point_text, devices, first_design_point, length_range, width_range
 from .layout.build import drawn_area
 from .layout.rules import GRID
 from .netlist import NetlistError, build_point
 
-WIDTH = (0.30, 0.80)
-LENGTH = (0.13, 0.26)
+WIDTH = width_range
+LENGTH = length_range
 BENCHES = tuple(corners.BENCHES)
 TRIALS = 200
 SEED = 1
@@ -294,10 +296,14 @@ def binding(trial, rows):
     return rows[index].name
 
 
+def bar(total, description, unit):
+    from tqdm import tqdm
+    return tqdm(total=total, desc=description, unit=unit, file=sys.stderr)
+
+
 class Progress:
     def __init__(self, total):
-        from tqdm import tqdm
-        self.bar = tqdm(total=total, desc="trials", unit="trial", file=sys.stderr)
+        self.bar = bar(total, "trials", "trial")
         self.best = None
 
     def __call__(self, study, trial):
@@ -307,15 +313,23 @@ class Progress:
                 self.best = trial.value if self.best is None else min(self.best, trial.value)
             self.bar.set_postfix_str("best feasible " + ("none" if self.best is None else f"{self.best:.4f} um2"))
 
+    def end(self, study, trials):
+        """End the bar at the trials that ran, with the reason when the search stopped short of trials."""
+        if self.bar.n >= trials:
+            return
+        reason = "descent ended" if len(done(study)) < trials else "other workers ran the rest"
+        self.bar.total = self.bar.n
+        self.bar.set_postfix_str(f"{self.bar.postfix}, {reason}" if self.bar.postfix else reason)
+
     def close(self):
         self.bar.close()
 
 
-def mismatch(point, folder, points, pool, runs=MC_RUNS, seed=MC_SEED):
+def mismatch(point, folder, points, pool, runs=MC_RUNS, seed=MC_SEED, progress=None):
     """(passes, per-point figures) of the mean minus 4 sigma of read SNM over mismatch samples."""
     from . import mc
     netlist = build_point(point, folder)
-    found = mc.summary(mc.samples(netlist, points, runs, seed, Path(folder) / "runs", pool))
+    found = mc.summary(mc.samples(netlist, points, runs, seed, Path(folder) / "runs", pool, progress=progress))
     checked = {}
     for entry in found:
         goal = entry["read_snm"]["mean"] - MC_SIGMAS * entry["read_snm"]["sigma"]
@@ -396,6 +410,39 @@ def report(command, trials, rows, chosen, checks, margin, wall, seed, runs=MC_RU
     return "\n".join(lines) + "\n"
 
 
+def staged(path):
+    return Path(path).with_name(f".{Path(path).name}.partial")
+
+
+def check_writable(path, error=SizeError):
+    """Refuse an output file before a long run, when no file can be made at its path."""
+    path = Path(path)
+    if path.is_dir():
+        raise error(f"cannot write {path}: it is a folder")
+    nearest = next(parent for parent in path.parents if parent.exists())
+    if not nearest.is_dir():
+        raise error(f"cannot write {path}: {nearest} is a file, not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise error(f"cannot write {path}: {nearest} is not writable")
+
+
+def install(files, error=SizeError):
+    """Write each file under a staged name beside it, then move them all in place, so that a reader never meets half a file."""
+    staging = {}
+    try:
+        for path, data in files.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            staging[path] = staged(path)
+            staging[path].write_bytes(data)
+        for path, temporary in staging.items():
+            os.replace(temporary, path)
+    except OSError as failure:
+        for temporary in staging.values():
+            with contextlib.suppress(OSError):
+                temporary.unlink(missing_ok=True)
+        raise error(f"cannot write {path}: {failure.strerror or failure}") from None
+
+
 def parse_names(text):
     names = [name.strip() for name in text.split(",") if name.strip()]
     known = [corner.name for corner in spice.corners()]
@@ -424,7 +471,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     command = "kelbit size " + " ".join(argv if argv is not None else sys.argv[1:])
+    output, report_path = Path(arguments.output), Path(arguments.report)
+    plot_path = report_path.with_suffix(".png")
     started = time.monotonic()
+    partial = None
     try:
         if arguments.trials < 1:
             raise SizeError(f"--trials must be at least 1, got {arguments.trials}")
@@ -437,45 +487,57 @@ def main(argv=None):
         names = parse_names(arguments.corners)
         rows = spec.rows((*BENCHES, "bitcell"))
         points = supply_points(names, arguments.vdd, spec.supplies())
-        folder = spice.fresh(arguments.folder, "kelbit size")
+        for path in (output, report_path, plot_path):
+            check_writable(path)
+
+        # the run goes to a partial folder, and the last good results stay in place until it succeeds
+        partial = spice.start(arguments.folder, "kelbit size")
         space = full_space()
-        study = study_for(storage_for(arguments.storage, folder), arguments.study, arguments.seed)
+        study = study_for(storage_for(arguments.storage, partial), arguments.study, arguments.seed)
 
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
             progress = Progress(arguments.trials)
             try:
-                optimise(study, arguments.trials, space, Simulation(folder, points, pool), rows, arguments.margin, progress)
+                optimise(study, arguments.trials, space, Simulation(partial, points, pool), rows, arguments.margin, progress)
+                progress.end(study, arguments.trials)
             finally:
                 progress.close()
             trials = sorted(done(study), key=lambda trial: trial.number)
 
             chosen, checks = None, []
             for trial in ranked(trials)[:MC_CANDIDATES]:
-                passes, checked = mismatch(trial.user_attrs["point"], folder / f"mc_{trial.number:04d}", points, pool, arguments.mc_runs)
+                with bar(len(points) * arguments.mc_runs, f"mismatch of trial {trial.number}", "run") as shown:
+                    passes, checked = mismatch(trial.user_attrs["point"], partial / f"mc_{trial.number:04d}", points, pool,
+                                               arguments.mc_runs, progress=shown.update)
                 checks.append((trial.number, passes, checked))
                 if passes:
                     chosen = trial
                     break
-    except (SizeError, spec.SpecError, spice.SpiceError, NetlistError, DesignPointError) as error:
-        print(f"kelbit size: {error}", file=sys.stderr)
-        return 1
-    wall = time.monotonic() - started
+        wall = time.monotonic() - started
 
-    report_path = Path(arguments.report)
-    report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(command, trials, rows, chosen, checks, arguments.margin, wall, arguments.seed, arguments.mc_runs))
-    area_plot(trials, report_path.with_suffix(".png"))
-    if chosen is None:
-        print(f"kelbit size: no trial passed; see {report_path}", file=sys.stderr)
+        (partial / report_path.name).write_text(report(command, trials, rows, chosen, checks, arguments.margin, wall, arguments.seed, arguments.mc_runs))
+        area_plot(trials, partial / plot_path.name)
+        if chosen is None:
+            raise SizeError(f"no trial passed the rows and the mismatch check (see {partial / report_path.name})")
+
+        result = {"made_by": command, "seed": arguments.seed, "trials": arguments.trials, "trial": chosen.number}
+        result |= chosen.user_attrs["point"]
+        result |= {"area_um2": chosen.value, "margin": arguments.margin, "figures": chosen.user_attrs["figures"],
+                   "mismatch": checks[-1][2], "wall_s": round(wall, 1)}
+        (partial / output.name).write_text(design_point_text(result))
+
+        folder = spice.publish(partial, arguments.folder)
+        partial = None
+        try:
+            install({output: (folder / output.name).read_bytes(), report_path: (folder / report_path.name).read_bytes(),
+                     plot_path: (folder / plot_path.name).read_bytes()})
+        except (SizeError, OSError) as error:
+            raise SizeError(f"{error}; this run's design point and report are in {folder}") from None
+    except (SizeError, spec.SpecError, spice.SpiceError, NetlistError, DesignPointError, OSError) as error:
+        kept = f"; {output}, {report_path} and {arguments.folder} keep the last good results, and this run stays in {partial}" if partial else ""
+        print(f"kelbit size: {error}{kept}", file=sys.stderr)
         return 1
 
-    result = {"made_by": command, "seed": arguments.seed, "trials": arguments.trials, "trial": chosen.number}
-    result |= chosen.user_attrs["point"]
-    result |= {"area_um2": chosen.value, "margin": arguments.margin, "figures": chosen.user_attrs["figures"],
-               "mismatch": checks[-1][2], "wall_s": round(wall, 1)}
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(design_point_text(result))
     print(f"trial {chosen.number}: {sizes(chosen.user_attrs['point'])}, {chosen.value:.4f} um2, binding row {binding(chosen, rows)}; "
           f"{len(trials)} trials in {wall:.0f} s; wrote {output} and {report_path}")
     return 0

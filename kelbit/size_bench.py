@@ -7,6 +7,7 @@ other seeds are a score of how much the count depends on the draw, not a gate.
 import argparse
 import concurrent.futures
 import json
+import os
 import statistics
 import sys
 import time
@@ -142,6 +143,17 @@ def report(command, space, table, rows, counts, wall, margin):
     return "\n".join(lines) + "\n"
 
 
+def write_report(path, text):
+    """The report in place through a staged name beside it, so that a failed write leaves the last one whole."""
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        staged = size.staged(path)
+        staged.write_text(text)
+        os.replace(staged, path)
+    except OSError as error:
+        raise BenchError(f"cannot write {path}: {error.strerror or error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kelbit.size_bench", description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default="build/size_bench", help="run folders of the scan")
@@ -152,24 +164,38 @@ def main(argv=None):
 
     started = time.monotonic()
     space = grid_space()
+    path = Path(arguments.report)
+    partial = None
     try:
         rows = spec.rows((*size.BENCHES, "bitcell"))
         points = size.supply_points([corner.name for corner in spice.corners()], 1.2, spec.supplies())
-        folder = spice.fresh(arguments.folder, "the sizer benchmark")
+        size.check_writable(path, BenchError)
+
+        # the scan goes to a partial folder, and the last good results stay in place until the benchmark succeeds
+        partial = spice.start(arguments.folder, "the sizer benchmark")
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-            table = scan(grid_points(space), folder, pool, points)
+            table = scan(grid_points(space), partial, pool, points)
         wall = time.monotonic() - started
-        (folder / "scan.json").write_text(json.dumps([{"point": point, **outcome_json(outcome)} for point, outcome in table.items()], indent=1))
+        (partial / "scan.json").write_text(json.dumps([{"point": point, **outcome_json(outcome)} for point, outcome in table.items()], indent=1))
         counts = {seed: trials_to_reach(table, space, rows, seed)[0] for seed in SEEDS}
-    except (BenchError, size.SizeError, spec.SpecError, spice.SpiceError) as error:
-        print(f"error: size benchmark: {error}", file=sys.stderr)
+        text = report(command, space, table, rows, counts, wall, size.MARGIN)
+        (partial / path.name).write_text(text)
+        if counts[SEEDS[0]] is None:
+            raise BenchError(f"the sizer did not reach the least-area point in {CEILING} trials with seed {SEEDS[0]} (see {partial / path.name})")
+
+        folder = spice.publish(partial, arguments.folder)
+        partial = None
+        try:
+            write_report(path, text)
+        except BenchError as error:
+            raise BenchError(f"{error}; this run's report is {folder / path.name}") from None
+    except (BenchError, size.SizeError, spec.SpecError, spice.SpiceError, OSError) as error:
+        kept = f"; {path} and {arguments.folder} keep the last good results, and this run stays in {partial}" if partial else ""
+        print(f"error: size benchmark: {error}{kept}", file=sys.stderr)
         return 1
 
-    path = Path(arguments.report)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(command, space, table, rows, counts, wall, size.MARGIN))
-    print(f"the sizer needed {counts[SEEDS[0]]} trials (seed {SEEDS[0]}) against {len(table)} grid runs; wrote {path}")
-    return 0 if counts[SEEDS[0]] is not None else 1
+    print(f"the sizer needed {counts[SEEDS[0]]} trials (seed {SEEDS[0]}) against {len(table)} grid runs; wrote {path} and {folder}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -284,6 +284,26 @@ def test_load_sweep_start_at_exactly_half_a_step(tmp_path, first, kept):
             butterfly.load_sweep(path, VDD)
 
 
+# a step of 100 x 2**-17 V makes 1.01 steps exactly 101 x 2**-17 V, which 1.2 V takes and gives back
+# exactly, so the last point can sit on the edge itself, above or below vdd; one unit in the last place
+# further must fail
+@pytest.mark.parametrize("side, past, kept", [(1, 0, True), (-1, 0, True), (1, 1, False), (-1, 1, False)])
+def test_load_sweep_end_at_exactly_the_edge(tmp_path, side, past, kept):
+    step, edge = 100 * 2**-17, 101 * 2**-17
+    end = VDD + side * (edge + past * 2**-52)
+    sweep = np.append(np.arange(int(end // step)) * step, end)
+    assert 1.01 * step == edge and np.median(np.diff(sweep)) == step
+    assert bool(abs(sweep[-1] - VDD) == edge) is kept
+    rows = [f" {float(x)!r}  {float(x)!r}  {float(y)!r}" for x, y in zip(sweep, curve(STEEP_A, sweep))]
+    path = tmp_path / "read_q.txt"
+    path.write_text(" v-sweep  v(xdut.q)  v(xdut.qb)\n" + "\n".join(rows) + "\n")
+    if kept:
+        assert butterfly.load_sweep(path, VDD)[2] == step
+    else:
+        with pytest.raises(butterfly.ButterflyError, match="the sweep runs from"):
+            butterfly.load_sweep(path, VDD)
+
+
 @pytest.mark.parametrize("knees", [FOLDED, STILL])
 def test_lobes_refuse_a_curve_folding_back(knees):
     with pytest.raises(butterfly.ButterflyError, match="qb against q folds back"):

@@ -1,11 +1,12 @@
 import csv
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kelbit import butterfly, cli
+from kelbit import butterfly, cli, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "bitcell.json"
@@ -117,6 +118,102 @@ def test_design_point_through_the_cli(tmp_path, capsys, mode, signed):
         assert figures["margin_q0_mv"] == pytest.approx(figures["square_q0_mv"], abs=2.0)
     low, high = (100.0, 400.0) if mode == "read" else (300.0, 600.0)
     assert low < figures[f"{mode}_snm_mv"] < high
-    for name in (f"{mode}_q_forced.csv", f"{mode}_qb_forced.csv", f"{mode}_butterfly.png"):
-        assert (folder / name).stat().st_size > 0
-    assert math.isfinite(float(next(csv.DictReader(open(folder / f"{mode}_q_forced.csv")))["qb_v"]))
+    name = f"{mode}_tt_1.2V"
+    for path in written(folder / name):
+        assert path.stat().st_size > 0
+    assert math.isfinite(float(next(csv.DictReader(open(folder / name / f"{name}_q_forced.csv")))["qb_v"]))
+
+
+def written(folder):
+    name = folder.name
+    return [folder / f"{name}_q_forced.csv", folder / f"{name}_qb_forced.csv", folder / f"{name}_butterfly.png",
+            folder / "netlist" / "bitcell.spice", folder / "run" / "snm.log"]
+
+
+def contents(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.mark.parametrize("mode, corner, vdd, name", [
+    ("read", "tt", 1.2, "read_tt_1.2V"), ("hold", "ff", 1.08, "hold_ff_1.08V"), ("read", "sf", 1.32, "read_sf_1.32V"),
+])
+def test_run_name_holds_mode_corner_and_supply(mode, corner, vdd, name):
+    assert butterfly.run_name(mode, corner, vdd) == name
+
+
+def test_runs_at_other_modes_corners_and_supplies_keep_their_files(tmp_path, capsys):
+    folder = tmp_path / "out"
+    assert run(tmp_path, DESIGN, "--mode", "read") == 0
+    first = contents(folder / "read_tt_1.2V")
+    assert run(tmp_path, DESIGN, "--mode", "hold", "--corner", "ff", "--vdd", "1.08") == 0
+    assert run(tmp_path, DESIGN, "--mode", "read", "--corner", "tt", "--vdd", "1.08") == 0
+    assert sorted(path.name for path in folder.iterdir()) == ["hold_ff_1.08V", "read_tt_1.08V", "read_tt_1.2V"]
+    assert contents(folder / "read_tt_1.2V") == first
+    for name in ("hold_ff_1.08V", "read_tt_1.08V", "read_tt_1.2V"):
+        assert all(path.is_file() for path in written(folder / name)), name
+    printed = capsys.readouterr().out
+    assert f"wrote {folder / 'read_tt_1.2V' / 'read_tt_1.2V_q_forced.csv'}, " in printed
+    assert ".partial" not in printed
+
+
+def test_a_rerun_replaces_its_own_files(tmp_path):
+    folder = tmp_path / "out" / "read_tt_1.2V"
+    assert run(tmp_path, DESIGN, "--mode", "read") == 0
+    (folder / "stale.txt").write_text("")
+    assert run(tmp_path, DESIGN, "--mode", "read", "--signed") == 0
+    assert not (folder / "stale.txt").exists()
+    assert all(path.is_file() for path in written(folder))
+
+
+def narrow(tmp_path):
+    point = json.loads(DESIGN.read_text())
+    point["pg"]["w"] = 0.25
+    path = tmp_path / "narrow.json"
+    path.write_text(json.dumps(point))
+    return path
+
+
+def failing_simulation(*arguments, **keywords):
+    raise spice.SpiceError("ngspice failed on snm at tt: no analysis ran")
+
+
+@pytest.mark.parametrize("failure, message", [
+    ("narrow", "narrower than a contacted Activ stripe"),
+    ("simulation", "no analysis ran"),
+])
+def test_a_failed_run_keeps_the_last_good_files(tmp_path, capsys, monkeypatch, failure, message):
+    folder = tmp_path / "out" / "read_tt_1.2V"
+    assert run(tmp_path, DESIGN, "--mode", "read") == 0
+    good = contents(folder)
+    capsys.readouterr()
+
+    cell = DESIGN
+    if failure == "narrow":
+        cell = narrow(tmp_path)
+    else:
+        monkeypatch.setattr(spice, "run", failing_simulation)
+    assert run(tmp_path, cell, "--mode", "read") == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: kelbit butterfly: ") and message in error
+    assert contents(folder) == good
+
+
+def test_a_folder_another_command_wrote_is_refused(tmp_path, capsys):
+    folder = tmp_path / "out" / "read_tt_1.2V"
+    folder.mkdir(parents=True)
+    (folder / "notes.txt").write_text("kept")
+    assert run(tmp_path, DESIGN, "--mode", "read") == 1
+    assert "did not write" in capsys.readouterr().err
+    assert [path.name for path in folder.iterdir()] == ["notes.txt"]
+
+
+@pytest.mark.parametrize("below", ["out", "out/deeper", ""])
+def test_a_folder_under_a_file_is_refused_in_one_line(tmp_path, capsys, below):
+    blocking = tmp_path / "file"
+    blocking.write_text("")
+    folder = blocking / below if below else blocking
+    assert butterfly.command([str(DESIGN), "--mode", "read", "-o", str(folder)]) == 1
+    printed = capsys.readouterr()
+    assert printed.err == f"error: kelbit butterfly: cannot write {folder}: {blocking} is a file, not a folder\n"
+    assert printed.out == ""
+    assert blocking.read_text() == ""

@@ -157,3 +157,61 @@ def test_pd_equals_pg_fault_applies_at_any_design_point(tmp_path, pd):
     assert loaded.returncode == 0, loaded.stderr
     assert json.loads(loaded.stdout)["pd"] == point["pg"]
     assert cell.load_design_point(path)["pd"] == point["pd"]
+
+
+def test_command_check_passes_the_committed_point_and_prints_its_ratios(capsys):
+    assert cell.main(["check", str(committed)]) == 0
+    printed = capsys.readouterr()
+    assert "cell ratio 1.000, pull-up ratio 1.000" in printed.out
+    assert printed.err == ""
+
+
+# the ends of the sizer's space, the last two far past the first point's ratio ranges
+@pytest.mark.parametrize("pd, pg, pu", [
+    ((0.30, 0.13), (0.30, 0.13), (0.30, 0.13)),
+    ((0.80, 0.26), (0.80, 0.26), (0.80, 0.26)),
+    ((0.30, 0.13), (0.30, 0.26), (0.80, 0.26)),
+    ((0.80, 0.13), (0.30, 0.26), (0.80, 0.13)),
+])
+def test_points_at_the_ends_of_the_sizers_space_pass(pd, pg, pu):
+    point = {device: {"w": w, "l": l} for device, (w, l) in zip(cell.devices, (pd, pg, pu))}
+    values = cell.check_sizes(point)
+    assert values == pytest.approx(cell.ratios(point))
+
+
+def test_the_check_follows_the_sizers_space():
+    from kelbit import size
+    for name, (low, high, step) in size.full_space().items():
+        bounds = cell.width_range if name.endswith("_w") else cell.length_range
+        assert (low, high, step) == (*bounds, cell.grid)
+
+
+@pytest.mark.parametrize("device", cell.devices)
+@pytest.mark.parametrize("key, value, message", [
+    ("w", 0.295, "below the contacted Activ width"), ("w", 0.805, "above the sizer's largest, 0.8 um"),
+    ("l", 0.125, "below the least gate length"), ("l", 0.265, "above the sizer's largest, 0.26 um"),
+    ("w", 0.302, "off the 0.005 um drawing grid"), ("l", 0.1325, "off the 0.005 um drawing grid"),
+])
+def test_a_size_just_past_a_limit_fails(tmp_path, capsys, device, key, value, message):
+    point = json.loads(committed.read_text())
+    point[device][key] = value
+    with pytest.raises(cell.DesignPointError, match=f"{device}.{key} {value:g} um is {message}"):
+        cell.check_sizes(point)
+
+    path = write_point(tmp_path, point)
+    assert cell.main(["check", str(path)]) == 1
+    printed = capsys.readouterr()
+    assert printed.err.startswith(f"error: {path}: {device}.{key} {value:g} um is {message}")
+    assert printed.err.count("\n") == 1 and printed.out == ""
+
+
+@pytest.mark.parametrize("text, message", [(None, "design point file not found"), ('{"pd": {"w": 0.3', "not valid json"),
+                                           ('{"pd": {"w": 0.3, "l": 0.13}}', "missing device 'pg'")])
+def test_command_check_refuses_a_missing_or_garbled_file_in_one_line(tmp_path, capsys, text, message):
+    path = tmp_path / "bitcell.json"
+    if text is not None:
+        path.write_text(text)
+    assert cell.main(["check", str(path)]) == 1
+    printed = capsys.readouterr()
+    assert printed.err.startswith("error: ") and message in printed.err
+    assert printed.err.count("\n") == 1 and printed.out == ""

@@ -65,7 +65,7 @@ def test_layout_without_design_point_prints_its_usage(capsys):
 def test_layout_draws_the_design_point(tmp_path, capsys):
     assert not cli.main(["layout", str(ROOT / "design/bitcell.json"), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")])
     assert capsys.readouterr().out.startswith("bitcell ")
-    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["array8x8.gds", "bitcell.gds", "bitcell_strip.gds", "bitcell_tap.gds"]
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == [".made_by", "array8x8.gds", "bitcell.gds", "bitcell_strip.gds", "bitcell_tap.gds"]
     assert (tmp_path / "lef/array8x8.lef").is_file()
     assert (tmp_path / "lef/bitcell.lef").is_file()
 

@@ -290,3 +290,60 @@ def test_command_refusals(tmp_path, capsys, text, arguments, message):
     assert coefficients.main([str(cell), "-o", str(tmp_path / "out"), *arguments]) == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# one worker is the least that gather takes, and it runs the calls in order
+def test_gather_with_one_worker(tmp_path):
+    from kelbit import netlist
+
+    plain = netlist.build(DESIGN, tmp_path)
+    levels = {"vcell": 1.2, "vwl": 1.2}
+    found = coefficients.gather([(plain, TT, tmp_path / "one", levels)], 1)
+    recorded = json.loads(DESIGN.read_text())["figures"]["tt 1.2 V"]["read_margin_q0_mv"]
+    assert len(found) == 1 and 1e3 * found[0][0].margin_q0 == pytest.approx(recorded, abs=5e-4)
+    with pytest.raises(CoefficientsError, match="at least 1 worker is needed, not 0"):
+        coefficients.gather([(plain, TT, tmp_path / "none", levels)], 0)
+
+
+# the output folder, with stand-ins for the ngspice runs
+
+def old_results(folder):
+    folder.mkdir()
+    (folder / ".made_by").write_text(coefficients.COMMAND + "\n")
+    (folder / "coefficients.json").write_text("{\"old\": true}\n")
+
+
+@pytest.mark.parametrize("regressed, code", [(0.5, 0), (2.0, 1)])
+def test_results_replace_the_last_only_when_the_routes_agree(tmp_path, monkeypatch, capsys, regressed, code):
+    folder = tmp_path / "out"
+    old_results(folder)
+    monkeypatch.setattr(coefficients, "fit", lambda *given: stand_in_fit(pg1=0.5))
+    monkeypatch.setattr(coefficients, "regress", lambda *given: stand_in_regression({"pg1": regressed}, 0.05))
+    assert coefficients.main([str(DESIGN), "-o", str(folder)]) == code
+    written = folder if code == 0 else tmp_path / "out.partial"
+    assert json.loads((written / "coefficients.json").read_text())["coefficients"]["pg1"] == 0.5
+    if code:
+        assert (folder / "coefficients.json").read_text() == "{\"old\": true}\n"
+        assert "pg1 differs by +1.5000" in capsys.readouterr().err
+    else:
+        assert not (tmp_path / "out.partial").exists()
+
+
+def test_failed_fit_keeps_the_last_results(tmp_path, monkeypatch, capsys):
+    def failing(*given, **named):
+        raise CoefficientsError("the stand-in fit failed")
+
+    folder = tmp_path / "out"
+    old_results(folder)
+    monkeypatch.setattr(coefficients, "fit", failing)
+    assert coefficients.main([str(DESIGN), "-o", str(folder)]) == 1
+    assert capsys.readouterr().err == f"error: {coefficients.COMMAND}: the stand-in fit failed\n"
+    assert (folder / "coefficients.json").read_text() == "{\"old\": true}\n"
+
+
+def test_folder_under_a_file_gives_one_line(tmp_path, capsys):
+    (tmp_path / "file").write_text("")
+    assert coefficients.main([str(DESIGN), "-o", str(tmp_path / "file" / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and f"error: {coefficients.COMMAND}: cannot write " in error and "Not a directory" in error
+    assert "Errno" not in error and "Traceback" not in error

@@ -74,3 +74,37 @@ def test_sizes_are_netlisted_through_the_schematic(tmp_path):
     made = netlist.build_point({"pd": {"w": 0.6, "l": 0.18}, "pg": {"w": 0.3, "l": 0.13}, "pu": {"w": 0.3, "l": 0.13}}, tmp_path)
     text = made.read_text()
     assert text.count("w=0.6u l=0.18u") == 2 and text.count("w=0.3u l=0.13u") == 4
+
+
+def stand_in_table(monkeypatch, fail=False):
+    def table(netlist, supplies, folder, workers):
+        (folder / "tt_1.2V").mkdir()
+        (folder / "tt_1.2V" / "snm.log").write_text(f"{supplies}\n")
+        if fail:
+            raise spice.SpiceError("ngspice failed on snm at tt: timestep too small")
+        return rows([150.0])
+
+    monkeypatch.setattr(corners, "table", table)
+
+
+def test_a_failed_run_keeps_the_last_good_results(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "runs"
+    stand_in_table(monkeypatch)
+    assert corners.main(["--netlist", str(STAND_IN), "--folder", str(folder), "--supply", "1.08"]) == 0
+    assert "read_snm_mv 150.0" in capsys.readouterr().out
+
+    stand_in_table(monkeypatch, fail=True)
+    assert corners.main(["--netlist", str(STAND_IN), "--folder", str(folder), "--supply", "1.32"]) == 1
+    printed = capsys.readouterr()
+    assert printed.err == (f"error: ngspice failed on snm at tt: timestep too small; {folder} keeps the last good results, "
+                           f"and this run stays in {tmp_path / 'runs.partial'}\n")
+    assert printed.out == ""
+    assert (folder / "tt_1.2V" / "snm.log").read_text() == "[1.08]\n"
+    assert (tmp_path / "runs.partial" / "tt_1.2V" / "snm.log").read_text() == "[1.32]\n"
+
+
+def test_an_output_folder_that_cannot_be_written_gives_one_line(tmp_path, monkeypatch, capsys):
+    stand_in_table(monkeypatch)
+    (tmp_path / "file").write_text("")
+    assert corners.main(["--netlist", str(STAND_IN), "--folder", str(tmp_path / "file" / "runs")]) == 1
+    assert capsys.readouterr().err == f"error: cannot write {tmp_path / 'file' / 'runs.partial'}: Not a directory\n"

@@ -1,5 +1,7 @@
 import json
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -199,3 +201,99 @@ def test_bitcell_and_tap_build_at_every_design_point(tmp_path, sizes):
     size = tap.decap(point)
     assert drawn_decap(tap.shapes(g, size)) == (size["w"], size["l"])
     assert lef.outline(lef.read(tmp_path / "lef" / "bitcell_tap.lef")) == pytest.approx((tap.WIDTH, g.height))
+
+
+def views(folder):
+    return {path.name: path.read_bytes() for path in sorted(Path(folder).iterdir())}
+
+
+def lef_views(folder):
+    return {name: text for name, text in views(folder).items() if name.endswith(".lef")}
+
+
+def test_write_gives_exactly_the_named_views(tmp_path):
+    point, g = build.load(ROOT / "design/bitcell.json")
+    build.write(point, g, tmp_path / "gds", tmp_path / "lef")
+    assert sorted(views(tmp_path / "gds")) == sorted(build.GDS)
+    assert sorted(views(tmp_path / "lef")) == sorted(build.LEF)
+
+
+def test_layout_replaces_its_views_whole(tmp_path, capsys):
+    gds, lef_folder = tmp_path / "gds", tmp_path / "lef"
+    arguments = [str(ROOT / "design/bitcell.json"), "-o", str(gds), "--lef", str(lef_folder)]
+    build.main(arguments)
+    first = lef_views(lef_folder)
+    (gds / "stale.gds").write_text("")
+    build.main(arguments)
+    assert sorted(views(gds)) == sorted([".made_by", *build.GDS])
+    assert sorted(views(lef_folder)) == sorted([".made_by", *build.LEF])
+    assert lef_views(lef_folder) == first
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["gds", "lef"]
+    assert capsys.readouterr().out.count("bitcell 1.020 x 3.720 um") == 2
+
+
+def failing_strip(*arguments, **keywords):
+    raise ValueError("no strip")
+
+
+def test_a_failed_layout_keeps_the_last_views(tmp_path, monkeypatch):
+    gds, lef_folder = tmp_path / "gds", tmp_path / "lef"
+    arguments = [str(ROOT / "design/bitcell.json"), "-o", str(gds), "--lef", str(lef_folder)]
+    build.main(arguments)
+    kept = views(gds), views(lef_folder)
+
+    # the strip is drawn after the bitcell's and tap's files are written
+    monkeypatch.setattr(build.array, "draw_strip", failing_strip)
+    with pytest.raises(SystemExit, match="^kelbit layout: no strip$"):
+        build.main(arguments)
+    assert (views(gds), views(lef_folder)) == kept
+    assert (tmp_path / "gds.partial" / "bitcell.gds").is_file()
+
+
+def test_views_an_earlier_layout_wrote_without_a_marker_are_replaced(tmp_path):
+    gds, lef_folder = tmp_path / "gds", tmp_path / "lef"
+    for folder, names in ((gds, build.GDS), (lef_folder, build.LEF)):
+        folder.mkdir()
+        for name in names:
+            (folder / name).write_text("old")
+    build.main([str(ROOT / "design/bitcell.json"), "-o", str(gds), "--lef", str(lef_folder)])
+    assert (gds / "bitcell.gds").read_bytes() != b"old"
+    assert (lef_folder / "bitcell.lef").read_text().startswith(lef.WRITTEN)
+
+
+def test_a_folder_with_a_file_the_layout_does_not_write_is_refused(tmp_path):
+    gds, lef_folder = tmp_path / "gds", tmp_path / "lef"
+    gds.mkdir()
+    for name in [*build.GDS, "notes.txt"]:
+        (gds / name).write_text("old")
+    with pytest.raises(SystemExit, match=f"^kelbit layout: {re.escape(str(gds))} already holds files that kelbit layout did not write"):
+        build.main([str(ROOT / "design/bitcell.json"), "-o", str(gds), "--lef", str(lef_folder)])
+    assert sorted(views(gds)) == sorted([*build.GDS, "notes.txt"])
+    assert not lef_folder.exists()
+
+
+def test_one_folder_for_both_views(tmp_path):
+    folder = tmp_path / "views"
+    build.main([str(ROOT / "design/bitcell.json"), "-o", str(folder), "--lef", str(tmp_path / "." / "views")])
+    assert sorted(views(folder)) == sorted([".made_by", *build.GDS, *build.LEF])
+
+
+@pytest.mark.parametrize("gds, lef_folder", [("views", "views/lef"), ("views/gds", "views")])
+def test_folders_one_inside_the_other_are_refused(tmp_path, gds, lef_folder):
+    with pytest.raises(SystemExit, match="lie one inside the other"):
+        build.main([str(ROOT / "design/bitcell.json"), "-o", str(tmp_path / gds), "--lef", str(tmp_path / lef_folder)])
+    assert not (tmp_path / "views").exists()
+
+
+# the GDS folder under a file, then the LEF folder, and the GDS folder a file itself
+@pytest.mark.parametrize("gds, lef_folder, named", [
+    ("file/gds", "lef", "file/gds"), ("gds", "file/deeper/lef", "file/deeper/lef"), ("file", "lef", "file"),
+])
+def test_a_folder_under_a_file_is_refused_in_one_line(tmp_path, gds, lef_folder, named):
+    (tmp_path / "file").write_text("")
+    command = [sys.executable, "-m", "kelbit.layout.build", str(ROOT / "design/bitcell.json"), "-o", str(tmp_path / gds), "--lef", str(tmp_path / lef_folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 1
+    assert done.stderr == f"kelbit layout: cannot write {tmp_path / named}: {tmp_path / 'file'} is a file, not a folder\n"
+    assert done.stdout == ""
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["file"]

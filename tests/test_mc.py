@@ -46,7 +46,7 @@ def test_refusals(tmp_path, capsys, text, arguments, message):
     argv = [str(cell), "-o", str(tmp_path / "mc"), "--workers", "1", *(item for pair in given.items() for item in pair)]
     assert mc.main(argv) == 1
     assert message in capsys.readouterr().err
-    assert not (tmp_path / "mc").exists()
+    assert not (tmp_path / "mc").exists() and not (tmp_path / "mc.partial").exists()
 
 
 @pytest.mark.parametrize("values", [(150.0, 120.5), (120.5, 150.0)])
@@ -82,9 +82,11 @@ def test_failed_sample_is_counted_and_fails_the_command(tmp_path, monkeypatch, c
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: values[seed] for name in mc.FIGURES})
     monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", concurrent.futures.ThreadPoolExecutor)
-    folder = tmp_path / "mc"
-    assert mc.main([str(DESIGN), "--runs", "4", "--seed", "10", "--corners", "tt", "-o", str(folder), "--workers", "1"]) == 1
+    # a run with a failed sample is no good result, so it stays in the partial folder
+    folder = tmp_path / "mc.partial"
+    assert mc.main([str(DESIGN), "--runs", "4", "--seed", "10", "--corners", "tt", "-o", str(tmp_path / "mc"), "--workers", "1"]) == 1
     assert "tt at 1.2 V, seed 12 failed: ngspice failed on snm at tt: timestep too small" in capsys.readouterr().err
+    assert not (tmp_path / "mc").exists()
 
     entry, = json.loads((folder / "summary.json").read_text())["points"]
     assert (entry["runs"], entry["samples"], entry["failed"]) == (4, 3, 1)
@@ -162,3 +164,83 @@ def test_same_seed_gives_the_same_figures(tmp_path):
     assert [sample.figures for sample in first] == [sample.figures for sample in again]
     assert first[0].figures != first[1].figures
     assert all(one.figures["read_snm_mv"] != two.figures["read_snm_mv"] for one, two in zip(first, other))
+
+
+def stand_in_samples(monkeypatch, fail=()):
+    monkeypatch.setattr(spice, "run", stand_in_run(fail=fail))
+    monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: 200.0 + seed for name in mc.FIGURES})
+    monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", concurrent.futures.ThreadPoolExecutor)
+
+
+def test_a_failed_run_keeps_the_last_good_results(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "mc"
+
+    def argv(seed):
+        return [str(DESIGN), "--runs", "3", "--seed", str(seed), "--corners", "tt", "-o", str(folder), "--workers", "1"]
+
+    stand_in_samples(monkeypatch)
+    assert mc.main(argv(1)) == 0
+    good = {path.name: path.read_bytes() for path in folder.iterdir() if path.is_file()}
+    assert "summary.json" in good and not (tmp_path / "mc.partial").exists()
+
+    stand_in_samples(monkeypatch, fail=(2,))
+    assert mc.main(argv(1)) == 1
+    assert {path.name: path.read_bytes() for path in folder.iterdir() if path.is_file()} == good
+    assert json.loads((tmp_path / "mc.partial" / "summary.json").read_text())["points"][0]["failed"] == 1
+    err = capsys.readouterr().err
+    assert f"samples failed, so {folder} keeps the last good results and this run stays in {tmp_path / 'mc.partial'}" in err
+
+    # a good run after it replaces the results and clears the partial folder
+    stand_in_samples(monkeypatch)
+    assert mc.main(argv(2)) == 0
+    assert json.loads((folder / "summary.json").read_text())["points"][0]["seed"] == 2
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["mc"]
+
+
+def test_a_bad_design_point_after_a_good_run_keeps_it(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "mc"
+    stand_in_samples(monkeypatch)
+    assert mc.main([str(DESIGN), "--runs", "2", "--seed", "1", "--corners", "tt", "-o", str(folder), "--workers", "1"]) == 0
+    good = (folder / "summary.json").read_bytes()
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"pd": ')
+    assert mc.main([str(garbled), "--runs", "2", "--seed", "1", "--corners", "tt", "-o", str(folder), "--workers", "1"]) == 1
+    assert "not valid json" in capsys.readouterr().err
+    assert (folder / "summary.json").read_bytes() == good
+
+
+def test_an_output_folder_that_cannot_be_written_gives_one_line(tmp_path, monkeypatch, capsys):
+    (tmp_path / "file").write_text("")
+    stand_in_samples(monkeypatch)
+    assert mc.main([str(DESIGN), "--runs", "2", "--seed", "1", "--corners", "tt", "-o", str(tmp_path / "file" / "mc"), "--workers", "1"]) == 1
+    printed = capsys.readouterr()
+    assert printed.err == f"kelbit mc: cannot write {tmp_path / 'file' / 'mc.partial'}: Not a directory\n"
+    assert printed.out == ""
+
+
+def test_the_rtn_command_reads_the_published_summary(tmp_path, monkeypatch):
+    from kelbit.rtn import command
+    run = stand_in_run(vcell=1.0, vwl=1.2)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "post", lambda command, done, corner, seed: {name: 200.0 + seed % 7 for name in mc.FIGURES})
+    monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", concurrent.futures.ThreadPoolExecutor)
+    path = command.run_mc(DESIGN, spice.corner("tt"), 1.0, 1.2, tmp_path / "rtn" / "mc", 1)
+    assert path == tmp_path / "rtn" / "mc" / "summary.json" and path.is_file()
+    assert sorted(item.name for item in (tmp_path / "rtn").iterdir()) == ["mc"]
+
+
+def test_the_worst_seed_is_labelled_so():
+    entries = mc.summary([sample(seed, value) for seed, value in ((3, 150.0), (4, 120.5), (5, 160.0))])
+    header, row = mc.table(entries).split("\n")[1:3]
+    columns = header.split("  ")
+    assert "worst seed" in header and columns[-1].strip() == "worst seed"
+    assert row.split()[-1] == "4"
+    assert "| least (mV) | worst seed |" in mc.markdown(entries, "kelbit mc", {"file": "x", **json.loads(DESIGN.read_text())})
+
+
+def test_progress_counts_every_sample(tmp_path, monkeypatch):
+    stand_in_samples(monkeypatch)
+    done = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = mc.samples(tmp_path / "bitcell.spice", [TT, spice.Corner("ss", "ss", 1.2, 125)], 3, 1, tmp_path, pool, progress=lambda: done.append(1))
+    assert len(done) == len(found) == 6

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -59,3 +60,18 @@ def test_main_prints_the_netlists(tmp_path, capsys):
     assert netlist.main([str(DESIGN), "-o", str(tmp_path), "--cells", "bitcell,bitcell_tap"]) == 0
     assert capsys.readouterr().out.split() == [str(tmp_path / "netlist" / "bitcell.spice"), str(tmp_path / "netlist" / "bitcell_tap.spice")]
     assert netlist.main([str(tmp_path / "none.json"), "-o", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("below", ["out", "out/deeper", ""])
+def test_a_folder_under_a_file_is_refused(tmp_path, capsys, below):
+    blocking = tmp_path / "file"
+    blocking.write_text("")
+    folder = blocking / below if below else blocking
+    message = f"cannot write {folder}: {blocking} is a file, not a folder"
+    with pytest.raises(netlist.NetlistError, match=f"^{re.escape(message)}$"):
+        netlist.build(DESIGN, folder)
+    with pytest.raises(netlist.NetlistError, match=f"^{re.escape(message)}$"):
+        netlist.build_point(cell.load_design_point(DESIGN), folder)
+    assert netlist.main([str(DESIGN), "-o", str(folder)]) == 1
+    assert capsys.readouterr().err == f"error: {message}\n"
+    assert blocking.read_text() == ""

@@ -72,3 +72,22 @@ def test_swapped_occupancy_is_caught(tmp_path):
     ratios = [row["fast_increase"] / row["markov_increase"] for row in found["compare"]["rows"]]
     assert max(ratios) > 2.0, check.table(found["compare"])
     assert found["bad_above"] > 10 * found["expected"]
+
+
+# the check holds the fast method at the confidence that kelbit rtn takes by default
+def test_check_runs_at_the_command_default_confidence(tmp_path):
+    from kelbit.rtn import command
+
+    arguments = [str(ROOT / "design" / "bitcell.json"), "--traps", "n:0.52,p:1.90", "--disturbs", "16", "--margin", "17,10",
+                 "--coefficients", str(ROOT / "tests" / "cases" / "coefficients_tt.json"), "--form", "sampled", "--cells", "200",
+                 "--density", "0", "-o", str(tmp_path / "rtn")]
+    assert command.main(arguments) == 0
+    default = json.loads((tmp_path / "rtn" / "rtn.json").read_text())["confidence"]
+    found = check.compare(cells=200, disturbs=(16,))
+    assert found["confidence"] == default == 0.5
+
+
+def test_wider_pull_downs_are_named_in_the_command():
+    found = check.compare(cells=200, disturbs=(16,), pd=0.6, trap_area=0.078)
+    assert found["command"] == f"{check.COMMAND} --cells 200 --seed 1 --pd 0.6 --trap-area 0.078"
+    assert (found["pd_um"], found["trap_area_um2"], found["interval_s"]) == (0.6, 0.078, 1e-6)

@@ -1,5 +1,7 @@
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -157,6 +159,11 @@ def test_sampled_form_at_the_nominal_margin_says_why_it_gives_no_m(tmp_path, cap
     (["--tolerance", "0"], "--tolerance must be above 0"),
     (["--tolerance", "x"], "--tolerance"),
     (["--form", "nokit"], "invalid choice"),
+    (["--trap-area", "0"], "--trap-area must be above 0"),
+    (["--trap-area", "-0.039"], "--trap-area must be above 0"),
+    (["--trap-area", "x"], "--trap-area: 'x' is not a number"),
+    (["--trap-area", "nan"], "--trap-area: 'nan' is not a finite number"),
+    (["--interval", "0"], "--interval must be above 0"),
 ])
 def test_bad_input_fails_with_a_message(tmp_path, capsys, extra, message):
     assert run(tmp_path, *extra) in (1, 2)
@@ -240,3 +247,107 @@ def test_losses_against_the_first_read():
 def test_integrated_form_far_below_zero_fails_with_a_message(tmp_path, capsys):
     assert run(tmp_path, "--margin=-200,1", margin=None) == 1
     assert "use the sampled form" in capsys.readouterr().err
+
+
+# the trap area and the read interval
+
+def test_trap_area_scales_the_expected_counts(tmp_path):
+    assert run(tmp_path, "--form", "sampled", "--trap-area", "0.078") == 0
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    population = found["population"]
+    assert population["trap_area_um2"] == 0.078
+    for row in found["devices"]:
+        mean = population["traps"][row["kind"]]
+        assert row["area_um2"] == pytest.approx(0.039)
+        assert row["traps_expected"] == pytest.approx(mean * population["ratio"] / 2)
+    assert "gate area of 0.078 um2" in found["notes"][0] and "example inputs only" in found["notes"][0]
+    assert "W L / 0.078 um2" in (tmp_path / "rtn" / "report.md").read_text()
+
+
+def test_default_interval_is_thirty_thousand_reads_a_second(tmp_path):
+    assert run(tmp_path, "--form", "sampled") == 0
+    population = json.loads((tmp_path / "rtn" / "rtn.json").read_text())["population"]
+    assert population["interval_s"] == 1 / 30000
+    assert population["trap_area_um2"] == 0.039
+    # 1e13 reads then span about ten years, as in the chapter, section 5
+    assert 1e13 * population["interval_s"] / (365.25 * 86400) == pytest.approx(10.56, abs=0.01)
+
+
+# the output folder
+
+def test_failed_run_keeps_the_last_results(tmp_path, capsys):
+    assert run(tmp_path, "--form", "sampled") == 0
+    kept = (tmp_path / "rtn" / "rtn.json").read_text()
+    assert run(tmp_path, "--margin=-200,1", margin=None) == 1
+    assert "use the sampled form" in capsys.readouterr().err
+    assert (tmp_path / "rtn" / "rtn.json").read_text() == kept
+    assert (tmp_path / "rtn.partial").is_dir()
+
+    # the next good run takes the place of the last
+    assert run(tmp_path, "--form", "sampled", "--seed", "2") == 0
+    assert json.loads((tmp_path / "rtn" / "rtn.json").read_text())["seed"] == 2
+    assert not (tmp_path / "rtn.partial").exists()
+
+
+def test_folder_under_a_file_gives_one_line(tmp_path, capsys):
+    (tmp_path / "file").write_text("")
+    arguments = [str(DESIGN), "--traps", "n:0.52,p:1.90", "--disturbs", "16", "--margin", "17,10", "--coefficients", str(CASE),
+                 "--cells", "100", "-o", str(tmp_path / "file" / "rtn")]
+    assert command.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("kelbit rtn: cannot write ") and "Not a directory" in error
+    assert "Errno" not in error and "Traceback" not in error
+
+
+def test_folder_of_another_command_is_refused(tmp_path, capsys):
+    (tmp_path / "rtn").mkdir()
+    (tmp_path / "rtn" / "notes.txt").write_text("kept\n")
+    assert run(tmp_path) == 1
+    assert "did not write" in capsys.readouterr().err
+    assert (tmp_path / "rtn" / "notes.txt").read_text() == "kept\n"
+
+
+# run as a module, as python -m, with the arguments after the program name
+def test_module_reads_its_arguments_from_the_command_line(tmp_path):
+    arguments = [str(DESIGN), "--traps", "n:0.52,p:1.90", "--disturbs", "16", "--margin", "17,10", "--coefficients", str(CASE),
+                 "--form", "sampled", "--cells", "200", "--density", "20", "-o", str(tmp_path / "rtn")]
+    done = subprocess.run([sys.executable, "-m", "kelbit.rtn.command", *arguments], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "OMP_NUM_THREADS": "1", "MPLBACKEND": "Agg"})
+    assert done.returncode == 0, done.stderr
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert found["cell"] == str(DESIGN) and found["cells"] == 200
+
+
+# the plots
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
+
+
+def test_plots_name_the_design_point_and_bias(tmp_path):
+    assert run(tmp_path, "--form", "sampled", "--disturbs", "16,1e4,1e13") == 0
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    heading = command.title(found)
+    assert heading.startswith(f"{DESIGN} (pd 0.30/0.13, pg 0.30/0.13, pu 0.30/0.13 um)")
+    assert "tt, cell supply 1.2 V, word line 1.2 V" in heading and "kelbit rtn" not in heading
+    for name in ("densities.png", "margin.png", "fbc.png"):
+        width, height = png_size(tmp_path / "rtn" / name)
+        assert width <= 10 * 110, name
+    width, height = png_size(tmp_path / "rtn" / "densities.png")
+    assert height > width
+
+
+def test_margin_of_an_mc_run_names_the_published_summary(tmp_path, monkeypatch):
+    def stand_in(cell, corner, vcell, vwl, folder, workers):
+        made = summary(tmp_path, [point(vcell=vcell, vwl=vwl)])
+        folder.mkdir(parents=True)
+        return Path(made.rename(folder / "summary.json"))
+
+    monkeypatch.setattr(command, "MC_SUMMARY", tmp_path / "absent.json")
+    monkeypatch.setattr(command, "run_mc", stand_in)
+    assert run(tmp_path, "--form", "sampled", margin=None) == 0
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert found["margin"]["source"].startswith(f"{tmp_path / 'rtn' / 'mc' / 'summary.json'}, 40 samples")
+    assert (tmp_path / "rtn" / "mc" / "summary.json").is_file()

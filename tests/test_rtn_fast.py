@@ -414,3 +414,27 @@ def test_drawn_time_constants_follow_equations_8_to_10():
     assert np.allclose(1.0 / tau0 + 1.0 / tau1, 1.0 / draw.tau, rtol=1e-12)
     assert np.allclose(tau1 / (tau0 + tau1), occupancy(draw.energy), rtol=1e-9, atol=1e-15)
     assert np.all(tau1[draw.energy > 0] < tau0[draw.energy > 0])
+
+
+def test_worst_hands_search_each_cell_with_the_padding_row_last(monkeypatch):
+    # the -1 row that worst() appends to a cell's rows is the all-zero padding row every Terms ends in,
+    # so that a member -1 stands for no trap in chance(); search() itself never reads it
+    pop = population()
+    draw = fast.draw(pop, 5.0, 3.0, 200, np.random.default_rng(7))
+    handed = []
+    plain = fast.search
+
+    def spy(weight, price, found, where, *rest, **named):
+        handed.append((len(weight), found, where))
+        return plain(weight, price, found, where, *rest, **named)
+
+    monkeypatch.setattr(fast, "search", spy)
+    fast.worst(draw, pop, 10 ** 4, 0.5, np.arange(draw.cells))
+    assert sum(count > 1 for count, _, _ in handed) >= 5
+    for count, found, where in handed:
+        assert len(found.tau) == count + 1 and found.tau[-1] == -np.inf
+        assert not found.rise[-1].any() and not found.step[-1].any() and found.stay[-1] == 0.0
+        for item in range(count):
+            alone = fast.chance(found, np.array([[item]]), where)
+            padded = fast.chance(found, np.array([[item, -1]]), where)
+            assert padded == pytest.approx(alone, rel=1e-12)

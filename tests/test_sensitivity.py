@@ -111,3 +111,40 @@ def test_lesser_of_far_apart_figures_is_the_lower_one_in_either_order(order):
 
 def test_lesser_of_fully_correlated_equal_figures_is_either():
     assert sensitivity.lesser(0.2, 0.01, 0.2, 0.01, 1.0) == (0.2, 0.01)
+
+
+def stand_in_estimate(monkeypatch, fail=False):
+    def estimate(design, folder, corner, step):
+        (folder / "runs").mkdir()
+        (folder / "runs" / "nominal.log").write_text(f"{step}\n")
+        if fail:
+            raise spice.SpiceError("ngspice failed on deck at tt: timestep too small")
+        return "estimate"
+
+    monkeypatch.setattr(sensitivity, "estimate", estimate)
+    monkeypatch.setattr(sensitivity, "table", lambda found, corner, design: f"table of {found}")
+
+
+def test_a_failed_run_keeps_the_last_good_results(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "out"
+    stand_in_estimate(monkeypatch)
+    assert sensitivity.main([str(DESIGN), "-o", str(folder), "--step", "10"]) == 0
+    assert capsys.readouterr().out == "table of estimate\n"
+    assert (folder / "runs" / "nominal.log").read_text() == "0.01\n"
+
+    stand_in_estimate(monkeypatch, fail=True)
+    assert sensitivity.main([str(DESIGN), "-o", str(folder), "--step", "20"]) == 1
+    err = capsys.readouterr().err
+    assert err == (f"error: kelbit sensitivity: ngspice failed on deck at tt: timestep too small; {folder} keeps the last good results, "
+                   f"and this run stays in {tmp_path / 'out.partial'}\n")
+    assert (folder / "runs" / "nominal.log").read_text() == "0.01\n"
+    assert (tmp_path / "out.partial" / "runs" / "nominal.log").read_text() == "0.02\n"
+
+
+def test_an_output_folder_that_cannot_be_written_gives_one_line(tmp_path, monkeypatch, capsys):
+    stand_in_estimate(monkeypatch)
+    (tmp_path / "file").write_text("")
+    assert sensitivity.main([str(DESIGN), "-o", str(tmp_path / "file" / "out")]) == 1
+    printed = capsys.readouterr()
+    assert printed.err == f"error: kelbit sensitivity: cannot write {tmp_path / 'file' / 'out.partial'}: Not a directory\n"
+    assert printed.out == ""

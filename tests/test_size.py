@@ -1,10 +1,13 @@
+import json
 import multiprocessing
+import re
 
 import optuna
 import pytest
 
 from kelbit import size, spec, spice
 from kelbit.layout.build import drawn_area
+from kelbit.netlist import NetlistError
 
 ROWS = spec.rows((*size.BENCHES, "bitcell"))
 ROW = {row.name: row for row in ROWS}
@@ -153,6 +156,18 @@ def test_the_simulation_refuses_what_the_generator_refuses(tmp_path):
     assert not (tmp_path / "trial_0000").exists()
 
 
+def trip_wires(monkeypatch):
+    def tripped(*arguments, **keywords):
+        raise AssertionError("a trial or a mismatch check started")
+
+    monkeypatch.setattr(size, "Simulation", tripped)
+    monkeypatch.setattr(size, "mismatch", tripped)
+
+
+def outputs(tmp_path, folder="runs", output="cell.json", report="size.md"):
+    return ["--folder", str(tmp_path / folder), "--output", str(tmp_path / output), "--report", str(tmp_path / report)]
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--corners", "tt,xx"], "unknown corner xx"),
     (["--corners", ""], "unknown corner (none given)"),
@@ -162,16 +177,152 @@ def test_the_simulation_refuses_what_the_generator_refuses(tmp_path):
     (["--margin", "1.5"], "--margin is a fraction"),
     (["--mc-runs", "1"], "--mc-runs must be at least 2"),
 ])
-def test_bad_arguments_fail_before_any_run(tmp_path, capsys, arguments, message):
-    assert size.main(["cell", "--folder", str(tmp_path / "runs"), *arguments]) == 1
+def test_bad_arguments_fail_before_any_run(tmp_path, monkeypatch, capsys, arguments, message):
+    # a broken guard must fail in seconds: the run is small and any trial or mismatch check trips the test
+    trip_wires(monkeypatch)
+    given = {"--trials": "2", "--mc-runs": "2", "--corners": "tt"} | dict(zip(arguments[::2], arguments[1::2]))
+    assert size.main(["cell", *outputs(tmp_path), "--workers", "1", *(item for pair in given.items() for item in pair)]) == 1
     assert message in capsys.readouterr().err
-    assert not (tmp_path / "runs").exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == []
 
 
-def test_a_used_folder_is_refused(tmp_path, capsys):
-    (tmp_path / "old.txt").write_text("")
-    assert size.main(["cell", "--folder", str(tmp_path), "--trials", "1"]) == 1
+def test_a_used_folder_is_refused(tmp_path, monkeypatch, capsys):
+    trip_wires(monkeypatch)
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "old.txt").write_text("")
+    assert size.main(["cell", *outputs(tmp_path), "--trials", "1", "--mc-runs", "2", "--corners", "tt"]) == 1
     assert "already holds files" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["runs"]
+
+
+def stand_in_sizing(monkeypatch, passes=True):
+    """The sizer's run with the stand-in benches and a mismatch check that passes or not, on threads."""
+    def simulation(folder, points, pool):
+        def evaluate(point, number):
+            place = folder / f"trial_{number:04d}"
+            place.mkdir()
+            (place / "point.txt").write_text(size.sizes(point) + "\n")
+            return stand_in(point, number)
+        return evaluate
+
+    def mismatch(point, folder, points, pool, runs, progress=None):
+        for _ in range(runs * len(points)):
+            progress()
+        checked = {"tt 1.2 V": {"mean": 200.0, "sigma": 10.0, "mean_minus_4sigma": 160.0 if passes else 20.0, "failed": 0}}
+        return passes, checked
+
+    monkeypatch.setattr(size, "Simulation", simulation)
+    monkeypatch.setattr(size, "mismatch", mismatch)
+    monkeypatch.setattr(size.concurrent.futures, "ProcessPoolExecutor", size.concurrent.futures.ThreadPoolExecutor)
+
+
+def results(tmp_path):
+    found = {}
+    for path in sorted(tmp_path.rglob("*")):
+        if path.is_file():
+            found[str(path.relative_to(tmp_path))] = path.read_bytes()
+    return found
+
+
+SMALL = ["cell", "--trials", "4", "--mc-runs", "2", "--corners", "tt", "--workers", "1"]
+
+
+def test_a_good_run_publishes_its_folder_and_writes_its_outputs(tmp_path, monkeypatch, capsys):
+    stand_in_sizing(monkeypatch)
+    assert size.main([*SMALL, *outputs(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.json", "runs", "size.md", "size.png"]
+    point = json.loads((tmp_path / "cell.json").read_text())
+    assert point["made_by"].startswith("kelbit size cell --trials 4")
+    assert (tmp_path / "runs" / "cell.json").read_bytes() == (tmp_path / "cell.json").read_bytes()
+    assert (tmp_path / "runs" / "size.md").read_bytes() == (tmp_path / "size.md").read_bytes()
+    assert (tmp_path / "runs" / "trial_0000" / "point.txt").is_file()
+
+
+@pytest.mark.parametrize("failure", ["no trial passes", "bad netlist"])
+def test_a_failed_run_keeps_the_last_good_results(tmp_path, monkeypatch, capsys, failure):
+    stand_in_sizing(monkeypatch)
+    assert size.main([*SMALL, *outputs(tmp_path)]) == 0
+    good = results(tmp_path)
+    capsys.readouterr()
+
+    if failure == "no trial passes":
+        stand_in_sizing(monkeypatch, passes=False)
+    else:
+        def refused(point, folder, points, pool, runs, progress=None):
+            raise NetlistError("xschem wrote no netlist")
+        monkeypatch.setattr(size, "mismatch", refused)
+    assert size.main([*SMALL, *outputs(tmp_path)]) == 1
+
+    partial = tmp_path / "runs.partial"
+    assert {name: data for name, data in results(tmp_path).items() if not name.startswith("runs.partial")} == good
+    # the progress bars share stderr, and the message is its one last line
+    err = capsys.readouterr().err
+    assert err.endswith(f"keep the last good results, and this run stays in {partial}\n")
+    assert [line for line in err.splitlines() if line.startswith("kelbit size:")] == [err.splitlines()[-1]]
+    assert "Traceback" not in err
+    err = err.splitlines()[-1]
+    if failure == "no trial passes":
+        assert f"no trial passed the rows and the mismatch check (see {partial / 'size.md'})" in err
+        assert "misses" in (partial / "size.md").read_text() and (partial / "size.png").is_file()
+        assert not (partial / "cell.json").exists()
+    else:
+        assert "xschem wrote no netlist" in err
+
+
+@pytest.mark.parametrize("where", ["folder", "output", "report"])
+def test_an_output_that_cannot_be_written_gives_one_line_before_any_run(tmp_path, monkeypatch, capsys, where):
+    trip_wires(monkeypatch)
+    (tmp_path / "file").write_text("")
+    names = {"folder": "runs", "output": "cell.json", "report": "size.md"}
+    names[where] = "file/" + names[where]
+    assert size.main([*SMALL, *outputs(tmp_path, **names)]) == 1
+    printed = capsys.readouterr()
+    blocked = tmp_path / names[where] if where != "folder" else tmp_path / "file" / "runs.partial"
+    reason = "Not a directory" if where == "folder" else f"{tmp_path / 'file'} is a file, not a folder"
+    assert printed.err == f"kelbit size: cannot write {blocked}: {reason}\n"
+    assert printed.out == ""
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["file"]
+
+
+def test_an_output_that_is_a_folder_is_refused(tmp_path, monkeypatch, capsys):
+    trip_wires(monkeypatch)
+    (tmp_path / "cell.json").mkdir()
+    assert size.main([*SMALL, *outputs(tmp_path)]) == 1
+    assert capsys.readouterr().err == f"kelbit size: cannot write {tmp_path / 'cell.json'}: it is a folder\n"
+
+
+def test_the_bar_ends_at_the_trials_that_ran(tmp_path, capsys):
+    def everything_meets(point, number):
+        area = drawn_area(point)
+        return size.Outcome(area=area, figures={"layout": {"area_um2": area}, "tt 1.2 V": dict(GOOD)})
+
+    study = size.study_for(optuna.storages.InMemoryStorage(), "descent", 1)
+    progress = size.Progress(40)
+    size.optimise(study, 40, size.full_space(), everything_meets, ROWS, progress=progress, descent=1.0)
+    progress.end(study, 40)
+    ran = len(size.done(study))
+    assert ran < 40
+    assert (progress.bar.n, progress.bar.total) == (ran, ran)
+    assert progress.bar.postfix.endswith("descent ended")
+    progress.close()
+    assert f"{ran}/{ran}" in capsys.readouterr().err.split("\r")[-1]
+
+
+def test_the_bar_of_a_full_search_keeps_its_total(capsys):
+    study = size.study_for(optuna.storages.InMemoryStorage(), "full", 1)
+    progress = size.Progress(3)
+    size.optimise(study, 3, size.full_space(), stand_in, ROWS, progress=progress, descent=0)
+    progress.end(study, 3)
+    assert (progress.bar.n, progress.bar.total) == (3, 3)
+    assert "descent ended" not in progress.bar.postfix
+    progress.close()
+
+
+def test_the_mismatch_check_shows_its_runs(tmp_path, monkeypatch, capsys):
+    stand_in_sizing(monkeypatch)
+    assert size.main([*SMALL, *outputs(tmp_path)]) == 0
+    err = capsys.readouterr().err
+    assert re.search(r"mismatch of trial \d+: 100%\|\S*\| 6/6 ", err)
 
 
 def test_supply_points_run_each_supply_once():

@@ -78,3 +78,78 @@ def test_the_sizer_reaches_the_stand_in_best():
     count, target = size_bench.trials_to_reach(found, SPACE, rows(), seed=1)
     assert dict((device, w) for device, w, _ in target)["pd"] == 0.35
     assert count is not None and 1 < count <= size_bench.CEILING
+
+
+def test_the_report_is_written_two_new_folders_deep(tmp_path):
+    path = tmp_path / "reports" / "bench" / "size_bench.md"
+    size_bench.write_report(path, "text\n")
+    assert path.read_text() == "text\n"
+    assert sorted(item.name for item in path.parent.iterdir()) == ["size_bench.md"]
+
+
+def stand_in_scan(monkeypatch, reach=True):
+    def scan(points, folder, pool, supply_points):
+        (folder / "trial_0000").mkdir()
+        return table(points)
+
+    monkeypatch.setattr(size_bench, "scan", scan)
+    monkeypatch.setattr(size_bench, "SEEDS", (1, 2))
+    if not reach:
+        monkeypatch.setattr(size_bench, "trials_to_reach", lambda *arguments: (None, None))
+
+
+def bench(tmp_path, report="size_bench.md"):
+    return size_bench.main(["--folder", str(tmp_path / "runs"), "--report", str(tmp_path / report), "--workers", "1"])
+
+
+def test_the_benchmark_writes_its_report_in_new_folders(tmp_path, monkeypatch, capsys):
+    stand_in_scan(monkeypatch)
+    assert bench(tmp_path, "reports/bench/size_bench.md") == 0
+    text = (tmp_path / "reports" / "bench" / "size_bench.md").read_text()
+    assert text.startswith("Made by `python -m kelbit.size_bench --folder ")
+    assert (tmp_path / "runs" / "size_bench.md").read_text() == text
+    assert (tmp_path / "runs" / "scan.json").is_file() and (tmp_path / "runs" / "trial_0000").is_dir()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["reports", "runs"]
+
+
+@pytest.mark.parametrize("failure", ["not reached", "scan failed"])
+def test_a_failed_benchmark_keeps_the_last_good_results(tmp_path, monkeypatch, capsys, failure):
+    stand_in_scan(monkeypatch)
+    assert bench(tmp_path) == 0
+    good = {str(path.relative_to(tmp_path)): path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    capsys.readouterr()
+
+    if failure == "not reached":
+        stand_in_scan(monkeypatch, reach=False)
+    else:
+        def scan(points, folder, pool, supply_points):
+            raise size_bench.BenchError("trial 0 asked for a point that is not in the scan")
+        monkeypatch.setattr(size_bench, "scan", scan)
+    assert bench(tmp_path) == 1
+
+    partial = tmp_path / "runs.partial"
+    kept = {str(path.relative_to(tmp_path)): path.read_bytes() for path in tmp_path.rglob("*") if path.is_file() and partial not in path.parents}
+    assert kept == good
+    err = capsys.readouterr().err
+    assert err.startswith("error: size benchmark: ") and err.count("\n") == 1
+    assert err.endswith(f"keep the last good results, and this run stays in {partial}\n")
+    if failure == "not reached":
+        assert f"did not reach the least-area point in {size_bench.CEILING} trials with seed 1 (see {partial / 'size_bench.md'})" in err
+        assert "not reached in 200" in (partial / "size_bench.md").read_text()
+
+
+@pytest.mark.parametrize("where", ["folder", "report"])
+def test_an_output_that_cannot_be_written_gives_one_line_before_the_scan(tmp_path, monkeypatch, capsys, where):
+    def scan(*arguments):
+        raise AssertionError("the scan started")
+
+    monkeypatch.setattr(size_bench, "scan", scan)
+    (tmp_path / "file").write_text("")
+    folder, report = (tmp_path / "file" / "runs", tmp_path / "size_bench.md") if where == "folder" else (tmp_path / "runs", tmp_path / "file" / "size_bench.md")
+    assert size_bench.main(["--folder", str(folder), "--report", str(report), "--workers", "1"]) == 1
+    printed = capsys.readouterr()
+    reason = f"cannot write {tmp_path / 'file' / 'runs.partial'}: Not a directory" if where == "folder" else \
+        f"cannot write {report}: {tmp_path / 'file'} is a file, not a folder"
+    assert printed.err == f"error: size benchmark: {reason}\n"
+    assert printed.out == ""
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["file"]

@@ -4,10 +4,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import spice
 from ..cell import DesignPointError, load_design_point
 from . import array, bitcell, lef, tap
 
+COMMAND = "kelbit layout"
 PORTS = {"bitcell": ["BL", "BLB", "WL", "VDD", "VSS"], "bitcell_tap": ["VDD", "VSS"], array.NAME: array.ports()}
+GDS = [f"{name}.gds" for name in ("bitcell", "bitcell_tap", array.NAME, "bitcell_strip")]
+LEF = [f"{name}.lef" for name in ("bitcell", "bitcell_tap", lef.SITE, array.NAME)]
 
 
 def load(path):
@@ -64,17 +68,53 @@ def write(point, g, gds_folder, lef_folder):
     (lef_folder / f"{array.NAME}.lef").write_text(lef.macro(array.NAME, width, height, nets, PORTS[array.NAME], block=True))
 
 
+def adopt(folder, names):
+    """Mark a folder that an earlier kelbit layout wrote before its folders carried a marker, so that start() takes it."""
+    folder = Path(folder)
+    if folder.is_dir() and not (folder / ".made_by").exists():
+        present = {path.name for path in folder.iterdir()}
+        if present and present <= set(names):
+            (folder / ".made_by").write_text(COMMAND + "\n")
+
+
+def publish(point, g, gds_folder, lef_folder):
+    """Write the views into partial folders and move them in place of the GDS and LEF folders once all are written."""
+    gds_folder, lef_folder = Path(gds_folder), Path(lef_folder)
+    names = {gds_folder: GDS, lef_folder: LEF}
+    if gds_folder.resolve() == lef_folder.resolve():
+        names = {gds_folder: GDS + LEF}
+    elif gds_folder.resolve().is_relative_to(lef_folder.resolve()) or lef_folder.resolve().is_relative_to(gds_folder.resolve()):
+        raise ValueError(f"the GDS folder {gds_folder} and the LEF folder {lef_folder} lie one inside the other")
+
+    for folder, expected in names.items():
+        blocking = next((path for path in (folder, *folder.parents) if path.exists()), None)
+        if blocking is not None and not blocking.is_dir():
+            raise spice.SpiceError(f"cannot write {folder}: {blocking} is a file, not a folder")
+        try:
+            folder.parent.mkdir(parents=True, exist_ok=True)
+            adopt(folder, expected)
+        except OSError as error:
+            raise spice.SpiceError(f"cannot write {folder}: {error.strerror or error}") from None
+    partials = {folder: spice.start(folder, COMMAND) for folder in names}
+    try:
+        write(point, g, partials[gds_folder], partials.get(lef_folder, partials[gds_folder]))
+    except OSError as error:
+        raise spice.SpiceError(f"cannot write {error.filename}: {error.strerror or error}") from None
+    for folder, partial in partials.items():
+        spice.publish(partial, folder)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kelbit layout", description="draw the bitcell, its tap and the 8x8 array from a design point")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="draw the bitcell, its tap and the 8x8 array from a design point")
     parser.add_argument("design", help="design point, such as design/bitcell.json")
     parser.add_argument("-o", "--gds", default="build/gds", help="folder for the GDS files")
     parser.add_argument("--lef", default="build/lef", help="folder for the LEF views")
     args = parser.parse_args(argv)
     point, g = load(args.design)
     try:
-        write(point, g, args.gds, args.lef)
-    except ValueError as error:
-        raise SystemExit(f"kelbit layout: {error}")
+        publish(point, g, args.gds, args.lef)
+    except (ValueError, spice.SpiceError) as error:
+        raise SystemExit(f"{COMMAND}: {error}")
     print(f"bitcell {g.width:.3f} x {g.height:.3f} um = {g.area:.4f} um2")
 
 

@@ -98,7 +98,7 @@ def main(argv=None):
         return 1
 
     base = check.setting()
-    population = Population(base.devices, base.traps, base.amplitude, base.pulse, base.interval, max(DISTURBS)).check()
+    population = Population(base.devices, base.traps, base.amplitude, base.pulse, base.interval, max(DISTURBS), base.window, base.trap_area).check()
     cells = arguments.cells
     print(f"{COMMAND} --cells {cells} --seed {arguments.seed} --parts {','.join(parts)}: one process on cpu {cpu}, "
           f"{population.ratio:.2f} times the measured window, {sum(population.mean_count(device) for device in population.devices):.1f} traps a cell")

@@ -1,11 +1,12 @@
 import argparse
 import json
+import math
 import sys
 
 import numpy as np
 
 from . import fast, markov
-from .population import KINDS, NAMES, Device, Population
+from .population import KINDS, NAMES, ROLES, Device, Population, PopulationError
 
 COMMAND = "python -m kelbit.rtn.check"
 
@@ -17,12 +18,17 @@ SEED = 1
 SIZE = (0.3, 0.13)
 COEFFICIENTS = {"pg1": 0.44, "pu1": 0.0, "pd1": -0.37, "pu2": -0.19, "pd2": 0.43, "pg2": 0.0}
 TRAPS = {"n": 0.52, "p": 1.90}
+TRAP_AREA = 0.039
 AMPLITUDE = 0.04
 
+# reads every 1 us, given here rather than taken from the command's default
+INTERVAL = 1e-6
 
-def setting():
-    devices = tuple(Device(name, KINDS[name], *SIZE, COEFFICIENTS[name]) for name in NAMES)
-    return Population(devices, TRAPS, AMPLITUDE, 1e-9, 1e-6, max(DISTURBS)).check()
+
+def setting(pd=SIZE[0], trap_area=TRAP_AREA):
+    """The check's population, every device 0.30/0.13 um but the pull-downs, which are pd um wide."""
+    devices = tuple(Device(name, KINDS[name], pd if ROLES[name] == "pd" else SIZE[0], SIZE[1], COEFFICIENTS[name]) for name in NAMES)
+    return Population(devices, TRAPS, AMPLITUDE, 1e-9, INTERVAL, max(DISTURBS), trap_area=trap_area).check()
 
 
 def counts_fast(population, draw, disturbs, confidence):
@@ -36,9 +42,9 @@ def counts_markov(population, cells, disturbs, seed):
     return dict(zip((1, *disturbs), map(int, markov.fail_counts(first, (1, *disturbs), max(disturbs)))))
 
 
-def compare(cells=CELLS, seed=SEED, confidence=0.5, disturbs=DISTURBS, mean=MEAN, sigma=SIGMA):
+def compare(cells=CELLS, seed=SEED, confidence=0.5, disturbs=DISTURBS, mean=MEAN, sigma=SIGMA, pd=SIZE[0], trap_area=TRAP_AREA):
     """FBC of the fast method against the Markov chain, each with its own cells, and the chain on the fast method's cells."""
-    population = setting()
+    population = setting(pd, trap_area)
     draw = fast.draw(population, mean, sigma, cells, np.random.default_rng(seed))
     quick = counts_fast(population, draw, disturbs, confidence)
     chain = counts_markov(population, markov.draw(population, mean, sigma, cells, seed), disturbs, seed)
@@ -50,9 +56,15 @@ def compare(cells=CELLS, seed=SEED, confidence=0.5, disturbs=DISTURBS, mean=MEAN
                      "fast": quick[value], "markov": chain[value], "markov_same_cells": same[value],
                      "fast_increase": quick[value] - quick[1], "markov_increase": chain[value] - chain[1],
                      "markov_same_cells_increase": same[value] - same[1]})
-    return {"command": f"{COMMAND} --cells {cells} --seed {seed}", "cells": cells, "seed": seed, "mean_mv": mean, "sigma_mv": sigma,
-            "confidence": confidence, "first_read": {"fast": quick[1], "markov": chain[1], "markov_same_cells": same[1]},
-            "rows": rows}
+    command = f"{COMMAND} --cells {cells} --seed {seed}"
+    if pd != SIZE[0]:
+        command += f" --pd {pd:g}"
+    if trap_area != TRAP_AREA:
+        command += f" --trap-area {trap_area:g}"
+    return {"command": command, "cells": cells, "seed": seed, "mean_mv": mean, "sigma_mv": sigma, "confidence": confidence,
+            "pd_um": pd, "trap_area_um2": trap_area, "interval_s": population.interval,
+            "traps_per_cell": sum(population.mean_count(device) for device in population.devices),
+            "first_read": {"fast": quick[1], "markov": chain[1], "markov_same_cells": same[1]}, "rows": rows}
 
 
 def product_chain(tau, energy, interval, disturbs):
@@ -90,12 +102,24 @@ def joint(seed=7, trials=200, disturbs=(16, 200, 3000), interval=1e-6):
             "flips": int(np.sum((rows[:, 2] >= 0.5) != (rows[:, 1] >= 0.5)))}
 
 
+def positive(text, option):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{option} {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{option} {text!r} is not a positive number")
+    return value
+
+
 def ratio(first, second):
     return first / second if second else float("inf")
 
 
 def table(found):
-    lines = [f"Made by `{found['command']}`: margin {found['mean_mv']:g} mV, sigma {found['sigma_mv']:g} mV, {found['cells']} cells each.", "",
+    lines = [f"Made by `{found['command']}`: margin {found['mean_mv']:g} mV, sigma {found['sigma_mv']:g} mV, {found['cells']} cells each, "
+             f"pull-downs {found['pd_um']:.2f}/{SIZE[1]:.2f} um and the rest {SIZE[0]:.2f}/{SIZE[1]:.2f} um, trap means on {found['trap_area_um2']:g} um2, "
+             f"{found['traps_per_cell']:.1f} traps a cell, reads every {found['interval_s']:g} s.", "",
              "| N | FBC fast | FBC Markov | ratio | increase fast | increase Markov | ratio | Markov on the fast cells, FBC | increase |",
              "|---|---|---|---|---|---|---|---|---|",
              f"| 1 | {found['first_read']['fast']} | {found['first_read']['markov']} | {ratio(found['first_read']['fast'], found['first_read']['markov']):.3f} "
@@ -112,20 +136,32 @@ def main(argv=None):
     parser.add_argument("--cells", type=int, default=CELLS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--json", help="also write the figures here")
+    parser.add_argument("--pd", default=f"{SIZE[0]:g}", help="pull-down width in um, the other devices staying 0.30/0.13 um")
+    parser.add_argument("--trap-area", default=f"{TRAP_AREA:g}", help="gate area in um2 of the devices the trap means count (an example input)")
     parser.add_argument("--joint", action="store_true", help="the chance of random trap sets against their joint chain instead")
     arguments = parser.parse_args(argv)
     if arguments.cells < 1 or arguments.seed < 0:
         print(f"{COMMAND}: --cells must be at least 1 and --seed at least 0", file=sys.stderr)
+        return 1
+    try:
+        pd, trap_area = positive(arguments.pd, "--pd"), positive(arguments.trap_area, "--trap-area")
+        setting(pd, trap_area)
+    except (ValueError, PopulationError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
     if arguments.joint:
         found = joint(arguments.seed)
         print(f"Made by `{found['command']}`: {found['sets']} sets, error rms {found['rms']:.4f}, largest {found['largest']:.4f}, "
               f"mean {found['mean']:+.4f}, {found['flips']} on the other side of 0.5")
         return 0
-    found = compare(arguments.cells, arguments.seed)
+    found = compare(arguments.cells, arguments.seed, pd=pd, trap_area=trap_area)
     if arguments.json:
-        with open(arguments.json, "w") as stream:
-            json.dump(found, stream, indent=2)
+        try:
+            with open(arguments.json, "w") as stream:
+                json.dump(found, stream, indent=2)
+        except OSError as error:
+            print(f"{COMMAND}: cannot write {arguments.json}: {error.strerror or error}", file=sys.stderr)
+            return 1
     print(table(found))
     return 0
 

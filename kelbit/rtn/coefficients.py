@@ -379,7 +379,7 @@ def main(argv=None):
         if arguments.workers < 1:
             raise CoefficientsError(f"--workers {arguments.workers}: at least 1 worker is needed")
         load_design_point(arguments.design)
-        folder = spice.fresh(arguments.folder, COMMAND)
+        folder = spice.start(arguments.folder, COMMAND)
 
         started = time.monotonic()
         found = fit(arguments.design, point, folder, vcell, vwl, arguments.workers)
@@ -389,24 +389,38 @@ def main(argv=None):
         seconds["regression"] = time.monotonic() - started
         rows = compare(found, regression)
     except (CoefficientsError, SensitivityError, DesignPointError, ValueError, netlist.NetlistError, spice.SpiceError, butterfly.ButterflyError, OSError) as error:
-        print(f"error: {COMMAND}: {error}", file=sys.stderr)
+        print(f"error: {COMMAND}: {said(error)}", file=sys.stderr)
         return 1
 
     text = markdown(found, regression, rows, command, seconds)
     record = found.record() | {"command": command, "wall_s": seconds, "regression": regression.record(),
                                "comparison": {"qualify": QUALIFY, "agreement": AGREEMENT,
                                               "rows": [dataclasses.asdict(row) | {"agrees": row.agrees} for row in rows]}}
-    (folder / "coefficients.json").write_text(json.dumps(record, indent=2) + "\n")
-    (folder / "coefficients.md").write_text(text)
-    sys.stdout.write(text)
-    print(f"written to {folder}")
-
     failures = [f"{row.name} differs by {row.difference:+.4f}, beyond {row.tolerance:.4f}" for row in rows if row.agrees is False]
     if abs(found.combined.difference) > COMBINED_TOLERANCE_MV:
         failures.append(f"the combined shift misses its linear prediction by {found.combined.difference:+.3f} mV, beyond {COMBINED_TOLERANCE_MV:g} mV")
+
+    # a fit that fails its checks stays in the partial folder, so the output folder keeps the last good one
+    try:
+        (folder / "coefficients.json").write_text(json.dumps(record, indent=2) + "\n")
+        (folder / "coefficients.md").write_text(text)
+        if not failures:
+            folder = spice.publish(folder, arguments.folder)
+    except (OSError, spice.SpiceError) as error:
+        print(f"error: {COMMAND}: {said(error)}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    print(f"written to {folder}")
     for failure in failures:
         print(f"{COMMAND}: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def said(error):
+    """One line for an error, naming the file of an OS error."""
+    if isinstance(error, OSError) and error.strerror:
+        return f"{error.filename}: {error.strerror}" if error.filename else error.strerror
+    return str(error)
 
 
 if __name__ == "__main__":

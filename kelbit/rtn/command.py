@@ -14,7 +14,7 @@ from ..cell import DesignPointError, load_design_point
 from ..netlist import NetlistError
 from . import coefficients, fast, integrated
 from .margin import MarginError, margin_from_counts
-from .population import EXAMPLE_AMPLITUDE, INTERVAL, NAMES, PULSE, WINDOW, Population, PopulationError, devices
+from .population import EXAMPLE_AMPLITUDE, EXAMPLE_TRAP_AREA, INTERVAL, NAMES, PULSE, WINDOW, Population, PopulationError, devices
 
 COMMAND = "kelbit rtn"
 MC_SUMMARY = spice.ROOT / "build" / "mc" / "summary.json"
@@ -318,54 +318,57 @@ def density_entry(values, sigma, limited):
     return entry
 
 
-def plot_densities(path, densities, losses, sigma, command):
+def plot_densities(path, result, losses):
     from matplotlib.figure import Figure
     from scipy import stats
 
-    figure = Figure(figsize=(6.4 * min(len(losses), 3), 4.4))
-    panels = figure.subplots(1, len(losses), squeeze=False)[0]
+    sigma = result["margin"]["sigma"]
+    figure = Figure(figsize=(8.0, 1.0 + 2.9 * max(len(losses), 1)), layout="constrained")
+    panels = figure.subplots(max(len(losses), 1), 1, squeeze=False)[:, 0]
     for panel, (disturbs, values) in zip(panels, losses.items()):
         positive = values[values > 0]
-        entry = densities[str(disturbs)]
+        entry = result["density"][str(disturbs)]
         fit = entry["gamma"]
         if len(positive):
             panel.hist(positive / sigma, bins=BINS, density=True, color="tab:blue", alpha=0.6, edgecolor="white", label="worst loss")
         if fit:
             grid = np.linspace(0, max(positive.max() / sigma, 1e-6), 300)
             panel.plot(grid, stats.gamma.pdf(grid, fit["shape"], scale=fit["scale_mv"] / sigma), color="tab:red",
-                       label=f"gamma, shape {fit['shape']:.2f}, mean {fit['mean_sigma']:.3f} sigma")
+                       label=f"gamma, shape {fit['shape']:.2f}, mean {fit['mean_sigma']:.3f} sigma ({fit['mean_mv']:.2f} mV)")
         share = entry["zero"] / max(entry["cells"], 1)
-        panel.set_title(f"N = {disturbs:.3g}, {100 * share:.1f} % of cells lose nothing")
-        panel.set_xlabel("worst loss / sigma")
-        panel.set_ylabel("density of the cells that lose")
-        panel.legend(fontsize="small")
-    figure.suptitle(command, fontsize="small")
-    figure.tight_layout()
+        panel.set_title(f"N = {disturbs:.3g}: {entry['cells']} cells, {100 * share:.1f} % lose nothing", fontsize="medium")
+        panel.set_xlabel("worst loss (sigma)")
+        panel.set_ylabel("density (1/sigma)")
+        panel.set_xlim(left=0)
+        top = panel.secondary_xaxis("top", functions=(lambda value: value * sigma, lambda value: value / sigma))
+        top.set_xlabel(f"worst loss (mV), sigma = {sigma:.2f} mV", fontsize="small")
+        if len(positive):
+            panel.legend(fontsize="small")
+    figure.suptitle(title(result) + "\nworst loss of S5 over the cells that lose anything")
     figure.savefig(path, dpi=110)
 
 
-def plot_counts(path, result, title):
+def plot_counts(path, result):
     from matplotlib.figure import Figure
 
-    figure = Figure(figsize=(6.4, 4.4))
+    figure = Figure(figsize=(8.0, 5.0), layout="constrained")
     axes = figure.subplots()
     rows = [(1, result["first_read"])] + [(row["disturbs"], row["fbc"]) for row in result["fbc"] if row["disturbs"] > 1]
     axes.plot([row[0] for row in rows], [row[1] for row in rows], marker="o")
     axes.set_xscale("log")
     axes.set_xlabel("reads N")
-    axes.set_ylabel(f"fail-bit count of {result['cells']:.3g} cells")
+    axes.set_ylabel(f"fail-bit count of {result['cells']} cells")
     axes.grid(alpha=0.3)
-    axes.set_title(title, fontsize="small")
-    figure.tight_layout()
+    figure.suptitle(title(result))
     figure.savefig(path, dpi=110)
 
 
-def plot_margin(path, result, title):
+def plot_margin(path, result):
     from matplotlib.figure import Figure
 
     sigma = result["margin"]["sigma"]
     rows = [row for row in result["margin_n"] if row["margin"] is not None]
-    figure = Figure(figsize=(6.4, 4.4))
+    figure = Figure(figsize=(8.0, 5.0), layout="constrained")
     axes = figure.subplots()
     if rows:
         where = [math.log10(row["disturbs"]) for row in rows]
@@ -383,14 +386,13 @@ def plot_margin(path, result, title):
     axes.set_xlabel("log10 N")
     axes.set_ylabel("M (sigma)")
     right = axes.secondary_yaxis("right", functions=(lambda value: value * sigma, lambda value: value / sigma))
-    right.set_ylabel(f"M sigma (mV), sigma {sigma:.2f} mV")
+    right.set_ylabel(f"M (mV), sigma = {sigma:.2f} mV")
     axes.grid(alpha=0.3)
     if rows:
         axes.legend(fontsize="small")
     else:
         axes.text(0.5, 0.5, "equation 11 gives no M at any N", transform=axes.transAxes, ha="center")
-    axes.set_title(title, fontsize="small")
-    figure.tight_layout()
+    figure.suptitle(title(result))
     figure.savefig(path, dpi=110)
 
 
@@ -400,11 +402,12 @@ def report(result):
     lines = [f"Made by `{command}`, seed {result['seed']}, {result['form']} form of S1.", "",
              f"Corner {result['corner']['name']} ({result['corner']['temp']:g} C), cell supply {result['vcell']:g} V, word line {result['vwl']:g} V.",
              f"Margin of the q0 lobe {margin['mean']:.2f} mV, sigma {margin['sigma']:.2f} mV, from {margin['source']}.", "",
-             "| device | W (um) | L (um) | a (mV/mV) | fit residual (mV) | traps, expected | traps, drawn | amplitude, expected (mV) | amplitude, drawn (mV) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"| device | W (um) | L (um) | W L (um2) | a (mV/mV) | fit residual (mV) | traps, expected (mean x {population['ratio']:.3f} x W L / "
+             f"{population['trap_area_um2']:g} um2) | traps, drawn | amplitude, expected (mV) | amplitude, drawn (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in result["devices"]:
         residual = "-" if row["residual_mv"] is None else f"{row['residual_mv']:.3f}"
-        lines.append(f"| {row['name']} | {row['w']:g} | {row['l']:g} | {row['coefficient']:+.4f} | {residual} | {row['traps_expected']:.3f} "
+        lines.append(f"| {row['name']} | {row['w']:g} | {row['l']:g} | {row['area_um2']:.4f} | {row['coefficient']:+.4f} | {residual} | {row['traps_expected']:.3f} "
                      f"| {row['traps_drawn']:.3f} | {row['amplitude_expected_mv']:.4f} | {row['amplitude_drawn_mv']:.4f} |")
     lines += ["", f"Coefficients from {result['coefficients_source']}.", "",
               f"Traps lie uniformly in tau from {population['tau_low_s']:g} s to {population['tau_high_s']:g} s and within "
@@ -514,8 +517,10 @@ def integrated_margins(estimates, sigma):
 
 
 def title(result):
-    return (f"{result['cell']}, {result['corner']['name']}, cell supply {result['vcell']:g} V, word line {result['vwl']:g} V, "
-            f"{result['form']} form")
+    """The design point with its sizes, the corner and the bias, on two lines."""
+    sizes = ", ".join(f"{role} {size['w']:.2f}/{size['l']:.2f}" for role, size in result["sizes"].items())
+    return (f"{result['cell']} ({sizes} um)\n{result['corner']['name']}, cell supply {result['vcell']:g} V, word line {result['vwl']:g} V, "
+            f"{result['form']} form, {result['cells']} cells")
 
 
 def main(argv=None):
@@ -532,9 +537,11 @@ def main(argv=None):
     parser.add_argument("--margin", help="MEAN,SIGMA of the q0 lobe's signed margin in mV, in place of a kelbit mc summary")
     parser.add_argument("--mc", help="a kelbit mc summary.json at the same cell and bias (default build/mc/summary.json, run when it does not match)")
     parser.add_argument("--coefficients", help="a coefficients.json of kelbit.rtn.coefficients, in place of the fit")
+    parser.add_argument("--trap-area", default=f"{EXAMPLE_TRAP_AREA:g}",
+                        help="gate area in um2 of the devices whose traps --traps counts (an example default, a 0.30/0.13 um device)")
     parser.add_argument("--amplitude", default=f"{EXAMPLE_AMPLITUDE:g}", help="Lambda in mV um2, the mean amplitude times the channel area (an example default)")
     parser.add_argument("--window", default=",".join(f"{value:g}" for value in WINDOW), help="the measured window TAU_LOW,TAU_HIGH,ENERGY in s, s and kT")
-    parser.add_argument("--interval", default=f"{INTERVAL:g}", help="read interval T in s")
+    parser.add_argument("--interval", help="read interval T in s (default 1/30000 s, 30000 reads a second as in the chapter, section 5)")
     parser.add_argument("--pulse", default=f"{PULSE:g}", help="read pulse width in s, the shortest tau")
     parser.add_argument("--confidence", default="0.5", help="least chance of seeing the worst set in N reads")
     parser.add_argument("--cells", help="cells drawn (default 1e5 for the integrated form, 1e6 for the sampled form)")
@@ -554,8 +561,9 @@ def main(argv=None):
         traps = parse_traps(arguments.traps)
         disturbs = parse_disturbs(arguments.disturbs)
         window = parse_window(arguments.window)
+        trap_area = positive(arguments.trap_area, "--trap-area")
         amplitude = positive(arguments.amplitude, "--amplitude")
-        interval = positive(arguments.interval, "--interval")
+        interval = INTERVAL if arguments.interval is None else positive(arguments.interval, "--interval")
         pulse = positive(arguments.pulse, "--pulse")
         confidence = number(arguments.confidence, "--confidence")
         if not 0 < confidence < 1:
@@ -580,7 +588,7 @@ def main(argv=None):
         vcell = corner.vdd if arguments.vcell is None else positive(arguments.vcell, "--vcell")
         vwl = corner.vdd if arguments.vwl is None else positive(arguments.vwl, "--vwl")
         design = load_design_point(arguments.cell)
-        folder = spice.fresh(arguments.folder, COMMAND)
+        folder = spice.start(arguments.folder, COMMAND)
 
         # S1
         if margin_given:
@@ -590,16 +598,20 @@ def main(argv=None):
         else:
             margin = matching_summary(MC_SUMMARY, design, corner, vcell, vwl)
             if margin is None:
-                margin = read_margin(run_mc(arguments.cell, corner, vcell, vwl, folder / "mc", arguments.workers), design, corner, vcell, vwl)
+                made = run_mc(arguments.cell, corner, vcell, vwl, folder / "mc", arguments.workers)
+                margin = read_margin(made, design, corner, vcell, vwl)
+
+                # the summary moves with the folder when the run is published
+                margin.source = margin.source.replace(str(made), str(Path(arguments.folder) / "mc" / "summary.json"), 1)
 
         found, source = coefficients_of(arguments, arguments.cell, design, corner, vcell, vwl, folder)
-        population = Population(devices(design, found.coefficients), traps, amplitude, pulse, interval, max(disturbs), window).check()
+        population = Population(devices(design, found.coefficients), traps, amplitude, pulse, interval, max(disturbs), window, trap_area).check()
     except (CommandError, PopulationError, DesignPointError, coefficients.CoefficientsError, NetlistError, ButterflyError,
             spice.SpiceError, OSError) as error:
-        print(f"{COMMAND}: {error}", file=sys.stderr)
+        print(f"{COMMAND}: {said(error)}", file=sys.stderr)
         return 1
 
-    setting = {"command": command, "cell": arguments.cell, "seed": seed, "corner": corner, "vcell": vcell, "vwl": vwl, "margin": margin,
+    setting = {"command": command, "cell": arguments.cell, "sizes": sizes(design), "seed": seed, "corner": corner, "vcell": vcell, "vwl": vwl, "margin": margin,
                "fit": found, "source": source, "population": population, "limit": limit, "confidence": confidence, "density": density}
     if arguments.form == "sampled":
         tally, losses, limited = simulate(population, margin, disturbs, cells, seed, confidence, limit, density)
@@ -623,16 +635,28 @@ def main(argv=None):
     result["trend"] = trend(result["margin_n"])
     result["notes"] += notes(result)
 
-    (folder / "rtn.json").write_text(json.dumps(result, indent=2) + "\n")
-    (folder / "report.md").write_text(report(result))
-    plot_densities(folder / "densities.png", result["density"], losses, margin.sigma, title(result))
-    plot_margin(folder / "margin.png", result, title(result))
-    if result["form"] == "sampled":
-        plot_counts(folder / "fbc.png", result, title(result))
+    try:
+        (folder / "rtn.json").write_text(json.dumps(result, indent=2) + "\n")
+        (folder / "report.md").write_text(report(result))
+        plot_densities(folder / "densities.png", result, losses)
+        plot_margin(folder / "margin.png", result)
+        if result["form"] == "sampled":
+            plot_counts(folder / "fbc.png", result)
+        published = spice.publish(folder, arguments.folder)
+    except (OSError, spice.SpiceError) as error:
+        print(f"{COMMAND}: {said(error)}", file=sys.stderr)
+        return 1
 
     print(table(result))
-    print(f"written to {folder}")
+    print(f"written to {published}")
     return 0
+
+
+def said(error):
+    """One line for an error, naming the file of an OS error."""
+    if isinstance(error, OSError) and error.strerror:
+        return f"{error.filename}: {error.strerror}" if error.filename else error.strerror
+    return str(error)
 
 
 def drawn_by_count(tally):
@@ -678,21 +702,21 @@ def summarise(setting, drawn, losses, limited, candidates, cells):
         count = drawn["traps"][index]
         rows.append({"name": device.name, "kind": device.kind, "w": device.w, "l": device.l, "coefficient": device.coefficient,
                      "residual_mv": found.residual.get(device.name),
-                     "traps_expected": population.mean_count(device), "traps_drawn": count / drawn["cells"],
+                     "area_um2": device.area, "traps_expected": population.mean_count(device), "traps_drawn": count / drawn["cells"],
                      "amplitude_expected_mv": population.mean_amplitude(device),
                      "amplitude_drawn_mv": drawn["amplitude"][index] / count if count else math.nan})
     total = drawn["traps"].sum()
     notes = [f"The trap means ({', '.join(f'{kind}:{value:g}' for kind, value in population.traps.items())} a device in the measured window) "
-             "were measured on a 40 nm array and are example inputs only, as is the amplitude scale "
-             f"Lambda = {population.amplitude:g} mV um2."]
+             f"were measured on a 40 nm array and are example inputs only, as is the gate area of {population.trap_area:g} um2 on which "
+             f"they are taken to be counted (each device's mean scales with W L over it) and the amplitude scale Lambda = {population.amplitude:g} mV um2."]
     density = setting["density"]
     return {
-        "command": setting["command"], "cell": setting["cell"], "seed": setting["seed"], "cells": cells, "confidence": setting["confidence"],
+        "command": setting["command"], "cell": setting["cell"], "sizes": setting["sizes"], "seed": setting["seed"], "cells": cells, "confidence": setting["confidence"],
         "node_limit": setting["limit"], "corner": dataclasses.asdict(setting["corner"]), "vcell": setting["vcell"], "vwl": setting["vwl"],
         "margin": dataclasses.asdict(margin), "coefficients_source": setting["source"],
         "coefficients": {device.name: device.coefficient for device in population.devices},
         "devices": rows,
-        "population": {"traps": population.traps, "ratio": population.ratio, "window": list(population.window),
+        "population": {"traps": population.traps, "trap_area_um2": population.trap_area, "ratio": population.ratio, "window": list(population.window),
                        "tau_low_s": population.tau_low, "tau_high_s": population.tau_high, "energy_kt": population.energy,
                        "interval_s": population.interval, "amplitude_mv_um2": population.amplitude,
                        "traps_per_cell": total / drawn["cells"], "bad_drawn": drawn["bad"] / total if total else math.nan,

@@ -35,8 +35,8 @@ def draw(population, mean, sigma, cells, seed):
 
     margins = rng.normal(mean, sigma, cells)
 
-    means = np.array([population.traps[part.kind] * population.ratio for part in population.devices])
     areas = np.array([part.w * part.l for part in population.devices])
+    means = np.array([population.traps[part.kind] for part in population.devices]) * population.ratio * areas / population.trap_area
     counts = rng.poisson(means, size=(cells, len(means))).ravel()
     cell = np.repeat(np.repeat(np.arange(cells), len(means)), counts)
     device = np.repeat(np.tile(np.arange(len(means)), cells), counts)

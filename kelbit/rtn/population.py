@@ -1,10 +1,15 @@
 import dataclasses
 import math
+import numbers
 
 import numpy as np
 
 # trap means of the chapter's 40 nm array, an example input only
 EXAMPLE_TRAPS = {"n": 0.52, "p": 1.90}
+
+# gate area in um2 of the devices that the trap means are taken to count, that of a 0.30/0.13 um lv
+# device, an example input only
+EXAMPLE_TRAP_AREA = 0.039
 
 # example amplitude scale in mV um2: q / Cox of a 0.039 um2 lv device (2.24 nm oxide) is near 0.27 mV,
 # and measured single-trap shifts run a few times above that
@@ -14,7 +19,9 @@ EXAMPLE_AMPLITUDE = 0.04
 WINDOW = (1.0, 1e4, math.log(99.0))
 
 PULSE = 1e-9
-INTERVAL = 1e-6
+
+# the chapter's 30000 disturbs a second, so that 1e13 reads span about ten years
+INTERVAL = 1.0 / 30000
 
 # the rectangle's energy edge leaves a trap beyond it this much chance a read of being bad
 EDGE = 1e-3
@@ -43,7 +50,11 @@ class Device:
 
 @dataclasses.dataclass(frozen=True)
 class Population:
-    """The stated distributions of S2 to S4, energies in kT and times in seconds."""
+    """The stated distributions of S2 to S4, energies in kT, times in seconds and areas in um2.
+
+    The trap means count the traps of a device of trap_area in the measured window, and a device's
+    own mean scales with its gate area.
+    """
     devices: tuple
     traps: dict
     amplitude: float
@@ -51,6 +62,7 @@ class Population:
     interval: float
     longest: float
     window: tuple = WINDOW
+    trap_area: float = EXAMPLE_TRAP_AREA
 
     @property
     def tau_low(self):
@@ -74,7 +86,7 @@ class Population:
         return (2 * self.energy * self.decades) / (2 * energy * math.log10(high / low))
 
     def mean_count(self, device):
-        return self.traps[device.kind] * self.ratio
+        return self.traps[device.kind] * self.ratio * device.area / self.trap_area
 
     def mean_amplitude(self, device):
         return self.amplitude / device.area
@@ -98,10 +110,10 @@ class Population:
         low, high, energy = self.window
         if not (0 < low < high and energy > 0):
             raise PopulationError(f"the measured window {self.window} is not tau_low < tau_high with a positive energy")
-        for name in ("amplitude", "pulse", "interval", "longest"):
+        for name in ("amplitude", "pulse", "interval", "longest", "trap_area"):
             value = getattr(self, name)
-            if not (math.isfinite(value) and value > 0):
-                raise PopulationError(f"{name} must be a positive number, not {value}")
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not (math.isfinite(value) and value > 0):
+                raise PopulationError(f"{name} must be a positive number, not {value!r}")
         if self.pulse >= self.interval:
             raise PopulationError(f"the read pulse ({self.pulse:g} s) must be shorter than the read interval ({self.interval:g} s)")
         return self
