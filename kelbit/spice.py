@@ -181,18 +181,6 @@ def require_empty(folder):
         raise SpiceError(f"{folder} already holds files; give an absent or empty folder, so that no old result is read")
 
 
-def fresh(folder, command):
-    """An empty output folder for a command: one that the same command wrote before is emptied, any other that holds files is refused."""
-    folder = Path(folder)
-    marker = folder / ".made_by"
-    if folder.is_dir() and marker.is_file() and marker.read_text().strip() == command:
-        shutil.rmtree(folder)
-    require_empty(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    marker.write_text(command + "\n")
-    return folder
-
-
 def made_by(folder, command):
     marker = Path(folder) / ".made_by"
     try:
