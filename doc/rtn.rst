@@ -412,8 +412,8 @@ cells at the default interval of 1/30000 s, with the q0 lobe of ``make mc`` at t
 216.10 mV, sigma 12.51 mV over seeds 11 to 50) and the coefficients fitted in the run (pg1 +0.4411, pd1
 -0.3727, pu2 -0.1932, pd2 +0.4333, the others below 0.001). The figures below come from that command
 with an output folder and three ngspice workers added, ``kelbit rtn design/bitcell.json --traps
-n:0.52,p:1.90 --disturbs 16,1e4,1e13 --workers 3 -o /tmp/kelbit_scratch/rtn/nominal``, run under
-``taskset -c 5,6,7`` with the mc summary already made. It took 65 s, most of it on one core, and at most
+n:0.52,p:1.90 --disturbs 16,1e4,1e13 --workers 3 -o build/rtn_nominal``, run on
+three cores with the mc summary already made. It took 65 s, most of it on one core, and at most
 1.6 GB.
 
 .. list-table:: design/bitcell.json at tt, 1.2 V, reads every 1/30000 s
@@ -509,15 +509,15 @@ reads. The loss at 1e13 rose from 0.43 to 0.45 sigma and the slope from 0.0333 t
 decade.
 
 ``kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area`` (four workers, 154 trials)
-chose the committed sizes again (every device 0.300/0.130 um, 3.7944 um2). The sizer was not re-run,
-and ``kelbit rtn build/cell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
---workers 3 -o /tmp/kelbit_scratch/rtn/sizer`` on its stored output gave the figures above to the last
+chose the committed sizes again (every device 0.300/0.130 um, 3.7944 um2), as did the same command with
+eight workers after the changes of this section. ``kelbit rtn build/cell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
+--workers 3 -o build/rtn_sizer`` on its stored output gave the figures above to the last
 digit (61 s).
 
 Two runs at an accelerated bias, cell supply 0.95 V and word line 1.32 V, on 1e5 cells each, took the
 q0 lobe from ``kelbit mc`` at that bias (28.96 mV, sigma 12.62 mV, which the integrated run made in its
 own ``mc`` folder and the sampled run read with ``--mc``) and fitted the coefficients there (pg1 +0.426,
-pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran under ``taskset -c 5,6,7``.
+pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran on three cores.
 
 .. list-table:: design/bitcell.json at tt, cell supply 0.95 V, word line 1.32 V, reads every 1/30000 s
    :header-rows: 1
@@ -529,14 +529,14 @@ pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran under ``taskset -c 5,6,7``.
      - M(1e13)
      - Delta M at 1e13 (sigma, mV)
      - slope a decade (sigma)
-   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 --form sampled --mc /tmp/kelbit_scratch/rtn/accel_int/mc/summary.json --workers 3 -o /tmp/kelbit_scratch/rtn/accel``, FBC 1075, 1162, 1408, 2391
+   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 --form sampled --mc build/rtn_accel_int/mc/summary.json --workers 3 -o build/rtn_accel``, FBC 1075, 1162, 1408, 2391
      - 2.2991
      - 2.2695
      - 2.1951
      - 1.9790
      - 0.3201, 4.039
      - -0.0245
-   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --workers 3 -o /tmp/kelbit_scratch/rtn/accel_int``, integrated, FBR 1.085e-2, 1.180e-2, 1.404e-2, 2.366e-2
+   * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --workers 3 -o build/rtn_accel_int``, integrated, FBR 1.085e-2, 1.180e-2, 1.404e-2, 2.366e-2
      - 2.2955
      - 2.2637
      - 2.1962
