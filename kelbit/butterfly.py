@@ -306,7 +306,7 @@ def command(argv=None):
         # each mode, corner and supply has its own folder, replaced only by a run that succeeds
         name = run_name(mode, point.name, point.vdd)
         folder = Path(arguments.folder) / name
-        netlist.writable(arguments.folder)
+        spice.writable(arguments.folder)
         partial = spice.start(folder, COMMAND)
         cell_netlist = netlist.build(arguments.cell, partial)
         done = spice.run(DECK, cell_netlist, point, folder=partial / "run")

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import spice
 from .cell import DesignPointError, design_point_text, load_design_point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,10 +20,10 @@ class NetlistError(RuntimeError):
 
 
 def writable(folder):
-    folder = Path(folder)
-    blocking = next((path for path in (folder, *folder.parents) if path.exists()), None)
-    if blocking is not None and not blocking.is_dir():
-        raise NetlistError(f"cannot write {folder}: {blocking} is a file, not a folder")
+    try:
+        spice.writable(folder)
+    except spice.SpiceError as error:
+        raise NetlistError(str(error)) from None
 
 
 def build(design, folder, cells=("bitcell",)):

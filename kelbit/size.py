@@ -414,18 +414,6 @@ def staged(path):
     return Path(path).with_name(f".{Path(path).name}.partial")
 
 
-def check_writable(path, error=SizeError):
-    """Refuse an output file before a long run, when no file can be made at its path."""
-    path = Path(path)
-    if path.is_dir():
-        raise error(f"cannot write {path}: it is a folder")
-    nearest = next(parent for parent in path.parents if parent.exists())
-    if not nearest.is_dir():
-        raise error(f"cannot write {path}: {nearest} is a file, not a folder")
-    if not os.access(nearest, os.W_OK | os.X_OK):
-        raise error(f"cannot write {path}: {nearest} is not writable")
-
-
 def install(files, error=SizeError):
     """Write each file under a staged name beside it, then move them all in place, so that a reader never meets half a file."""
     staging = {}
@@ -488,7 +476,7 @@ def main(argv=None):
         rows = spec.rows((*BENCHES, "bitcell"))
         points = supply_points(names, arguments.vdd, spec.supplies())
         for path in (output, report_path, plot_path):
-            check_writable(path)
+            spice.writable(path, folder=False)
 
         # the run goes to a partial folder, and the last good results stay in place until it succeeds
         partial = spice.start(arguments.folder, "kelbit size")

@@ -169,7 +169,7 @@ def main(argv=None):
     try:
         rows = spec.rows((*size.BENCHES, "bitcell"))
         points = size.supply_points([corner.name for corner in spice.corners()], 1.2, spec.supplies())
-        size.check_writable(path, BenchError)
+        spice.writable(path, folder=False)
 
         # the scan goes to a partial folder, and the last good results stay in place until the benchmark succeeds
         partial = spice.start(arguments.folder, "the sizer benchmark")

@@ -181,6 +181,18 @@ def require_empty(folder):
         raise SpiceError(f"{folder} already holds files; give an absent or empty folder, so that no old result is read")
 
 
+def writable(path, folder=True):
+    """Refuse in one line, before a run, a folder (or with folder=False a file) that the run could not write."""
+    path = Path(path)
+    if not folder and path.is_dir():
+        raise SpiceError(f"cannot write {path}: it is a folder")
+    nearest = next(place for place in ((path, *path.parents) if folder else path.parents) if place.exists())
+    if not nearest.is_dir():
+        raise SpiceError(f"cannot write {path}: {nearest} is a file, not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise SpiceError(f"cannot write {path}: {nearest} is not writable")
+
+
 def made_by(folder, command):
     marker = Path(folder) / ".made_by"
     try:

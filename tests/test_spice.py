@@ -162,3 +162,22 @@ def test_a_folder_that_cannot_be_written_gives_one_line(tmp_path):
     (tmp_path / "file").write_text("")
     with pytest.raises(spice.SpiceError, match=r"^cannot write .*file/out\.partial: Not a directory$"):
         spice.start(tmp_path / "file" / "out", "kelbit test")
+
+
+def test_writable_takes_absent_paths_in_a_folder(tmp_path):
+    spice.writable(tmp_path / "new" / "deeper")
+    spice.writable(tmp_path / "new" / "report.md", folder=False)
+    (tmp_path / "report.md").write_text("")
+    spice.writable(tmp_path / "report.md", folder=False)
+
+
+def test_writable_refuses_a_path_under_a_file(tmp_path):
+    (tmp_path / "file").write_text("")
+    for path, folder in ((tmp_path / "file", True), (tmp_path / "file" / "out", True), (tmp_path / "file" / "a" / "b.md", False)):
+        with pytest.raises(spice.SpiceError, match=re.escape(f"cannot write {path}: {tmp_path / 'file'} is a file, not a folder")):
+            spice.writable(path, folder=folder)
+
+
+def test_writable_refuses_a_folder_where_a_file_goes(tmp_path):
+    with pytest.raises(spice.SpiceError, match=re.escape(f"cannot write {tmp_path}: it is a folder")):
+        spice.writable(tmp_path, folder=False)

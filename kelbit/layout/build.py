@@ -87,9 +87,7 @@ def publish(point, g, gds_folder, lef_folder):
         raise ValueError(f"the GDS folder {gds_folder} and the LEF folder {lef_folder} lie one inside the other")
 
     for folder, expected in names.items():
-        blocking = next((path for path in (folder, *folder.parents) if path.exists()), None)
-        if blocking is not None and not blocking.is_dir():
-            raise spice.SpiceError(f"cannot write {folder}: {blocking} is a file, not a folder")
+        spice.writable(folder)
         try:
             folder.parent.mkdir(parents=True, exist_ok=True)
             adopt(folder, expected)
