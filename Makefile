@@ -1,8 +1,15 @@
 PYTHON := build/venv/bin/python
+
+# the interpreter that build/venv is made from, 3.11 or later
+PYTHON3 ?= python3
 VENV := build/venv/.installed
 
 .PHONY: all venv netlists layout views rules signoff test unit corners butterfly mc rtn rtn-check rtn-bench size size-bench clean distclean
 KELBIT := build/venv/bin/kelbit
+
+# ngspice runs at a time for every command that takes --workers; empty leaves each command its own default
+WORKERS ?=
+workers := $(if $(strip $(WORKERS)),--workers $(WORKERS))
 
 # the user's flow on the committed design point, as far as it is built
 all: netlists layout corners butterfly mc rtn
@@ -11,7 +18,7 @@ include xschem/netlist.mk
 
 venv: $(VENV)
 $(VENV): pyproject.toml
-	python3 -m venv build/venv
+	$(PYTHON3) -m venv build/venv
 	build/venv/bin/pip install -q --upgrade pip
 	build/venv/bin/pip install -q -e ".[test]"
 	touch $@
@@ -26,7 +33,7 @@ build/gds/bitcell.gds build/gds/bitcell_tap.gds build/gds/array8x8.gds build/gds
 corners: build/reports/bitcell_corners.md
 build/reports/bitcell_corners.md: build/netlist/bitcell.spice signoff/bitcell.limits.toml $(wildcard benches/*.sp) kelbit/corners.py kelbit/spice.py kelbit/butterfly.py
 	mkdir -p $(@D)
-	$(PYTHON) -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32 > $@.tmp
+	$(PYTHON) -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32 $(workers) > $@.tmp
 	mv $@.tmp $@
 	cat $@
 
@@ -38,13 +45,13 @@ build/butterfly/read_tt_1.2V/read_tt_1.2V_butterfly.png: design/bitcell.json ben
 # 40 mismatch samples of the committed design point at each of the five corners, seeds 11 to 50
 mc: build/mc/summary.json
 build/mc/summary.json: design/bitcell.json benches/snm.sp kelbit/mc.py kelbit/netlist.py kelbit/spice.py kelbit/butterfly.py $(VENV)
-	$(KELBIT) mc design/bitcell.json --runs 40 --seed 11
+	$(KELBIT) mc design/bitcell.json --runs 40 --seed 11 $(workers)
 
 # the read-margin loss to telegraph noise of the committed design point at tt and the nominal bias, with the
 # chapter's example trap means; S1 takes the q0 lobe of the mc summary above
 rtn: build/rtn/rtn.json
 build/rtn/rtn.json: build/mc/summary.json design/bitcell.json benches/snm.sp $(wildcard kelbit/rtn/*.py) $(VENV)
-	$(KELBIT) rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
+	$(KELBIT) rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 $(workers)
 
 # the fast method against the Markov chain of equation 7, and the chance of a trap set against its joint chain
 rtn-check: $(VENV)
@@ -59,11 +66,11 @@ rtn-bench: $(VENV)
 # the sizer's search, 5730 ngspice runs in some 8 minutes on eight cores; it writes build/cell.json, which is committed
 # as design/bitcell.json only after signoff passes with it
 size: $(VENV)
-	$(KELBIT) size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area
+	$(KELBIT) size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area $(workers)
 
 # a benchmark, not a test: the trials that the sizer needs on a 36-point grid scanned exhaustively
 size-bench: $(VENV)
-	$(PYTHON) -m kelbit.size_bench
+	$(PYTHON) -m kelbit.size_bench $(workers)
 
 # the committed LEF views, which signoff compares with the built ones
 views: layout

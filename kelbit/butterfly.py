@@ -319,10 +319,10 @@ def command(argv=None):
         written.append(plot(partial / f"{name}_butterfly.png", title, *curves, found, arguments.signed))
         spice.publish(partial, folder)
     except (ButterflyError, DesignPointError, netlist.NetlistError, spice.SpiceError) as error:
-        print(f"error: {COMMAND}: {error}", file=sys.stderr)
+        print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"error: {COMMAND}: cannot write {error.filename or arguments.folder}: {error.strerror or error}", file=sys.stderr)
+        print(f"{COMMAND}: cannot write {error.filename or arguments.folder}: {error.strerror or error}", file=sys.stderr)
         return 1
 
     print(f"{arguments.cell}: {mode} butterfly at {point.name}, vdd {point.vdd:g} V, {point.temp:g} C")
@@ -348,7 +348,7 @@ def main(argv=None):
             raise ButterflyError("no run folder: set SIGNOFF_DIR or give --dir")
         found = figures(arguments.dir)
     except ButterflyError as error:
-        print(f"error: snm post: {error}", file=sys.stderr)
+        print(f"snm post: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:
         print(f"{name} = {found[name]:.3f}")

@@ -98,9 +98,13 @@ def check_sizes(point):
                 raise DesignPointError(f"{name}.{key} {value:g} um is below {kit[key]}, {low:g} um")
             if value > high + 1e-9:
                 raise DesignPointError(f"{name}.{key} {value:g} um is above the sizer's largest, {high:g} um")
-            if abs(value / grid - round(value / grid)) > 1e-6:
+            if not on_grid(value):
                 raise DesignPointError(f"{name}.{key} {value:g} um is off the {grid:g} um drawing grid")
     return ratios(point)
+
+
+def on_grid(value):
+    return abs(value / grid - round(value / grid)) <= 1e-6
 
 
 def load_design_point(path):
@@ -130,6 +134,10 @@ def load_design_point(path):
                 raise DesignPointError(f"{path}: {name}.{key} is missing or not a number")
             if not value > 0:
                 raise DesignPointError(f"{path}: {name}.{key} must be positive, got {value}")
+
+            # the layout snaps to the grid, so an off-grid size would be simulated and drawn differently
+            if not on_grid(value):
+                raise DesignPointError(f"{path}: {name}.{key} {value:g} um is off the {grid:g} um drawing grid")
     return point
 
 
@@ -148,12 +156,12 @@ def main(argv=None):
     try:
         point = load_design_point(arguments.path)
     except DesignPointError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"kelbit.cell: {error}", file=sys.stderr)
         return 1
     try:
         values = check_sizes(point)
     except DesignPointError as error:
-        print(f"error: {arguments.path}: {error}", file=sys.stderr)
+        print(f"kelbit.cell: {arguments.path}: {error}", file=sys.stderr)
         return 1
     print(f"sizes inside the sizer's space; cell ratio {values['cell_ratio']:.3f}, pull-up ratio {values['pull_up_ratio']:.3f}")
     return 0

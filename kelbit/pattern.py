@@ -272,7 +272,7 @@ def main(argv=None):
             raise PatternError("no run folder: set SIGNOFF_DIR or give --dir")
         found = figures(decide(load(Path(arguments.dir) / WAVES)))
     except (PatternError, OSError) as error:
-        print(f"error: pattern post: {error}", file=sys.stderr)
+        print(f"pattern post: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {found['bit_errors']}")
     print(f"bits_checked = {found['bits_checked']}")

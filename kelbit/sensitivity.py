@@ -229,7 +229,7 @@ def main(argv=None):
         spice.publish(partial, arguments.folder)
     except (SensitivityError, DesignPointError, netlist.NetlistError, spice.SpiceError, butterfly.ButterflyError, OSError) as error:
         kept = f"; {arguments.folder} keeps the last good results, and this run stays in {partial}" if partial and partial.exists() else ""
-        print(f"error: {COMMAND}: {error}{kept}", file=sys.stderr)
+        print(f"{COMMAND}: {error}{kept}", file=sys.stderr)
         return 1
 
     print(table(found, point, arguments.design))

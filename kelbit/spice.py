@@ -211,7 +211,9 @@ def start(folder, command):
     folder = Path(folder)
     partial = folder.with_name(folder.name + ".partial")
     for path in (folder, partial):
-        if path.exists() and not made_by(path, command) and (not path.is_dir() or any(path.iterdir())):
+        if path.exists() and not path.is_dir():
+            raise SpiceError(f"{path} is a file, not a folder; give an absent or empty folder")
+        if path.exists() and not made_by(path, command) and any(path.iterdir()):
             raise SpiceError(f"{path} already holds files that {command} did not write; give an absent or empty folder")
     try:
         if partial.exists():
@@ -332,7 +334,7 @@ def main(argv=None):
             shown = ", ".join(f"{name} = {value:.6g}" for name, value in found.items())
             print(f"{one.name}: {shown}  ({done.folder.relative_to(ROOT) if done.folder.is_relative_to(ROOT) else done.folder})")
     except SpiceError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"kelbit.spice: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -188,7 +188,7 @@ def test_post_refuses_bad_data(tmp_path, damage):
     done = post(tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
-    assert "error: snm post:" in done.stderr
+    assert "snm post:" in done.stderr
 
 
 @pytest.mark.parametrize("text, message", [
@@ -212,7 +212,7 @@ def test_post_refuses_a_missing_or_garbled_supply(tmp_path, text, message):
         (tmp_path / butterfly.SUPPLY).write_text(text)
     done = post(tmp_path)
     assert done.returncode == 1
-    assert "error: snm post:" in done.stderr and message in done.stderr
+    assert "snm post:" in done.stderr and message in done.stderr
     assert " = " not in done.stdout
 
 
@@ -323,13 +323,13 @@ def test_lobes_refuse_curves_without_a_shared_stretch(length):
 def test_post_refuses_a_run_without_folder():
     done = post(None)
     assert done.returncode == 1
-    assert "error: snm post: no run folder: set SIGNOFF_DIR or give --dir" in done.stderr
+    assert "snm post: no run folder: set SIGNOFF_DIR or give --dir" in done.stderr
     assert " = " not in done.stdout
 
 
 def test_post_refuses_a_folder_that_does_not_exist(tmp_path):
     done = post(tmp_path / "absent")
     assert done.returncode == 1
-    assert "error: snm post:" in done.stderr
+    assert "snm post:" in done.stderr
     assert f"{tmp_path / 'absent'}" in done.stderr
     assert " = " not in done.stdout

@@ -194,7 +194,7 @@ def test_a_failed_run_keeps_the_last_good_files(tmp_path, capsys, monkeypatch, f
         monkeypatch.setattr(spice, "run", failing_simulation)
     assert run(tmp_path, cell, "--mode", "read") == 1
     error = capsys.readouterr().err
-    assert error.startswith("error: kelbit butterfly: ") and message in error
+    assert error.startswith("kelbit butterfly: ") and message in error
     assert contents(folder) == good
 
 
@@ -214,6 +214,6 @@ def test_a_folder_under_a_file_is_refused_in_one_line(tmp_path, capsys, below):
     folder = blocking / below if below else blocking
     assert butterfly.command([str(DESIGN), "--mode", "read", "-o", str(folder)]) == 1
     printed = capsys.readouterr()
-    assert printed.err == f"error: kelbit butterfly: cannot write {folder}: {blocking} is a file, not a folder\n"
+    assert printed.err == f"kelbit butterfly: cannot write {folder}: {blocking} is a file, not a folder\n"
     assert printed.out == ""
     assert blocking.read_text() == ""

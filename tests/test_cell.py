@@ -101,6 +101,32 @@ def test_bad_width_is_reported(tmp_path, value):
         cell.load_design_point(write_point(tmp_path, point))
 
 
+@pytest.mark.parametrize("device", cell.devices)
+@pytest.mark.parametrize("key, value, passes", [("w", 0.305, True), ("w", 0.3001, False), ("w", 0.3049, False),
+                                                ("l", 0.135, True), ("l", 0.1301, False)])
+def test_loader_refuses_a_size_off_the_drawing_grid(tmp_path, device, key, value, passes):
+    point = json.loads(committed.read_text())
+    point[device][key] = value
+    path = write_point(tmp_path, point)
+    if passes:
+        assert cell.load_design_point(path)[device][key] == value
+    else:
+        with pytest.raises(cell.DesignPointError, match=f"^{path}: {device}.{key} {value:g} um is off the 0.005 um drawing grid$"):
+            cell.load_design_point(path)
+
+
+def test_commands_refuse_an_off_grid_point_in_one_line(tmp_path):
+    point = json.loads(committed.read_text())
+    point["pd"]["w"] = 0.3001
+    path = write_point(tmp_path, point)
+    for command in (["butterfly", str(path), "--mode", "read", "-o", str(tmp_path / "butterfly")],
+                    ["layout", str(path), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]):
+        done = subprocess.run([sys.executable, "-m", "kelbit.cli", *command], cwd=root, capture_output=True, text=True)
+        assert done.returncode != 0 and done.stdout == ""
+        assert done.stderr.count("\n") == 1 and "pd.w 0.3001 um is off the 0.005 um drawing grid" in done.stderr
+    assert not (tmp_path / "butterfly").exists() and not (tmp_path / "gds").exists()
+
+
 def test_loading_leaves_ratios_to_check_ratios(tmp_path):
     point = cell.first_design_point()
     point["pd"] = dict(point["pg"])
@@ -201,7 +227,7 @@ def test_a_size_just_past_a_limit_fails(tmp_path, capsys, device, key, value, me
     path = write_point(tmp_path, point)
     assert cell.main(["check", str(path)]) == 1
     printed = capsys.readouterr()
-    assert printed.err.startswith(f"error: {path}: {device}.{key} {value:g} um is {message}")
+    assert printed.err.startswith(f"kelbit.cell: {path}: {device}.{key} {value:g} um is {message}")
     assert printed.err.count("\n") == 1 and printed.out == ""
 
 
@@ -213,5 +239,5 @@ def test_command_check_refuses_a_missing_or_garbled_file_in_one_line(tmp_path, c
         path.write_text(text)
     assert cell.main(["check", str(path)]) == 1
     printed = capsys.readouterr()
-    assert printed.err.startswith("error: ") and message in printed.err
+    assert printed.err.startswith("kelbit.cell: ") and message in printed.err
     assert printed.err.count("\n") == 1 and printed.out == ""

@@ -51,7 +51,9 @@ def test_command_not_built_names_its_pending_row(capsys, command):
 def test_layout_refuses_a_missing_design_point(tmp_path):
     with pytest.raises(SystemExit) as stop:
         cli.main(["layout", str(tmp_path / "absent.json"), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")])
-    assert str(stop.value.code).startswith(f"kelbit layout: can't use the design point {tmp_path / 'absent.json'}")
+    message = str(stop.value.code)
+    assert message == f"kelbit layout: can't use the design point: {tmp_path / 'absent.json'}: design point file not found"
+    assert message.count(str(tmp_path / "absent.json")) == 1
     assert not (tmp_path / "gds").exists()
 
 
@@ -90,4 +92,4 @@ def test_module_exits_with_the_code_of_main(tmp_path):
     absent = tmp_path / "absent.json"
     done = kelbit("layout", str(absent), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"))
     assert done.returncode == 1
-    assert f"kelbit layout: can't use the design point {absent}" in done.stderr
+    assert done.stderr == f"kelbit layout: can't use the design point: {absent}: design point file not found\n"

@@ -39,3 +39,16 @@ def test_clean_without_build_folder(tmp_path):
     shutil.rmtree(copy / "build")
     subprocess.run(["make", "clean"], cwd=copy, check=True, capture_output=True)
     assert not (copy / "build").exists()
+
+
+@pytest.mark.parametrize("target, command", [("corners", "-m kelbit.corners"), ("mc", "kelbit mc"), ("rtn", "kelbit rtn"),
+                                             ("size", "kelbit size"), ("size-bench", "-m kelbit.size_bench")])
+def test_workers_reaches_every_pool_command(target, command):
+    def line(*extra):
+        done = subprocess.run(["make", "-n", "-B", target, *extra], cwd=ROOT, check=True, capture_output=True, text=True)
+        found = [text for text in done.stdout.splitlines() if command in text]
+        assert len(found) == 1, done.stdout
+        return found[0]
+
+    assert " --workers 3" in line("WORKERS=3")
+    assert "--workers" not in line()

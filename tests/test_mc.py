@@ -218,6 +218,15 @@ def test_an_output_folder_that_cannot_be_written_gives_one_line(tmp_path, monkey
     assert printed.out == ""
 
 
+def test_an_output_folder_that_is_a_file_is_called_a_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "mc").write_text("kept\n")
+    stand_in_samples(monkeypatch)
+    assert mc.main([str(DESIGN), "--runs", "2", "--seed", "1", "--corners", "tt", "-o", str(tmp_path / "mc"), "--workers", "1"]) == 1
+    printed = capsys.readouterr()
+    assert printed.err == f"kelbit mc: {tmp_path / 'mc'} is a file, not a folder; give an absent or empty folder\n"
+    assert (tmp_path / "mc").read_text() == "kept\n" and not (tmp_path / "mc.partial").exists()
+
+
 def test_the_rtn_command_reads_the_published_summary(tmp_path, monkeypatch):
     from kelbit.rtn import command
     run = stand_in_run(vcell=1.0, vwl=1.2)

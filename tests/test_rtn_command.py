@@ -55,6 +55,15 @@ def test_bad_read_counts_are_refused(text):
         command.parse_disturbs(text)
 
 
+@pytest.mark.parametrize("text, passes", [(str(2 ** 62), True), (str(2 ** 62 + 2 ** 10), False), ("1e30", False)])
+def test_read_counts_just_past_the_largest_are_called_too_large(text, passes):
+    if passes:
+        assert command.parse_disturbs(text) == [2 ** 62]
+    else:
+        with pytest.raises(command.CommandError, match=r"reads is too large, the largest accepted being 4\.61169e\+18$"):
+            command.parse_disturbs(text)
+
+
 def test_read_counts_are_sorted_and_one_is_allowed():
     assert command.parse_disturbs("1e13,16,1e4,1") == [1, 16, 10000, 10 ** 13]
 
@@ -177,6 +186,19 @@ def test_missing_and_garbled_cell_fail(tmp_path, capsys):
     garbled.write_text("{\"pd\": ")
     assert command.main([str(garbled), *arguments]) == 1
     assert capsys.readouterr().err.count("kelbit rtn:") == 2
+
+
+@pytest.mark.parametrize("summary", [None, "{\"points\": "])
+def test_missing_or_garbled_mc_summary_leaves_no_run_folder(tmp_path, capsys, summary):
+    path = tmp_path / "summary.json"
+    if summary is not None:
+        path.write_text(summary)
+    arguments = [str(DESIGN), "--traps", "n:0.52,p:1.90", "--disturbs", "16", "--mc", str(path), "--coefficients", str(CASE),
+                 "-o", str(tmp_path / "rtn")]
+    assert command.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("kelbit rtn: ") and str(path) in error
+    assert not (tmp_path / "rtn.partial").exists() and not (tmp_path / "rtn").exists()
 
 
 def test_garbled_coefficients_fail(tmp_path, capsys):

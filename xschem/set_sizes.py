@@ -120,7 +120,7 @@ def main(argv=None):
                 target = arguments.output_dir / schematic.name
             results.append((target, sized(text, devices, point, schematic)))
     except (SizeError, ValueError) as error:
-        print(f"set_sizes: error: {error}", file=sys.stderr)
+        print(f"set_sizes: {error}", file=sys.stderr)
         return 1
 
     if arguments.output_dir is not None:

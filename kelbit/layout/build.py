@@ -17,9 +17,12 @@ LEF = [f"{name}.lef" for name in ("bitcell", "bitcell_tap", lef.SITE, array.NAME
 def load(path):
     try:
         point = load_design_point(path)
+    except DesignPointError as error:
+        raise SystemExit(f"kelbit layout: can't use the design point: {error}") from None
+    try:
         return point, bitcell.from_design(point)
-    except (DesignPointError, ValueError) as error:
-        raise SystemExit(f"kelbit layout: can't use the design point {path}: {error}")
+    except ValueError as error:
+        raise SystemExit(f"kelbit layout: can't use the design point {path}: {error}") from None
 
 
 def bounding_box(point):

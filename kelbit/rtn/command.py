@@ -24,6 +24,9 @@ DENSITY = 1000
 BINS = 40
 CELLS = {"integrated": 100000, "sampled": 1000000}
 
+# read counts are held as 64-bit integers
+MOST_DISTURBS = 2 ** 62
+
 # a stored summary must name the same bias to this many volts
 LEVEL_TOLERANCE = 1e-6
 
@@ -74,7 +77,9 @@ def parse_disturbs(text):
         value = number(part, f"--disturbs {text!r}")
         if value < 1:
             raise CommandError(f"--disturbs {text!r}: {part} reads is below 1")
-        if value != math.floor(value) or value > 2 ** 62:
+        if value > MOST_DISTURBS:
+            raise CommandError(f"--disturbs {text!r}: {part} reads is too large, the largest accepted being {MOST_DISTURBS:.6g}")
+        if value != math.floor(value):
             raise CommandError(f"--disturbs {text!r}: {part} is not a whole number of reads")
         found.append(int(value))
     return sorted(set(found))
@@ -588,21 +593,21 @@ def main(argv=None):
         vcell = corner.vdd if arguments.vcell is None else positive(arguments.vcell, "--vcell")
         vwl = corner.vdd if arguments.vwl is None else positive(arguments.vwl, "--vwl")
         design = load_design_point(arguments.cell)
-        folder = spice.start(arguments.folder, COMMAND)
 
-        # S1
+        # S1, read before the run folder is made, so that a bad summary leaves nothing behind
         if margin_given:
             margin = margin_given
         elif arguments.mc:
             margin = read_margin(arguments.mc, design, corner, vcell, vwl)
         else:
             margin = matching_summary(MC_SUMMARY, design, corner, vcell, vwl)
-            if margin is None:
-                made = run_mc(arguments.cell, corner, vcell, vwl, folder / "mc", arguments.workers)
-                margin = read_margin(made, design, corner, vcell, vwl)
+        folder = spice.start(arguments.folder, COMMAND)
+        if margin is None:
+            made = run_mc(arguments.cell, corner, vcell, vwl, folder / "mc", arguments.workers)
+            margin = read_margin(made, design, corner, vcell, vwl)
 
-                # the summary moves with the folder when the run is published
-                margin.source = margin.source.replace(str(made), str(Path(arguments.folder) / "mc" / "summary.json"), 1)
+            # the summary moves with the folder when the run is published
+            margin.source = margin.source.replace(str(made), str(Path(arguments.folder) / "mc" / "summary.json"), 1)
 
         found, source = coefficients_of(arguments, arguments.cell, design, corner, vcell, vwl, folder)
         population = Population(devices(design, found.coefficients), traps, amplitude, pulse, interval, max(disturbs), window, trap_area).check()

@@ -11,6 +11,8 @@ Two commands do all of the set-up, including a Python environment under `build/v
 | `make` | sizes the schematics from the design point, writes their netlists, draws the layouts and LEF views, tabulates the schematic figures at the five corners in `build/reports/bitcell_corners.md`, and runs `kelbit butterfly`, `kelbit mc` and `kelbit rtn` on the committed design point |
 | `make test` | runs the unit tests and kelbit's own rule scripts, then `signoff run signoff/bitcell.toml` |
 
+Every command that runs ngspice in parallel takes `--workers N`. The corner table, `kelbit mc`, `kelbit size` and the sizer's benchmark default to every core that is not busy (the cores less the load average), and `kelbit rtn` and its coefficient fit to 2. `make WORKERS=2` passes `--workers 2` to each of them (the corner table, `kelbit mc`, `kelbit rtn`, `kelbit size` and the sizer's benchmark).
+
 `.ci/run` installs `patch` and `poppler-utils` where they are missing, checks that the tools below are present, calls `make test` and prints `signoff/pending`. It fails when `make test` fails or when no sign-off verdict is printed. After a change of the design point, `make views` copies the rebuilt LEF views into `lef/`, where `signoff` expects them to equal the built ones.
 
 ## Commands
@@ -45,7 +47,7 @@ Each command that writes results writes its run into a folder named after its ou
 | IHP SG13G2 under `PDK_ROOT` | models, symbols, layout rules and rule decks |
 | `pdftotext` (poppler-utils) | reads the kit's layout rules document, against which a test holds `kelbit/layout/rules.py` |
 | `patch` | plants the faults of `tests/faults/` in copies of the project |
-| Python 3.11 with numpy, scipy, matplotlib, Optuna, tqdm, pytest | installed into `build/venv` by `make` |
+| Python 3.11 or later, with numpy, scipy, matplotlib, Optuna, tqdm, pytest | the packages are installed by `make` into `build/venv`, which is made from the first `python3` on the PATH or from `make PYTHON3=python3.11`; `.ci/run` prints the version that it used |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which names what is not built or not met yet.
 
