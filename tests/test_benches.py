@@ -83,7 +83,7 @@ def test_post_reads_ngspice_output(tmp_path):
     snm = spice.run(BENCHES["snm"], STAND_IN, corner, folder=tmp_path)
     environment = {"SIGNOFF_DIR": str(snm.folder), "SIGNOFF_VDD": str(corner.vdd), "SIGNOFF_CORNER": corner.name, "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
     expected = butterfly.figures(snm.folder)

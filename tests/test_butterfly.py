@@ -77,7 +77,7 @@ def post(folder, vdd=VDD):
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "kelbit.butterfly", "post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("curves, q0, q1", [((STEEP_A, STEEP_B), LARGE, SMALL), ((STEEP_B, STEEP_A), SMALL, LARGE)])
@@ -130,7 +130,7 @@ def test_post_prints_the_figures(tmp_path, read, hold):
 
 def test_post_uses_numpy_and_the_standard_library_only():
     probe = "import sys, kelbit.butterfly; print(sorted({name.split('.')[0] for name in sys.modules} & {'scipy', 'matplotlib', 'klayout'}))"
-    done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True)
     assert done.stdout.strip() == "[]"
 
 

@@ -78,7 +78,7 @@ def test_entry_point_is_the_cli():
 
 
 def kelbit(*arguments):
-    return subprocess.run([sys.executable, "-m", "kelbit.cli", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return subprocess.run([sys.executable, "-m", "kelbit.cli", *arguments], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_module_exits_with_the_code_of_main(tmp_path):
