@@ -206,7 +206,6 @@ def start(folder, command):
 
     The output folder keeps the last good results until publish() moves the new ones in place, so a run
     that fails or is stopped leaves them as they were, and its own files stay in the partial folder.
-    Decks in a published folder still name the partial folder in their include lines.
     """
     folder = Path(folder)
     partial = folder.with_name(folder.name + ".partial")
@@ -283,9 +282,12 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(init)
 
+    # a path relative to the deck stays good when the partial folder moves in place as a whole
+    include = os.path.relpath(netlist, folder.resolve())
+
     # the deck may carry a default vdd, so the corner's is given again after it, and params after that
     script = folder / f"{name}.sp"
-    script.write_text(f"{title}\n{top}.include \"{netlist}\"\n{rest}\n.param vdd={corner.vdd:g}\n{extra}.end\n")
+    script.write_text(f"{title}\n{top}.include \"{include}\"\n{rest}\n.param vdd={corner.vdd:g}\n{extra}.end\n")
 
     environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": kit, "SPICE_USERINIT_DIR": str(folder)}
     try:

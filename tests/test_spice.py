@@ -1,5 +1,7 @@
 import math
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -181,3 +183,18 @@ def test_writable_refuses_a_path_under_a_file(tmp_path):
 def test_writable_refuses_a_folder_where_a_file_goes(tmp_path):
     with pytest.raises(spice.SpiceError, match=re.escape(f"cannot write {tmp_path}: it is a folder")):
         spice.writable(tmp_path, folder=False)
+
+
+def test_a_published_deck_runs_by_hand(tmp_path):
+    folder = tmp_path / "out"
+    partial = spice.start(folder, "kelbit test")
+    (partial / "netlist").mkdir()
+    netlist = shutil.copy(STAND_IN, partial / "netlist" / "bitcell.spice")
+    spice.run(ROOT / "benches" / "iread.sp", netlist, TT, folder=partial / "runs" / "iread")
+    spice.publish(partial, folder)
+
+    deck = folder / "runs" / "iread"
+    done = subprocess.run(["ngspice", "-b", "iread.sp"], cwd=deck, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert spice.problems(log, done.returncode, TT) == []
+    assert 30 < spice.values(log)["read_current_ua"] < 150
