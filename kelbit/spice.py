@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import fcntl
 import math
 import os
 import re
@@ -13,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bitcell.limits.toml"
 KIT = "ihp-sg13g2"
+LOCK = ".lock"
 
 # a hang guard, not a limit, and a run that reaches it raises
 HANG_SECONDS = 1800
@@ -202,24 +204,78 @@ def made_by(folder, command):
 
 
 def start(folder, command):
-    """The folder a run writes into, <folder>.partial beside its output folder.
+    """The folder a run writes into, <folder>.partial beside its output folder, locked for the run's life.
 
     The output folder keeps the last good results until publish() moves the new ones in place, so a run
     that fails or is stopped leaves them as they were, and its own files stay in the partial folder.
+    A partial folder that another run holds is refused, and one that a finished or killed run left is cleared.
     """
     folder = Path(folder)
     partial = folder.with_name(folder.name + ".partial")
     for path in (folder, partial):
-        if path.exists() and not made_by(path, command) and (not path.is_dir() or any(path.iterdir())):
+        if path.exists() and not made_by(path, command) and (not path.is_dir() or any(item.name != LOCK for item in path.iterdir())):
             raise SpiceError(f"{path} already holds files that {command} did not write; give an absent or empty folder")
     try:
-        if partial.exists():
-            shutil.rmtree(partial)
-        partial.mkdir(parents=True)
+        hold(partial, command)
+        for path in partial.iterdir():
+            if path.name in (LOCK, ".made_by"):
+                continue
+            if path.is_dir() and not path.is_symlink():
+                shutil.rmtree(path)
+            else:
+                path.unlink()
         (partial / ".made_by").write_text(command + "\n")
     except OSError as error:
         raise SpiceError(f"cannot write {partial}: {error.strerror or error}") from None
     return partial
+
+
+# the lock of each partial folder that this process holds, by its resolved path
+held = {}
+
+
+def hold(partial, command):
+    """Lock partial/.lock with flock, which the kernel releases when the holder ends, however it ends."""
+    release(partial)
+    for _ in range(3):
+        partial.mkdir(parents=True, exist_ok=True)
+        path = partial / LOCK
+        descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            holder = os.pread(descriptor, 32, 0).decode(errors="replace").strip() or "unknown"
+            os.close(descriptor)
+            raise SpiceError(f"{partial} is in use by another run of {command} (pid {holder}), so this one does not start") from None
+
+        # a run that publishes moves its lock file away, so a lock taken on it as it goes holds nothing
+        try:
+            same = os.path.samestat(os.fstat(descriptor), os.stat(path))
+        except FileNotFoundError:
+            same = False
+        if same:
+            os.ftruncate(descriptor, 0)
+            os.pwrite(descriptor, f"{os.getpid()}\n".encode(), 0)
+            held[partial.resolve()] = descriptor
+            return
+        os.close(descriptor)
+    raise SpiceError(f"cannot lock {partial}: another run kept replacing it")
+
+
+def release(partial):
+    descriptor = held.pop(Path(partial).resolve(), None)
+    if descriptor is not None:
+        os.close(descriptor)
+
+
+def forked():
+    # a forked pool worker closes its copy of each lock, so that the lock ends with the run and not with the last worker
+    for descriptor in held.values():
+        os.close(descriptor)
+    held.clear()
+
+
+os.register_at_fork(after_in_child=forked)
 
 
 def publish(partial, folder):
@@ -234,12 +290,17 @@ def publish(partial, folder):
             shutil.rmtree(old)
         if folder.exists():
             folder.rename(old)
+        key = partial.resolve()
         partial.rename(folder)
     except OSError as error:
         if old.exists() and not folder.exists():
             old.rename(folder)
         raise SpiceError(f"cannot move {partial} to {folder}: {error.strerror or error}") from None
     shutil.rmtree(old, ignore_errors=True)
+
+    # the lock moved with the folder and is given up only now, so no other run could take the partial folder before the move
+    (folder / LOCK).unlink(missing_ok=True)
+    release(key)
     return folder
 
 

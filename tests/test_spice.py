@@ -1,7 +1,11 @@
 import math
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -133,7 +137,7 @@ def test_a_failed_run_leaves_the_last_good_results(tmp_path):
 
     # the next run clears the failed one's partial folder and nothing else
     again = spice.start(folder, "kelbit test")
-    assert sorted(path.name for path in again.iterdir()) == [".made_by"]
+    assert sorted(path.name for path in again.iterdir()) == [".lock", ".made_by"]
     assert (folder / "result.txt").read_text() == "good\n"
 
 
@@ -183,6 +187,66 @@ def test_writable_refuses_a_path_under_a_file(tmp_path):
 def test_writable_refuses_a_folder_where_a_file_goes(tmp_path):
     with pytest.raises(spice.SpiceError, match=re.escape(f"cannot write {tmp_path}: it is a folder")):
         spice.writable(tmp_path, folder=False)
+
+
+# a run in another process that holds its partial folder, with a forked child that outlives it as a pool worker can
+HOLDER = """
+import os, signal, sys
+from kelbit import spice
+
+partial = spice.start(sys.argv[1], sys.argv[2])
+worker = os.fork()
+if worker == 0:
+    signal.pause()
+    os._exit(0)
+(partial / "worker").write_text(f"{worker}\\n")
+signal.pause()
+"""
+
+
+def holder(folder, command):
+    run = subprocess.Popen([sys.executable, "-c", HOLDER, str(folder), command], cwd=ROOT)
+    marker = folder.with_name(folder.name + ".partial") / "worker"
+    for _ in range(2000):
+        if marker.is_file() and marker.read_text().endswith("\n"):
+            return run, int(marker.read_text())
+        assert run.poll() is None
+        time.sleep(0.05)
+    pytest.fail("the holder never started")
+
+
+def test_a_held_partial_folder_is_refused_until_its_holder_is_killed(tmp_path):
+    folder = tmp_path / "out"
+    run, worker = holder(folder, "kelbit test")
+    try:
+        with pytest.raises(spice.SpiceError, match=re.escape(f"{tmp_path / 'out.partial'} is in use by another run of kelbit test (pid {run.pid})")):
+            spice.start(folder, "kelbit test")
+        assert (tmp_path / "out.partial" / "worker").is_file()
+
+        # the forked child keeps running and holds no lock
+        run.kill()
+        run.wait()
+        partial = spice.start(folder, "kelbit test")
+        assert sorted(path.name for path in partial.iterdir()) == [".lock", ".made_by"]
+    finally:
+        run.kill()
+        run.wait()
+        os.kill(worker, signal.SIGKILL)
+
+
+def test_a_second_run_into_a_held_folder_gives_one_line(tmp_path, capsys):
+    from kelbit import mc
+
+    folder = tmp_path / "mc"
+    run, worker = holder(folder, mc.COMMAND)
+    try:
+        assert mc.main([str(ROOT / "design" / "bitcell.json"), "--runs", "2", "--seed", "1", "--corners", "tt", "-o", str(folder), "--workers", "1"]) == 1
+        assert capsys.readouterr().err == f"kelbit mc: {tmp_path / 'mc.partial'} is in use by another run of kelbit mc (pid {run.pid}), so this one does not start\n"
+        assert sorted(path.name for path in (tmp_path / "mc.partial").iterdir()) == [".lock", ".made_by", "worker"]
+    finally:
+        run.kill()
+        run.wait()
+        os.kill(worker, signal.SIGKILL)
 
 
 def test_a_published_deck_runs_by_hand(tmp_path):
