@@ -1,5 +1,4 @@
 import argparse
-import concurrent.futures
 import dataclasses
 import math
 import os
@@ -8,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import spice
+from . import spice, stop
 from .cell import devices, load_design_point
 from .netlist import NetlistError, build_point
 
@@ -91,7 +90,7 @@ def table(netlist, supplies, folder, workers, pool=None):
     chosen = points(supplies)
     if pool is not None:
         return collect(submit(pool, netlist, chosen, folder), chosen)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+    with stop.pool(workers) as pool:
         return collect(submit(pool, netlist, chosen, folder), chosen)
 
 
@@ -105,6 +104,7 @@ def markdown(rows, command):
     return "\n".join(lines) + "\n"
 
 
+@stop.command(COMMAND)
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kelbit.corners", description="the snm, write and iread figures of a netlist at the corners of the limits")
     parser.add_argument("--netlist", default="build/netlist/bitcell.spice")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, spice
+from . import corners, spice, stop
 from .butterfly import FIGURES, ButterflyError, check_levels
 from .cell import load_design_point
 from .netlist import NetlistError, build
@@ -244,6 +244,7 @@ def design_record(path, point):
     return {"file": str(path), **{name: {"w": point[name]["w"], "l": point[name]["l"]} for name in SIZES}}
 
 
+@stop.command(COMMAND)
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=COMMAND, description="fixed-seed mismatch Monte Carlo of the read and hold SNM of a design point")
@@ -281,7 +282,7 @@ def main(argv=None):
         return 1
 
     count = min(arguments.workers, len(chosen) * arguments.runs)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=count) as pool:
+    with stop.pool(count) as pool:
         found = samples(netlist, chosen, arguments.runs, arguments.seed, partial, pool, vcell, vwl)
     entries = summary(found)
     try:

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import spice
+from . import spice, stop
 from .cell import DesignPointError, design_point_text, load_design_point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,8 +44,7 @@ def build(design, folder, cells=("bitcell",)):
     environment = os.environ.copy()
     environment.setdefault("HOME", str(folder))
     try:
-        done = subprocess.run(command, capture_output=True, text=True, errors="replace", env=environment,
-                              timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
+        done = stop.call(command, HANG_SECONDS, errors="replace", env=environment)
     except FileNotFoundError:
         raise NetlistError("make is not on the PATH") from None
     except subprocess.TimeoutExpired:

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import butterfly, netlist, spice
+from . import butterfly, netlist, spice, stop
 from .cell import DesignPointError, load_design_point
 
 COMMAND = "kelbit sensitivity"
@@ -203,6 +203,7 @@ def table(found, corner, design):
     return "\n".join(lines)
 
 
+@stop.command("python -m kelbit.sensitivity")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kelbit.sensitivity", description="read-margin sigma of a design point from the threshold sensitivities of its six devices")
     parser.add_argument("design", help="design point, such as design/bitcell.json")

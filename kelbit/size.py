@@ -10,7 +10,7 @@ from pathlib import Path
 
 import optuna
 
-from . import corners, spec, spice
+from . import corners, spec, spice, stop
 from .cell import DesignPointError, design_point_text, devices, first_design_point, length_range, width_range
 from .layout.build import drawn_area
 from .layout.rules import GRID
@@ -422,8 +422,9 @@ def install(files, error=SizeError):
             path.parent.mkdir(parents=True, exist_ok=True)
             staging[path] = staged(path)
             staging[path].write_bytes(data)
-        for path, temporary in staging.items():
-            os.replace(temporary, path)
+        with stop.deferred():
+            for path, temporary in staging.items():
+                os.replace(temporary, path)
     except OSError as failure:
         for temporary in staging.values():
             with contextlib.suppress(OSError):
@@ -440,6 +441,7 @@ def parse_names(text):
     return names
 
 
+@stop.command("kelbit size")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kelbit size", description="size the bitcell for least area against the binding rows")
     parser.add_argument("block", choices=["cell"])
@@ -483,7 +485,7 @@ def main(argv=None):
         space = full_space()
         study = study_for(storage_for(arguments.storage, partial), arguments.study, arguments.seed)
 
-        with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
+        with stop.pool(max(1, arguments.workers)) as pool:
             progress = Progress(arguments.trials)
             try:
                 optimise(study, arguments.trials, space, Simulation(partial, points, pool), rows, arguments.margin, progress)

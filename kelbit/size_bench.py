@@ -5,7 +5,6 @@ grid with an evaluation that looks each point up in the scan. Seed 1 is the size
 other seeds are a score of how much the count depends on the draw, not a gate.
 """
 import argparse
-import concurrent.futures
 import json
 import os
 import statistics
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import optuna
 
-from . import corners, spec, spice, size
+from . import corners, spec, spice, size, stop
 from .cell import devices
 
 # pd width 0.30 to 0.45, pg length 0.13 to 0.18, pu length 0.13 to 0.26; everything else at its least
@@ -154,6 +153,7 @@ def write_report(path, text):
         raise BenchError(f"cannot write {path}: {error.strerror or error}") from None
 
 
+@stop.command("python -m kelbit.size_bench")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kelbit.size_bench", description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default="build/size_bench", help="run folders of the scan")
@@ -173,7 +173,7 @@ def main(argv=None):
 
         # the scan goes to a partial folder, and the last good results stay in place until the benchmark succeeds
         partial = spice.start(arguments.folder, "the sizer benchmark")
-        with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
+        with stop.pool(max(1, arguments.workers)) as pool:
             table = scan(grid_points(space), partial, pool, points)
         wall = time.monotonic() - started
         (partial / "scan.json").write_text(json.dumps([{"point": point, **outcome_json(outcome)} for point, outcome in table.items()], indent=1))

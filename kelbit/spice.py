@@ -11,6 +11,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from . import stop
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bitcell.limits.toml"
 KIT = "ihp-sg13g2"
@@ -227,6 +229,7 @@ def start(folder, command):
         (partial / ".made_by").write_text(command + "\n")
     except OSError as error:
         raise SpiceError(f"cannot write {partial}: {error.strerror or error}") from None
+    stop.record(folder, partial)
     return partial
 
 
@@ -285,22 +288,23 @@ def publish(partial, folder):
     command = (partial / ".made_by").read_text().strip() if (partial / ".made_by").is_file() else None
     if command is None or (old.exists() and not made_by(old, command)):
         raise SpiceError(f"cannot move {partial} to {folder}: {old if command else partial} was not written by this command")
-    try:
-        if old.exists():
-            shutil.rmtree(old)
-        if folder.exists():
-            folder.rename(old)
-        key = partial.resolve()
-        partial.rename(folder)
-    except OSError as error:
-        if old.exists() and not folder.exists():
-            old.rename(folder)
-        raise SpiceError(f"cannot move {partial} to {folder}: {error.strerror or error}") from None
-    shutil.rmtree(old, ignore_errors=True)
+    with stop.deferred():
+        try:
+            if old.exists():
+                shutil.rmtree(old)
+            if folder.exists():
+                folder.rename(old)
+            key = partial.resolve()
+            partial.rename(folder)
+        except OSError as error:
+            if old.exists() and not folder.exists():
+                old.rename(folder)
+            raise SpiceError(f"cannot move {partial} to {folder}: {error.strerror or error}") from None
+        shutil.rmtree(old, ignore_errors=True)
 
-    # the lock moved with the folder and is given up only now, so no other run could take the partial folder before the move
-    (folder / LOCK).unlink(missing_ok=True)
-    release(key)
+        # the lock moved with the folder and is given up only now, so no other run could take the partial folder before the move
+        (folder / LOCK).unlink(missing_ok=True)
+        release(key)
     return folder
 
 
@@ -352,8 +356,7 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
 
     environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": kit, "SPICE_USERINIT_DIR": str(folder)}
     try:
-        done = subprocess.run(["ngspice", "-b", script.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, errors="replace", timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
+        done = stop.call(["ngspice", "-b", script.name], HANG_SECONDS, cwd=folder, env=environment, errors="replace")
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice had not finished {script} after {HANG_SECONDS} s") from None
     except FileNotFoundError:
@@ -371,8 +374,7 @@ def post(command, run, corner, seed=None):
     # one thread a post as a run: numpy's thread pool would take every core
     environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "SIGNOFF_DIR": str(run.folder), "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
                                 "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_SEED": "" if seed is None else str(seed)}
-    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
+    done = stop.call(["bash", "-e", "-o", "pipefail", "-c", command], HANG_SECONDS, cwd=ROOT, env=environment)
     if done.returncode != 0:
         raise SpiceError(f"post '{command}' exited with {done.returncode}: {done.stderr.strip()[-300:]}")
     return values(done.stdout)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import butterfly, netlist, spice
+from .. import butterfly, netlist, spice, stop
 from ..cell import DesignPointError, load_design_point
 from ..mc import design_record, level
 from ..sensitivity import NAMES, SensitivityError, devices, gate_sources
@@ -213,13 +213,9 @@ def read_margin(cell_netlist, corner, folder, params, seed=None, readback=()):
 def gather(calls, workers):
     if workers < 1:
         raise CoefficientsError(f"at least 1 worker is needed, not {workers}")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(calls))) as pool:
+    with stop.pool(min(workers, len(calls))) as pool:
         jobs = [pool.submit(read_margin, *arguments) for arguments in calls]
-        try:
-            return [job.result() for job in jobs]
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+        return [job.result() for job in jobs]
 
 
 def line_fit(x, y):
@@ -353,6 +349,7 @@ def markdown(found, regression, rows, command, seconds):
     return "\n".join(lines) + "\n"
 
 
+@stop.command(COMMAND)
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=COMMAND, description="the equation 5 coefficients of a design point by series gate sources, checked by regression on mismatch samples")

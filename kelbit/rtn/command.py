@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
+from .. import spice, stop
 from ..butterfly import ButterflyError
 from ..cell import DesignPointError, load_design_point
 from ..netlist import NetlistError
@@ -523,6 +523,7 @@ def title(result):
             f"{result['form']} form, {result['cells']} cells")
 
 
+@stop.command(COMMAND)
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=COMMAND, description="read-margin loss to random telegraph noise by the fast Monte Carlo, steps S1 to S6")
@@ -553,8 +554,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     try:
         arguments = parser.parse_args(argv)
-    except SystemExit as stop:
-        return stop.code
+    except SystemExit as leaving:
+        return leaving.code
     command = " ".join([COMMAND, shlex.join(argv)])
 
     try:
