@@ -281,9 +281,11 @@ def main(argv=None):
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
 
-    count = min(arguments.workers, len(chosen) * arguments.runs)
-    with stop.pool(count) as pool:
-        found = samples(netlist, chosen, arguments.runs, arguments.seed, partial, pool, vcell, vwl)
+    from tqdm import tqdm
+
+    total = len(chosen) * arguments.runs
+    with stop.pool(min(arguments.workers, total)) as pool, tqdm(total=total, unit="sample", desc=COMMAND, file=sys.stderr, disable=None) as shown:
+        found = samples(netlist, chosen, arguments.runs, arguments.seed, partial, pool, vcell, vwl, progress=shown.update)
     entries = summary(found)
     try:
         write(partial, found, entries, command, design)

@@ -1,6 +1,8 @@
 import concurrent.futures
 import csv
+import io
 import json
+import sys
 from pathlib import Path
 
 import pytest
@@ -244,3 +246,16 @@ def test_progress_counts_every_sample(tmp_path, monkeypatch):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         found = mc.samples(tmp_path / "bitcell.spice", [TT, spice.Corner("ss", "ss", 1.2, 125)], 3, 1, tmp_path, pool, progress=lambda: done.append(1))
     assert len(done) == len(found) == 6
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_a_run_at_a_terminal_shows_its_samples(tmp_path, monkeypatch):
+    stand_in_samples(monkeypatch)
+    monkeypatch.setattr(sys, "stderr", Terminal())
+    assert mc.main([str(DESIGN), "--runs", "3", "--seed", "1", "--corners", "tt,ss", "-o", str(tmp_path / "mc"), "--workers", "2"]) == 0
+    shown = sys.stderr.getvalue()
+    assert "kelbit mc: 100%" in shown and "6/6" in shown

@@ -1,3 +1,4 @@
+import io
 import json
 import math
 import subprocess
@@ -351,3 +352,33 @@ def test_margin_of_an_mc_run_names_the_published_summary(tmp_path, monkeypatch):
     found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
     assert found["margin"]["source"].startswith(f"{tmp_path / 'rtn' / 'mc' / 'summary.json'}, 40 samples")
     assert (tmp_path / "rtn" / "mc" / "summary.json").is_file()
+
+
+# progress
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_a_run_at_a_terminal_shows_the_fit_and_the_draws(tmp_path, monkeypatch):
+    import concurrent.futures
+
+    from kelbit.butterfly import Lobes
+    from kelbit.rtn import coefficients
+
+    slopes = json.loads(CASE.read_text())["coefficients"]
+
+    def read_margin(cell, corner, folder, params, seed=None, readback=()):
+        margin = 0.2 + sum(slopes[name] * params.get(f"dv_{name}", 0.0) for name in slopes)
+        return Lobes(0.2, 0.2, margin, 0.2, 0.001), {}
+
+    monkeypatch.setattr(coefficients, "read_margin", read_margin)
+    monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", concurrent.futures.ThreadPoolExecutor)
+    monkeypatch.setattr(sys, "stderr", Terminal())
+    arguments = [str(DESIGN), "--traps", "n:0.52,p:1.90", "--disturbs", "16", "--margin", "217,12", "--cells", "3000", "--density", "40",
+                 "-o", str(tmp_path / "rtn")]
+    assert command.main(arguments) == 0
+    shown = sys.stderr.getvalue()
+    assert "kelbit rtn fit: 100%" in shown and f"{coefficients.FIT_RUNS}/{coefficients.FIT_RUNS}" in shown
+    assert "kelbit rtn: 100%" in shown

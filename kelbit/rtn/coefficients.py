@@ -17,6 +17,10 @@ from ..sensitivity import NAMES, SensitivityError, devices, gate_sources
 
 COMMAND = "python -m kelbit.rtn.coefficients"
 SHIFTS_MV = (-20.0, -10.0, -5.0, 0.0, 5.0, 10.0, 20.0)
+
+# the fit's runs: the nominal, each device at each shift, and the combined shift
+FIT_RUNS = 2 + len(NAMES) * (len(SHIFTS_MV) - 1)
+
 COMBINED_SIGMA_MV = 10.0
 COMBINED_SEED = 1
 SAMPLES = 200
@@ -210,11 +214,16 @@ def read_margin(cell_netlist, corner, folder, params, seed=None, readback=()):
     return butterfly.lobes(*curves, step), {name: done.figure(f"delvto_{name}") for name, _ in readback}
 
 
-def gather(calls, workers):
+def gather(calls, workers, progress=None):
+    """read_margin of each call on a pool of workers, in the order of the calls; progress() is called as each ends."""
     if workers < 1:
         raise CoefficientsError(f"at least 1 worker is needed, not {workers}")
     with stop.pool(min(workers, len(calls))) as pool:
         jobs = [pool.submit(read_margin, *arguments) for arguments in calls]
+        for job in concurrent.futures.as_completed(jobs):
+            job.result()
+            if progress is not None:
+                progress()
         return [job.result() for job in jobs]
 
 
@@ -244,7 +253,7 @@ def least_squares(x, y):
     return float(solution[0]), solution[1:], errors[1:], math.sqrt(variance)
 
 
-def fit(design, corner, folder, vcell=None, vwl=None, workers=2, seed=COMBINED_SEED):
+def fit(design, corner, folder, vcell=None, vwl=None, workers=2, seed=COMBINED_SEED, progress=None):
     """The six equation 5 coefficients from 37 runs of the read sweeps, one device shifted at a time, and one combined shift."""
     folder = Path(folder)
     levels = bias(corner, vcell, vwl)
@@ -262,7 +271,7 @@ def fit(design, corner, folder, vcell=None, vwl=None, workers=2, seed=COMBINED_S
     calls = [(shifted, corner, runs / "nominal", levels)]
     calls += [(shifted, corner, runs / f"{name}_{shift:+g}mV", levels | {f"dv_{name}": shift / 1e3}) for name, shift in moved]
     calls.append((shifted, corner, runs / "combined", levels | {f"dv_{name}": value / 1e3 for name, value in combined_shifts.items()}))
-    found = [lobes for lobes, _ in gather(calls, workers)]
+    found = [lobes for lobes, _ in gather(calls, workers, progress)]
     nominal, shifted_lobes, together = found[0], dict(zip(moved, found[1:-1])), found[-1]
 
     coefficients, residual, errors, margins = {}, {}, {}, {}

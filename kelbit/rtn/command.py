@@ -192,7 +192,10 @@ def coefficients_of(arguments, cell, design, corner, vcell, vwl, folder):
                                f"{found.vwl:g} V, not at {corner.name}, {vcell:g} V and {vwl:g} V")
         source = f"{arguments.coefficients}"
     else:
-        found = coefficients.fit(cell, corner, folder / "coefficients", vcell=vcell, vwl=vwl, workers=arguments.workers)
+        from tqdm import tqdm
+
+        with tqdm(total=coefficients.FIT_RUNS, unit="run", desc=f"{COMMAND} fit", file=sys.stderr, disable=None) as shown:
+            found = coefficients.fit(cell, corner, folder / "coefficients", vcell=vcell, vwl=vwl, workers=arguments.workers, progress=shown.update)
         (folder / "coefficients.json").write_text(found.to_json())
         source = "series gate sources at 0, +-5, +-10 and +-20 mV (kelbit.rtn.coefficients)"
     return found, source
