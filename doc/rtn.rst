@@ -372,9 +372,9 @@ writes into ``build/rtn.partial/`` beside it, which is moved in place of the out
 the run succeeds, so a run that fails or is stopped leaves the last results as they were. An output
 folder that holds files of another command is refused. ``python -m kelbit.rtn.coefficients`` does the
 same with ``build/coefficients/``, and a fit whose two routes disagree stays in its partial folder.
-A second run into the same output folder is refused while the first one runs. SIGINT or SIGTERM
-ends the ngspice runs of the fit (and of ``kelbit mc`` when it runs), prints one line and exits with
-130 or 143.
+A second run into the same output folder is refused while the first one runs. SIGINT, SIGTERM or
+SIGHUP ends the ngspice runs of the fit (and of ``kelbit mc`` when it runs), prints one line and exits
+with 128 plus the signal's number.
 Every plot is titled with the design point and its sizes, the corner, the cell supply and the word
 line.
 

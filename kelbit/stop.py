@@ -1,5 +1,6 @@
 import concurrent.futures
 import contextlib
+import ctypes
 import functools
 import multiprocessing.connection
 import os
@@ -10,7 +11,10 @@ import threading
 import time
 from pathlib import Path
 
-SIGNALS = (signal.SIGINT, signal.SIGTERM)
+SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+
+# prctl's option that has the kernel signal a process when its parent ends (linux)
+PDEATHSIG = 1
 
 # polls of 10 ms that a child gets to end on SIGTERM before SIGKILL
 CHILD_POLLS = 100
@@ -28,7 +32,7 @@ started = []
 
 
 class Stopped(BaseException):
-    """SIGINT or SIGTERM in a run; the command's main turns it into one line and exit code 128 + the signal."""
+    """SIGINT, SIGTERM or SIGHUP in a run; the command's main turns it into one line and exit code 128 + the signal."""
 
     def __init__(self, number):
         super().__init__(number)
@@ -114,7 +118,7 @@ def handler(number, frame):
         pending = number
         return
 
-    # a forked pool worker ends on SIGTERM, its children first, and leaves SIGINT to the main process
+    # a forked pool worker ends on SIGTERM or SIGHUP, its children first, and leaves SIGINT to the main process
     if os.getpid() != owner:
         if number != signal.SIGINT:
             leave(number)
@@ -181,16 +185,19 @@ os.register_at_fork(after_in_child=forked)
 
 @contextlib.contextmanager
 def handled():
-    """SIGINT and SIGTERM raise Stopped in this process for the block's life; an inner block leaves the outer one's handlers."""
+    """SIGINT, SIGTERM and SIGHUP raise Stopped in this process for the block's life; an inner block leaves the outer one's handlers.
+
+    A signal that the process was started to ignore, as SIGHUP under nohup, stays ignored.
+    """
     global owner, stopping
     if owner == os.getpid() or threading.current_thread() is not threading.main_thread():
         yield
         return
-    previous = {number: signal.getsignal(number) for number in SIGNALS}
+    previous = {number: signal.getsignal(number) for number in SIGNALS if signal.getsignal(number) != signal.SIG_IGN}
     owner, stopping = os.getpid(), None
     started.clear()
     try:
-        for number in SIGNALS:
+        for number in previous:
             signal.signal(number, handler)
         yield
     finally:
@@ -212,16 +219,27 @@ def command(name):
                 with handled():
                     return main(argv)
             except Stopped as stopped:
-                print(line(name, stopped), file=sys.stderr)
+                # a hung-up terminal takes no line
+                with contextlib.suppress(OSError):
+                    print(line(name, stopped), file=sys.stderr)
                 return stopped.code
         return run
     return wrap
 
 
 def worker():
-    if threading.current_thread() is threading.main_thread():
-        signal.signal(signal.SIGINT, signal.SIG_IGN)
-        signal.signal(signal.SIGTERM, handler)
+    if threading.current_thread() is not threading.main_thread():
+        return
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        if signal.getsignal(number) != signal.SIG_IGN:
+            signal.signal(number, handler)
+
+    # a worker of a main process that was killed outright ends too, with its children, and does not run on alone
+    with contextlib.suppress(OSError, AttributeError):
+        ctypes.CDLL(None, use_errno=True).prctl(PDEATHSIG, signal.SIGTERM)
+    if owner is not None and os.getppid() != owner:
+        leave(signal.SIGTERM)
 
 
 def halt(executor):

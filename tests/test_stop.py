@@ -88,7 +88,26 @@ def files(folder):
     return {str(path.relative_to(folder)): path.read_bytes() for path in folder.rglob("*") if path.is_file()}
 
 
-@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def start(tmp_path, name, output, error):
+    """The command in a session of its own, writing into tmp_path/out."""
+    _, _, entry, arguments, module, function, _ = COMMANDS[name]
+    driver = tmp_path / "driver.py"
+    driver.write_text(DRIVER)
+    folder = tmp_path / "out"
+    argv = [argument.format(folder=folder) for argument in arguments]
+    with open(output, "w") as out, open(error, "w") as err:
+        return subprocess.Popen([sys.executable, str(driver), module, function, str(folder), entry, *argv], cwd=ROOT, start_new_session=True,
+                                stdin=subprocess.DEVNULL, stdout=out, stderr=err, env=os.environ | {"TQDM_DISABLE": "1", "MPLBACKEND": "Agg"})
+
+
+def end(run):
+    for pid in [run.pid, *session(run.pid)]:
+        if alive(pid):
+            os.kill(pid, signal.SIGKILL)
+    run.wait()
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP], ids=["SIGINT", "SIGTERM", "SIGHUP"])
 @pytest.mark.parametrize("name", COMMANDS)
 def test_a_stop_ends_every_child_and_keeps_the_last_good_results(tmp_path, name, number):
     label, made_by, entry, arguments, module, function, count = COMMANDS[name]
@@ -97,30 +116,21 @@ def test_a_stop_ends_every_child_and_keeps_the_last_good_results(tmp_path, name,
     (folder / ".made_by").write_text(made_by + "\n")
     (folder / "summary.json").write_text("{}\n")
     kept = files(folder)
-    driver = tmp_path / "driver.py"
-    driver.write_text(DRIVER)
-
-    argv = [argument.format(folder=folder) for argument in arguments]
     output, error = tmp_path / "stdout", tmp_path / "stderr"
-    with open(output, "w") as out, open(error, "w") as err:
-        run = subprocess.Popen([sys.executable, str(driver), module, function, str(folder), entry, *argv], cwd=ROOT, start_new_session=True,
-                               stdin=subprocess.DEVNULL, stdout=out, stderr=err, env=os.environ | {"TQDM_DISABLE": "1", "MPLBACKEND": "Agg"})
+    run = start(tmp_path, name, output, error)
     try:
         wait_for(lambda: len(pids(partial / "stand_in")) == count or run.poll() is not None)
         assert run.poll() is None, error.read_text()
 
-        # SIGINT goes to the process group as a Ctrl-C at a terminal does, SIGTERM to the command alone as kill does
-        if number == signal.SIGINT:
-            os.killpg(run.pid, number)
-        else:
+        # SIGINT and SIGHUP go to the process group as a terminal sends them, SIGTERM to the command alone as kill does
+        if number == signal.SIGTERM:
             run.send_signal(number)
+        else:
+            os.killpg(run.pid, number)
         wait_for(lambda: run.poll() is not None)
         left = session(run.pid)
     finally:
-        for pid in [run.pid, *session(run.pid)]:
-            if alive(pid):
-                os.kill(pid, signal.SIGKILL)
-        run.wait()
+        end(run)
 
     assert run.returncode == 128 + number
     assert error.read_text() == f"{label}: stopped by {signal.Signals(number).name}; {folder} keeps the last good results and this run's files stay in {partial}\n"
@@ -131,6 +141,20 @@ def test_a_stop_ends_every_child_and_keeps_the_last_good_results(tmp_path, name,
     assert len(started) == count
     assert not [pid for pid in started if alive(pid)]
     assert left == []
+
+
+def test_the_workers_of_a_killed_run_end_with_their_children(tmp_path):
+    partial = tmp_path / "out.partial"
+    run = start(tmp_path, "mc", tmp_path / "stdout", tmp_path / "stderr")
+    try:
+        wait_for(lambda: len(pids(partial / "stand_in")) == 2 or run.poll() is not None)
+        assert run.poll() is None, (tmp_path / "stderr").read_text()
+        run.kill()
+        run.wait()
+        wait_for(lambda: session(run.pid) == [])
+    finally:
+        end(run)
+    assert not [pid for pid in pids(partial / "stand_in") if alive(pid)]
 
 
 def test_a_stop_waits_for_the_end_of_a_step_that_must_not_be_cut():

@@ -29,7 +29,7 @@ The `kelbit` command is installed into `build/venv/bin` by `make`. The user's fl
 
 Each command that writes results writes its run into a folder named after its output folder with `.partial` appended, and moves it in place of the output folder only when the run succeeds. A run that fails, or that is stopped, leaves the last good results where they were, and its own files stay in the `.partial` folder. Each butterfly run has a folder of its own, named after its mode, corner and supply. `kelbit size` writes `build/cell.json` and its report in the same way, and `kelbit mc` treats a run in which any sample failed as a failed run. A folder that cannot be written is refused in one line with exit code 1.
 
-A run holds its `.partial` folder for as long as it runs, so a second run into the same output folder is refused in one line while the first one runs. A partial folder that a finished or killed run left behind is cleared and taken over. The commands that run ngspice jobs (`kelbit size`, `kelbit mc`, `kelbit rtn`, `python -m kelbit.rtn.coefficients`, `python -m kelbit.corners`, `python -m kelbit.sensitivity` and `python -m kelbit.size_bench`) stop on SIGINT (Ctrl-C) or SIGTERM. The queued runs are dropped and the ngspice runs in progress are ended, one line on stderr names the output folder and the partial folder, and the exit code is 130 for SIGINT and 143 for SIGTERM. Each deck names its netlist by a path relative to the deck's own folder, so a deck in a published folder can be run again by hand with `ngspice -b` in that folder. `kelbit mc` and `kelbit rtn` show their progress on stderr when it is a terminal, the samples done of `kelbit mc` and the coefficient fit's ngspice runs and then the draws of `kelbit rtn`.
+A run holds its `.partial` folder for as long as it runs, so a second run into the same output folder is refused in one line while the first one runs. A partial folder that a finished or killed run left behind is cleared and taken over. The commands that run ngspice jobs (`kelbit size`, `kelbit mc`, `kelbit rtn`, `python -m kelbit.rtn.coefficients`, `python -m kelbit.corners`, `python -m kelbit.sensitivity` and `python -m kelbit.size_bench`) stop on SIGINT (Ctrl-C), SIGTERM or SIGHUP. The queued runs are dropped and the ngspice runs in progress are ended, one line on stderr names the output folder and the partial folder, and the exit code is 130 for SIGINT, 143 for SIGTERM and 129 for SIGHUP. A signal that the command was started to ignore, as SIGHUP under `nohup`, stays ignored. When a run is killed outright (SIGKILL), its pool workers end as well and end their ngspice runs first. Each deck names its netlist by a path relative to the deck's own folder, so a deck in a published folder can be run again by hand with `ngspice -b` in that folder. `kelbit mc` and `kelbit rtn` show their progress on stderr when it is a terminal, the samples done of `kelbit mc` and the coefficient fit's ngspice runs and then the draws of `kelbit rtn`.
 
 `make rules` runs kelbit's own KLayout scripts for the substrate-tie distance (LU.b) and the wide-metal spacing rules on `array8x8` and on the strip of tap, bitcell and tap (`python -m kelbit.checks.run build/gds`). The pattern bench `benches/pattern.sp`, which signoff runs on the extracted array, is written by `python -m kelbit.pattern deck`, and its post, `python -m kelbit.pattern post`, decides the bits.
 
