@@ -166,3 +166,15 @@ def test_a_stop_waits_for_the_end_of_a_step_that_must_not_be_cut():
             os.kill(os.getpid(), signal.SIGINT)
             steps.append("moved")
     assert steps == ["moved"] and stopped.value.code == 130
+
+
+def test_a_signal_ignored_at_the_start_stays_ignored():
+    from kelbit import stop
+
+    previous = signal.signal(signal.SIGHUP, signal.SIG_IGN)
+    try:
+        with stop.handled():
+            assert signal.getsignal(signal.SIGHUP) == signal.SIG_IGN
+            assert signal.getsignal(signal.SIGTERM) == stop.handler
+    finally:
+        signal.signal(signal.SIGHUP, previous)
