@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from kelbit import stop
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = str(ROOT / "design" / "bitcell.json")
 STAND_IN = str(ROOT / "tests" / "cases" / "bitcell_stand_in.spice")
@@ -63,25 +65,24 @@ def pids(folder):
     return sorted(int(path.name) for path in folder.glob("*")) if folder.is_dir() else []
 
 
-def alive(pid):
+def fields(pid):
+    """State, parent, process group and session of a process from /proc, or None once it is gone."""
     try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    return True
+        return (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[:4]
+    except (OSError, IndexError):
+        return None
+
+
+def alive(pid):
+    # a zombie runs nothing, and its parent or init reaps it in its own time
+    found = fields(pid)
+    return found is not None and found[0] != "Z"
 
 
 def session(leader):
-    """The processes of a session, found in /proc."""
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except (OSError, IndexError):
-            continue
-        if int(fields[3]) == leader:
-            found.append(int(stat.parent.name))
-    return found
+    """The live processes of a session."""
+    found = {int(path.name): fields(path.name) for path in Path("/proc").glob("[0-9]*")}
+    return [pid for pid, stat in found.items() if stat is not None and stat[0] != "Z" and stat[3] == str(leader)]
 
 
 def files(folder):
@@ -110,7 +111,7 @@ def end(run):
 @pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP], ids=["SIGINT", "SIGTERM", "SIGHUP"])
 @pytest.mark.parametrize("name", COMMANDS)
 def test_a_stop_ends_every_child_and_keeps_the_last_good_results(tmp_path, name, number):
-    label, made_by, entry, arguments, module, function, count = COMMANDS[name]
+    label, made_by, *_, count = COMMANDS[name]
     folder, partial = tmp_path / "out", tmp_path / "out.partial"
     folder.mkdir()
     (folder / ".made_by").write_text(made_by + "\n")
@@ -158,8 +159,6 @@ def test_the_workers_of_a_killed_run_end_with_their_children(tmp_path):
 
 
 def test_a_stop_waits_for_the_end_of_a_step_that_must_not_be_cut():
-    from kelbit import stop
-
     steps = []
     with pytest.raises(stop.Stopped) as stopped:
         with stop.handled(), stop.deferred():
@@ -169,8 +168,6 @@ def test_a_stop_waits_for_the_end_of_a_step_that_must_not_be_cut():
 
 
 def test_a_signal_ignored_at_the_start_stays_ignored():
-    from kelbit import stop
-
     previous = signal.signal(signal.SIGHUP, signal.SIG_IGN)
     try:
         with stop.handled():
