@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
+from .. import spice, stop
 from ..butterfly import ButterflyError
 from ..cell import DesignPointError, load_design_point
 from ..netlist import NetlistError
@@ -197,7 +197,10 @@ def coefficients_of(arguments, cell, design, corner, vcell, vwl, folder):
                                f"{found.vwl:g} V, not at {corner.name}, {vcell:g} V and {vwl:g} V")
         source = f"{arguments.coefficients}"
     else:
-        found = coefficients.fit(cell, corner, folder / "coefficients", vcell=vcell, vwl=vwl, workers=arguments.workers)
+        from tqdm import tqdm
+
+        with tqdm(total=coefficients.FIT_RUNS, unit="run", desc=f"{COMMAND} fit", file=sys.stderr, disable=None) as shown:
+            found = coefficients.fit(cell, corner, folder / "coefficients", vcell=vcell, vwl=vwl, workers=arguments.workers, progress=shown.update)
         (folder / "coefficients.json").write_text(found.to_json())
         source = "series gate sources at 0, +-5, +-10 and +-20 mV (kelbit.rtn.coefficients)"
     return found, source
@@ -528,6 +531,7 @@ def title(result):
             f"{result['form']} form, {result['cells']} cells")
 
 
+@stop.command(COMMAND)
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=COMMAND, description="read-margin loss to random telegraph noise by the fast Monte Carlo, steps S1 to S6")
@@ -558,8 +562,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     try:
         arguments = parser.parse_args(argv)
-    except SystemExit as stop:
-        return stop.code
+    except SystemExit as leaving:
+        return leaving.code
     command = " ".join([COMMAND, shlex.join(argv)])
 
     try:
