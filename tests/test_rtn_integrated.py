@@ -145,6 +145,25 @@ def test_bracket_holds_the_fully_searched_ratio_within_the_tolerance():
     assert searched[0] < searched[1] < weighted.cells
 
 
+def test_known_losses_carry_over_to_another_mean_and_sigma():
+    population = check.setting()
+    weighted = integrated.draw(population, 60.0, 10.0, 3000, np.random.default_rng(4), 10 ** 4, 0.5)
+    losses, _ = fast.worst(weighted.draw, population, 10 ** 4, 0.5, np.arange(weighted.cells))
+    nominal = integrated.estimate(weighted, population, 60.0, 10.0, 10 ** 4, 0.5, 0.005)
+    assert np.all(nominal.lower <= losses + 1e-9) and np.all(losses <= nominal.upper + 1e-9)
+
+    # at another mean and sigma on the same draw, the carried brackets need fewer searches for the same M
+    for mean, sigma in ((55.0, 12.0), (66.0, 8.5)):
+        exact = float(np.log(np.mean(np.exp(weighted.log_weight) * stats.norm.cdf((losses - mean) / sigma))))
+        fresh = integrated.estimate(weighted, population, mean, sigma, 10 ** 4, 0.5, 0.005)
+        carried = integrated.estimate(weighted, population, mean, sigma, 10 ** 4, 0.5, 0.005, known=(nominal.lower, nominal.upper))
+        assert carried.log_low <= exact + 1e-9 and exact <= carried.log_high + 1e-9
+        assert carried.margin == pytest.approx(fresh.margin, abs=0.01)
+        assert carried.searched < fresh.searched
+    with pytest.raises(integrated.IntegratedError):
+        integrated.estimate(weighted, population, 55.0, 12.0, 10 ** 4, 0.5, known=(nominal.lower[:-1], nominal.upper[:-1]))
+
+
 def test_tiny_tolerance_searches_every_open_cell_and_closes_the_bracket():
     population = check.setting()
     weighted = integrated.draw(population, 17.0, 10.0, 300, np.random.default_rng(6), 16, 0.5)

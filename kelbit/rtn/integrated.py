@@ -58,6 +58,8 @@ class Estimate:
     searched: int
     at_limit: int
     rounds: int
+    lower: np.ndarray = dataclasses.field(default=None, repr=False)
+    upper: np.ndarray = dataclasses.field(default=None, repr=False)
 
     @property
     def margin(self):
@@ -181,12 +183,14 @@ def bounds(weighted, population, disturbs, confidence):
     return lower, upper
 
 
-def estimate(weighted, population, mean, sigma, disturbs, confidence, tolerance=TOLERANCE, limit=fast.NODE_LIMIT, batch=ROUND):
+def estimate(weighted, population, mean, sigma, disturbs, confidence, tolerance=TOLERANCE, limit=fast.NODE_LIMIT, batch=ROUND, known=None):
     """FBR(N) = mean of w Phi((loss - mean) / sigma) over the weighted cells, in log space.
 
     Cells are searched exactly in the order of the width of their bracket until the bracket of M is
     within the tolerance, so most cells keep their bounds. A cell that reaches the node limit keeps
-    the best set found below and its fractional bound above.
+    the best set found below and its fractional bound above. The losses do not depend on the mean and
+    sigma, so the lower and upper losses of an estimate at the same N can be given as known, and only
+    the cells that the new mean and sigma need are searched again.
     """
     if not (math.isfinite(mean) and math.isfinite(sigma) and sigma > 0):
         raise IntegratedError(f"the margin needs a finite mean and a positive sigma, not {mean} and {sigma}")
@@ -202,7 +206,12 @@ def estimate(weighted, population, mean, sigma, disturbs, confidence, tolerance=
         exact = float(log_ndtr(-mean / sigma))
         return Estimate(disturbs, cells, exact, exact, exact, 0.0, 0, 0, 0)
 
-    lower, upper = bounds(weighted, population, disturbs, confidence)
+    if known is None:
+        lower, upper = bounds(weighted, population, disturbs, confidence)
+    else:
+        lower, upper = (np.array(side, dtype=float) for side in known)
+        if lower.shape != (cells,) or upper.shape != (cells,):
+            raise IntegratedError(f"the known losses need one lower and one upper value a cell, {cells} cells in all")
     low = weighted.log_weight + log_ndtr((lower - mean) / sigma)
     high = weighted.log_weight + log_ndtr((upper - mean) / sigma)
     open_cells = lower < upper
@@ -243,4 +252,4 @@ def estimate(weighted, population, mean, sigma, disturbs, confidence, tolerance=
     relative = float(spread.std() / spread.mean() / math.sqrt(cells)) if cells > 1 else math.inf
     log_ratio = float(np.logaddexp(total_low, total_high) - math.log(2.0) - log_cells)
     return Estimate(disturbs, cells, log_ratio, float(total_low - log_cells), float(total_high - log_cells), relative,
-                    searched, at_limit, rounds)
+                    searched, at_limit, rounds, lower, upper)
