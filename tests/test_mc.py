@@ -56,6 +56,13 @@ def test_least_is_picked_in_either_order(values):
     assert entry["read_snm"]["least_seed"] == 7 + values.index(120.5)
 
 
+@pytest.mark.parametrize("seeds", [(12, 13, 14), (14, 13, 12)])
+def test_first_seed_is_the_least_in_either_order(seeds):
+    # kelbit rtn names the seeds behind a margin as this seed to seed + runs - 1
+    entry, = mc.summary([sample(seed, 200.0 + seed) for seed in seeds])
+    assert (entry["seed"], entry["runs"], entry["samples"]) == (12, 3, 3)
+
+
 def test_mean_and_sigma_over_n_minus_one():
     entry, = mc.summary([sample(1, 230.0, 10.0), sample(2, 240.0, 12.0), sample(3, 250.0, 17.0)])
     assert entry["read_snm"]["mean"] == pytest.approx(240.0)

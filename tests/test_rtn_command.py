@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 
 from kelbit import spice
 from kelbit.cell import load_design_point
-from kelbit.rtn import command
+from kelbit.rtn import command, sampling
 from kelbit.rtn.margin import margin_from_counts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +35,7 @@ def summary(tmp_path, points, design=None):
 
 
 def point(**change):
-    return {"corner": "tt", "vdd": 1.2, "vcell": 1.2, "vwl": 1.2, "samples": 40, "margin_q0": {"mean": 212.0, "sigma": 15.0}} | change
+    return {"corner": "tt", "vdd": 1.2, "vcell": 1.2, "vwl": 1.2, "seed": 11, "runs": 40, "samples": 40, "margin_q0": {"mean": 212.0, "sigma": 15.0}} | change
 
 
 # parsing
@@ -99,6 +100,44 @@ def test_missing_or_garbled_summary_is_refused(tmp_path, text):
         path.write_text(text)
     with pytest.raises(command.CommandError):
         command.read_margin(path, load_design_point(DESIGN), spice.corner("tt"), 1.2, 1.2)
+
+
+@pytest.mark.parametrize("change", [{"samples": None}, {"seed": None}, {"runs": None}, {"samples": "40"}, {"samples": 40.5}, {"samples": True},
+                                    {"seed": -1}, {"samples": 1}, {"samples": 41}])
+def test_summary_without_its_samples_and_seeds_is_refused(tmp_path, change):
+    entry = {key: value for key, value in (point() | change).items() if value is not None}
+    with pytest.raises(command.CommandError, match="sample"):
+        command.read_margin(summary(tmp_path, [entry]), load_design_point(DESIGN), spice.corner("tt"), 1.2, 1.2)
+
+
+def test_summary_names_its_seeds_and_failed_runs(tmp_path):
+    found = command.read_margin(summary(tmp_path, [point(seed=500, runs=42)]), load_design_point(DESIGN), spice.corner("tt"), 1.2, 1.2)
+    assert (found.first_seed, found.last_seed, found.samples, found.runs) == (500, 541, 40, 42)
+    assert found.source == f"{command.relative(tmp_path / 'summary.json')}, seeds 500 to 541, 40 samples of 42 runs"
+
+
+def test_summary_without_a_sample_count_fails_the_command_in_one_line(tmp_path, capsys):
+    entry = {key: value for key, value in point().items() if key != "samples"}
+    assert run(tmp_path, "--mc", str(summary(tmp_path, [entry])), margin=None) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("kelbit rtn: ") and "sample count" in error and "Traceback" not in error
+
+
+def test_stored_summary_without_a_sample_count_is_run_again(tmp_path, monkeypatch):
+    entry = {key: value for key, value in point().items() if key != "samples"}
+    monkeypatch.setattr(command, "MC_SUMMARY", summary(tmp_path, [entry]))
+    ran = []
+
+    def stand_in(cell, corner, vcell, vwl, folder, workers):
+        ran.append(folder)
+        folder.mkdir(parents=True)
+        made = folder / "summary.json"
+        made.write_text(json.dumps({"design": json.loads(command.MC_SUMMARY.read_text())["design"], "points": [point()]}))
+        return made
+
+    monkeypatch.setattr(command, "run_mc", stand_in)
+    assert run(tmp_path, margin=None) == 0
+    assert len(ran) == 1
 
 
 # the command
@@ -315,7 +354,7 @@ def test_module_reads_its_arguments_from_the_command_line(tmp_path):
                           env={"PATH": "/usr/bin:/bin", "OMP_NUM_THREADS": "1", "MPLBACKEND": "Agg"})
     assert done.returncode == 0, done.stderr
     found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
-    assert found["cell"] == str(DESIGN) and found["cells"] == 200
+    assert found["cell"] == "design/bitcell.json" and found["cells"] == 200
 
 
 # the plots
@@ -330,13 +369,77 @@ def test_plots_name_the_design_point_and_bias(tmp_path):
     assert run(tmp_path, "--form", "sampled", "--disturbs", "16,1e4,1e13") == 0
     found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
     heading = command.title(found)
-    assert heading.startswith(f"{DESIGN} (pd 0.30/0.13, pg 0.30/0.13, pu 0.30/0.13 um)")
+    assert heading.startswith("design/bitcell.json (pd 0.30/0.13, pg 0.30/0.13, pu 0.30/0.13 um)")
     assert "tt, cell supply 1.2 V, word line 1.2 V" in heading and "kelbit rtn" not in heading
     for name in ("densities.png", "margin.png", "fbc.png"):
         width, height = png_size(tmp_path / "rtn" / name)
         assert width <= 10 * 110, name
     width, height = png_size(tmp_path / "rtn" / "densities.png")
     assert height > width
+
+
+# the Monte Carlo interval of M
+
+def test_report_names_the_summary_and_the_interval_of_m(tmp_path, capsys):
+    path = summary(tmp_path, [point(margin_q0={"mean": 17.0, "sigma": 10.0})])
+    assert run(tmp_path, "--mc", str(path), margin=None) == 0
+    printed = capsys.readouterr().out
+    report = (tmp_path / "rtn" / "report.md").read_text()
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    for text in (printed, report):
+        assert f"from {command.relative(path)}, seeds 11 to 50, 40 samples." in text
+        assert "(95 %)" in text and "chi-square with 39 degrees of freedom" in text
+    assert found["mc_interval"]["samples"] == 40 and len(found["mc_interval"]["corners"]) == 4
+    for row in found["margin_n"]:
+        assert row["mc_low"] < row["margin"] < row["mc_high"]
+        shown = f"{row['mc_low']:.2f} to {row['mc_high']:.2f}"
+        assert f"| {row['margin']:.4f} | {shown} |" in report and f"{row['margin']:.4f}  {shown:>18}" in printed
+
+    # at the first read M is the mean over the sigma, so the corners give the interval in closed form
+    ends = sampling.ends(17.0, 10.0, 40)
+    first = found["margin_n"][0]
+    assert (first["mc_low"], first["mc_high"]) == (pytest.approx(ends.mean_low / ends.sigma_high), pytest.approx(ends.mean_high / ends.sigma_low))
+
+
+def test_sampled_form_gives_the_interval_from_the_same_cells(tmp_path):
+    path = summary(tmp_path, [point(margin_q0={"mean": 17.0, "sigma": 10.0})])
+    assert run(tmp_path, "--mc", str(path), "--form", "sampled", margin=None) == 0
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    for row in found["margin_n"]:
+        assert row["mc_low"] < row["margin"] < row["mc_high"]
+    assert "drawn again from the same seed" in (tmp_path / "rtn" / "report.md").read_text()
+
+
+def test_margin_by_hand_has_no_interval(tmp_path, capsys):
+    assert run(tmp_path, margin="217,12") == 0
+    printed = capsys.readouterr().out
+    report = (tmp_path / "rtn" / "report.md").read_text()
+    for text in (printed, report):
+        assert "from --margin 217,12. No sample count is known" in text and "no Monte Carlo interval of M can be given" in text
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert found["mc_interval"] is None and found["margin"]["samples"] is None
+    assert all(row["mc_low"] is None and row["mc_high"] is None for row in found["margin_n"])
+    assert (tmp_path / "rtn" / "margin.png").is_file()
+
+
+@pytest.mark.parametrize("joined", [False, True])
+def test_report_and_terminal_name_no_machine_path(tmp_path, capsys, joined):
+    path = summary(tmp_path, [point()])
+    options = {"--mc": str(path), "--coefficients": str(CASE), "-o": str(tmp_path / "rtn")}
+    if joined:
+        words = [f"{name}={value}" if name.startswith("--") else name + value for name, value in options.items()]
+    else:
+        words = [word for pair in options.items() for word in pair]
+    assert command.main([str(DESIGN), "--traps", "n:0.52,p:1.90", "--disturbs", "16", "--cells", "2000", "--density", "20", *words]) == 0
+    printed = capsys.readouterr().out
+    report = (tmp_path / "rtn" / "report.md").read_text()
+    for text in (printed, report):
+        assert not re.search(r"(^|[\s`(=])/\w", text, re.M)
+        assert "design/bitcell.json" in text and command.relative(path) in text
+    assert "coefficients_tt.json" in printed and "Coefficients from tests/cases/coefficients_tt.json." in report
+    found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
+    assert (found["cell"], found["coefficients_source"], found["margin"]["summary"]) == ("design/bitcell.json", "tests/cases/coefficients_tt.json",
+                                                                                         command.relative(path))
 
 
 def test_margin_of_an_mc_run_names_the_published_summary(tmp_path, monkeypatch):
@@ -349,5 +452,7 @@ def test_margin_of_an_mc_run_names_the_published_summary(tmp_path, monkeypatch):
     monkeypatch.setattr(command, "run_mc", stand_in)
     assert run(tmp_path, "--form", "sampled", margin=None) == 0
     found = json.loads((tmp_path / "rtn" / "rtn.json").read_text())
-    assert found["margin"]["source"].startswith(f"{tmp_path / 'rtn' / 'mc' / 'summary.json'}, 40 samples")
+    published = command.relative(tmp_path / "rtn" / "mc" / "summary.json")
+    assert found["margin"]["source"] == f"{published}, seeds 11 to 50, 40 samples"
+    assert (found["margin"]["summary"], found["margin"]["samples"], found["margin"]["first_seed"], found["margin"]["last_seed"]) == (published, 40, 11, 50)
     assert (tmp_path / "rtn" / "mc" / "summary.json").is_file()

@@ -2,6 +2,8 @@ import argparse
 import dataclasses
 import json
 import math
+import os
+import re
 import shlex
 import sys
 from pathlib import Path
@@ -12,7 +14,7 @@ from .. import spice
 from ..butterfly import ButterflyError
 from ..cell import DesignPointError, load_design_point
 from ..netlist import NetlistError
-from . import coefficients, fast, integrated
+from . import coefficients, fast, integrated, sampling
 from .margin import MarginError, margin_from_counts
 from .population import EXAMPLE_AMPLITUDE, EXAMPLE_TRAP_AREA, INTERVAL, NAMES, PULSE, WINDOW, Population, PopulationError, devices
 
@@ -27,6 +29,9 @@ CELLS = {"integrated": 100000, "sampled": 1000000}
 # a stored summary must name the same bias to this many volts
 LEVEL_TOLERANCE = 1e-6
 
+# M at a corner of the mc interval is bracketed to this many sigma, a small part of the interval's width
+CORNER_TOLERANCE = 0.05
+
 
 class CommandError(ValueError):
     pass
@@ -37,6 +42,46 @@ class Margin:
     mean: float
     sigma: float
     source: str
+    summary: str = None
+    samples: int = None
+    first_seed: int = None
+    last_seed: int = None
+    runs: int = None
+
+    def moved(self, summary):
+        """The same margin with its summary named at another path."""
+        return from_summary(self.mean, self.sigma, summary, self.samples, self.first_seed, self.runs)
+
+
+def from_summary(mean, sigma, summary, samples, first, runs):
+    counted = f"{samples} samples" if samples == runs else f"{samples} samples of {runs} runs"
+    return Margin(mean, sigma, f"{summary}, seeds {first} to {first + runs - 1}, {counted}", summary, samples, first, first + runs - 1, runs)
+
+
+def published_summary(margin, partial, folder):
+    """The margin with a summary inside the run's partial folder named where the run will be published."""
+    if margin.summary is None or not Path(spice.ROOT, margin.summary).resolve().is_relative_to(Path(partial).resolve()):
+        return margin
+    inside = Path(spice.ROOT, margin.summary).resolve().relative_to(Path(partial).resolve())
+    return margin.moved(relative(Path(folder) / inside))
+
+
+def relative(path):
+    """A path from the project root, so that no report names a folder of the machine."""
+    return os.path.relpath(Path(path).resolve(), spice.ROOT)
+
+
+def command_line(command, paths):
+    """The command as typed, with each of the given paths in it made relative to the project root."""
+    words = []
+    for word in shlex.split(command.removeprefix(COMMAND)):
+        for path in filter(None, paths):
+            prefix = word[:-len(path)]
+            if word.endswith(path) and re.fullmatch(r"(-o|--[a-z-]+=)?", prefix):
+                word = prefix + relative(path)
+                break
+        words.append(word)
+    return " ".join([COMMAND, shlex.join(words)])
 
 
 def number(text, what):
@@ -159,7 +204,13 @@ def read_margin(path, design, corner, vcell, vwl):
             raise CommandError(f"{path} gives no finite mean and sigma of margin_q0 at {corner.name}")
         if sigma <= 0:
             raise CommandError(f"{path} gives a sigma of {sigma} mV at {corner.name}, so no margin distribution")
-        return Margin(float(mean), float(sigma), f"{path}, {entry.get('samples')} samples of `{summary.get('command', 'kelbit mc')}`")
+        first, runs, samples = (entry.get(key) for key in ("seed", "runs", "samples"))
+        if not all(isinstance(value, int) and not isinstance(value, bool) and value >= 0 for value in (first, runs, samples)):
+            raise CommandError(f"{path} gives no whole first seed, run count and sample count at {corner.name}, so the samples behind "
+                               "the margin and its Monte Carlo interval are unknown")
+        if not 2 <= samples <= runs:
+            raise CommandError(f"{path} gives {samples} samples of {runs} runs at {corner.name}, and a sigma needs at least 2 of them")
+        return from_summary(float(mean), float(sigma), relative(path), samples, first, runs)
     raise CommandError(f"{path} has no point at {corner.name} with cell supply {vcell:g} V and word line {vwl:g} V")
 
 
@@ -190,7 +241,7 @@ def coefficients_of(arguments, cell, design, corner, vcell, vwl, folder):
         if found.corner.name != corner.name or abs(found.vcell - vcell) > LEVEL_TOLERANCE or abs(found.vwl - vwl) > LEVEL_TOLERANCE:
             raise CommandError(f"{arguments.coefficients} was fitted at {found.corner.name}, cell supply {found.vcell:g} V and word line "
                                f"{found.vwl:g} V, not at {corner.name}, {vcell:g} V and {vwl:g} V")
-        source = f"{arguments.coefficients}"
+        source = relative(arguments.coefficients)
     else:
         found = coefficients.fit(cell, corner, folder / "coefficients", vcell=vcell, vwl=vwl, workers=arguments.workers)
         (folder / "coefficients.json").write_text(found.to_json())
@@ -297,6 +348,62 @@ def integrate(population, margin, disturbs, cells, seed, confidence, limit, dens
     return weighted, estimates, {value: np.concatenate(parts) if parts else np.zeros(0) for value, parts in losses.items()}, limited, candidates
 
 
+def integrated_corners(weighted, estimates, population, ends, confidence, tolerance, limit, progress=True):
+    """M(N) at each corner of the Monte Carlo interval, on the same weighted draw, or None at a corner where it has none.
+
+    The loss brackets of the cells do not depend on the mean and sigma, so those of the nominal estimate
+    carry over, and those of each corner to the next, and only the cells that a corner needs are searched.
+    """
+    from tqdm import tqdm
+
+    if ends is None:
+        return []
+    known = {estimate.disturbs: (estimate.lower, estimate.upper) for estimate in estimates if estimate.lower is not None}
+    found = []
+    with tqdm(total=len(ends.corners()) * len(estimates), unit="N", desc=f"{COMMAND}, mc interval", file=sys.stderr, disable=None if progress else True) as bar:
+        for mean, sigma in ends.corners():
+            margins = []
+            for estimate in estimates:
+                try:
+                    done = integrated.estimate(weighted, population, mean, sigma, estimate.disturbs, confidence, max(tolerance, CORNER_TOLERANCE),
+                                               limit, known=known.get(estimate.disturbs))
+                    margins.append(done.margin)
+                    if done.lower is not None:
+                        known[estimate.disturbs] = (done.lower, done.upper)
+                except (integrated.IntegratedError, MarginError):
+                    margins.append(None)
+                bar.update()
+            found.append(margins)
+    return found
+
+
+def sampled_corners(population, ends, disturbs, cells, seed, confidence, limit, rows):
+    """M(N) of the sampled form at each corner of the Monte Carlo interval, from the same seed.
+
+    numpy draws the margins as the mean plus the sigma times one normal stream, and the traps after
+    them, so each corner's run holds the same cells with their margins moved and stretched.
+    """
+    if ends is None or all(row["margin"] is None for row in rows):
+        return []
+    found = []
+    for mean, sigma in ends.corners():
+        tally, _, _ = simulate(population, Margin(mean, sigma, "corner"), disturbs, cells, seed, confidence, limit, 0)
+        counted = {"first_read": tally.first, "cells": cells, "margin": {"sigma": sigma}} | fbc_entries(tally, 0, cells)
+        found.append([row["margin"] for row in counted_margins(counted)])
+    return found
+
+
+def with_intervals(rows, ends, corners):
+    """The least and greatest M of the corners beside each M(N), and the interval's record, None without a sample count."""
+    for index, row in enumerate(rows):
+        found = sampling.span([margins[index] for margins in corners]) if corners and row["margin"] is not None else None
+        row["mc_low"], row["mc_high"] = found if found else (None, None)
+    if ends is None:
+        return None
+    return ends.to_json() | {"corners": [{"mean_mv": mean, "sigma_mv": sigma, "margin": margins}
+                                         for (mean, sigma), margins in zip(ends.corners(), corners)]}
+
+
 def gamma_fit(values):
     from scipy import stats
 
@@ -383,6 +490,8 @@ def plot_margin(path, result):
         axes.plot(span, trend["intercept_sigma"] + trend["slope_sigma"] * span, linestyle="--", color="tab:red",
                   label=f"fit, {trend['slope_sigma']:+.4f} sigma ({trend['slope_sigma'] * sigma:+.3f} mV) a decade"
                   + ("" if trend["residual_sigma"] is None else f", residual {trend['residual_sigma']:.4f} sigma"))
+    if rows:
+        axes.plot([], [], linestyle="none", label=interval_legend(result, rows))
     axes.set_xlabel("log10 N")
     axes.set_ylabel("M (sigma)")
     right = axes.secondary_yaxis("right", functions=(lambda value: value * sigma, lambda value: value / sigma))
@@ -396,12 +505,22 @@ def plot_margin(path, result):
     figure.savefig(path, dpi=110)
 
 
+def interval_legend(result, rows):
+    """The Monte Carlo interval of M at the first and the last N, for the legend of margin.png."""
+    found = result["mc_interval"]
+    if found is None:
+        return "no mc interval of M: the margin was given with no sample count"
+    chosen = [row for row in (rows[:1] + rows[1:][-1:]) if row["mc_low"] is not None]
+    shown = "; ".join(f"{row['mc_low']:.2f} to {row['mc_high']:.2f} at N = {row['disturbs']:.3g}" for row in chosen)
+    return f"mc {confidence_text(result)} interval of M, {found['samples']} samples: " + (shown or "none")
+
+
 def report(result):
     command = result["command"]
     margin, population = result["margin"], result["population"]
     lines = [f"Made by `{command}`, seed {result['seed']}, {result['form']} form of S1.", "",
              f"Corner {result['corner']['name']} ({result['corner']['temp']:g} C), cell supply {result['vcell']:g} V, word line {result['vwl']:g} V.",
-             f"Margin of the q0 lobe {margin['mean']:.2f} mV, sigma {margin['sigma']:.2f} mV, from {margin['source']}.", "",
+             interval_text(result), "",
              f"| device | W (um) | L (um) | W L (um2) | a (mV/mV) | fit residual (mV) | traps, expected (mean x {population['ratio']:.3f} x W L / "
              f"{population['trap_area_um2']:g} um2) | traps, drawn | amplitude, expected (mV) | amplitude, drawn (mV) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -432,10 +551,11 @@ def report(result):
                   + ", ".join(f"{name} {value:.3f} mV" for name, value in proposal["heavy_mean_mv"].items() if value > 0)
                   + f", and each cell carries its weight (mean {proposal['mean_weight']:.4f}, expected 1). Cells are searched in full, widest "
                   f"bracket first, until M is bracketed within {result['tolerance']:g} sigma.", ""]
-    lines += ["| N | FBR | M (sigma) | bracket (sigma) | standard error (sigma) | Delta M (sigma) | Delta M (mV) | cells searched | at the node limit |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"| N | FBR | M (sigma) | M, Monte Carlo {confidence_text(result)} interval (sigma) | bracket (sigma) | standard error of the trap draw (sigma) "
+              "| Delta M (sigma) | Delta M (mV) | cells searched | at the node limit |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for row in result["margin_n"]:
-        lines.append(f"| {row['disturbs']:.3g} | {ratio_text(row)} | {number_text(row['margin'], '.4f')} | {bracket_text(row)} "
+        lines.append(f"| {row['disturbs']:.3g} | {ratio_text(row)} | {number_text(row['margin'], '.4f')} | {interval_of(row)} | {bracket_text(row)} "
                      f"| {number_text(row.get('error'), '.4f')} | {number_text(row['delta_sigma'], '.4f')} | {number_text(row['delta_mv'], '.3f')} "
                      f"| {row.get('searched', '-')} | {row.get('at_limit', '-')} |")
     trend = result["trend"]
@@ -452,6 +572,37 @@ def report(result):
                      + (f"{fit['shape']:.3f} | {fit['mean_mv']:.4f} | {fit['mean_sigma']:.4f} |" if fit else "- | - | - |"))
     lines += ["", *result["notes"]]
     return "\n".join(lines) + "\n"
+
+
+def confidence_text(result):
+    found = result["mc_interval"]
+    return f"{100 * (sampling.CONFIDENCE if found is None else found['confidence']):g} %"
+
+
+def interval_of(row):
+    if row.get("mc_low") is None:
+        return "-"
+    return f"{row['mc_low']:.2f} to {row['mc_high']:.2f}"
+
+
+def interval_text(result):
+    """The margin, the summary it came from and the Monte Carlo interval of M, in plain sentences."""
+    margin, found = result["margin"], result["mc_interval"]
+    said = f"Margin of the q0 lobe {margin['mean']:.2f} mV, sigma {margin['sigma']:.2f} mV, from {margin['source']}."
+    if found is None:
+        return said + " No sample count is known for a margin given so, and no Monte Carlo interval of M can be given."
+    (mean_low, mean_high), (sigma_low, sigma_high) = found["mean_mv"], found["sigma_mv"]
+    spread = (mean_high - margin["mean"]) / found["error_mv"]
+    said += (f" The Monte Carlo interval of M ({confidence_text(result)}) takes the mean from {mean_low:.2f} to {mean_high:.2f} mV "
+             f"({spread:.2f} standard errors of {found['error_mv']:.2f} mV, the sigma over the square root of {found['samples']}) and the sigma "
+             f"from {sigma_low:.2f} to {sigma_high:.2f} mV (chi-square with {found['degrees_of_freedom']} degrees of freedom), and gives the "
+             "least and the greatest M(N) at the four corners, "
+             + (f"each bracketed within {max(result['tolerance'], CORNER_TOLERANCE):g} sigma on the same weighted draw."
+                if result["form"] == "integrated" else "each counted on the same cells, drawn again from the same seed."))
+    missing = [row["disturbs"] for row in result["margin_n"] if row["margin"] is not None and row["mc_low"] is None]
+    if missing:
+        said += " It is not given at N = " + ", ".join(f"{value:.3g}" for value in missing) + ", where a corner has no M."
+    return said
 
 
 def number_text(value, spec):
@@ -611,14 +762,18 @@ def main(argv=None):
         print(f"{COMMAND}: {said(error)}", file=sys.stderr)
         return 1
 
-    setting = {"command": command, "cell": arguments.cell, "sizes": sizes(design), "seed": seed, "corner": corner, "vcell": vcell, "vwl": vwl, "margin": margin,
-               "fit": found, "source": source, "population": population, "limit": limit, "confidence": confidence, "density": density}
+    margin = published_summary(margin, folder, arguments.folder)
+    ends = sampling.ends(margin.mean, margin.sigma, margin.samples) if margin.samples else None
+    setting = {"command": command_line(command, [arguments.cell, arguments.mc, arguments.coefficients, arguments.folder]), "cell": relative(arguments.cell),
+               "sizes": sizes(design), "seed": seed, "corner": corner, "vcell": vcell, "vwl": vwl,
+               "margin": margin, "fit": found, "source": source, "population": population, "limit": limit, "confidence": confidence, "density": density}
     if arguments.form == "sampled":
         tally, losses, limited = simulate(population, margin, disturbs, cells, seed, confidence, limit, density)
         result = summarise(setting, drawn_by_count(tally), losses, limited, tally.candidates, cells)
         result["form"] = "sampled"
         result.update(fbc_entries(tally, density, cells))
         result["margin_n"] = counted_margins(result)
+        corners = sampled_corners(population, ends, disturbs, cells, seed, confidence, limit, result["margin_n"])
     else:
         try:
             weighted, estimates, losses, limited, candidates = integrate(population, margin, disturbs, cells, seed, confidence, limit, density,
@@ -632,6 +787,8 @@ def main(argv=None):
         result["proposal"] = {"heavy_mean_mv": dict(zip(NAMES, map(float, weighted.heavy_mean))),
                               "mean_weight": float(np.exp(weighted.log_weight).mean())}
         result["margin_n"] = integrated_margins(estimates, margin.sigma)
+        corners = integrated_corners(weighted, estimates, population, ends, confidence, tolerance, limit)
+    result["mc_interval"] = with_intervals(result["margin_n"], ends, corners)
     result["trend"] = trend(result["margin_n"])
     result["notes"] += notes(result)
 
@@ -648,7 +805,7 @@ def main(argv=None):
         return 1
 
     print(table(result))
-    print(f"written to {published}")
+    print(f"written to {relative(published)}")
     return 0
 
 
@@ -731,25 +888,27 @@ def summarise(setting, drawn, losses, limited, candidates, cells):
 def table(result):
     sigma = result["margin"]["sigma"]
     lines = [f"{result['command']}",
-             f"{result['form']} form; margin {result['margin']['mean']:.2f} mV, sigma {sigma:.2f} mV; {result['cells']} cells, seed {result['seed']}",
+             f"{result['form']} form; {result['cells']} cells, seed {result['seed']}",
+             interval_text(result),
              "coefficients (mV/mV): " + ", ".join(f"{name} {value:+.4f}" for name, value in result["coefficients"].items())]
+    heading = f"M, {confidence_text(result)} mc"
     if result["form"] == "sampled":
-        lines.append(f"{'N':>10}  {'FBC':>8}  {'increase':>8}  {'at limit':>8}  {'M (sigma)':>10}  {'Delta M (sigma)':>15}  {'Delta M (mV)':>12}  "
-                     f"{'worst loss, gamma mean (mV)':>28}")
+        lines.append(f"{'N':>10}  {'FBC':>8}  {'increase':>8}  {'at limit':>8}  {'M (sigma)':>10}  {heading:>18}  {'Delta M (sigma)':>15}  "
+                     f"{'Delta M (mV)':>12}  {'worst loss, gamma mean (mV)':>28}")
         counts = {1: (result["first_read"], 0, 0)} | {row["disturbs"]: (row["fbc"], row["increase"], row["at_limit"]) for row in result["fbc"]}
         for row in result["margin_n"]:
             fails, increase, stopped = counts[row["disturbs"]]
             fit = result["density"].get(str(row["disturbs"]), {}).get("gamma")
             lines.append(f"{row['disturbs']:>10.3g}  {fails:>8}  {increase:>8}  {stopped:>8}  {number_text(row['margin'], '.4f'):>10}  "
-                         f"{number_text(row['delta_sigma'], '.4f'):>15}  {number_text(row['delta_mv'], '.3f'):>12}  "
+                         f"{interval_of(row):>18}  {number_text(row['delta_sigma'], '.4f'):>15}  {number_text(row['delta_mv'], '.3f'):>12}  "
                          f"{number_text(fit['mean_mv'] if fit else None, '.4f'):>28}")
     else:
-        lines.append(f"{'N':>10}  {'FBR':>12}  {'M (sigma)':>10}  {'bracket (sigma)':>19}  {'error':>7}  {'Delta M (sigma)':>15}  "
+        lines.append(f"{'N':>10}  {'FBR':>12}  {'M (sigma)':>10}  {heading:>18}  {'bracket (sigma)':>19}  {'draw error':>10}  {'Delta M (sigma)':>15}  "
                      f"{'Delta M (mV)':>12}  {'searched':>8}  {'worst loss, gamma mean (mV)':>28}")
         for row in result["margin_n"]:
             fit = result["density"].get(str(row["disturbs"]), {}).get("gamma")
-            lines.append(f"{row['disturbs']:>10.3g}  {ratio_text(row):>12}  {row['margin']:>10.4f}  {bracket_text(row):>19}  "
-                         f"{row['error']:>7.4f}  {row['delta_sigma']:>15.4f}  {row['delta_mv']:>12.3f}  {row['searched']:>8}  "
+            lines.append(f"{row['disturbs']:>10.3g}  {ratio_text(row):>12}  {row['margin']:>10.4f}  {interval_of(row):>18}  {bracket_text(row):>19}  "
+                         f"{row['error']:>10.4f}  {row['delta_sigma']:>15.4f}  {row['delta_mv']:>12.3f}  {row['searched']:>8}  "
                          f"{number_text(fit['mean_mv'] if fit else None, '.4f'):>28}")
     if result["trend"]:
         trend = result["trend"]
