@@ -320,6 +320,47 @@ against :math:`\log_{10} N` at the values of N above 1 gives the slope a decade 
 (``margin.png``). The sampled form gives M(N) from FBC(N) over the cells, and where no cell or every
 cell fails it says that equation 11 gives no M.
 
+**The Monte Carlo interval.** The mean and sigma of S1 are estimates from the n samples of a ``kelbit
+mc`` run, and at the nominal bias their error moves M far more than the telegraph noise does. The
+command names the summary it read (its path from the project root, the seeds and the sample count) and
+gives beside each M(N) the interval that this sampling leaves. The mean is taken from 1.96 standard
+errors (sigma over the square root of n) below the estimate to as many above it, and the sigma over its
+95 % interval from the chi-square distribution with n - 1 degrees of freedom. M(N) is evaluated at the
+four corners of that rectangle, and the least and the greatest are reported. A cell's losses in mV do
+not depend on the mean and sigma, so the integrated form evaluates the corners on the same weighted
+draw, carrying each cell's bracket over and bracketing M within 0.05 sigma there, a small part of the
+interval's width. At the nominal bias this takes a few seconds. The sampled form runs its cells again at
+each corner from the same seed, which draws the same normal deviates and the same traps, so its draw
+and search take five times as long. It skips the corners where no N gives an M. A corner at which equation 11 gives no
+M leaves the interval out at that N, and the report says so. A margin typed with ``--margin`` has no
+sample count, so it gets no interval. The standard error printed beside M covers the trap draw only.
+
+At N = 1, M is mu / sigma, and :math:`\sqrt{n}\,M` of a normal sample follows the noncentral t
+distribution with n - 1 degrees of freedom, which gives an exact interval. The rectangle of two 95 %
+intervals holds the true pair with a chance of at least 90 %, and because M moves mostly with the sigma,
+the interval of M is close to a 95 % one, a little wider than the exact one.
+
+.. list-table:: The interval of M(1) for the 40 samples of ``tests/cases/margin_q0_tt.csv`` (seeds 11 to 50, M(1) = 17.269), ``tests/test_rtn_sampling.py``
+   :header-rows: 1
+
+   * - Method
+     - interval of M(1)
+     - width
+   * - the corners, as reported
+     - 13.21 to 21.46
+     - 8.25
+   * - noncentral t, exact for normal samples
+     - 13.44 to 21.09
+     - 7.66
+   * - percentile bootstrap, 4000 resamples, numpy seed 7
+     - 14.74 to 21.81
+     - 7.06
+
+The test holds the reported width within a factor of 0.75 to 1.33 of the bootstrap's, and within 1.00
+to 1.15 of the exact one. The bootstrap sits higher, because the sigma of a resample runs low on
+average, and these samples have lighter tails than a normal (excess kurtosis -0.55), which narrows its
+spread.
+
 .. list-table:: ``tests/test_rtn_integrated.py``
    :header-rows: 1
    :widths: 40 60
@@ -382,11 +423,11 @@ line.
    * - File
      - Contents
    * - ``rtn.json``
-     - every input, the coefficients and their source, the margin and its source, the trap population drawn against its closed form, M(N) with its bracket, standard error and loss against the first read (``margin_n``), the straight-line fit of M against log N (``trend``), FBC(N) with the cells settled at each stage in the sampled form, the heavy means and mean weight in the integrated form, and the worst-loss densities with their gamma fits
+     - every input, the coefficients and their source, the margin with its summary, seeds and sample count (``margin``), the Monte Carlo interval with M(N) at each of its corners (``mc_interval``), the trap population drawn against its closed form, M(N) with its bracket, standard error, loss against the first read and Monte Carlo interval (``margin_n``, ``mc_low`` and ``mc_high``), the straight-line fit of M against log N (``trend``), FBC(N) with the cells settled at each stage in the sampled form, the heavy means and mean weight in the integrated form, and the worst-loss densities with their gamma fits
    * - ``report.md``
-     - the same as tables
+     - the same as tables, every path in it relative to the project root
    * - ``margin.png``
-     - M against log10 N with the fit, in sigma and in mV
+     - M against log10 N with the fit, in sigma and in mV, and the Monte Carlo interval at the first and the last N in the legend
    * - ``densities.png``
      - the worst-loss histogram at each N, one panel above the other, in sigma with mV on the top axis, with its gamma fit
    * - ``fbc.png``
@@ -398,10 +439,12 @@ line.
 
 Bad input ends the command with one line and exit code 1: a malformed ``--traps``, an N below 1, a
 trap area, interval or tolerance that is not a number above 0, a missing or garbled cell file, mc
-summary or coefficients file, a summary or fit made for other sizes or another bias, a sigma of 0, an
+summary or coefficients file, a summary or fit made for other sizes or another bias, a sigma of 0, a
+summary point without a whole first seed, run count and sample count or with fewer than 2 samples, an
 output folder that cannot be written (one under a file, say), and in the integrated form a margin so far
-below zero that the weighted ratio reaches 1. An unknown ``--form`` is refused by the argument parser
-with exit code 2. The worst-loss densities of both forms come from the first 1000 cells of a plain draw
+below zero that the weighted ratio reaches 1. A stored ``build/mc/summary.json`` that fails these
+checks is not refused but run again, as one at another bias is. An unknown ``--form`` is refused by the
+argument parser with exit code 2. The worst-loss densities of both forms come from the first 1000 cells of a plain draw
 at the seed, the same cells in both, because the weighted cells lean towards large amplitudes.
 
 Results
@@ -414,7 +457,9 @@ cells at the default interval of 1/30000 s, with the q0 lobe of ``make mc`` at t
 with an output folder and three ngspice workers added, ``kelbit rtn design/bitcell.json --traps
 n:0.52,p:1.90 --disturbs 16,1e4,1e13 --workers 3 -o build/rtn_nominal``, run on
 three cores with the mc summary already made. It took 65 s, most of it on one core, and at most
-1.6 GB.
+1.6 GB. The same command without ``-o``, run after ``kelbit mc design/bitcell.json --runs 40 --seed 11
+--corners tt --workers 3`` (the tt samples of ``make mc``), gave every figure of the table again to the
+last digit together with the Monte Carlo interval of M, which took a few seconds of its 53 s.
 
 .. list-table:: design/bitcell.json at tt, 1.2 V, reads every 1/30000 s
    :header-rows: 1
@@ -422,14 +467,16 @@ three cores with the mc summary already made. It took 65 s, most of it on one co
    * - N
      - FBR
      - M (sigma)
+     - Monte Carlo 95 % interval of M
      - bracket (sigma)
-     - standard error (sigma)
+     - standard error of the trap draw (sigma)
      - Delta M (sigma)
      - Delta M (mV)
      - cells searched
    * - 1
      - 4.031e-67
      - 17.2689
+     - 13.21 to 21.46
      - exact
      - 0
      - 0
@@ -438,6 +485,7 @@ three cores with the mc summary already made. It took 65 s, most of it on one co
    * - 16
      - 1.044e-66
      - 17.2139
+     - 13.18 to 21.33
      - 17.2095 to 17.2186
      - 0.0007
      - 0.0550
@@ -446,6 +494,7 @@ three cores with the mc summary already made. It took 65 s, most of it on one co
    * - 1e4
      - 5.929e-66
      - 17.1131
+     - 13.12 to 21.17
      - 17.1085 to 17.1181
      - 0.0015
      - 0.1559
@@ -454,11 +503,22 @@ three cores with the mc summary already made. It took 65 s, most of it on one co
    * - 1e13
      - 9.632e-64
      - 16.8140
+     - 12.93 to 20.74
      - 16.8095 to 16.8189
      - 0.0044
      - 0.4549
      - 5.693
      - 11222
+
+The half-width of the interval, about 4 sigma, is some nine times the loss at 1e13, so with 40
+samples M itself is known far less well than its loss against the first read, which is taken at the
+same margin. A second set of
+samples, seeds 500 to 539 (``kelbit mc design/bitcell.json --runs 40 --seed 500 --corners tt --workers 3 -o
+build/mc_seed500``, then ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13
+--workers 3 --mc build/mc_seed500/summary.json --coefficients build/rtn/coefficients.json -o
+build/rtn_seed500``), gave a mean of 221.33 mV and a sigma of 14.92 mV, M(1) = 14.83 (11.31 to 18.49)
+and M(1e13) = 14.50 (11.09 to 17.99), a loss of 0.33 sigma (4.95 mV). Each seed set's M lies within
+the other's interval.
 
 M falls 0.0337 sigma (0.422 mV) a decade of N, with an rms residual of 0.0027 sigma about the straight
 line. The heavy means were pg1 1.204, pd1 0.809, pu2 0.273 and pd2 1.149 mV, and the mean weight 1.0002.
@@ -529,6 +589,7 @@ pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran on three cores.
      - M(1e13)
      - Delta M at 1e13 (sigma, mV)
      - slope a decade (sigma)
+     - Monte Carlo 95 % interval of M(1) and M(1e13)
    * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --cells 1e5 --form sampled --mc build/rtn_accel_int/mc/summary.json --workers 3 -o build/rtn_accel``, FBC 1075, 1162, 1408, 2391
      - 2.2991
      - 2.2695
@@ -536,6 +597,7 @@ pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran on three cores.
      - 1.9790
      - 0.3201, 4.039
      - -0.0245
+     - 1.54 to 3.22, 1.30 to 2.81
    * - ``kelbit rtn design/bitcell.json --traps n:0.52,p:1.90 --disturbs 16,1e4,1e13 --vcell 0.95 --vwl 1.32 --workers 3 -o build/rtn_accel_int``, integrated, FBR 1.085e-2, 1.180e-2, 1.404e-2, 2.366e-2
      - 2.2955
      - 2.2637
@@ -543,14 +605,17 @@ pd1 -0.413, pd2 +0.380, pu2 -0.207). Both ran on three cores.
      - 1.9834
      - 0.3120, 3.937
      - -0.0237
+     - 1.55 to 3.18, 1.31 to 2.79
 
 The two forms agree within the binomial scatter of the sampled count (1075 fails against the 1085
 that the normal tail gives at N = 1). Here most fails come from cells whose margin is already small, so
 Delta M at 1e13 is close to the mean worst loss (0.305 sigma). The integrated form is the slow one at
 this bias: a cell's bracket matters wherever its margin is, so it searched 47349 of the cells at 1e4
 and 86241 at 1e13, and the run took 4.8 min (10 s of them in its mc run and 6 s in the fit), most of it
-on one core, at most 1.7 GB, against 13 s for the sampled form. The bias of the margin study is chosen
-later.
+on one core, at most 1.7 GB, against 13 s for the sampled form. The intervals come from the same two
+commands run again, which gave the same M to the last digit, in 4.4 min for the integrated form and
+28 s for the sampled form, which runs its cells again at each corner. The bias of the margin study is
+chosen later.
 
 The Markov-chain check
 ----------------------
