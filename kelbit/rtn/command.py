@@ -761,9 +761,6 @@ def main(argv=None):
             made = run_mc(arguments.cell, corner, vcell, vwl, folder / "mc", arguments.workers)
             margin = read_margin(made, design, corner, vcell, vwl)
 
-            # the summary moves with the folder when the run is published
-            margin.source = margin.source.replace(str(made), str(Path(arguments.folder) / "mc" / "summary.json"), 1)
-
         found, source = coefficients_of(arguments, arguments.cell, design, corner, vcell, vwl, folder)
         population = Population(devices(design, found.coefficients), traps, amplitude, pulse, interval, max(disturbs), window, trap_area).check()
     except (CommandError, PopulationError, DesignPointError, coefficients.CoefficientsError, NetlistError, ButterflyError,
