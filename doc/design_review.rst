@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends. The second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and all five of its findings concern parts that are built now. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+Each section is one review. Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends, and the second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and a fourth the array and the RTN margin as built. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
 
 First review
 ------------
@@ -164,3 +164,31 @@ Findings 14 and 18 concern the sized design point and its layout, findings 16 an
      - low
      - The layout section of the bitcell design point report gives one set of figures, those of the drawn cell at the sized point, 1.02 by 3.72 um.
      - The cell_area_stretch row of the signoff run, missed at 7.7988 um2 by signoff's bounding box, and 3.7944 um2 by the outline, against 3.5 um2 (2026-12-24). It stays missed until a 0.44 um gap between the pull-ups passes DRC.
+
+Review of the array and the RTN margin as built
+-----------------------------------------------
+
+A review of the built array, its pattern bench, the rule scripts and the RTN margin found four faults. Findings 26 and 27, on the pattern schedule and on the jogged wide line, are not mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - M(N) rests on a 40-sample estimate of the stored lobe's sigma, and said neither which estimate nor how uncertain it is
+     - a ``kelbit mc`` with seeds 500 to 539 in place of 11 to 50 moves sigma from 12.51 to 14.92 mV and M(1) from 17.27 to 14.83, five times the whole RTN loss at 1e13, while the printed error (0.0014 to 0.0044 sigma) covers only the RTN draw
+     - medium
+     - ``kelbit rtn`` names the summary it read (its path from the project root, the seeds and the sample count) on the terminal and in ``report.md``, and gives beside each M(N) the 95 % interval that the summary's sampling leaves, M being evaluated at the ends of the mean's interval (1.96 standard errors) and of the sigma's chi-square interval with n - 1 degrees of freedom. A margin typed with ``--margin`` gets no interval and the report says so.
+     - ``tests/test_rtn_sampling.py::test_interval_of_m_against_a_bootstrap_of_the_committed_samples`` holds the reported width of M(1) on the 40 samples of ``tests/cases/margin_q0_tt.csv`` within 0.75 to 1.33 of a percentile bootstrap's (8.25 against 7.06), and ``test_interval_at_the_first_read_against_the_noncentral_t`` within 1.00 to 1.15 of the exact interval (7.66). ``tests/test_rtn_command.py::test_report_names_the_summary_and_the_interval_of_m`` and ``test_report_and_terminal_name_no_machine_path`` hold the report. The second seed set gives M(1) = 14.83 (11.31 to 18.49) against 17.27 (13.21 to 21.46), each inside the other's interval (the RTN engine manual, section on the Monte Carlo interval).
+   * - 28
+     - A unit test timed an ngspice run
+     - the schematic pattern deck at tt took 67 s on a loaded machine against the test's 60 s, and a clean-clone CI failed on it
+     - high
+     - No test reads the clock or gives a subprocess a time-out. A test that waits for a run polls a bounded number of times for a file. Run times are quoted from benchmarks and reports.
+     - ``tests/test_pattern.py::test_deck_at_tt_reads_back_every_bit`` checks the bits only. The stop tests of ``tests/test_stop.py`` wait by count. The before-stop hook points at any test that calls ``monotonic()``, ``perf_counter()`` or ``time.time()``.

@@ -156,12 +156,12 @@ def main(argv=None):
     try:
         point = load_design_point(arguments.path)
     except DesignPointError as error:
-        print(f"kelbit.cell: {error}", file=sys.stderr)
+        print(f"python -m kelbit.cell: {error}", file=sys.stderr)
         return 1
     try:
         values = check_sizes(point)
     except DesignPointError as error:
-        print(f"kelbit.cell: {arguments.path}: {error}", file=sys.stderr)
+        print(f"python -m kelbit.cell: {arguments.path}: {error}", file=sys.stderr)
         return 1
     print(f"sizes inside the sizer's space; cell ratio {values['cell_ratio']:.3f}, pull-up ratio {values['pull_up_ratio']:.3f}")
     return 0

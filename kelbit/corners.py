@@ -134,7 +134,7 @@ def main(argv=None):
         spice.publish(partial, arguments.folder)
     except (spice.SpiceError, NetlistError, KeyError, ValueError, OSError) as error:
         kept = f"; {arguments.folder} keeps the last good results, and this run stays in {partial}" if partial and partial.exists() else ""
-        print(f"kelbit.corners: {error}{kept}", file=sys.stderr)
+        print(f"{COMMAND}: {error}{kept}", file=sys.stderr)
         return 1
     command = f"{COMMAND} --netlist " + arguments.netlist + (f" --supply {arguments.supply}" if supplies else "") + (f" --design {arguments.design} --sizes {arguments.sizes}" if sizes else "")
     sys.stdout.write(markdown(rows, command))

@@ -80,7 +80,7 @@ def main(argv=None):
     try:
         found = build(arguments.design, arguments.folder, tuple(filter(None, arguments.cells.split(","))))
     except NetlistError as error:
-        print(f"kelbit.netlist: {error}", file=sys.stderr)
+        print(f"python -m kelbit.netlist: {error}", file=sys.stderr)
         return 1
     for path in found if isinstance(found, list) else [found]:
         print(path)

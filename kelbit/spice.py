@@ -399,7 +399,7 @@ def main(argv=None):
             shown = ", ".join(f"{name} = {value:.6g}" for name, value in found.items())
             print(f"{one.name}: {shown}  ({done.folder.relative_to(ROOT) if done.folder.is_relative_to(ROOT) else done.folder})")
     except SpiceError as error:
-        print(f"kelbit.spice: {error}", file=sys.stderr)
+        print(f"python -m kelbit.spice: {error}", file=sys.stderr)
         return 1
     return 0
 

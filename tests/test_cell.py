@@ -227,7 +227,7 @@ def test_a_size_just_past_a_limit_fails(tmp_path, capsys, device, key, value, me
     path = write_point(tmp_path, point)
     assert cell.main(["check", str(path)]) == 1
     printed = capsys.readouterr()
-    assert printed.err.startswith(f"kelbit.cell: {path}: {device}.{key} {value:g} um is {message}")
+    assert printed.err.startswith(f"python -m kelbit.cell: {path}: {device}.{key} {value:g} um is {message}")
     assert printed.err.count("\n") == 1 and printed.out == ""
 
 
@@ -239,5 +239,5 @@ def test_command_check_refuses_a_missing_or_garbled_file_in_one_line(tmp_path, c
         path.write_text(text)
     assert cell.main(["check", str(path)]) == 1
     printed = capsys.readouterr()
-    assert printed.err.startswith("kelbit.cell: ") and message in printed.err
+    assert printed.err.startswith("python -m kelbit.cell: ") and message in printed.err
     assert printed.err.count("\n") == 1 and printed.out == ""

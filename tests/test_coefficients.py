@@ -337,7 +337,7 @@ def test_failed_fit_keeps_the_last_results(tmp_path, monkeypatch, capsys):
     old_results(folder)
     monkeypatch.setattr(coefficients, "fit", failing)
     assert coefficients.main([str(DESIGN), "-o", str(folder)]) == 1
-    assert capsys.readouterr().err == f"kelbit.rtn.coefficients: the stand-in fit failed\n"
+    assert capsys.readouterr().err == f"{coefficients.COMMAND}: the stand-in fit failed\n"
     assert (folder / "coefficients.json").read_text() == "{\"old\": true}\n"
 
 
@@ -345,5 +345,5 @@ def test_folder_under_a_file_gives_one_line(tmp_path, capsys):
     (tmp_path / "file").write_text("")
     assert coefficients.main([str(DESIGN), "-o", str(tmp_path / "file" / "out")]) == 1
     error = capsys.readouterr().err
-    assert error.count("\n") == 1 and f"kelbit.rtn.coefficients: cannot write " in error and "Not a directory" in error
+    assert error.count("\n") == 1 and f"{coefficients.COMMAND}: cannot write " in error and "Not a directory" in error
     assert "Errno" not in error and "Traceback" not in error

@@ -96,7 +96,7 @@ def test_a_failed_run_keeps_the_last_good_results(tmp_path, monkeypatch, capsys)
     stand_in_table(monkeypatch, fail=True)
     assert corners.main(["--netlist", str(STAND_IN), "--folder", str(folder), "--supply", "1.32"]) == 1
     printed = capsys.readouterr()
-    assert printed.err == (f"kelbit.corners: ngspice failed on snm at tt: timestep too small; {folder} keeps the last good results, "
+    assert printed.err == (f"python -m kelbit.corners: ngspice failed on snm at tt: timestep too small; {folder} keeps the last good results, "
                            f"and this run stays in {tmp_path / 'runs.partial'}\n")
     assert printed.out == ""
     assert (folder / "tt_1.2V" / "snm.log").read_text() == "[1.08]\n"
@@ -107,4 +107,4 @@ def test_an_output_folder_that_cannot_be_written_gives_one_line(tmp_path, monkey
     stand_in_table(monkeypatch)
     (tmp_path / "file").write_text("")
     assert corners.main(["--netlist", str(STAND_IN), "--folder", str(tmp_path / "file" / "runs")]) == 1
-    assert capsys.readouterr().err == f"kelbit.corners: cannot write {tmp_path / 'file' / 'runs.partial'}: Not a directory\n"
+    assert capsys.readouterr().err == f"python -m kelbit.corners: cannot write {tmp_path / 'file' / 'runs.partial'}: Not a directory\n"

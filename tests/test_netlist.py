@@ -73,5 +73,5 @@ def test_a_folder_under_a_file_is_refused(tmp_path, capsys, below):
     with pytest.raises(netlist.NetlistError, match=f"^{re.escape(message)}$"):
         netlist.build_point(cell.load_design_point(DESIGN), folder)
     assert netlist.main([str(DESIGN), "-o", str(folder)]) == 1
-    assert capsys.readouterr().err == f"kelbit.netlist: {message}\n"
+    assert capsys.readouterr().err == f"python -m kelbit.netlist: {message}\n"
     assert blocking.read_text() == ""

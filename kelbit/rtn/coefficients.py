@@ -395,7 +395,7 @@ def main(argv=None):
         seconds["regression"] = time.monotonic() - started
         rows = compare(found, regression)
     except (CoefficientsError, SensitivityError, DesignPointError, ValueError, netlist.NetlistError, spice.SpiceError, butterfly.ButterflyError, OSError) as error:
-        print(f"kelbit.rtn.coefficients: {said(error)}", file=sys.stderr)
+        print(f"{COMMAND}: {said(error)}", file=sys.stderr)
         return 1
 
     text = markdown(found, regression, rows, command, seconds)
@@ -413,7 +413,7 @@ def main(argv=None):
         if not failures:
             folder = spice.publish(folder, arguments.folder)
     except (OSError, spice.SpiceError) as error:
-        print(f"kelbit.rtn.coefficients: {said(error)}", file=sys.stderr)
+        print(f"{COMMAND}: {said(error)}", file=sys.stderr)
         return 1
     sys.stdout.write(text)
     print(f"written to {folder}")
