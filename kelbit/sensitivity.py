@@ -9,6 +9,7 @@ from . import butterfly, netlist, spice, stop
 from .cell import DesignPointError, load_design_point
 
 COMMAND = "kelbit sensitivity"
+PROGRAM = "python -m kelbit.sensitivity"
 DECK = butterfly.DECK
 MISMATCH = "sg13g2_moslv_mismatch.lib"
 NAMES = ("pg1", "pu1", "pd1", "pu2", "pd2", "pg2")
@@ -203,9 +204,9 @@ def table(found, corner, design):
     return "\n".join(lines)
 
 
-@stop.command("python -m kelbit.sensitivity")
+@stop.command(PROGRAM)
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kelbit.sensitivity", description="read-margin sigma of a design point from the threshold sensitivities of its six devices")
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="read-margin sigma of a design point from the threshold sensitivities of its six devices")
     parser.add_argument("design", help="design point, such as design/bitcell.json")
     parser.add_argument("--corner", default="tt", help="a corner of the limits (default tt)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default the corner's)")
@@ -230,7 +231,7 @@ def main(argv=None):
         spice.publish(partial, arguments.folder)
     except (SensitivityError, DesignPointError, netlist.NetlistError, spice.SpiceError, butterfly.ButterflyError, OSError) as error:
         kept = f"; {arguments.folder} keeps the last good results, and this run stays in {partial}" if partial and partial.exists() else ""
-        print(f"{COMMAND}: {error}{kept}", file=sys.stderr)
+        print(f"{PROGRAM}: {error}{kept}", file=sys.stderr)
         return 1
 
     print(table(found, point, arguments.design))

@@ -191,7 +191,7 @@ def main(argv=None):
             raise BenchError(f"{error}; this run's report is {folder / path.name}") from None
     except (BenchError, size.SizeError, spec.SpecError, spice.SpiceError, OSError) as error:
         kept = f"; {path} and {arguments.folder} keep the last good results, and this run stays in {partial}" if partial else ""
-        print(f"size benchmark: {error}{kept}", file=sys.stderr)
+        print(f"python -m kelbit.size_bench: {error}{kept}", file=sys.stderr)
         return 1
 
     print(f"the sizer needed {counts[SEEDS[0]]} trials (seed {SEEDS[0]}) against {len(table)} grid runs; wrote {path} and {folder}")

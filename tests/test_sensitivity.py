@@ -135,7 +135,7 @@ def test_a_failed_run_keeps_the_last_good_results(tmp_path, monkeypatch, capsys)
     stand_in_estimate(monkeypatch, fail=True)
     assert sensitivity.main([str(DESIGN), "-o", str(folder), "--step", "20"]) == 1
     err = capsys.readouterr().err
-    assert err == (f"kelbit sensitivity: ngspice failed on deck at tt: timestep too small; {folder} keeps the last good results, "
+    assert err == (f"python -m kelbit.sensitivity: ngspice failed on deck at tt: timestep too small; {folder} keeps the last good results, "
                    f"and this run stays in {tmp_path / 'out.partial'}\n")
     assert (folder / "runs" / "nominal.log").read_text() == "0.01\n"
     assert (tmp_path / "out.partial" / "runs" / "nominal.log").read_text() == "0.02\n"
@@ -146,5 +146,5 @@ def test_an_output_folder_that_cannot_be_written_gives_one_line(tmp_path, monkey
     (tmp_path / "file").write_text("")
     assert sensitivity.main([str(DESIGN), "-o", str(tmp_path / "file" / "out")]) == 1
     printed = capsys.readouterr()
-    assert printed.err == f"kelbit sensitivity: cannot write {tmp_path / 'file' / 'out.partial'}: Not a directory\n"
+    assert printed.err == f"python -m kelbit.sensitivity: cannot write {tmp_path / 'file' / 'out.partial'}: Not a directory\n"
     assert printed.out == ""

@@ -131,7 +131,7 @@ def test_a_failed_benchmark_keeps_the_last_good_results(tmp_path, monkeypatch, c
     kept = {str(path.relative_to(tmp_path)): path.read_bytes() for path in tmp_path.rglob("*") if path.is_file() and partial not in path.parents}
     assert kept == good
     err = capsys.readouterr().err
-    assert err.startswith("size benchmark: ") and err.count("\n") == 1
+    assert err.startswith("python -m kelbit.size_bench: ") and err.count("\n") == 1
     assert err.endswith(f"keep the last good results, and this run stays in {partial}\n")
     if failure == "not reached":
         assert f"did not reach the least-area point in {size_bench.CEILING} trials with seed 1 (see {partial / 'size_bench.md'})" in err
@@ -150,6 +150,6 @@ def test_an_output_that_cannot_be_written_gives_one_line_before_the_scan(tmp_pat
     printed = capsys.readouterr()
     reason = f"cannot write {tmp_path / 'file' / 'runs.partial'}: Not a directory" if where == "folder" else \
         f"cannot write {report}: {tmp_path / 'file'} is a file, not a folder"
-    assert printed.err == f"size benchmark: {reason}\n"
+    assert printed.err == f"python -m kelbit.size_bench: {reason}\n"
     assert printed.out == ""
     assert sorted(path.name for path in tmp_path.iterdir()) == ["file"]
