@@ -89,6 +89,11 @@ def test_bad_ends_are_refused(mean, sigma, samples, confidence):
         sampling.ends(mean, sigma, samples, confidence)
 
 
+@pytest.mark.parametrize("margins", [[1.0, 2.0, 3.0, 2.5], [3.0, 2.5, 2.0, 1.0], [2.0, 3.0, 1.0, 2.5]])
+def test_span_picks_the_least_and_greatest_in_any_order(margins):
+    assert sampling.span(margins) == (1.0, 3.0)
+
+
 def test_span_needs_every_corner():
     assert sampling.span([3.0, 1.0, 2.0]) == (1.0, 3.0)
     assert sampling.span([3.0, None]) is None and sampling.span([]) is None
