@@ -347,3 +347,12 @@ def test_folder_under_a_file_gives_one_line(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and f"{coefficients.COMMAND}: cannot write " in error and "Not a directory" in error
     assert "Errno" not in error and "Traceback" not in error
+
+
+@pytest.mark.parametrize("error, message", [
+    (OSError(13, "Permission denied", "build/coefficients/coefficients.json"), "build/coefficients/coefficients.json: Permission denied"),
+    (OSError(28, "No space left on device"), "No space left on device"),
+    (coefficients.CoefficientsError("--samples 3: too few"), "--samples 3: too few"),
+])
+def test_an_error_is_said_in_one_line_naming_its_file(error, message):
+    assert coefficients.said(error) == message

@@ -91,3 +91,14 @@ def test_wider_pull_downs_are_named_in_the_command():
     found = check.compare(cells=200, disturbs=(16,), pd=0.6, trap_area=0.078)
     assert found["command"] == f"{check.COMMAND} --cells 200 --seed 1 --pd 0.6 --trap-area 0.078"
     assert (found["pd_um"], found["trap_area_um2"], found["interval_s"]) == (0.6, 0.078, 1e-6)
+
+
+# seed 0 is a seed like any other, and a negative one is refused
+@pytest.mark.parametrize("seed, code", [("0", 0), ("-1", 1)])
+def test_seed_zero_is_taken_and_a_negative_seed_refused(tmp_path, seed, code, capsys):
+    record = tmp_path / "check.json"
+    assert check.main(["--cells", "20", "--seed", seed, "--json", str(record)]) == code
+    if code:
+        assert "--seed at least 0" in capsys.readouterr().err and not record.exists()
+    else:
+        assert json.loads(record.read_text())["seed"] == 0

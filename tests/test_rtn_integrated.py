@@ -216,3 +216,15 @@ def test_a_draw_of_no_cells_or_without_its_weights_is_refused():
     for broken in (weighted.log_weight[:-1], np.full(50, np.nan)):
         with pytest.raises(integrated.IntegratedError):
             integrated.estimate(integrated.Weighted(weighted.draw, broken, None, None, None, 0, 0, 0), population, 17.0, 10.0, 16, 0.5)
+
+
+def test_a_draw_in_parts_keeps_each_part_on_its_own_cells(monkeypatch):
+    base = check.setting()
+    population = Population(base.devices, base.traps, base.amplitude, base.pulse, base.interval, 10 ** 13).check()
+    whole = integrated.draw(population, 216.1, 12.5, 50, np.random.default_rng(3), 10 ** 13, 0.5)
+    monkeypatch.setattr(fast, "CHUNK", 16)
+    parts = integrated.draw(population, 216.1, 12.5, 50, np.random.default_rng(3), 10 ** 13, 0.5)
+    cell = parts.draw.cell
+    assert cell.min() >= 0 and cell.max() < 50
+    assert len(np.unique(cell // 16)) == 4
+    assert len(parts.log_weight) == len(whole.log_weight) == 50

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import os
 import re
@@ -102,6 +103,16 @@ def test_committed_schematics_are_already_sized(tmp_path):
     assert result.returncode == 0, result.stderr
     for cell in cells:
         assert (tmp_path / f"{cell}.sch").read_text() == (schematics / f"{cell}.sch").read_text()
+
+
+# every block is read to its own closing brace, whatever the parity of its length, and past an escaped one
+@pytest.mark.parametrize("attributes", ["name=M1", "name=M12", "name=M1 w=0.3u", "name=M1 w=0.3u l=1", "value=\\}x name=M1"])
+def test_attribute_block_ends_at_its_own_brace(attributes):
+    spec = importlib.util.spec_from_file_location("set_sizes", set_sizes)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = f"C {{sg13_lv_nmos.sym}} 0 0 0 0 {{{attributes}}}\nC {{sg13_lv_pmos.sym}} 0 40 0 0 {{name=M9}}\n"
+    assert [text[start:end] for start, end in module.attribute_spans(text)] == [attributes, "name=M9"]
 
 
 # set_sizes
