@@ -30,6 +30,19 @@ def pair(layer, width, space, run, neighbour=0.16, x=0, y=0):
     return [(layer, (x, y, x + width, y + run)), (layer, (x + width + space, y, x + width + space + neighbour, y + run))]
 
 
+def jogged(layer, width, space, near=0.0, far=0.0, facing=0.0, neighbour=0.2, length=2.0, flip=False, x=0):
+    """A line beside a neighbour over a length, both stepped halfway along.
+
+    Over the upper half the line's facing side steps back by `near` and its other side by `far`, and the neighbour's
+    facing side steps back by `facing`. `flip` turns the layout upside down.
+    """
+    half, left = length / 2, width + space
+    boxes = [(0, 0, width, half), (far, half, width - near, length), (left, 0, left + neighbour, half), (left + facing, half, left + facing + neighbour, length)]
+    if flip:
+        boxes = [(x1, length - y2, x2, length - y1) for x1, y1, x2, y2 in boxes]
+    return [(layer, (x1 + x, y1, x2 + x, y2)) for x1, y1, x2, y2 in boxes]
+
+
 def test_limits_match_kit():
     try:
         text = document_text(rules_document())
@@ -139,6 +152,60 @@ def test_notch_beside_wide_arm(tmp_path):
 
 
 
+STEPS = {"near": {"near": 0.005}, "far": {"far": 0.005}, "neighbour": {"facing": 0.005}, "both": {"near": 0.005, "facing": 0.005}}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("steps", STEPS.values(), ids=STEPS)
+@pytest.mark.parametrize("space, passed", [(0.215, False), (0.22, True)])
+def test_jogged_metal1(tmp_path, space, passed, steps, flip):
+    # a 5 nm step on either side of either line, the closer half first or second
+    result, lines = run(tmp_path, jogged("Metal1", 0.31, space, **steps, flip=flip))
+    assert result is passed
+    distance, x, y, verdict = figure(lines["M1.e"])
+    assert (distance, verdict) == (pytest.approx(space), passed)
+    middle = 1.0 if steps == STEPS["far"] else 1.5 if flip else 0.5
+    assert (x, y) == pytest.approx((0.31 + space / 2, middle), abs=0.001)
+
+
+@pytest.mark.xfail(strict=True, reason="a step of more than JOG (10 nm) in the space ends the run, as every step does in the kit's deck")
+def test_space_step_past_jog(tmp_path):
+    # 0.215 um over the lower half and 0.23 um over the upper
+    passed, lines = run(tmp_path, jogged("Metal1", 0.31, 0.215, near=0.005, facing=0.01))
+    assert not passed
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_step_ends_run_from_either_side(tmp_path, flip):
+    # 0.23 um over one half and 0.26 um over the other, so neither stretch runs over 1 um
+    passed, lines = run(tmp_path, jogged("Metal1", 0.31, 0.23, facing=0.03, flip=flip))
+    assert passed
+    assert "no space under" in lines["M1.e"]
+
+
+@pytest.mark.parametrize("side", ["near", "far"])
+def test_narrow_half_ends_run(tmp_path, side):
+    # a 15 nm step leaves the upper half 0.295 um wide, so the wide line runs 1 um
+    passed, lines = run(tmp_path, jogged("Metal1", 0.31, 0.215, **{side: 0.015}))
+    assert passed
+    assert "no space under" in lines["M1.e"]
+
+
+@pytest.mark.parametrize("space, passed", [(0.235, False), (0.24, True)])
+def test_jogged_metal2(tmp_path, space, passed):
+    result, lines = run(tmp_path, jogged("Metal2", 0.40, space, near=0.005))
+    assert result is passed
+    assert figure(lines["M2.e"])[::3] == (pytest.approx(space), passed)
+
+
+def test_runs_of_separate_lines_not_joined(tmp_path):
+    # two wide lines 3 um apart, each beside a neighbour at 0.215 um over 1 um, the second starting where the first ends
+    passed, lines = run(tmp_path, pair("Metal1", 0.31, 0.215, 1.0) + pair("Metal1", 0.31, 0.215, 1.0, x=3, y=1))
+    assert passed
+    assert "no space under" in lines["M1.e"]
+
+
+
 
 def test_kit_deck_agrees(tmp_path):
     # each rule's just-past layout with its just-inside twin 20 um to the right
@@ -165,3 +232,20 @@ def test_kit_deck_agrees(tmp_path):
         (box,) = wide[name]
         assert (box.center().x, box.center().y) == pytest.approx((x, y), abs=0.001)
         assert box.width() == pytest.approx(spaces[0])
+
+
+
+def test_kit_deck_on_jogged_lines(tmp_path):
+    # the kit's deck measures each edge pair alone, so it flags only the line whose facing side is straight
+    sites = {"near": 0, "far": 10, "neighbour": 20, "both": 30}
+    shapes = [shape for name, x in sites.items() for shape in jogged("Metal1", 0.31, 0.215, **STEPS[name], x=x)]
+    shapes += jogged("Metal1", 0.31, 0.22, near=0.005, x=40) + jogged("Metal2", 0.40, 0.235, near=0.005, x=50)
+    gds = write(tmp_path / "kit.gds", shapes)
+    markers = kit_markers(gds, ["metal1", "metaln"], tmp_path / "kit")
+    assert sorted(markers) == ["M1.e"]
+    (box,) = markers["M1.e"]
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((10.31, 0, 10.525, 2))
+
+    for name, x in sites.items():
+        passed, lines = run(tmp_path, jogged("Metal1", 0.31, 0.215, **STEPS[name], x=x))
+        assert not passed, name

@@ -1,3 +1,4 @@
+import math
 import sys
 
 import klayout.db as db
@@ -17,12 +18,45 @@ LIMITS = {
 # spaces are searched out to this many times the limit
 REACH = 4
 
+# a parallel run goes on past a step that moves the wide edge or the space by up to this much, in um
+JOG = 0.01
 
-def smallest(metal, wide, reach, run):
+
+def run_length(pair, pairs, jog):
+    """Length in dbu of the parallel run through one edge pair.
+
+    The run takes in the edge pairs on the same side of the wide part whose wide edge lies within `jog` of this
+    pair's line and whose space lies within `jog` of this pair's, as far as their stretches join up.
+    """
+    edge = pair.first
+    x, y = edge.dx() / edge.length(), edge.dy() / edge.length()
+    line = edge.p1.x * y - edge.p1.y * x
+
+    stretches = []
+    for other in pairs:
+        side = other.first
+        if (side.dx() * x + side.dy() * y) / side.length() < 0.9999:
+            continue
+        if abs(side.p1.x * y - side.p1.y * x - line) > jog or abs(other.distance() - pair.distance()) > jog:
+            continue
+        stretches.append(sorted(point.x * x + point.y * y for point in (side.p1, side.p2)))
+
+    # join touching stretches, allowing 1 dbu of rounding on slanted edges
+    runs = []
+    for low, high in sorted(stretches):
+        if runs and low <= runs[-1][1] + 1:
+            runs[-1][1] = max(runs[-1][1], high)
+        else:
+            runs.append([low, high])
+    middle = (edge.p1.x + edge.p2.x) / 2 * x + (edge.p1.y + edge.p2.y) / 2 * y
+    return next(high - low for low, high in runs if low <= middle <= high)
+
+
+def smallest(metal, wide, reach, run, jog):
     """The closest edge pair between the wide parts and any metal over a run above `run` dbu, or None."""
     # shielding is off because the wide part's own copy inside the metal would hide every neighbour
-    pairs = wide.separation_check(metal, reach, shielded=False, metrics=db.Metrics.Projection, min_projection=run + 1)
-    return min(pairs.each(), key=lambda pair: pair.distance(), default=None)
+    pairs = sorted(wide.separation_check(metal, reach, shielded=False, metrics=db.Metrics.Projection).each(), key=lambda pair: pair.distance())
+    return next((pair for pair in pairs if run_length(pair, pairs, jog) > run), None)
 
 
 def check(layout, cell):
@@ -41,11 +75,12 @@ def check(layout, cell):
                 lines.append(f"{label}  {layer}: no line wider than {width:g} um")
                 continue
 
+            # a run along a wide part is no longer than the diagonal of its bounding box
             head = f"{label}  {layer} beside lines wider than {width:g} um over a run above {run:g} um:"
-            if wide.edges().with_length(round(run / dbu) + 1, None, False).is_empty():
+            if all(math.hypot(box.width(), box.height()) <= round(run / dbu) for box in (polygon.bbox() for polygon in wide.each())):
                 lines.append(f"{head} no wide part runs that far: pass")
                 continue
-            pair = smallest(metal, wide, round(REACH * space / dbu), round(run / dbu))
+            pair = smallest(metal, wide, round(REACH * space / dbu), round(run / dbu), round(JOG / dbu))
             if pair is None:
                 lines.append(f"{head} no space under {REACH * space:g} um: pass")
                 continue
