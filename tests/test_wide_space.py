@@ -236,15 +236,18 @@ def test_kit_deck_agrees(tmp_path):
 
 
 def test_kit_deck_on_jogged_lines(tmp_path):
-    # the kit's deck measures each edge pair alone, so it flags only the line whose facing side is straight
+    # the kit's deck measures each edge pair alone, so it flags a stepped line only where one stretch runs over 1 um
     sites = {"near": 0, "far": 10, "neighbour": 20, "both": 30}
     shapes = [shape for name, x in sites.items() for shape in jogged("Metal1", 0.31, 0.215, **STEPS[name], x=x)]
     shapes += jogged("Metal1", 0.31, 0.22, near=0.005, x=40) + jogged("Metal2", 0.40, 0.235, near=0.005, x=50)
+    shapes += jogged("Metal1", 0.31, 0.215, near=0.005, length=2.4, x=60)
     gds = write(tmp_path / "kit.gds", shapes)
     markers = kit_markers(gds, ["metal1", "metaln"], tmp_path / "kit")
     assert sorted(markers) == ["M1.e"]
-    (box,) = markers["M1.e"]
-    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((10.31, 0, 10.525, 2))
+    found = sorted((box.left, box.bottom, box.right, box.top) for box in markers["M1.e"])
+
+    # the edge of the 1.2 um stretch, with the neighbour's edge taken out to 0.22 um euclidean
+    assert found == [pytest.approx((10.31, 0, 10.525, 2)), pytest.approx((60.31, 0, 60.525, 1.247), abs=0.001)]
 
     for name, x in sites.items():
         passed, lines = run(tmp_path, jogged("Metal1", 0.31, 0.215, **STEPS[name], x=x))
