@@ -40,7 +40,7 @@ The schematic `xschem/array8x8.sch` and its symbol `xschem/array8x8.sym` are wri
 
 `make rules` runs `python -m kelbit.checks.run build/gds`, which applies kelbit's two KLayout scripts to array8x8 and to `bitcell_strip` (a tap, one bitcell and a mirrored tap). The lone bitcell is not checked, because it carries no substrate tie by design. Each script exits with 1 on a violation and with 2 when it can't read its input.
 
-`kelbit.checks.latchup` measures LU.b. N+ Activ is Activ outside NWell without pSD, and a substrate tie is Activ in pSD outside NWell. The script bisects the reach of the ties to 1 nm and then takes the exact distance at the corners of the N+ left out of reach, so the figure is at most about 2 nm short. N+ with no tie at all is a violation. `kelbit.checks.wide_space` finds the parts of each metal wider than the rule's width, by sizing down and up, and measures the space from them to any metal over a parallel run longer than the rule's.
+`kelbit.checks.latchup` measures LU.b. N+ Activ is Activ outside NWell without pSD, and a substrate tie is Activ in pSD outside NWell. The script bisects the reach of the ties to 1 nm and then takes the exact distance at the corners of the N+ left out of reach, so the figure is at most about 2 nm short. N+ with no tie at all is a violation. `kelbit.checks.wide_space` finds the parts of each metal wider than the rule's width, by sizing down and up, and measures the space from them to any metal over a parallel run longer than the rule's. A run is measured across steps in the facing edges, so that a jogged wide line is not cut into short runs. It takes in every stretch on the same side of the wide part whose wide edge lies within 10 nm of the measured edge's line and whose space lies within 10 nm of the measured space, as far as the stretches join up. A step of more than 10 nm in the space therefore ends the run, as every step does in the kit's deck, although the rule speaks of the parallel run of the two lines, which goes on past it. A 0.31 um line beside a neighbour at 0.215 um over 1 um and at 0.23 um over the next 1 um passes for that reason, and `tests/test_wide_space.py` keeps it as an expected miss.
 
 | Rule | Limit | array8x8 | bitcell_strip |
 |---|---|---|---|
@@ -50,9 +50,11 @@ The schematic `xschem/array8x8.sch` and its symbol `xschem/array8x8.sym` are wri
 | Mn.e | 0.24 um beside Metal2 to Metal5 wider than 0.39 um, run above 1 um | no such line | no such line |
 | TM2.bR | 5 um beside TopMetal2 wider than 5 um, run above 50 um | no such line | no such line |
 
-The only Metal1 parts wider than 0.3 um are the 0.31 by 0.31 um supply pads, and no Metal2 or Metal3 line is wider than its minimum of 0.20 um, so the wide-metal rules have nothing to measure in these layouts today. Both scripts ran on the layouts built from `design/bitcell.json` on 2026-12-24.
+The only Metal1 parts wider than 0.3 um are the 0.31 by 0.31 um supply pads, and no Metal2 or Metal3 line is wider than its minimum of 0.20 um, so the wide-metal rules have nothing to measure in these layouts today. Both scripts ran on the layouts built from `design/bitcell.json` on 2026-12-24, and `python -m kelbit.checks.run build/gds` gave the same figures on 2026-12-25 at commit 1171c70, after the change to the run measurement.
 
 The kit's main deck (`ihp-sg13g2.drc`, tables latchup, metal1, metaln and topmetal2, run with `run_drc.py --mp=1`) was run on the same generated layouts as the tests. It flags M1.e, M2.e, M1.f and TM2.bR on the same edges as the scripts in the layouts just past each limit and nothing in their twins just inside, and it finds nothing in array8x8 or the strip. For LU.b the two agree where an N+ area lies wholly out of reach (20.01 to 20.5 um from the tie, flagged by both on the same polygon). They disagree where only part of an N+ area is out of reach: the kit flags no N+ that has any part within 20 um, and its octagonal growth reaches up to about 21.7 um at 22.5 degrees, while the script flags every point beyond 20 um, as the rule's wording asks. `tests/test_latchup.py` and `tests/test_wide_space.py` hold the comparison of the wholly-out-of-reach case and of the wide-metal twins.
+
+The kit's deck measures each edge pair alone, with a parallel run above 1 um on that pair. It was run on the jogged cases by `build/venv/bin/python -m pytest -q -p no:cacheprovider tests/test_wide_space.py -k jogged` on 2026-12-25 at commit 1171c70, which calls `run_drc.py --table=metal1 --table=metaln --mp=1`. Each case is a 0.31 um Metal1 line beside a neighbour over 2 um, with a 5 nm step halfway along. With the step on the line's facing side, on the neighbour's facing side or on both, the deck flags nothing at 0.215 um, while the script fails each of them. With the step on the line's far side the facing edges are straight, and the deck flags the whole facing edge pair (0.215 um over 2 um), as the script does. At 0.22 um with the step on the facing side neither flags the line. The deck also leaves out a 0.40 um Metal2 line with the same step at 0.235 um, which the script fails under M2.e. When the closer stretch alone runs over 1 um (a 2.4 um line stepped halfway), the deck flags that 1.2 um stretch only.
 
 ## Pattern bench
 
