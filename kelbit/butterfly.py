@@ -233,33 +233,61 @@ def write_curves(folder, name, q_forced, qb_read, qb_forced, q_read):
     return paths
 
 
-def plot(path, title, q_forced, qb_read, qb_forced, q_read, found, signed):
+def title(mode, cell, design, point, levels):
+    """The plot's title: the design file, its sizes, the corner and the levels that the deck ran at."""
+    from .cell import sizes_text
+
+    word_line = f"word line {levels['vwl']:g} V" if mode == "read" else "word line off"
+    return (f"{mode} butterfly of {cell}\n{sizes_text(design)} (W/L)\n"
+            f"corner {point.name}, {point.temp:g} C, cell supply {levels['vcell']:g} V, {word_line}")
+
+
+def legend_texts(mode, found, signed):
+    """The legend of the square and of the separation, each with both lobes' figures in mV."""
+    def both(name):
+        return ", ".join(f"{lobe} {1e3 * getattr(found, f'{name}_{lobe}'):.1f}" for lobe in ("q0", "q1")) + " mV"
+
+    texts = {"square": f"largest square, its side the lobe's SNM: {both('square')}"}
+    if signed:
+        texts["separation"] = f"greatest separation d along the diagonal, d/\u221a2 the signed margin: {both('margin')}"
+    texts["snm"] = f"{mode} SNM, the smaller square: {1e3 * found.square:.1f} mV"
+    return texts
+
+
+SQUARE = {"fill": False, "color": "C2", "linewidth": 1.5}
+SEPARATION = {"color": "C3", "linewidth": 1.5, "marker": "o", "markersize": 3}
+
+
+def plot(path, title, q_forced, qb_read, qb_forced, q_read, found, signed, mode="read"):
     # imported here so that the sign-off post keeps to numpy and the standard library
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    from matplotlib.lines import Line2D
     from matplotlib.patches import Rectangle
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 6.4))
+    texts = legend_texts(mode, found, signed)
+    figure, axes = pyplot.subplots(figsize=(6.8, 6.8))
     axes.plot(q_forced, qb_read, color="C0", label="qb against q, q forced")
     axes.plot(q_read, qb_forced, color="C1", label="q against qb, qb forced")
 
-    # labels go inside the square, in the corners off the diagonal that the separation runs along
+    # the lobe's name goes in the square's corner off the diagonal, or beside the separation where no square fits
     for lobe in ("q0", "q1"):
         side, centre = getattr(found, f"square_{lobe}"), getattr(found, f"centre_{lobe}")
+        ends = getattr(found, f"separation_{lobe}")
         if centre is not None:
             left, bottom = centre[0] - side / 2, centre[1] - side / 2
-            axes.add_patch(Rectangle((left, bottom), side, side, fill=False, color="C2", linewidth=1.5,
-                                     label="nested square" if lobe == "q0" else None))
-            axes.annotate(f"{1e3 * side:.1f} mV", (left + side, bottom), xytext=(-3, 3), textcoords="offset points",
-                          ha="right", va="bottom", color="C2", fontsize=9)
+            axes.add_patch(Rectangle((left, bottom), side, side, **SQUARE))
         if signed:
-            ends = getattr(found, f"separation_{lobe}")
-            axes.plot(*zip(*ends), color="C3", linewidth=1.5, marker="o", markersize=3,
-                      label="greatest separation" if lobe == "q0" else None)
-            anchor = np.mean(ends, axis=0) if centre is None else (left, bottom + side)
-            axes.annotate(f"{1e3 * getattr(found, f'margin_{lobe}'):.1f} mV", anchor, xytext=(3, -3),
-                          textcoords="offset points", ha="left", va="top", color="C3", fontsize=9)
+            axes.plot(*zip(*ends), **SEPARATION)
+        if centre is not None:
+            axes.annotate(lobe, (left, bottom + side), xytext=(4, -4), textcoords="offset points", ha="left", va="top",
+                          fontsize=11, fontweight="bold")
+        else:
+            # off the diagonal and towards the lobe's own stable state, so that the name clears the line
+            away = (-8, 8) if lobe == "q0" else (8, -8)
+            axes.annotate(f"{lobe}, no square", np.mean(ends, axis=0), xytext=away, textcoords="offset points",
+                          ha="right" if lobe == "q0" else "left", va="bottom" if lobe == "q0" else "top", fontsize=11, fontweight="bold")
 
     top = max(np.max(q_forced), np.max(qb_forced), np.max(q_read), np.max(qb_read))
     axes.set_xlim(-0.02 * top, 1.02 * top)
@@ -267,9 +295,15 @@ def plot(path, title, q_forced, qb_read, qb_forced, q_read, found, signed):
     axes.set_aspect("equal")
     axes.set_xlabel("q (V)")
     axes.set_ylabel("qb (V)")
-    axes.set_title(title)
+    axes.set_title(title, fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(loc="upper right", fontsize=9)
+
+    # below the axes, so that it covers no curve, and drawn from stand-ins, since a lobe may have no square
+    shown = [*axes.get_lines()[:2], Rectangle((0, 0), 1, 1, **SQUARE, label=texts["square"])]
+    if signed:
+        shown.append(Line2D([], [], **SEPARATION, label=texts["separation"]))
+    shown.append(Line2D([], [], linestyle="none", label=texts["snm"]))
+    axes.legend(handles=shown, loc="upper center", bbox_to_anchor=(0.5, -0.09), fontsize=9, frameon=False)
     figure.savefig(path, dpi=120, bbox_inches="tight")
     pyplot.close(figure)
     return path
@@ -301,7 +335,7 @@ def command(argv=None):
             if not (math.isfinite(arguments.vdd) and arguments.vdd > 0):
                 raise ButterflyError(f"--vdd must be a positive number of volts, not {arguments.vdd:g}")
             point = dataclasses.replace(point, vdd=arguments.vdd)
-        load_design_point(arguments.cell)
+        design = load_design_point(arguments.cell)
 
         # each mode, corner and supply has its own folder, replaced only by a run that succeeds
         name = run_name(mode, point.name, point.vdd)
@@ -315,8 +349,8 @@ def command(argv=None):
         check_states(mode, *curves, point.vdd)
         found = lobes(*curves, step)
         written = write_curves(partial, name, *curves)
-        title = f"{mode} butterfly, {point.name}, vdd {point.vdd:g} V, {point.temp:g} C"
-        written.append(plot(partial / f"{name}_butterfly.png", title, *curves, found, arguments.signed))
+        heading = title(mode, arguments.cell, design, point, supply(done.folder))
+        written.append(plot(partial / f"{name}_butterfly.png", heading, *curves, found, arguments.signed, mode))
         spice.publish(partial, folder)
     except (ButterflyError, DesignPointError, netlist.NetlistError, spice.SpiceError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)

@@ -103,6 +103,17 @@ def check_sizes(point):
     return ratios(point)
 
 
+def size_text(value):
+    """A size in um with two decimals, or three where the drawing grid needs them, such as 0.30 or 0.305."""
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def sizes_text(point):
+    """The W/L of every device of a design point, such as pd 0.30/0.13, pg 0.30/0.13, pu 0.30/0.13 um."""
+    return ", ".join(f"{name} {size_text(point[name]['w'])}/{size_text(point[name]['l'])}" for name in devices) + " um"
+
+
 def on_grid(value):
     return abs(value / grid - round(value / grid)) <= 1e-6
 

@@ -333,3 +333,47 @@ def test_post_refuses_a_folder_that_does_not_exist(tmp_path):
     assert "snm post:" in done.stderr
     assert f"{tmp_path / 'absent'}" in done.stderr
     assert " = " not in done.stdout
+
+
+# the plot's words
+
+DESIGN = {"pd": {"w": 0.3, "l": 0.13}, "pg": {"w": 0.305, "l": 0.13}, "pu": {"w": 0.3, "l": 0.18}}
+
+
+@pytest.mark.parametrize("mode, word_line", [("read", "word line 1.1 V"), ("hold", "word line off")])
+def test_title_names_the_design_point_corner_and_levels(mode, word_line):
+    from kelbit import spice
+
+    heading = butterfly.title(mode, "design/bitcell.json", DESIGN, spice.corner("ss"), {"vcell": 1.08, "vwl": 1.1})
+    lines = heading.split("\n")
+    assert lines[0] == f"{mode} butterfly of design/bitcell.json"
+    assert lines[1] == "pd 0.30/0.13, pg 0.305/0.13, pu 0.30/0.18 um (W/L)"
+    assert lines[2].startswith("corner ss, ") and lines[2].endswith(f"cell supply 1.08 V, {word_line}")
+
+
+# the square is the side, the separation over root two the margin, each figure under its own lobe,
+# in both orders of unequal lobes and with one lobe gone
+def lobe_figures(text, start):
+    assert text.startswith(start) and text.endswith(" mV")
+    named = [part.split(" ") for part in text[len(start):-len(" mV")].split(", ")]
+    assert [name for name, _ in named] == ["q0", "q1"]
+    return [float(value) for _, value in named]
+
+
+@pytest.mark.parametrize("curves, squares, margins", [
+    ((STEEP_A, STEEP_B), (LARGE, SMALL), (LARGE, SMALL)),
+    ((STEEP_B, STEEP_A), (SMALL, LARGE), (SMALL, LARGE)),
+    ((DISTURBED_A, STEEP_B), (KEPT, 0.0), (KEPT, LOST)),
+])
+def test_legend_gives_each_lobe_its_square_and_margin(curves, squares, margins):
+    texts = butterfly.legend_texts("read", butterfly_of(*curves), True)
+    shown = lobe_figures(texts["square"], "largest square, its side the lobe's SNM: ")
+    assert shown == pytest.approx([1e3 * value for value in squares], abs=0.2)
+    shown = lobe_figures(texts["separation"], "greatest separation d along the diagonal, d/\u221a2 the signed margin: ")
+    assert shown == pytest.approx([1e3 * value for value in margins], abs=0.2)
+    start = "read SNM, the smaller square: "
+    assert texts["snm"].startswith(start) and float(texts["snm"][len(start):-3]) == pytest.approx(1e3 * min(squares), abs=0.2)
+
+
+def test_legend_without_signed_margins_has_no_separation():
+    assert "separation" not in butterfly.legend_texts("hold", butterfly_of(STEEP_A, STEEP_B), False)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kelbit import butterfly, cli, spice
+from kelbit import butterfly, cell, cli, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "bitcell.json"
@@ -103,10 +103,15 @@ def test_curves_are_written_as_q_against_qb(tmp_path):
 
 
 @pytest.mark.parametrize("mode, signed", [("read", True), ("hold", False)])
-def test_design_point_through_the_cli(tmp_path, capsys, mode, signed):
+def test_design_point_through_the_cli(tmp_path, capsys, monkeypatch, mode, signed):
     folder = tmp_path / "out"
     argv = ["butterfly", str(DESIGN), "--mode", mode, "--corner", "tt", "-o", str(folder)] + (["--signed"] if signed else [])
+    titles, plot = [], butterfly.plot
+    monkeypatch.setattr(butterfly, "plot", lambda path, title, *rest: titles.append(title) or plot(path, title, *rest))
     assert cli.main(argv) == 0
+    sizes = cell.sizes_text(cell.load_design_point(DESIGN))
+    assert titles == [f"{mode} butterfly of {DESIGN}\n{sizes} (W/L)\n"
+                      f"corner tt, {spice.corner('tt').temp:g} C, cell supply 1.2 V, {'word line 1.2 V' if mode == 'read' else 'word line off'}"]
     shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     figures = {name: float(value) for name, value in shown.items()}
     assert ("margin_q0_mv" in figures) == signed
