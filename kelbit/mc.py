@@ -13,7 +13,7 @@ import numpy as np
 
 from . import corners, spice, stop
 from .butterfly import FIGURES, ButterflyError, check_levels
-from .cell import load_design_point
+from .cell import load_design_point, sizes_text
 from .netlist import NetlistError, build
 
 COMMAND = "kelbit mc"
@@ -23,6 +23,7 @@ SIGMAS = 4
 COLUMNS = ("corner", "process", "vdd", "vcell", "vwl", "temp", "seed", "status", *FIGURES, "reason")
 MARGINS = {"margin_q0": "read_margin_q0_mv", "margin_q1": "read_margin_q1_mv"}
 SIZES = ("pd", "pg", "pu")
+PANELS = {"read_snm_mv": "read SNM", "read_margin_q0_mv": "signed margin of q0", "read_margin_q1_mv": "signed margin of q1"}
 
 
 @dataclasses.dataclass
@@ -123,34 +124,70 @@ def summary(samples):
     return entries
 
 
-def plot(group, path):
+def plot_title(point, vcell, vwl, design, count, runs):
+    """The design file and its sizes, then the corner, the levels and the samples drawn."""
+    drawn = f"{count} samples" if count == runs else f"the {count} samples of {runs} that ran"
+    return (f"{design['file']}, {sizes_text(design)} (W/L)\ncorner {point.name}, {point.temp:g} C, vdd {point.vdd:g} V, "
+            f"cell supply {vcell:g} V, word line {vwl:g} V, {drawn}")
+
+
+def panel_title(name, values):
+    mean, sigma = values.mean(), values.std(ddof=1)
+    return f"{PANELS[name]}\nmean {mean:.1f} mV, sigma {sigma:.2f} mV\nmean - {SIGMAS} sigma {mean - SIGMAS * sigma:.1f} mV"
+
+
+def span(columns):
+    """The shared x range of the histograms, which holds every sample and every mean minus 4 sigma and little else."""
+    low = min(min(values.min(), values.mean() - SIGMAS * values.std(ddof=1)) for values in columns)
+    high = max(values.max() for values in columns)
+    pad = 0.04 * max(high - low, 1.0)
+    return low - pad, high + pad
+
+
+def plot(group, path, design):
     from matplotlib.figure import Figure
+    from matplotlib.lines import Line2D
+    from matplotlib.patches import Patch
     from scipy import stats
 
     point, vcell, vwl = group[0].point, group[0].vcell, group[0].vwl
-    values = np.array([sample.figures["read_snm_mv"] for sample in group if not sample.reason])
-    mean, sigma = values.mean(), values.std(ddof=1)
-    figure = Figure(figsize=(10, 4.2))
-    histogram, quantiles = figure.subplots(1, 2)
+    ran = [sample for sample in group if not sample.reason]
+    columns = {name: np.array([sample.figures[name] for sample in ran]) for name in PANELS}
+    figure = Figure(figsize=(13.5, 8.0), layout="constrained")
+    panels = figure.subplots(2, len(PANELS), sharex="row", sharey="row")
+    low, high = span(columns.values())
+    grid = np.linspace(low, high, 300)
 
-    histogram.hist(values, bins="auto", density=True, color="tab:blue", alpha=0.6, edgecolor="white")
-    if sigma > 0:
-        grid = np.linspace(min(values.min(), mean - SIGMAS * sigma), max(values.max(), mean + SIGMAS * sigma), 300)
-        histogram.plot(grid, stats.norm.pdf(grid, mean, sigma), color="tab:red", label=f"normal fit, {mean:.1f} mV, sigma {sigma:.2f} mV")
-        histogram.axvline(mean - SIGMAS * sigma, color="tab:red", linestyle="--", label=f"mean - {SIGMAS} sigma, {mean - SIGMAS * sigma:.1f} mV")
-        histogram.legend(fontsize="small")
-    histogram.set_xlabel("read snm (mV)")
-    histogram.set_ylabel("density")
-    histogram.set_title("histogram")
+    for (name, values), histogram, quantiles in zip(columns.items(), panels[0], panels[1]):
+        mean, sigma = values.mean(), values.std(ddof=1)
+        histogram.hist(values, bins="auto", density=True, color="tab:blue", alpha=0.6, edgecolor="white")
+        if sigma > 0:
+            histogram.plot(grid, stats.norm.pdf(grid, mean, sigma), color="tab:red")
+            histogram.axvline(mean - SIGMAS * sigma, color="tab:red", linestyle="--")
+        histogram.set_title(panel_title(name, values), fontsize="medium")
+        histogram.set_xlabel(f"{PANELS[name]} (mV)")
+        histogram.set_xlim(low, high)
+        histogram.grid(alpha=0.3)
 
-    stats.probplot(values, dist="norm", plot=quantiles)
-    quantiles.set_title("normal qq plot")
-    quantiles.set_xlabel("normal quantile")
-    quantiles.set_ylabel("read snm (mV)")
+        stats.probplot(values, dist="norm", plot=quantiles)
+        points, line = quantiles.get_lines()
+        points.set_color("tab:blue")
+        line.set_color("tab:red")
+        quantiles.set_title(f"{PANELS[name]}, normal qq plot", fontsize="medium")
+        quantiles.set_xlabel("normal quantile")
+        quantiles.set_ylabel("")
+        quantiles.grid(alpha=0.3)
+    panels[0][0].set_ylabel("density (1/mV)")
+    panels[1][0].set_ylabel("sample (mV)")
 
-    figure.suptitle(f"{point.name}, vdd {point.vdd:g} V, cell {vcell:g} V, word line {vwl:g} V, {point.temp:g} C, {len(values)} samples")
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    # one legend under the panels, so that none covers a bar
+    shown = [Patch(color="tab:blue", alpha=0.6, label="samples"), Line2D([], [], color="tab:red", label="normal fit with the mean and sigma above"),
+             Line2D([], [], color="tab:red", linestyle="--", label=f"mean - {SIGMAS} sigma"),
+             Line2D([], [], color="tab:blue", marker="o", linestyle="none", label="qq plot, sample against normal quantile"),
+             Line2D([], [], color="tab:red", label="qq plot, least-squares line")]
+    figure.legend(handles=shown, loc="outside lower center", ncols=len(shown), fontsize="small", frameon=False)
+    figure.suptitle(plot_title(point, vcell, vwl, design, len(ran), len(group)))
+    figure.savefig(path, dpi=110)
 
 
 def number(value, digits=1):
@@ -212,7 +249,7 @@ def write(folder, found, entries, command, design):
         if sum(not sample.reason for sample in group) < 2:
             print(f"{COMMAND}: no plot at {point.name} {point.vdd:g} V, since fewer than two samples ran", file=sys.stderr)
             continue
-        plot(group, folder / f"{label(point)}.png")
+        plot(group, folder / f"{label(point)}.png", design)
 
 
 def supplies(text):

@@ -5,6 +5,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kelbit import mc, netlist, spice
@@ -275,3 +276,31 @@ def test_a_run_at_a_terminal_shows_its_samples(tmp_path, monkeypatch):
     assert mc.main([str(DESIGN), "--runs", "3", "--seed", "1", "--corners", "tt,ss", "-o", str(tmp_path / "mc"), "--workers", "2"]) == 0
     shown = sys.stderr.getvalue()
     assert "kelbit mc: 100%" in shown and "6/6" in shown
+
+
+# the plot's words and range
+
+RECORD = {"file": "design/bitcell.json", "pd": {"w": 0.3, "l": 0.13}, "pg": {"w": 0.305, "l": 0.13}, "pu": {"w": 0.3, "l": 0.18}}
+
+
+@pytest.mark.parametrize("count, runs, drawn", [(40, 40, "40 samples"), (39, 40, "the 39 samples of 40 that ran")])
+def test_plot_title_names_the_design_point_bias_and_samples(count, runs, drawn):
+    assert mc.plot_title(TT, 0.95, 1.32, RECORD, count, runs) == (
+        "design/bitcell.json, pd 0.30/0.13, pg 0.305/0.13, pu 0.30/0.18 um (W/L)\n"
+        f"corner tt, 27 C, vdd 1.2 V, cell supply 0.95 V, word line 1.32 V, {drawn}")
+
+
+def test_panel_title_gives_mean_sigma_and_the_4_sigma_line():
+    values = np.array([230.0, 240.0, 250.0])
+    assert mc.panel_title("read_margin_q1_mv", values) == "signed margin of q1\nmean 240.0 mV, sigma 10.00 mV\nmean - 4 sigma 200.0 mV"
+
+
+# the least 4-sigma line and the greatest sample come from different columns, in both orders
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_span_holds_the_samples_and_each_4_sigma_line_only(order):
+    narrow, wide = np.array([200.0, 205.0, 210.0]), np.array([190.0, 220.0, 250.0])
+    columns = [(narrow, wide)[index] for index in order]
+    low, high = mc.span(columns)
+    # the wide column's line is 220 - 4 x 30 mV, and 4 % of the width is added on each side, so that
+    # neither end runs on to a mean plus 4 sigma
+    assert (low, high) == pytest.approx((100.0 - 0.04 * 150.0, 250.0 + 0.04 * 150.0))
