@@ -430,9 +430,9 @@ line.
    * - ``report.md``
      - the same as tables, every path in it relative to the project root
    * - ``margin.png``
-     - M against log10 N with the fit, in sigma and in mV, and the Monte Carlo interval at the first and the last N in the legend
+     - M against log10 N with the straight line through the values of N above 1, in sigma and in mV, and the Monte Carlo interval at the first and the last N in the legend
    * - ``densities.png``
-     - the worst-loss histogram at each N, one panel above the other, in sigma with mV on the top axis, with its gamma fit
+     - the worst-loss histogram at each N of the cells among the first ``--density`` that lose anything, one panel above the other on one axis in sigma with mV on the top axis, with its gamma fit
    * - ``fbc.png``
      - FBC against N, in the sampled form
    * - ``coefficients.json``

@@ -394,11 +394,38 @@ def test_plots_name_the_design_point_and_bias(tmp_path):
     heading = command.title(found)
     assert heading.startswith("design/bitcell.json (pd 0.30/0.13, pg 0.30/0.13, pu 0.30/0.13 um)")
     assert "tt, cell supply 1.2 V, word line 1.2 V" in heading and "kelbit rtn" not in heading
+    # the densities hold the first cells only, so their title leaves out the count that M(N) is taken over
+    assert heading.endswith("sampled form, 3000 cells") and command.title(found, cells=False).endswith("sampled form")
     for name in ("densities.png", "margin.png", "fbc.png"):
         width, height = png_size(tmp_path / "rtn" / name)
         assert width <= 10 * 110, name
     width, height = png_size(tmp_path / "rtn" / "densities.png")
     assert height > width
+
+
+def test_density_titles_give_the_cells_drawn():
+    assert command.density_title(16, {"cells": 1000, "zero": 68, "at_limit": 0}) == "N = 16: histogram of the 932 of 1000 cells that lose anything"
+    assert command.density_title(1e13, {"cells": 1000, "zero": 0, "at_limit": 3}) == (
+        "N = 1e+13: histogram of the 1000 of 1000 cells that lose anything, 3 at the node limit")
+
+
+def test_densities_share_one_axis_up_to_the_largest_loss():
+    import numpy as np
+
+    losses = {16: np.array([0.0, 0.5, 2.0]), 10000: np.array([]), 10 ** 13: np.array([1.0, 7.5, 3.0])}
+    edges = command.loss_edges(losses, 2.5)
+    assert len(edges) == command.BINS + 1 and edges[0] == 0 and edges[-1] == pytest.approx(3.0)
+    assert command.loss_edges({16: np.zeros(3)}, 2.5)[-1] > 0
+
+
+@pytest.mark.parametrize("margins", [(17.3, 17.2, 17.1, 16.8), (17.3, 16.8, 17.1, 17.2)])
+def test_fit_legend_says_that_n_1_is_left_out(margins):
+    rows = [{"disturbs": disturbs, "margin": margin} for disturbs, margin in zip((1, 16, 10 ** 4, 10 ** 13), margins)]
+    found = command.trend(rows)
+    assert found["points"] == 3 and found["from_log10"] == pytest.approx(math.log10(16))
+    legend = command.fit_legend(found, 12.5)
+    assert legend.startswith("straight line through the 3 values of N above 1, N = 1 left out: ")
+    assert f"{found['slope_sigma']:+.4f} sigma ({found['slope_sigma'] * 12.5:+.3f} mV) a decade" in legend
 
 
 # the Monte Carlo interval of M

@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import spice, stop
 from ..butterfly import ButterflyError
-from ..cell import DesignPointError, load_design_point
+from ..cell import DesignPointError, load_design_point, sizes_text
 from ..netlist import NetlistError
 from . import coefficients, fast, integrated, sampling
 from .margin import MarginError, margin_from_counts
@@ -433,33 +433,52 @@ def density_entry(values, sigma, limited):
     return entry
 
 
+def density_title(disturbs, entry):
+    """A panel's heading, with the cells that its histogram holds out of those searched."""
+    said = f"N = {disturbs:.3g}: histogram of the {entry['cells'] - entry['zero']} of {entry['cells']} cells that lose anything"
+    return said + (f", {entry['at_limit']} at the node limit" if entry["at_limit"] else "")
+
+
+def loss_edges(losses, sigma):
+    """One set of bin edges in sigma for the worst losses at every N, so that the shift with N reads off one axis."""
+    largest = max((values.max() for values in losses.values() if len(values)), default=0.0) / sigma
+    return np.linspace(0, max(largest, 1e-6), BINS + 1)
+
+
 def plot_densities(path, result, losses):
     from matplotlib.figure import Figure
     from scipy import stats
 
     sigma = result["margin"]["sigma"]
-    figure = Figure(figsize=(8.0, 1.0 + 2.9 * max(len(losses), 1)), layout="constrained")
-    panels = figure.subplots(max(len(losses), 1), 1, squeeze=False)[:, 0]
+    figure = Figure(figsize=(8.0, 1.3 + 2.6 * max(len(losses), 1)), layout="constrained")
+    panels = figure.subplots(max(len(losses), 1), 1, squeeze=False, sharex=True)[:, 0]
+
+    edges = loss_edges(losses, sigma)
     for panel, (disturbs, values) in zip(panels, losses.items()):
         positive = values[values > 0]
         entry = result["density"][str(disturbs)]
         fit = entry["gamma"]
         if len(positive):
-            panel.hist(positive / sigma, bins=BINS, density=True, color="tab:blue", alpha=0.6, edgecolor="white", label="worst loss")
+            heights, _, _ = panel.hist(positive / sigma, bins=edges, density=True, color="tab:blue", alpha=0.6, edgecolor="white",
+                                       label="worst loss")
+            # the gamma density of a shape below 1 rises without bound at 0, so the bars set the height
+            panel.set_ylim(0, 1.25 * heights.max())
         if fit:
-            grid = np.linspace(0, max(positive.max() / sigma, 1e-6), 300)
+            grid = np.linspace(0, edges[-1], 300)
             panel.plot(grid, stats.gamma.pdf(grid, fit["shape"], scale=fit["scale_mv"] / sigma), color="tab:red",
                        label=f"gamma, shape {fit['shape']:.2f}, mean {fit['mean_sigma']:.3f} sigma ({fit['mean_mv']:.2f} mV)")
-        share = entry["zero"] / max(entry["cells"], 1)
-        panel.set_title(f"N = {disturbs:.3g}: {entry['cells']} cells, {100 * share:.1f} % lose nothing", fontsize="medium")
-        panel.set_xlabel("worst loss (sigma)")
+        panel.set_title(density_title(disturbs, entry), fontsize="medium")
         panel.set_ylabel("density (1/sigma)")
-        panel.set_xlim(left=0)
-        top = panel.secondary_xaxis("top", functions=(lambda value: value * sigma, lambda value: value / sigma))
-        top.set_xlabel(f"worst loss (mV), sigma = {sigma:.2f} mV", fontsize="small")
+        panel.set_xlim(0, edges[-1])
+        panel.tick_params(labelbottom=True)
+        panel.grid(alpha=0.3)
         if len(positive):
-            panel.legend(fontsize="small")
-    figure.suptitle(title(result) + "\nworst loss of S5 over the cells that lose anything")
+            panel.legend(fontsize="small", loc="upper right")
+    panels[-1].set_xlabel("worst loss (sigma)")
+    top = panels[0].secondary_xaxis("top", functions=(lambda value: value * sigma, lambda value: value / sigma))
+    top.set_xlabel(f"worst loss (mV), sigma = {sigma:.2f} mV", fontsize="small")
+    searched = max((entry["cells"] for entry in result["density"].values()), default=0)
+    figure.suptitle(title(result, cells=False) + f"\nworst loss of S5 in the first {searched} cells of an unweighted draw at seed {result['seed']}")
     figure.savefig(path, dpi=110)
 
 
@@ -495,9 +514,7 @@ def plot_margin(path, result):
     trend = result["trend"]
     if trend:
         span = np.linspace(trend["from_log10"], trend["to_log10"], 50)
-        axes.plot(span, trend["intercept_sigma"] + trend["slope_sigma"] * span, linestyle="--", color="tab:red",
-                  label=f"fit, {trend['slope_sigma']:+.4f} sigma ({trend['slope_sigma'] * sigma:+.3f} mV) a decade"
-                  + ("" if trend["residual_sigma"] is None else f", residual {trend['residual_sigma']:.4f} sigma"))
+        axes.plot(span, trend["intercept_sigma"] + trend["slope_sigma"] * span, linestyle="--", color="tab:red", label=fit_legend(trend, sigma))
     if rows:
         axes.plot([], [], linestyle="none", label=interval_legend(result, rows))
     axes.set_xlabel("log10 N")
@@ -506,11 +523,19 @@ def plot_margin(path, result):
     right.set_ylabel(f"M (mV), sigma = {sigma:.2f} mV")
     axes.grid(alpha=0.3)
     if rows:
-        axes.legend(fontsize="small")
+        # below the axes, so that it covers no point
+        axes.legend(fontsize="small", loc="upper center", bbox_to_anchor=(0.5, -0.13), frameon=False)
     else:
         axes.text(0.5, 0.5, "equation 11 gives no M at any N", transform=axes.transAxes, ha="center")
     figure.suptitle(title(result))
     figure.savefig(path, dpi=110)
+
+
+def fit_legend(trend, sigma):
+    """The fit's legend, which says that N = 1 is left out of it."""
+    return (f"straight line through the {trend['points']} values of N above 1, N = 1 left out: "
+            f"{trend['slope_sigma']:+.4f} sigma ({trend['slope_sigma'] * sigma:+.3f} mV) a decade"
+            + ("" if trend["residual_sigma"] is None else f", residual {trend['residual_sigma']:.4f} sigma"))
 
 
 def interval_legend(result, rows):
@@ -675,11 +700,10 @@ def integrated_margins(estimates, sigma):
     return with_losses(rows, sigma)
 
 
-def title(result):
-    """The design point with its sizes, the corner and the bias, on two lines."""
-    sizes = ", ".join(f"{role} {size['w']:.2f}/{size['l']:.2f}" for role, size in result["sizes"].items())
-    return (f"{result['cell']} ({sizes} um)\n{result['corner']['name']}, cell supply {result['vcell']:g} V, word line {result['vwl']:g} V, "
-            f"{result['form']} form, {result['cells']} cells")
+def title(result, cells=True):
+    """The design point with its sizes, the corner and the bias, on two lines, and with cells the count that M(N) is taken over."""
+    return (f"{result['cell']} ({sizes_text(result['sizes'])})\n{result['corner']['name']}, cell supply {result['vcell']:g} V, "
+            f"word line {result['vwl']:g} V, {result['form']} form" + (f", {result['cells']} cells" if cells else ""))
 
 
 @stop.command(COMMAND)
