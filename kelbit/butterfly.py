@@ -275,12 +275,11 @@ def plot(path, title, q_forced, qb_read, qb_forced, q_read, found, signed, mode=
     for lobe in ("q0", "q1"):
         side, centre = getattr(found, f"square_{lobe}"), getattr(found, f"centre_{lobe}")
         ends = getattr(found, f"separation_{lobe}")
-        if centre is not None:
-            left, bottom = centre[0] - side / 2, centre[1] - side / 2
-            axes.add_patch(Rectangle((left, bottom), side, side, **SQUARE))
         if signed:
             axes.plot(*zip(*ends), **SEPARATION)
         if centre is not None:
+            left, bottom = centre[0] - side / 2, centre[1] - side / 2
+            axes.add_patch(Rectangle((left, bottom), side, side, **SQUARE))
             axes.annotate(lobe, (left, bottom + side), xytext=(4, -4), textcoords="offset points", ha="left", va="top",
                           fontsize=11, fontweight="bold")
         else:
