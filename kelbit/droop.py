@@ -318,12 +318,14 @@ def predict(table, word, bit, partner, access, capacitance, coupling_capacitance
         "rise_s": crossing(word, 0.9 * vdd, start, decision) - crossing(word, 0.1 * vdd, start, decision),
         "capacitance_f": total,
         "read_current_a": full,
+        "decision_current_a": table(vdd, bit(decision)),
         "single_slope_v": full * (decision - half) / capacitance,
         "slow_rise_v": level - integrate(held, word, start, decision, level, capacitance),
         "droop_v": level - integrate(table, word, start, decision, level, capacitance),
         "predicted_v": level - integrate(table, word, start, decision, level, total),
         "simulated_v": level - bit(decision),
         "partner_rise_v": max(partner(time) for time in instants) - partner(start),
+        "split_v": partner(decision) - bit(decision),
     }
 
 
@@ -377,6 +379,7 @@ def main(argv=None):
     print(f"word_line_half_ps = {1e12 * found['half_s']:.1f}")
     print(f"word_line_rise_ps = {1e12 * found['rise_s']:.1f}")
     print(f"read_current_ua = {1e6 * found['read_current_a']:.2f}")
+    print(f"decision_current_ua = {1e6 * found['decision_current_a']:.2f}")
     print(f"capacitance_ff = {1e15 * found['capacitance_f']:.3f}")
     print(f"single_slope_drop_v = {found['single_slope_v']:.4f}")
     print(f"slow_rise_drop_v = {found['slow_rise_v']:.4f}")
@@ -384,6 +387,7 @@ def main(argv=None):
     print(f"predicted_drop_v = {found['predicted_v']:.4f}")
     print(f"simulated_drop_v = {found['simulated_v']:.4f}")
     print(f"partner_rise_v = {found['partner_rise_v']:.4f}")
+    print(f"split_mv = {1e3 * found['split_v']:.1f}")
     return 0
 
 

@@ -88,6 +88,7 @@ def test_prediction_starts_at_the_driver_edge_and_ends_at_the_decision(tmp_path)
     assert found["predicted_v"] == pytest.approx(hand_drop(20e-6, 8e-15), rel=1e-9)
     assert found["droop_v"] == pytest.approx(hand_drop(20e-6, 7.5e-15), rel=1e-9)
     assert found["half_s"] == pytest.approx(RISE + 10e-12, rel=1e-12)
+    assert found["decision_current_a"] == pytest.approx(20e-6, rel=1e-12)
 
 
 def test_a_current_that_falls_with_the_bit_line_follows_the_exponential():
@@ -158,6 +159,7 @@ def test_command_reads_the_simulated_drop_and_the_partner_rise(tmp_path):
     found = figures(predict(*arguments, "--waves", waves(tmp_path, bit=bit, partner=partner)))
     assert found["simulated_drop_v"] == pytest.approx(0.3, abs=1e-9)
     assert found["partner_rise_v"] == pytest.approx(0.03, abs=1e-9)
+    assert found["split_mv"] == pytest.approx(300.0, abs=1e-6)
 
     # the greatest rise is taken in either order
     other = tmp_path / "other"
