@@ -89,7 +89,7 @@ def capacitance_deck():
 
     # an ideal switch, so that the hold cannot disturb the writes of that column
     lines += ["", f"* the hold on {FACING}, closed with the drains and open in the first run through rhold",
-              f"shold {FACING} held hold 0 holding", f"rhold held vhold 1e12", "vhold vhold 0 {vdd}",
+              f"shold {FACING} held hold 0 holding", "rhold held vhold 1e12", "vhold vhold 0 {vdd}",
               f"vhold_control hold 0 pwl(0 0 {on}p 0 {on + pattern.EDGE}p {{vdd}})",
               ".model holding sw vt=0.6 vh=0 ron=1 roff=1e12"]
 
