@@ -186,6 +186,12 @@ A review of the built array, its pattern bench, the rule scripts and the RTN mar
      - medium
      - ``kelbit rtn`` names the summary it read (its path from the project root, the seeds and the sample count) on the terminal and in ``report.md``, and gives beside each M(N) the 95 % interval that the summary's sampling leaves, M being evaluated at the ends of the mean's interval (1.96 standard errors) and of the sigma's chi-square interval with n - 1 degrees of freedom. A margin typed with ``--margin`` gets no interval and the report says so.
      - ``tests/test_rtn_sampling.py::test_interval_of_m_against_a_bootstrap_of_the_committed_samples`` holds the reported width of M(1) on the 40 samples of ``tests/cases/margin_q0_tt.csv`` within 0.75 to 1.33 of a percentile bootstrap's (8.25 against 7.06), and ``test_interval_at_the_first_read_against_the_noncentral_t`` within 1.00 to 1.15 of the exact interval (7.66). ``tests/test_rtn_command.py::test_report_names_the_summary_and_the_interval_of_m`` and ``test_report_and_terminal_name_no_machine_path`` hold the report. The second seed set gives M(1) = 14.83 (11.31 to 18.49) against 17.27 (13.21 to 21.46), each inside the other's interval (the RTN engine manual, section on the Monte Carlo interval).
+   * - 27
+     - The wide-metal script measured a parallel run edge by edge
+     - a 0.31 um Metal1 line with a 5 nm jog facing a neighbour 0.215 um away over 2 um passed, while the same line without the jog failed
+     - medium
+     - The run is measured over the wide part's projection: it takes in every facing stretch on the same side whose wide edge lies within 10 nm of the measured edge's line and whose space lies within 10 nm of the measured space. A step of more than 10 nm in the space still ends the run, and that case is kept as an expected miss. The kit's deck flags none of the jogged lines at 0.215 um (design/array8x8.md, section on the own rule scripts).
+     - ``tests/test_wide_space.py::test_jogged_metal1`` with the step on the line's facing side, its far side, the neighbour's side and both, at 0.215 um (fails) and 0.22 um (passes), in both orders; ``test_jogged_metal2`` under Mn.e at 0.235 and 0.24 um; ``test_space_step_past_jog`` as the listed miss; ``test_kit_deck_on_jogged_lines`` for the kit's deck
    * - 28
      - A unit test timed an ngspice run
      - the schematic pattern deck at tt took 67 s on a loaded machine against the test's 60 s, and a clean-clone CI failed on it
