@@ -1,6 +1,7 @@
-array8x8 write and read pattern, 16 cycles
+array8x8 write and read pattern, 16 write cycles and 4 read-only cycles
 * written by kelbit/pattern.py (python -m kelbit.pattern deck) from the schedule that its post reads
-* cycle c writes row c mod 8 and reads it back, and from cycle 4 on also reads row (c - 4) mod 8
+* cycle c below 16 writes row c mod 8 and reads it back, and from cycle 4 on every cycle also reads row (c - 4) mod 8,
+* so cycles 16 to 19 only read and every row is read twice after each of its writes
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
@@ -28,7 +29,9 @@ vprecharge precharge 0
 + 20330p {vdd} 20510p {vdd} 20530p 0 20840p 0 20860p {vdd} 21040p {vdd} 21060p 0 21420p 0
 + 21440p {vdd} 21620p {vdd} 21640p 0 21950p 0 21970p {vdd} 22150p {vdd} 22170p 0 22480p 0
 + 22500p {vdd} 22680p {vdd} 22700p 0 23060p 0 23080p {vdd} 23260p {vdd} 23280p 0 23590p 0
-+ 23610p {vdd} 23790p {vdd} 23810p 0 24140p 0)
++ 23610p {vdd} 23790p {vdd} 23810p 0 24120p 0 24140p {vdd} 24320p {vdd} 24340p 0 24650p 0
++ 24670p {vdd} 24850p {vdd} 24870p 0 25180p 0 25200p {vdd} 25380p {vdd} 25400p 0 25710p 0
++ 25730p {vdd} 25910p {vdd} 25930p 0 26260p 0)
 Xpre_p pre precharge vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 Xpre_n pre precharge 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Xpre_bl0 bl0 pre vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
@@ -60,50 +63,54 @@ Xequalise7 bl7 pre blb7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 vword0 word0 0
 + pwl(0p {vdd} 270p {vdd} 290p 0 520p 0 540p {vdd} 850p {vdd} 870p 0 1050p 0 1070p {vdd} 5820p {vdd}
 + 5840p 0 6020p 0 6040p {vdd} 11270p {vdd} 11290p 0 11520p 0 11540p {vdd} 11850p {vdd} 11870p 0
-+ 12050p 0 12070p {vdd} 18940p {vdd} 18960p 0 19140p 0 19160p {vdd} 24140p {vdd})
++ 12050p 0 12070p {vdd} 18940p {vdd} 18960p 0 19140p 0 19160p {vdd} 26260p {vdd})
 Xword_p0 wl0 word0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n0 wl0 word0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword1 word1 0
 + pwl(0p {vdd} 1380p {vdd} 1400p 0 1630p 0 1650p {vdd} 1960p {vdd} 1980p 0 2160p 0 2180p {vdd}
 + 7460p {vdd} 7480p 0 7660p 0 7680p {vdd} 12910p {vdd} 12930p 0 13160p 0 13180p {vdd} 13490p {vdd}
-+ 13510p 0 13690p 0 13710p {vdd} 20580p {vdd} 20600p 0 20780p 0 20800p {vdd} 24140p {vdd})
++ 13510p 0 13690p 0 13710p {vdd} 20580p {vdd} 20600p 0 20780p 0 20800p {vdd} 26260p {vdd})
 Xword_p1 wl1 word1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n1 wl1 word1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword2 word2 0
 + pwl(0p {vdd} 2490p {vdd} 2510p 0 2740p 0 2760p {vdd} 3070p {vdd} 3090p 0 3270p 0 3290p {vdd}
 + 9100p {vdd} 9120p 0 9300p 0 9320p {vdd} 14550p {vdd} 14570p 0 14800p 0 14820p {vdd} 15130p {vdd}
-+ 15150p 0 15330p 0 15350p {vdd} 22220p {vdd} 22240p 0 22420p 0 22440p {vdd} 24140p {vdd})
++ 15150p 0 15330p 0 15350p {vdd} 22220p {vdd} 22240p 0 22420p 0 22440p {vdd} 26260p {vdd})
 Xword_p2 wl2 word2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n2 wl2 word2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword3 word3 0
 + pwl(0p {vdd} 3600p {vdd} 3620p 0 3850p 0 3870p {vdd} 4180p {vdd} 4200p 0 4380p 0 4400p {vdd}
 + 10740p {vdd} 10760p 0 10940p 0 10960p {vdd} 16190p {vdd} 16210p 0 16440p 0 16460p {vdd}
 + 16770p {vdd} 16790p 0 16970p 0 16990p {vdd} 23860p {vdd} 23880p 0 24060p 0 24080p {vdd}
-+ 24140p {vdd})
++ 26260p {vdd})
 Xword_p3 wl3 word3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n3 wl3 word3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword4 word4 0
 + pwl(0p {vdd} 4710p {vdd} 4730p 0 4960p 0 4980p {vdd} 5290p {vdd} 5310p 0 5490p 0 5510p {vdd}
 + 12380p {vdd} 12400p 0 12580p 0 12600p {vdd} 17830p {vdd} 17850p 0 18080p 0 18100p {vdd}
-+ 18410p {vdd} 18430p 0 18610p 0 18630p {vdd} 24140p {vdd})
++ 18410p {vdd} 18430p 0 18610p 0 18630p {vdd} 24390p {vdd} 24410p 0 24590p 0 24610p {vdd}
++ 26260p {vdd})
 Xword_p4 wl4 word4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n4 wl4 word4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword5 word5 0
 + pwl(0p {vdd} 6350p {vdd} 6370p 0 6600p 0 6620p {vdd} 6930p {vdd} 6950p 0 7130p 0 7150p {vdd}
 + 14020p {vdd} 14040p 0 14220p 0 14240p {vdd} 19470p {vdd} 19490p 0 19720p 0 19740p {vdd}
-+ 20050p {vdd} 20070p 0 20250p 0 20270p {vdd} 24140p {vdd})
++ 20050p {vdd} 20070p 0 20250p 0 20270p {vdd} 24920p {vdd} 24940p 0 25120p 0 25140p {vdd}
++ 26260p {vdd})
 Xword_p5 wl5 word5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n5 wl5 word5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword6 word6 0
 + pwl(0p {vdd} 7990p {vdd} 8010p 0 8240p 0 8260p {vdd} 8570p {vdd} 8590p 0 8770p 0 8790p {vdd}
 + 15660p {vdd} 15680p 0 15860p 0 15880p {vdd} 21110p {vdd} 21130p 0 21360p 0 21380p {vdd}
-+ 21690p {vdd} 21710p 0 21890p 0 21910p {vdd} 24140p {vdd})
++ 21690p {vdd} 21710p 0 21890p 0 21910p {vdd} 25450p {vdd} 25470p 0 25650p 0 25670p {vdd}
++ 26260p {vdd})
 Xword_p6 wl6 word6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n6 wl6 word6 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vword7 word7 0
 + pwl(0p {vdd} 9630p {vdd} 9650p 0 9880p 0 9900p {vdd} 10210p {vdd} 10230p 0 10410p 0 10430p {vdd}
 + 17300p {vdd} 17320p 0 17500p 0 17520p {vdd} 22750p {vdd} 22770p 0 23000p 0 23020p {vdd}
-+ 23330p {vdd} 23350p 0 23530p 0 23550p {vdd} 24140p {vdd})
++ 23330p {vdd} 23350p 0 23530p 0 23550p {vdd} 25980p {vdd} 26000p 0 26180p 0 26200p {vdd}
++ 26260p {vdd})
 Xword_p7 wl7 word7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xword_n7 wl7 word7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
@@ -112,97 +119,97 @@ vwrite_bl0 write_bl0 0
 + pwl(0p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 4710p 0 4730p {vdd} 4960p {vdd} 4980p 0 7990p 0
 + 8010p {vdd} 8240p {vdd} 8260p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 12910p 0 12930p {vdd}
 + 13160p {vdd} 13180p 0 16190p 0 16210p {vdd} 16440p {vdd} 16460p 0 19470p 0 19490p {vdd}
-+ 19720p {vdd} 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 19720p {vdd} 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_bl0 bl0 write_bl0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb0 write_blb0 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 3600p 0
 + 3620p {vdd} 3850p {vdd} 3870p 0 6350p 0 6370p {vdd} 6600p {vdd} 6620p 0 9630p 0 9650p {vdd}
 + 9880p {vdd} 9900p 0 14550p 0 14570p {vdd} 14800p {vdd} 14820p 0 17830p 0 17850p {vdd} 18080p {vdd}
-+ 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 24140p 0)
++ 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 26260p 0)
 Xwrite_blb0 blb0 write_blb0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl1 write_bl1 0
 + pwl(0p 0 3600p 0 3620p {vdd} 3850p {vdd} 3870p 0 6350p 0 6370p {vdd} 6600p {vdd} 6620p 0 9630p 0
 + 9650p {vdd} 9880p {vdd} 9900p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 12910p 0 12930p {vdd}
 + 13160p {vdd} 13180p 0 14550p 0 14570p {vdd} 14800p {vdd} 14820p 0 17830p 0 17850p {vdd}
-+ 18080p {vdd} 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 24140p 0)
++ 18080p {vdd} 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 26260p 0)
 Xwrite_bl1 bl1 write_bl1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb1 write_blb1 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 2490p 0
 + 2510p {vdd} 2740p {vdd} 2760p 0 4710p 0 4730p {vdd} 4960p {vdd} 4980p 0 7990p 0 8010p {vdd}
 + 8240p {vdd} 8260p 0 16190p 0 16210p {vdd} 16440p {vdd} 16460p 0 19470p 0 19490p {vdd} 19720p {vdd}
-+ 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_blb1 blb1 write_blb1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl2 write_bl2 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 4710p 0 4730p {vdd} 4960p {vdd} 4980p 0 7990p 0
 + 8010p {vdd} 8240p {vdd} 8260p 0 12910p 0 12930p {vdd} 13160p {vdd} 13180p 0 14550p 0 14570p {vdd}
 + 14800p {vdd} 14820p 0 16190p 0 16210p {vdd} 16440p {vdd} 16460p 0 19470p 0 19490p {vdd}
-+ 19720p {vdd} 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 19720p {vdd} 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_bl2 bl2 write_bl2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb2 write_blb2 0
 + pwl(0p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 3600p 0
 + 3620p {vdd} 3850p {vdd} 3870p 0 6350p 0 6370p {vdd} 6600p {vdd} 6620p 0 9630p 0 9650p {vdd}
 + 9880p {vdd} 9900p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 17830p 0 17850p {vdd} 18080p {vdd}
-+ 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 24140p 0)
++ 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 26260p 0)
 Xwrite_blb2 blb2 write_blb2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl3 write_bl3 0
 + pwl(0p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 6350p 0 6370p {vdd} 6600p {vdd} 6620p 0 9630p 0
 + 9650p {vdd} 9880p {vdd} 9900p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 14550p 0 14570p {vdd}
 + 14800p {vdd} 14820p 0 16190p 0 16210p {vdd} 16440p {vdd} 16460p 0 17830p 0 17850p {vdd}
-+ 18080p {vdd} 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 24140p 0)
++ 18080p {vdd} 18100p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 26260p 0)
 Xwrite_bl3 bl3 write_bl3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb3 write_blb3 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 3600p 0
 + 3620p {vdd} 3850p {vdd} 3870p 0 4710p 0 4730p {vdd} 4960p {vdd} 4980p 0 7990p 0 8010p {vdd}
 + 8240p {vdd} 8260p 0 12910p 0 12930p {vdd} 13160p {vdd} 13180p 0 19470p 0 19490p {vdd} 19720p {vdd}
-+ 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_blb3 blb3 write_blb3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl4 write_bl4 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 7990p 0
 + 8010p {vdd} 8240p {vdd} 8260p 0 12910p 0 12930p {vdd} 13160p {vdd} 13180p 0 16190p 0 16210p {vdd}
 + 16440p {vdd} 16460p 0 17830p 0 17850p {vdd} 18080p {vdd} 18100p 0 19470p 0 19490p {vdd}
-+ 19720p {vdd} 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 19720p {vdd} 19740p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_bl4 bl4 write_bl4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb4 write_blb4 0
 + pwl(0p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 3600p 0 3620p {vdd} 3850p {vdd} 3870p 0 4710p 0
 + 4730p {vdd} 4960p {vdd} 4980p 0 6350p 0 6370p {vdd} 6600p {vdd} 6620p 0 9630p 0 9650p {vdd}
 + 9880p {vdd} 9900p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 14550p 0 14570p {vdd} 14800p {vdd}
-+ 14820p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 24140p 0)
++ 14820p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 26260p 0)
 Xwrite_blb4 blb4 write_blb4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl5 write_bl5 0
 + pwl(0p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 3600p 0 3620p {vdd} 3850p {vdd} 3870p 0 9630p 0
 + 9650p {vdd} 9880p {vdd} 9900p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 14550p 0 14570p {vdd}
 + 14800p {vdd} 14820p 0 17830p 0 17850p {vdd} 18080p {vdd} 18100p 0 19470p 0 19490p {vdd}
-+ 19720p {vdd} 19740p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 24140p 0)
++ 19720p {vdd} 19740p 0 21110p 0 21130p {vdd} 21360p {vdd} 21380p 0 26260p 0)
 Xwrite_bl5 bl5 write_bl5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb5 write_blb5 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 4710p 0
 + 4730p {vdd} 4960p {vdd} 4980p 0 6350p 0 6370p {vdd} 6600p {vdd} 6620p 0 7990p 0 8010p {vdd}
 + 8240p {vdd} 8260p 0 12910p 0 12930p {vdd} 13160p {vdd} 13180p 0 16190p 0 16210p {vdd} 16440p {vdd}
-+ 16460p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 16460p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_blb5 blb5 write_blb5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl6 write_bl6 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 4710p 0
 + 4730p {vdd} 4960p {vdd} 4980p 0 12910p 0 12930p {vdd} 13160p {vdd} 13180p 0 16190p 0 16210p {vdd}
 + 16440p {vdd} 16460p 0 19470p 0 19490p {vdd} 19720p {vdd} 19740p 0 21110p 0 21130p {vdd}
-+ 21360p {vdd} 21380p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 21360p {vdd} 21380p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_bl6 bl6 write_bl6 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb6 write_blb6 0
 + pwl(0p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 3600p 0 3620p {vdd} 3850p {vdd} 3870p 0 6350p 0
 + 6370p {vdd} 6600p {vdd} 6620p 0 7990p 0 8010p {vdd} 8240p {vdd} 8260p 0 9630p 0 9650p {vdd}
 + 9880p {vdd} 9900p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 14550p 0 14570p {vdd} 14800p {vdd}
-+ 14820p 0 17830p 0 17850p {vdd} 18080p {vdd} 18100p 0 24140p 0)
++ 14820p 0 17830p 0 17850p {vdd} 18080p {vdd} 18100p 0 26260p 0)
 Xwrite_blb6 blb6 write_blb6 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_bl7 write_bl7 0
 + pwl(0p 0 1380p 0 1400p {vdd} 1630p {vdd} 1650p 0 3600p 0 3620p {vdd} 3850p {vdd} 3870p 0 6350p 0
 + 6370p {vdd} 6600p {vdd} 6620p 0 11270p 0 11290p {vdd} 11520p {vdd} 11540p 0 14550p 0 14570p {vdd}
 + 14800p {vdd} 14820p 0 17830p 0 17850p {vdd} 18080p {vdd} 18100p 0 21110p 0 21130p {vdd}
-+ 21360p {vdd} 21380p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 24140p 0)
++ 21360p {vdd} 21380p 0 22750p 0 22770p {vdd} 23000p {vdd} 23020p 0 26260p 0)
 Xwrite_bl7 bl7 write_bl7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vwrite_blb7 write_blb7 0
 + pwl(0p 0 270p 0 290p {vdd} 520p {vdd} 540p 0 2490p 0 2510p {vdd} 2740p {vdd} 2760p 0 4710p 0
 + 4730p {vdd} 4960p {vdd} 4980p 0 7990p 0 8010p {vdd} 8240p {vdd} 8260p 0 9630p 0 9650p {vdd}
 + 9880p {vdd} 9900p 0 12910p 0 12930p {vdd} 13160p {vdd} 13180p 0 16190p 0 16210p {vdd} 16440p {vdd}
-+ 16460p 0 19470p 0 19490p {vdd} 19720p {vdd} 19740p 0 24140p 0)
++ 16460p 0 19470p 0 19490p {vdd} 19720p {vdd} 19740p 0 26260p 0)
 Xwrite_blb7 blb7 write_blb7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * klu for speed on the extracted netlist, gear and a tighter reltol where the defaults stalled on it
@@ -211,7 +218,7 @@ Xwrite_blb7 blb7 write_blb7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-tran 1p 24120p 0 50p
+tran 1p 26240p 0 50p
 wrdata bitlines.txt v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7)
 .endc
 

@@ -12,6 +12,9 @@ WORDS = 8
 CYCLES = 16
 LAG = 4
 
+# read-only cycles after the last write, so that the rows of the last LAG writes are read a second time too
+CLOSING = LAG
+
 # least split, in the written direction, that a latch sense amplifier is taken to resolve
 THRESHOLD_MV = 100.0
 
@@ -38,6 +41,23 @@ class PatternError(ValueError):
     pass
 
 
+# pulse lengths in ps, the bench's own by default
+@dataclasses.dataclass(frozen=True)
+class Pulses:
+    precharge: int = PRECHARGE
+    write: int = WRITE
+    read: int = READ
+
+    def __post_init__(self):
+        for name in ("precharge", "write", "read"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < EDGE:
+                raise PatternError(f"the {name} pulse of {value!r} ps is not a whole number of at least {EDGE} ps, the logic edge")
+
+    def changed(self):
+        return {name: getattr(self, name) for name in ("precharge", "write", "read") if getattr(self, name) != getattr(Pulses, name)}
+
+
 # times in ps, the precharge from start and the word-line pulse from rise to fall
 @dataclasses.dataclass(frozen=True)
 class Access:
@@ -57,14 +77,16 @@ def word(row, complement):
     return tuple(((row + bit) % 2) ^ (row == bit) ^ complement for bit in range(BITS))
 
 
-def schedule():
+def schedule(pulses=Pulses(), closing=CLOSING):
+    """Cycle c below CYCLES writes row c mod 8 and reads it back, and from cycle LAG on every cycle, the closing ones
+    included, reads row (c - LAG) mod 8."""
     accesses, memory, time = [], {}, 0
-    for cycle in range(CYCLES):
+    for cycle in range(CYCLES + closing):
         row = cycle % WORDS
-        steps = [("write", row), ("read", row)] + ([("read", (cycle - LAG) % WORDS)] if cycle >= LAG else [])
+        steps = ([("write", row), ("read", row)] if cycle < CYCLES else []) + ([("read", (cycle - LAG) % WORDS)] if cycle >= LAG else [])
         for kind, target in steps:
-            rise = time + PRECHARGE + EDGE + SETUP
-            fall = rise + (WRITE if kind == "write" else READ)
+            rise = time + pulses.precharge + EDGE + SETUP
+            fall = rise + (pulses.write if kind == "write" else pulses.read)
             end = fall + EDGE + HOLD
             if kind == "write":
                 memory[target] = (word(target, cycle >= WORDS), cycle)
@@ -105,15 +127,22 @@ def device(name, drain, gate, source, body, kind, size):
     return f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={size[0]:g}u l={size[1]:g}u ng=1 m=1"
 
 
-def deck():
-    accesses = schedule()
+def deck(pulses=Pulses()):
+    accesses = schedule(pulses)
     end = stop(accesses)
     writes = [access for access in accesses if access.kind == "write"]
     ports = [f"wl{row}" for row in range(WORDS)] + [f"bl{bit}" for bit in range(BITS)] + [f"blb{bit}" for bit in range(BITS)]
+    options = "".join(f" --{name} {value}" for name, value in pulses.changed().items())
     lines = [
-        "array8x8 write and read pattern, 16 cycles",
-        "* written by kelbit/pattern.py (python -m kelbit.pattern deck) from the schedule that its post reads",
-        f"* cycle c writes row c mod 8 and reads it back, and from cycle {LAG} on also reads row (c - {LAG}) mod 8",
+        f"array8x8 write and read pattern, {CYCLES} write cycles and {CLOSING} read-only cycles",
+        f"* written by kelbit/pattern.py (python -m kelbit.pattern deck{options}) from the schedule that its post reads",
+        f"* cycle c below {CYCLES} writes row c mod 8 and reads it back, and from cycle {LAG} on every cycle also reads row (c - {LAG}) mod 8,",
+        f"* so cycles {CYCLES} to {CYCLES + CLOSING - 1} only read and every row is read twice after each of its writes",
+    ]
+    if options:
+        lines.append(f"* pulses of precharge {pulses.precharge} ps, write {pulses.write} ps and read {pulses.read} ps, "
+                     f"so its post is python -m kelbit.pattern post{options}")
+    lines += [
         ".param vdd=1.2",
         "",
         "vdd vdd 0 {vdd}",
@@ -121,7 +150,7 @@ def deck():
         "",
         "* precharge and equalise, the pmos gates driven low through an inverter",
         "vprecharge precharge 0",
-        pwl([(access.start, access.start + PRECHARGE) for access in accesses], "0", "{vdd}", end),
+        pwl([(access.start, access.start + pulses.precharge) for access in accesses], "0", "{vdd}", end),
         device("pre_p", "pre", "precharge", "vdd", "vdd", "pmos", PRECHARGE_PMOS_SIZE),
         device("pre_n", "pre", "precharge", "0", "0", "nmos", PRECHARGE_NMOS_SIZE),
     ]
@@ -155,7 +184,7 @@ def deck():
 
 # post
 
-def load(path):
+def load(path, accesses=None):
     """Time and the named vectors of a wrdata file, in seconds and volts."""
     path = Path(path)
     if not path.is_file():
@@ -175,11 +204,12 @@ def load(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise PatternError(f"{path}:{number} is not {len(names)} numbers (garbled)") from None
-    return table(names[1:], rows, path)
+    return table(names[1:], rows, path, accesses)
 
 
-def table(names, rows, source="the waveforms"):
+def table(names, rows, source="the waveforms", accesses=None):
     """The vectors by name, with time, after checking that they cover the whole schedule without gaps."""
+    end = stop(accesses)
     wanted = ["v(vdd)"] + [f"v({kind}{index})" for kind, count in (("wl", WORDS), ("bl", BITS), ("blb", BITS)) for index in range(count)]
     missing = [name for name in wanted if name not in names]
     if missing:
@@ -195,8 +225,8 @@ def table(names, rows, source="the waveforms"):
             raise PatternError(f"{source}: time runs backwards at {after:g} s (garbled)")
         if after - before > 1.5 * STEP * 1e-12:
             raise PatternError(f"{source}: no points between {before:g} and {after:g} s, wider than the {STEP} ps step (rows missing)")
-    if times[0] > 0 or times[-1] < stop() * 1e-12 * (1 - 1e-6):
-        raise PatternError(f"{source} runs from {times[0]:g} to {times[-1]:g} s, short of the schedule's 0 to {stop() * 1e-12:g} s (truncated?)")
+    if times[0] > 0 or times[-1] < end * 1e-12 * (1 - 1e-6):
+        raise PatternError(f"{source} runs from {times[0]:g} to {times[-1]:g} s, short of the schedule's 0 to {end * 1e-12:g} s (truncated?)")
     return {name: [row[index] for row in rows] for index, name in enumerate(["time", *names])}
 
 
@@ -256,23 +286,33 @@ def figures(bits):
             "min_split_mv": 1e3 * min(bit.margin for bit in bits)}
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kelbit.pattern")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("deck", help="print the bench deck, benches/pattern.sp")
+    parser = Parser(prog="python3 -m kelbit.pattern")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+    deck_command = commands.add_parser("deck", help="print the bench deck, benches/pattern.sp with the default pulses")
     post = commands.add_parser("post", help="print the figures of a finished pattern run")
     post.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help=f"run folder (default $SIGNOFF_DIR) holding {WAVES}")
+    for command in (deck_command, post):
+        for name, value in (("precharge", PRECHARGE), ("write", WRITE), ("read", READ)):
+            command.add_argument(f"--{name}", type=int, default=value, metavar="PS", help=f"{name} pulse in ps (default {value}), the same for deck and post")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "deck":
-        sys.stdout.write(deck())
-        return 0
     try:
+        pulses = Pulses(arguments.precharge, arguments.write, arguments.read)
+        if arguments.command == "deck":
+            sys.stdout.write(deck(pulses))
+            return 0
         if not arguments.dir:
             raise PatternError("no run folder: set SIGNOFF_DIR or give --dir")
-        found = figures(decide(load(Path(arguments.dir) / WAVES)))
+        accesses = schedule(pulses)
+        found = figures(decide(load(Path(arguments.dir) / WAVES, accesses), accesses))
     except (PatternError, OSError) as error:
-        print(f"pattern post: {error}", file=sys.stderr)
+        print(f"pattern {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {found['bit_errors']}")
     print(f"bits_checked = {found['bits_checked']}")

@@ -10,16 +10,17 @@ from kelbit import pattern, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 GARBLED = ROOT / "tests" / "cases" / "pattern_garbled.txt"
+FIRST16 = ROOT / "tests" / "cases" / "pattern_first16.txt"
 NETLIST = ROOT / "build" / "netlist" / "array8x8.spice"
 VDD = 1.2
 THRESHOLD = pattern.THRESHOLD_MV * 1e-3
 NAMES = ["v(vdd)"] + [f"v(wl{row})" for row in range(8)] + [f"v(bl{bit})" for bit in range(8)] + [f"v(blb{bit})" for bit in range(8)]
 
 
-def waves(splits=None, default=0.5):
+def waves(splits=None, default=0.5, accesses=None):
     """Rows of a wrdata file for the schedule, each read giving the split that splits maps (read, bit) to,
     or default in the direction of the written value."""
-    accesses = pattern.schedule()
+    accesses = pattern.schedule() if accesses is None else accesses
     reads = pattern.reads(accesses)
     marks = {instant for access in accesses for instant in (access.start, access.rise, access.fall, access.end)}
     grid = sorted(set(range(0, pattern.stop(accesses) + 1, pattern.STEP // 2)) | marks)
@@ -46,9 +47,9 @@ def write(folder, rows, names=NAMES):
     return path
 
 
-def post(folder=None, through_environment=False):
+def post(folder=None, through_environment=False, options=()):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    command = [sys.executable, "-m", "kelbit.pattern", "post"]
+    command = [sys.executable, "-m", "kelbit.pattern", "post", *options]
     if through_environment:
         environment["SIGNOFF_DIR"] = str(folder)
     elif folder is not None:
@@ -62,11 +63,58 @@ def figures(rows):
 
 # schedule
 
-def test_schedule_has_28_reads_of_224_bits():
+def test_schedule_has_32_reads_of_256_bits():
     accesses = pattern.schedule()
     assert len([access for access in accesses if access.kind == "write"]) == 16
-    assert len(pattern.reads(accesses)) == 28
-    assert sum(len(access.data) for access in pattern.reads(accesses)) == 224
+    assert len(pattern.reads(accesses)) == 32
+    assert sum(len(access.data) for access in pattern.reads(accesses)) == 256
+    assert len(accesses) == 48 and pattern.stop(accesses) == 26240
+
+
+def reads_after_writes(accesses):
+    """For each write, the reads of its row before the row is written again."""
+    counts = {}
+    for position, access in enumerate(accesses):
+        if access.kind != "write":
+            continue
+        count = 0
+        for later in accesses[position + 1:]:
+            if later.row == access.row:
+                if later.kind == "write":
+                    break
+                assert later.data == access.data and later.write_cycle == access.cycle
+                count += 1
+        counts[access.cycle] = count
+    return counts
+
+
+def test_every_row_is_read_twice_after_each_of_its_writes():
+    counts = reads_after_writes(pattern.schedule())
+    assert sorted(counts) == list(range(16))
+    assert min(counts.values()) == 2
+
+
+def test_schedule_without_the_closing_reads_reads_rows_4_to_7_once():
+    counts = reads_after_writes(pattern.schedule(closing=0))
+    assert {cycle for cycle, count in counts.items() if count < 2} == {12, 13, 14, 15}
+
+
+def test_first_16_cycles_are_those_of_the_schedule_before_the_closing_reads():
+    # the record holds the 44 accesses of the 16-cycle schedule as committed before the closing reads were added
+    record = [line.split() for line in FIRST16.read_text().strip().split("\n")]
+    accesses = [access for access in pattern.schedule() if access.cycle < 16]
+    assert len(record) == len(accesses) == 44
+    for fields, access in zip(record, accesses):
+        found = [access.kind, access.cycle, access.row, "".join(map(str, access.data)), access.start, access.rise, access.fall, access.end, access.write_cycle]
+        assert fields == [str(value) for value in found]
+    assert accesses == pattern.schedule(closing=0)
+
+
+def test_closing_cycles_only_read_rows_4_to_7():
+    closing = [access for access in pattern.schedule() if access.cycle >= 16]
+    assert [(access.kind, access.cycle, access.row, access.write_cycle) for access in closing] == [
+        ("read", 16, 4, 12), ("read", 17, 5, 13), ("read", 18, 6, 14), ("read", 19, 7, 15)]
+    assert all(access.data == pattern.word(access.row, True) for access in closing)
 
 
 def test_last_eight_cycles_write_the_complement():
@@ -79,12 +127,15 @@ def test_last_eight_cycles_write_the_complement():
 
 def test_reads_expect_what_was_written():
     accesses = pattern.schedule()
-    for cycle in range(16):
+    for cycle in range(20):
         found = [access for access in accesses if access.cycle == cycle]
-        assert [access.kind for access in found] == ["write", "read"] + (["read"] if cycle >= 4 else [])
-        assert found[1].row == cycle % 8 and found[1].data == found[0].data and found[1].write_cycle == cycle
+        if cycle < 16:
+            assert [access.kind for access in found] == ["write", "read"] + (["read"] if cycle >= 4 else [])
+            assert found[1].row == cycle % 8 and found[1].data == found[0].data and found[1].write_cycle == cycle
+        else:
+            assert [access.kind for access in found] == ["read"]
         if cycle >= 4:
-            earlier = found[2]
+            earlier = found[-1]
             assert earlier.row == (cycle - 4) % 8 and earlier.write_cycle == cycle - 4
             assert earlier.data == pattern.word((cycle - 4) % 8, cycle - 4 >= 8)
 
@@ -107,6 +158,48 @@ def test_access_phases_do_not_overlap():
 
 def test_committed_deck_is_the_generator_output():
     assert (ROOT / "benches" / "pattern.sp").read_text() == pattern.deck()
+
+
+def test_deck_command_prints_the_committed_deck_by_default():
+    done = subprocess.run([sys.executable, "-m", "kelbit.pattern", "deck"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout == (ROOT / "benches" / "pattern.sp").read_text()
+
+
+def test_deck_title_and_tran_cover_the_closing_reads():
+    lines = pattern.deck().split("\n")
+    assert lines[0] == "array8x8 write and read pattern, 16 write cycles and 4 read-only cycles"
+    assert "tran 1p 26240p 0 50p" in lines
+
+
+def test_deck_pulses_change_only_their_phases():
+    pulses = pattern.Pulses(precharge=150, write=125, read=75)
+    accesses = pattern.schedule(pulses)
+    assert [(access.kind, access.row, access.data) for access in accesses] == [(access.kind, access.row, access.data) for access in pattern.schedule()]
+    for access in accesses:
+        assert access.rise - access.start == 150 + pattern.EDGE + pattern.SETUP
+        assert access.fall - access.rise == (125 if access.kind == "write" else 75)
+    text = pattern.deck(pulses)
+    assert "python -m kelbit.pattern deck --precharge 150 --write 125 --read 75" in text
+    assert "its post is python -m kelbit.pattern post --precharge 150 --write 125 --read 75" in text
+    assert f"tran 1p {pattern.stop(accesses)}p 0 50p" in text
+    assert pattern.deck(pattern.Pulses()) == pattern.deck()
+
+
+@pytest.mark.parametrize("name", ["precharge", "write", "read"])
+def test_pulse_just_past_and_at_the_edge_length(name):
+    assert getattr(pattern.Pulses(**{name: pattern.EDGE}), name) == pattern.EDGE
+    with pytest.raises(pattern.PatternError, match=f"the {name} pulse of 19 ps"):
+        pattern.Pulses(**{name: pattern.EDGE - 1})
+
+
+@pytest.mark.parametrize("option, message", [(["--read", "19"], "the read pulse of 19 ps is not"),
+                                             (["--write", "x"], "argument --write: invalid int value: 'x'"),
+                                             (["--precharge"], "argument --precharge: expected one argument")])
+def test_deck_command_refuses_a_bad_pulse_in_one_line(option, message):
+    done = subprocess.run([sys.executable, "-m", "kelbit.pattern", "deck", *option], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == ""
+    lines = done.stderr.strip().split("\n")
+    assert len(lines) == 1 and message in lines[0]
 
 
 def test_deck_keeps_the_conventions():
@@ -158,10 +251,10 @@ def test_written_one_just_above_and_below_the_threshold():
 
 def test_good_run_counts_every_bit():
     found = figures(waves())
-    assert found == {"bit_errors": 0, "bits_checked": 224, "min_split_mv": pytest.approx(500.0, abs=1e-3)}
+    assert found == {"bit_errors": 0, "bits_checked": 256, "min_split_mv": pytest.approx(500.0, abs=1e-3)}
 
 
-@pytest.mark.parametrize("place", [(0, 0), (27, 7), (27, 0), (0, 7)])
+@pytest.mark.parametrize("place", [(0, 0), (31, 7), (31, 0), (0, 7)])
 def test_min_split_picks_the_least_in_either_order(place):
     reads = pattern.reads()
     index, bit = place
@@ -182,14 +275,14 @@ def test_wrong_sign_gives_a_negative_min_split():
 
 def test_every_read_and_bit_is_decided_on_its_own():
     reads = pattern.reads()
-    splits = {(index, bit): (-1 if reads[index].data[bit] else 1) * 0.3 for index in range(0, 28, 3) for bit in range(index % 8, 8, 4)}
+    splits = {(index, bit): (-1 if reads[index].data[bit] else 1) * 0.3 for index in range(0, 32, 3) for bit in range(index % 8, 8, 4)}
     assert figures(waves(splits))["bit_errors"] == len(splits)
 
 
 def test_bit_line_swap_is_all_errors():
     rows = waves()
     swapped = [row[:10] + row[18:26] + row[10:18] for row in rows]
-    assert figures(swapped)["bit_errors"] == 224
+    assert figures(swapped)["bit_errors"] == 256
 
 
 def test_word_line_of_another_row_is_refused():
@@ -206,8 +299,25 @@ def test_post_prints_clean_figures(tmp_path):
     for through_environment in (False, True):
         done = post(tmp_path, through_environment)
         assert done.returncode == 0, done.stderr
-        assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 224", "min_split_mv = 50.0", ""]
+        assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 256", "min_split_mv = 50.0", ""]
         assert done.stderr == ""
+
+
+def test_post_reads_a_run_of_the_closing_reads_with_its_own_pulses(tmp_path):
+    accesses = pattern.schedule(pattern.Pulses(read=75))
+    last = len(pattern.reads(accesses)) - 1
+    write(tmp_path, waves({(last, 6): -0.3 if accesses[-1].data[6] else 0.3}, accesses=accesses))
+    done = post(tmp_path, options=["--read", "75"])
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 256", "min_split_mv = -300.0", ""]
+
+    # the bench's own pulses make a longer schedule, so the same file is refused as short
+    one_line_failure(post(tmp_path), "short of the schedule's 0 to 2.624e-08 s")
+
+
+def test_post_refuses_a_run_with_other_pulses_that_covers_the_schedule(tmp_path):
+    write(tmp_path, waves(accesses=pattern.schedule(pattern.Pulses(precharge=250))))
+    one_line_failure(post(tmp_path), "the word lines above vdd/2 are none")
 
 
 def one_line_failure(done, message):
@@ -224,6 +334,16 @@ def test_post_fails_on_a_missing_file(tmp_path):
 
 def test_post_fails_without_a_folder():
     one_line_failure(post(), "no run folder")
+
+
+def test_post_fails_on_a_run_of_the_schedule_without_the_closing_reads(tmp_path):
+    write(tmp_path, waves(accesses=pattern.schedule(closing=0)))
+    one_line_failure(post(tmp_path), "short of the schedule's 0 to 2.624e-08 s")
+
+
+def test_post_refuses_a_bad_pulse_in_one_line(tmp_path):
+    write(tmp_path, waves())
+    one_line_failure(post(tmp_path, options=["--precharge", "0"]), "the precharge pulse of 0 ps is not")
 
 
 def test_post_fails_on_a_garbled_file(tmp_path):
@@ -280,5 +400,5 @@ def test_deck_at_tt_reads_back_every_bit(tmp_path):
     run = spice.run(ROOT / "benches" / "pattern.sp", NETLIST, spice.corner("tt"), folder=tmp_path / "run")
     found = spice.post(f"{sys.executable} -m kelbit.pattern post", run, spice.corner("tt"))
     assert found["bit_errors"] == 0
-    assert found["bits_checked"] == 224
+    assert found["bits_checked"] == 256
     assert found["min_split_mv"] > 3 * pattern.THRESHOLD_MV
