@@ -256,6 +256,7 @@ class Bit:
     bit: int
     value: int
     split: float
+    residual: float = 0.0
 
     @property
     def margin(self):
@@ -272,10 +273,11 @@ def decide(waves, accesses=None):
     check_word_lines(waves, accesses)
     found = []
     for access in reads(accesses):
-        time = access.fall * 1e-12
+        # the split that the precharge left, at the word line's rise, and the one read, at its fall
+        splits = [[sample(waves, f"v(bl{bit})", time * 1e-12) - sample(waves, f"v(blb{bit})", time * 1e-12) for bit in range(BITS)]
+                  for time in (access.rise, access.fall)]
         for bit in range(BITS):
-            split = sample(waves, f"v(bl{bit})", time) - sample(waves, f"v(blb{bit})", time)
-            found.append(Bit(access, bit, access.data[bit], split))
+            found.append(Bit(access, bit, access.data[bit], splits[1][bit], splits[0][bit]))
     return found
 
 
@@ -283,7 +285,7 @@ def figures(bits):
     if not bits:
         raise PatternError("no bit was compared")
     return {"bit_errors": sum(not bit.correct for bit in bits), "bits_checked": len(bits),
-            "min_split_mv": 1e3 * min(bit.margin for bit in bits)}
+            "min_split_mv": 1e3 * min(bit.margin for bit in bits), "residual_split_mv": 1e3 * max(abs(bit.residual) for bit in bits)}
 
 
 class Parser(argparse.ArgumentParser):
@@ -317,6 +319,7 @@ def main(argv=None):
     print(f"bit_errors = {found['bit_errors']}")
     print(f"bits_checked = {found['bits_checked']}")
     print(f"min_split_mv = {found['min_split_mv']:.1f}")
+    print(f"residual_split_mv = {found['residual_split_mv']:.1f}")
     return 0
 
 

@@ -17,9 +17,9 @@ THRESHOLD = pattern.THRESHOLD_MV * 1e-3
 NAMES = ["v(vdd)"] + [f"v(wl{row})" for row in range(8)] + [f"v(bl{bit})" for bit in range(8)] + [f"v(blb{bit})" for bit in range(8)]
 
 
-def waves(splits=None, default=0.5, accesses=None):
+def waves(splits=None, default=0.5, accesses=None, residuals=None):
     """Rows of a wrdata file for the schedule, each read giving the split that splits maps (read, bit) to,
-    or default in the direction of the written value."""
+    or default in the direction of the written value, after the split that residuals maps it to at its word line's rise."""
     accesses = pattern.schedule() if accesses is None else accesses
     reads = pattern.reads(accesses)
     marks = {instant for access in accesses for instant in (access.start, access.rise, access.fall, access.end)}
@@ -34,7 +34,10 @@ def waves(splits=None, default=0.5, accesses=None):
         if access.kind == "read" and access.rise <= instant < access.end:
             index = reads.index(access)
             for bit in range(8):
-                split = (splits or {}).get((index, bit), default if access.data[bit] else -default)
+                if instant == access.rise:
+                    split = (residuals or {}).get((index, bit), 0.0)
+                else:
+                    split = (splits or {}).get((index, bit), default if access.data[bit] else -default)
                 lines[bit if split < 0 else 8 + bit] = VDD - abs(split)
         rows.append([instant * 1e-12, VDD] + [VDD if row == high else 0.0 for row in range(8)] + lines)
     return rows
@@ -251,7 +254,7 @@ def test_written_one_just_above_and_below_the_threshold():
 
 def test_good_run_counts_every_bit():
     found = figures(waves())
-    assert found == {"bit_errors": 0, "bits_checked": 256, "min_split_mv": pytest.approx(500.0, abs=1e-3)}
+    assert found == {"bit_errors": 0, "bits_checked": 256, "min_split_mv": pytest.approx(500.0, abs=1e-3), "residual_split_mv": pytest.approx(0.0, abs=1e-6)}
 
 
 @pytest.mark.parametrize("place", [(0, 0), (31, 7), (31, 0), (0, 7)])
@@ -263,6 +266,14 @@ def test_min_split_picks_the_least_in_either_order(place):
     found = figures(waves(splits))
     assert found["min_split_mv"] == pytest.approx(200.0, abs=1e-3)
     assert found["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("first, second", [((0, 0), (31, 7)), ((31, 7), (0, 0)), ((4, 2), (4, 3))])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_residual_split_is_the_greatest_of_either_sign(first, second, sign):
+    found = figures(waves(residuals={first: sign * 0.020, second: -sign * 0.035}))
+    assert found["residual_split_mv"] == pytest.approx(35.0, abs=1e-3)
+    assert found["bit_errors"] == 0 and found["min_split_mv"] == pytest.approx(500.0, abs=1e-3)
 
 
 def test_wrong_sign_gives_a_negative_min_split():
@@ -299,7 +310,7 @@ def test_post_prints_clean_figures(tmp_path):
     for through_environment in (False, True):
         done = post(tmp_path, through_environment)
         assert done.returncode == 0, done.stderr
-        assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 256", "min_split_mv = 50.0", ""]
+        assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 256", "min_split_mv = 50.0", "residual_split_mv = 0.0", ""]
         assert done.stderr == ""
 
 
@@ -309,7 +320,7 @@ def test_post_reads_a_run_of_the_closing_reads_with_its_own_pulses(tmp_path):
     write(tmp_path, waves({(last, 6): -0.3 if accesses[-1].data[6] else 0.3}, accesses=accesses))
     done = post(tmp_path, options=["--read", "75"])
     assert done.returncode == 0, done.stderr
-    assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 256", "min_split_mv = -300.0", ""]
+    assert done.stdout.split("\n") == ["bit_errors = 1", "bits_checked = 256", "min_split_mv = -300.0", "residual_split_mv = 0.0", ""]
 
     # the bench's own pulses make a longer schedule, so the same file is refused as short
     one_line_failure(post(tmp_path), "short of the schedule's 0 to 2.624e-08 s")
