@@ -329,6 +329,8 @@ def param_lines(params, *texts):
 def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, may_fail=(), params=None):
     if isinstance(deck, Path) or "\n" not in str(deck):
         path = Path(deck)
+        if not path.is_file():
+            raise SpiceError(f"no deck at {path}")
         name, text = path.stem, path.read_text()
     else:
         name, text = "deck", str(deck)

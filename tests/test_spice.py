@@ -262,3 +262,10 @@ def test_a_published_deck_runs_by_hand(tmp_path):
     log = done.stdout + done.stderr
     assert spice.problems(log, done.returncode, TT) == []
     assert 30 < spice.values(log)["read_current_ua"] < 150
+
+
+def test_a_missing_deck_gives_one_line(tmp_path, capsys):
+    assert spice.main([str(tmp_path / "absent.sp"), "--netlist", str(tmp_path / "absent.spice"), "--corner", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.strip().split("\n") == [f"python -m kelbit.spice: no deck at {tmp_path / 'absent.sp'}"]
