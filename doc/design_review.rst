@@ -63,7 +63,7 @@ First review
      - 16 cycles of one write and one read never read a row after another used the bit lines
      - medium
      - Each cycle writes a word and reads it, and from cycle 4 also reads the word written four cycles earlier, 224 bits.
-     - The pattern bench (``benches/pattern.sp``, written by ``kelbit.pattern``) on the extracted array8x8 with wiring resistance, at the five corners of the signoff run: pattern_errors 0 and pattern_bits 224 at every corner, least split 561 mV at ss against a 100 mV decision threshold. ``tests/test_pattern.py`` holds the schedule (28 reads, 224 bits, the complement in cycles 8 to 15, the reads four cycles back) and the decision at and around the threshold. The planted fault wl_open_gate, a word line left off one access gate, is caught by pattern_errors (2 errors at every corner). The 8x8 array report gives the timing and the split.
+     - The pattern bench (``benches/pattern.sp``, written by ``kelbit.pattern``) on the extracted array8x8 with wiring resistance, at the five corners of the signoff run: pattern_errors 0 and pattern_bits 224 at every corner, least split 561 mV at ss against a 100 mV decision threshold. ``tests/test_pattern.py`` holds the schedule (32 reads and 256 bits since the read-only cycles 16 to 19 were added, the complement in cycles 8 to 15, the reads four cycles back) and the decision at and around the threshold. The planted fault wl_open_gate, a word line left off one access gate, is caught by pattern_errors (2 errors at every corner). The 8x8 array report gives the timing and the split.
    * - 9
      - Equation 11 had no answer at the nominal bias
      - 1e6 sampled cells give FBR = 0 at M of 10 to 13

@@ -1,6 +1,6 @@
 # kelbit
 
-kelbit is a six-transistor SRAM bitcell on IHP SG13G2 with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V. The cell is drawn under the kit's ordinary logic rules, without any marker layer that relaxes them, and is signed off after extraction at five process corners and under mismatch. An 8x8 array of the cell, with a tap at both ends of every column, is signed off with a 16-cycle write-and-read pattern on its extracted netlist. A study of the read margin lost to random telegraph noise and a 6-bit resistor-string DAC that sets the lowered cell supply follow in later releases.
+kelbit is a six-transistor SRAM bitcell on IHP SG13G2 with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V. The cell is drawn under the kit's ordinary logic rules, without any marker layer that relaxes them, and is signed off after extraction at five process corners and under mismatch. An 8x8 array of the cell, with a tap at both ends of every column, is signed off with a write-and-read pattern of 20 cycles, which reads every row twice after each of its writes, on its extracted netlist. A study of the read margin lost to random telegraph noise and a 6-bit resistor-string DAC that sets the lowered cell supply follow in later releases.
 
 ## Use
 

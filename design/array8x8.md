@@ -66,7 +66,7 @@ The pattern bench `benches/pattern.sp` writes and reads the array through bench-
 | word-line driver, each row | inverter, pmos 2/0.13, nmos 1/0.13 | PWL, active low |
 | write driver, each bit line | nmos 1/0.13 to ground | PWL, one for each bit line |
 
-A stored 1 has q high, so BL stays high in a read and BLB falls. A write of 1 pulls BLB low and a write of 0 pulls BL low, while the other line floats at its precharged level. Cycle c writes row c mod 8 and reads it back, and from cycle 4 on it also reads row (c - 4) mod 8, which gives 28 reads and 224 compared bits. Bit j of row k is 1 when j + k is odd or j = k, a checkerboard with its diagonal flipped, so that all eight words differ and so do all eight columns. Cycles 8 to 15 write the complement, so every cell holds both values.
+A stored 1 has q high, so BL stays high in a read and BLB falls. A write of 1 pulls BLB low and a write of 0 pulls BL low, while the other line floats at its precharged level. Cycle c writes row c mod 8 and reads it back, and from cycle 4 on it also reads row (c - 4) mod 8. Cycles 16 to 19 write nothing and read rows 4 to 7 once more, so every row is read twice after each of its writes. That gives 32 reads and 256 compared bits. Bit j of row k is 1 when j + k is odd or j = k, a checkerboard with its diagonal flipped, so that all eight words differ and so do all eight columns. Cycles 8 to 15 write the complement, so every cell holds both values.
 
 The operating point at the start leaves the storage nodes of the symmetric cells near their metastable level (about 0.58 V at ff), since nothing sets them. Every read is of a row that the run has already written, so that start does not reach a compared bit.
 
@@ -81,26 +81,51 @@ Every access is a precharge followed by one word-line pulse.
 | word-line pulse of a read | 200 |
 | word line off to precharge on | 40 |
 
-The 44 accesses take 24.1 ns. The deck runs with a largest step of 50 ps and `.options klu method=gear reltol=1e-4`. KLU is named because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower. Gear integration and the tighter reltol are named because runs of the open-gate fault stopped early with a time step too small on a VSS node: at ff after 0.13 ns with the trapezoidal rule, and at sf after 0.40 ns with gear integration alone, each in one of several extractions of the same layout (Magic orders its output differently from run to run). The sf netlist ran to the end with reltol at 1e-4 in 203 s, against about 90 s for the runs with gear alone on eight cores. Both stalls came early, while the cells that the operating point leaves near their metastable level are settling, and no run of the array without the fault has stalled.
+The 48 accesses take 26.24 ns. The deck runs with a largest step of 50 ps and `.options klu method=gear reltol=1e-4`. KLU is named because the ngspice build here defaults to Sparse 1.3, which ran a 2 ns stretch of the extracted netlist eight times slower. Gear integration and the tighter reltol are named because runs of the open-gate fault stopped early with a time step too small on a VSS node: at ff after 0.13 ns with the trapezoidal rule, and at sf after 0.40 ns with gear integration alone, each in one of several extractions of the same layout (Magic orders its output differently from run to run). The sf netlist ran to the end with reltol at 1e-4 in 203 s, against about 90 s for the runs with gear alone on eight cores. Both stalls came early, while the cells that the operating point leaves near their metastable level are settling, and no run of the array without the fault has stalled.
 
-A read decides each bit from v(BLj) - v(BLBj) at the end of its word-line pulse, which is a breakpoint of the deck's sources. A bit is correct only if the split has the sign of the written value and is at least 100 mV. That is room for the input offset of a latch sense amplifier built near minimum size, and it is well below the splits that the array gives. The post prints bit_errors, bits_checked and min_split_mv, the least split in the direction of the written value, which goes negative when a bit reads wrong. It also checks that at the end of every pulse the scheduled word line is the only one above vdd/2. A missing, garbled or short waveform file, or one with a gap wider than the step, stops the post with one line on stderr and exit code 1.
+A read decides each bit from v(BLj) - v(BLBj) at the end of its word-line pulse, which is a breakpoint of the deck's sources. A bit is correct only if the split has the sign of the written value and is at least 100 mV. That is room for the input offset of a latch sense amplifier built near minimum size, and it is well below the splits that the array gives. The post prints bit_errors, bits_checked and min_split_mv, the least split in the direction of the written value, which goes negative when a bit reads wrong. It also prints residual_split_mv, the greatest split between BLj and BLBj at the rise of a read's word line, which is what the precharge and the equaliser leave. It checks that at the end of every pulse the scheduled word line is the only one above vdd/2. A missing, garbled or short waveform file, or one with a gap wider than the step, stops the post with one line on stderr and exit code 1.
+
+The deck and the post both take `--precharge`, `--write` and `--read`, the lengths in ps of the precharge and of the two word-line pulses, so that a run with other pulses is decided on its own schedule. The post must be given the same options as the deck it reads. Without them the deck is the committed one.
 
 ### Results
 
-The schematic figures below come from `signoff sim signoff/bitcell.toml pattern --corner NAME --schematic`, one corner at a time on two cores, on the deck as committed (gear integration, reltol 1e-4). The extracted figures come from the `signoff run signoff/bitcell.toml` of `.ci/run` on a clean clone at commit cdfceaf (2026-12-24, two cores), on Magic's netlist of the array with wiring resistance (2016 resistors, 212.45 fF). The run times are from the times of the files in that run's folders, with the five corners sharing the two cores. Every run gave bit_errors = 0 and bits_checked = 224.
+The figures below were taken on 2026-12-25 with the deck of commit 1310d42. The schematic ones come from `signoff sim signoff/bitcell.toml pattern --corner NAME --schematic`, and the extracted ones from `signoff sim signoff/bitcell.toml pattern --corner NAME`, which extracts the array with Magic (wiring resistance, 2016 resistors) before it simulates. The corners ran one at a time, and ngspice runs on one thread. The run time is the wall time of the whole command, taken with `/usr/bin/time`. The schematic runs were pinned to three cores. The extracted runs were pinned to one core, with other single-thread runs on two more, and their time includes the extraction. Every run gave bit_errors = 0 and bits_checked = 256.
 
 | Corner | min split, schematic (mV) | run time, schematic (s) | min split, extracted (mV) | run time, extracted (s) |
 |---|---|---|---|---|
-| tt, 27 C | 1411 | 36 | 824 | 187 |
-| ss, 125 C | 1282 | 35 | 561 | 173 |
-| ff, -40 C | 1443 | 45 | 1049 | 187 |
-| fs, 125 C | 1382 | 37 | 783 | 176 |
-| sf, -40 C | 1414 | 45 | 811 | 177 |
+| tt, 27 C | 1411.0 | 37.7 | 823.6 | 169.8 |
+| ss, 125 C | 1282.3 | 38.6 | 560.7 | 176.7 |
+| ff, -40 C | 1442.6 | 38.6 | 1049.7 | 186.6 |
+| fs, 125 C | 1382.0 | 39.9 | 783.6 | 189.3 |
+| sf, -40 C | 1412.2 | 38.8 | 811.2 | 192.7 |
 
-The worst corner is ss. The pulse-length runs of this paragraph and the capacitance measurement below ran with the trapezoidal rule, before gear integration was set. On the extracted netlist at ss, a read pulse of 75 ps fails every bit (split 34 mV) and 100 ps passes with 112 mV, and a write pulse of 100 ps fails 112 bits while 125 ps passes. The pulses used are twice the shortest that passed. A 150 ps precharge left up to 20 mV between BL and BLB at the start of a read at ss, and 200 ps leaves 3 mV.
+The worst corner is ss. The pulse lengths were tried there, one pulse at a time with the other two at the bench's lengths, on Magic's netlist from the extraction made by an earlier `signoff sim signoff/bitcell.toml pattern --corner ss` (the `cells.spice` of its run folder, kept aside). Each run was made on 2026-12-25 with the deck and post of commit 1c93cae, on one core, with the deck's own `.options klu method=gear reltol=1e-4`, by the two commands below (here for a read pulse of 75 ps).
+
+```
+python -m kelbit.pattern deck --read 75 > pattern_read75.sp
+python -m kelbit.spice pattern_read75.sp --netlist cells.spice --corner ss --post "python3 -m kelbit.pattern post --read 75"
+```
+
+| Pulse | Length (ps) | bit_errors | min_split_mv | residual_split_mv |
+|---|---|---|---|---|
+| read | 75 | 256 | 38.2 | 3.4 |
+| read | 100 | 0 | 121.2 | 3.4 |
+| read | 125 | 0 | 224.4 | 3.4 |
+| write | 75 | 128 | -643.0 | 3.5 |
+| write | 100 | 128 | -640.8 | 3.6 |
+| write | 125 | 0 | 561.0 | 3.3 |
+| precharge | 100 | 0 | 427.0 | 330.0 |
+| precharge | 150 | 0 | 561.2 | 24.8 |
+| the bench's own, precharge, write and read | 200, 250, 200 | 0 | 560.0 | 3.4 |
+
+The pulses used are twice the shortest of those tried that passed, 100 ps for a read and 125 ps for a write. A 100 ps precharge still reads every bit right, but it leaves up to 330 mV between BL and BLB at the start of a read, against 24.8 mV at 150 ps and 3.4 mV at 200 ps. The ss extraction of the table above gives 560.7 mV where this one gives 560.0 mV, because Magic orders its output differently from run to run.
 
 The bit-line capacitance was measured by draining every bit line with 10 uA, word lines low and the bench's devices attached, between 1.1 and 0.6 V at ss. It is 4.0 fF on the schematic and 7.8 fF (BL) and 8.4 fF (BLB) after extraction. The hand estimate of the worst split at ss after extraction uses the extracted read current of 45.1 uA and the 145 ps from the word line crossing vdd/2 at its driver to the decision, which gives 45.1 uA x 145 ps / 7.8 fF = 0.84 V against 0.56 V simulated in the same signoff run (also 0.56 V with the trapezoidal rule, BL3 in the read of row 7 in cycle 7, falling from 1.27 V to 0.70 V). The estimate is 1.5 times high, because the cell's current grows with its word line, which is still rising at the far end, and falls once the bit line drops below about 0.7 V. On the schematic the same estimate, 1.83 V, exceeds the swing, and the falling bit line reaches 0.12 V (split 1.28 V).
 
 When the precharge line rises, the gate charge of the precharge and equaliser devices lifts both bit lines above VDD, by up to 0.25 V on the schematic and 0.1 V after extraction, because the bit lines are small. The lift is equal on both lines, so it leaves the split unchanged.
 
-The planted fault `wl_open_gate` (`tests/faults/wl_open_gate.patch`) removes the Via2 between the word-line strap and the pad of pg1 in the cell of bit 0, word 0, at the array's edge, where that pad is not shared. Its gate then floats. In the faults check of the same signoff run, bit_errors was 2 at every corner, the two reads of row 0 after its complement was written (least split -577 mV at ss), so spec:pattern_errors caught it. Two more extractions of the faulted layout, each run at the five corners by `signoff run signoff/bitcell.toml --only spec --items=pattern_errors`, gave 2 errors at every corner too. In that `.ci/run` on two cores, the spec check took 552 s and the faults check 1009 s, of a whole run of 1769 s.
+A BL and BLB pair exchanged at the array's ports is invisible to the pattern, because the write and the read of that column go through the same exchange, and its cells merely hold every bit the other way round at q. The deck with bl0 and blb0 exchanged on its xdut line gave bit_errors = 0 and bits_checked = 256 at ss on the extracted netlist of the pulse runs, with a least split of 561.4 mV against 560.0 mV unexchanged. On the schematic netlist at ss it gave 1282.3 mV both ways. Both runs were made on 2026-12-25 with the deck of commit 1310d42 by the `python -m kelbit.spice` command above, with the plain post.
+
+Signoff's lvs does not catch the exchange either. In a copy of the project at commit 1310d42 (2026-12-25) with the BL0 and BLB0 labels of `build/gds/array8x8.gds` exchanged, `signoff run signoff/bitcell.toml --only drc,lvs` passed, because the cell is symmetric, so exchanging q and qb in every cell of column 0 maps one netlist onto the other. The same copy with BL0 and BL1 exchanged fails lvs. What catches it is the committed LEF. The lef check failed on the exchanged labels (PIN BL0 off its net). With the exchange made in `kelbit.layout.array` and the layout and LEF rebuilt, lvs and drc passed while lef and rebuilt failed against `lef/array8x8.lef`, and once that LEF was rebuilt and copied in as well, lef and rebuilt passed too. No check of the project then finds the exchange.
+
+The planted fault `wl_open_gate` (`tests/faults/wl_open_gate.patch`) removes the Via2 between the word-line strap and the pad of pg1 in the cell of bit 0, word 0, at the array's edge, where that pad is not shared. Its gate then floats. In `signoff run signoff/bitcell.toml --only faults --items=wl_open_gate` (2026-12-25, commit 0212f75, pinned to two cores), which ran all five faults, bit_errors was 2 at every corner, the two reads of row 0 after its complement was written (least split -575.8 mV at ss), so spec:pattern_errors caught it. The faults check took 1156 s. On the 16-cycle schedule, two more extractions of the faulted layout, each run at the five corners by `signoff run signoff/bitcell.toml --only spec --items=pattern_errors`, gave 2 errors at every corner too.
