@@ -63,7 +63,7 @@ First review
      - 16 cycles of one write and one read never read a row after another used the bit lines
      - medium
      - Each cycle writes a word and reads it, and from cycle 4 also reads the word written four cycles earlier, 224 bits.
-     - The pattern bench (``benches/pattern.sp``, written by ``kelbit.pattern``) on the extracted array8x8 with wiring resistance, at the five corners of the signoff run: pattern_errors 0 and pattern_bits 224 at every corner, least split 561 mV at ss against a 100 mV decision threshold. ``tests/test_pattern.py`` holds the schedule (32 reads and 256 bits since the read-only cycles 16 to 19 were added, the complement in cycles 8 to 15, the reads four cycles back) and the decision at and around the threshold. The planted fault wl_open_gate, a word line left off one access gate, is caught by pattern_errors (2 errors at every corner). The 8x8 array report gives the timing and the split.
+     - The pattern bench (``benches/pattern.sp``, written by ``kelbit.pattern``) on the extracted array8x8 with wiring resistance, at the five corners of the signoff run: pattern_errors 0 and pattern_bits 224 at every corner, least split 561 mV at ss (256 bits and 560.7 mV since finding 26) against a 100 mV decision threshold. ``tests/test_pattern.py`` holds the schedule (32 reads and 256 bits since the read-only cycles 16 to 19 were added, the complement in cycles 8 to 15, the reads four cycles back) and the decision at and around the threshold. The planted fault wl_open_gate, a word line left off one access gate, is caught by pattern_errors (2 errors at every corner). The 8x8 array report gives the timing and the split.
    * - 9
      - Equation 11 had no answer at the nominal bias
      - 1e6 sampled cells give FBR = 0 at M of 10 to 13
@@ -168,7 +168,7 @@ Findings 14 and 18 concern the sized design point and its layout, findings 16 an
 Review of the array and the RTN margin as built
 -----------------------------------------------
 
-A review of the built array, its pattern bench, the rule scripts and the RTN margin found four faults. Findings 26 and 27, on the pattern schedule and on the jogged wide line, are not mended yet.
+A review of the built array, its pattern bench, the rule scripts and the RTN margin found four faults. All four are mended, each with the test or run that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,12 @@ A review of the built array, its pattern bench, the rule scripts and the RTN mar
      - medium
      - ``kelbit rtn`` names the summary it read (its path from the project root, the seeds and the sample count) on the terminal and in ``report.md``, and gives beside each M(N) the 95 % interval that the summary's sampling leaves, M being evaluated at the ends of the mean's interval (1.96 standard errors) and of the sigma's chi-square interval with n - 1 degrees of freedom. A margin typed with ``--margin`` gets no interval and the report says so.
      - ``tests/test_rtn_sampling.py::test_interval_of_m_against_a_bootstrap_of_the_committed_samples`` holds the reported width of M(1) on the 40 samples of ``tests/cases/margin_q0_tt.csv`` within 0.75 to 1.33 of a percentile bootstrap's (8.25 against 7.06), and ``test_interval_at_the_first_read_against_the_noncentral_t`` within 1.00 to 1.15 of the exact interval (7.66). ``tests/test_rtn_command.py::test_report_names_the_summary_and_the_interval_of_m`` and ``test_report_and_terminal_name_no_machine_path`` hold the report. The second seed set gives M(1) = 14.83 (11.31 to 18.49) against 17.27 (13.21 to 21.46), each inside the other's interval (the RTN engine manual, section on the Monte Carlo interval).
+   * - 26
+     - Half of the rows were read only once after their complement was written
+     - cycles 12 to 15 re-read rows 0 to 3 only, so a read that upsets a cell of rows 4 to 7 late in its pulse was not seen in that polarity
+     - medium
+     - Cycles 16 to 19 write nothing and read rows 4 to 7 once more, so every row is read twice after each of its writes. The first 16 cycles are unchanged. The pattern now compares 32 reads and 256 bits in 26.24 ns, with no error and a least split of 560.7 mV at ss on the extracted array (the 8x8 array report, section on the pattern bench's results).
+     - ``tests/test_pattern.py::test_every_row_is_read_twice_after_each_of_its_writes``, with ``test_schedule_without_the_closing_reads_reads_rows_4_to_7_once`` showing that the same test fails on the old schedule, ``test_first_16_cycles_are_those_of_the_schedule_before_the_closing_reads`` against the old accesses in ``tests/cases/pattern_first16.txt``, and ``test_schedule_has_32_reads_of_256_bits``; the pattern_errors and pattern_bits rows of the signoff run
    * - 27
      - The wide-metal script measured a parallel run edge by edge
      - a 0.31 um Metal1 line with a 5 nm jog facing a neighbour 0.215 um away over 2 um passed, while the same line without the jog failed
