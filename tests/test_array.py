@@ -192,3 +192,30 @@ def test_netlist_places_every_cell_on_its_lines(tmp_path):
     expected |= {f"xtap{bit}_{side}": ("VDD VSS", "bitcell_tap") for bit in range(8) for side in ("left", "right")}
     assert {name: (nets, cell) for name, nets, cell in found} == expected
     assert len(found) == 80
+
+
+
+# a BL and BLB exchange at the ports is invisible to the pattern and, the cell being symmetric, to lvs
+def test_each_bit_line_port_sits_on_the_line_of_the_cells_own_pin(built):
+    _, layout = built
+    top = layout.top_cell()
+    text_layer = layout.find_layer(*LAYERS["Metal2.text"])
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["Metal2"]))).merged()
+
+    def line_at(point):
+        found = list(metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).each())
+        assert len(found) == 1
+        return str(found[0])
+
+    ports = {shape.text.string: line_at(shape.text.trans.disp) for shape in top.shapes(text_layer).each()}
+    pins = {"BL": {}, "BLB": {}}
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        if cell.name == "bitcell":
+            for shape in cell.shapes(text_layer).each():
+                if shape.text.string in pins:
+                    line = line_at(instance.trans * db.Point(shape.text.trans.disp))
+                    pins[shape.text.string][line] = pins[shape.text.string].get(line, 0) + 1
+    for pin, port in (("BL", "BL"), ("BLB", "BLB")):
+        assert {ports[f"{port}{bit}"] for bit in range(8)} == set(pins[pin])
+        assert set(pins[pin].values()) == {8}
