@@ -2,9 +2,10 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from kelbit import netlist, sensitivity, spice
+from kelbit import butterfly, netlist, sensitivity, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "bitcell.json"
@@ -111,6 +112,45 @@ def test_lesser_of_far_apart_figures_is_the_lower_one_in_either_order(order):
 
 def test_lesser_of_fully_correlated_equal_figures_is_either():
     assert sensitivity.lesser(0.2, 0.01, 0.2, 0.01, 1.0) == (0.2, 0.01)
+
+
+@pytest.mark.parametrize("first, second, correlation", [
+    ((0.21766, 0.01442), (0.21766, 0.01442), -0.606),
+    ((0.200, 0.010), (0.210, 0.020), 0.3),
+    ((0.210, 0.020), (0.200, 0.010), 0.3),
+])
+def test_lesser_agrees_with_a_draw(first, second, correlation):
+    generator = np.random.default_rng(7)
+    covariance = [[first[1] ** 2, correlation * first[1] * second[1]], [correlation * first[1] * second[1], second[1] ** 2]]
+    least = generator.multivariate_normal([first[0], second[0]], covariance, size=400000).min(axis=1)
+    mean, sigma = sensitivity.lesser(*first, *second, correlation)
+    assert mean == pytest.approx(least.mean(), abs=1e-4)
+    assert sigma == pytest.approx(least.std(), abs=1e-4)
+
+
+def stand_in_lobes(square_q0, square_q1):
+    lobes = butterfly.Lobes(square_q0=square_q0, square_q1=square_q1, margin_q0=square_q0, margin_q1=square_q1, step=0.001)
+    rows = [sensitivity.Row(sensitivity.Device(name, "nmos", 0.3, 0.13), 0.01,
+                            {"margin_q0": q0, "margin_q1": q1, "square_q0": q0, "square_q1": q1})
+            for name, q0, q1 in (("pd1", 1.0, 0.0), ("pd2", 0.0, 1.0))]
+    return sensitivity.Estimate(lobes, rows, 0.01)
+
+
+def lesser_row(found):
+    text = sensitivity.table(found, spice.corner("tt"), "design/bitcell.json")
+    match = re.search(r"^\| read snm, lesser square \| (\S+) \| (\S+) \| (\S+) \|$", text, re.M)
+    assert match, text
+    return tuple(float(value) for value in match.groups())
+
+
+def test_the_table_prints_the_lesser_square_by_clark():
+    # two independent lobes of 200 and 10 mV, so mean 200 - 10 / sqrt(pi) and sigma 10 sqrt(1 - 1 / pi)
+    assert lesser_row(stand_in_lobes(0.2, 0.2)) == pytest.approx((200.0, 194.36, 8.26), abs=0.005)
+
+
+@pytest.mark.parametrize("squares", [(0.15, 0.30), (0.30, 0.15)])
+def test_the_table_takes_the_lower_square_in_either_order(squares):
+    assert lesser_row(stand_in_lobes(*squares)) == pytest.approx((150.0, 150.0, 10.0), abs=0.005)
 
 
 def stand_in_estimate(monkeypatch, fail=False):
