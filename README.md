@@ -21,7 +21,7 @@ The `kelbit` command is installed into `build/venv/bin` by `make`. The user's fl
 
 | Command | State | What it does |
 |---|---|---|
-| `kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area` | works | starts from the ratio equations, then searches with Optuna's TPE sampler (seed 1, 200 trials) for the least drawn area that meets every bench row at the five corners and at 1.08, 1.2 and 1.32 V, checks the read SNM over 40 mismatch samples, and writes `build/cell.json` and `build/reports/size.md`; `make size` runs it. A trial takes 45 ngspice runs (3 benches at 5 corners and 3 supplies), a trial that the layout generator refuses none, and the mismatch check 600 runs a candidate: the committed point took 154 trials, 40 of them refused, and one candidate, 114 x 45 + 600 = 5730 runs, in 7.5 minutes with `--workers 8` on an eight-core machine that also ran one single-threaded job |
+| `kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area` | works | starts from the ratio equations, then searches with Optuna's TPE sampler (seed 1, 200 trials) for the least drawn area that meets every bench row at the five corners and at 1.08, 1.2 and 1.32 V, checks the read SNM over 40 mismatch samples, and writes `build/cell.json` and `build/reports/size.md`; `make size` runs it. A trial takes 45 ngspice runs (3 benches at 5 corners and 3 supplies), a trial that the layout generator refuses none, and the mismatch check 600 runs a candidate: the committed point took 154 trials, 40 of them refused, and one candidate, 114 x 45 + 600 = 5730 runs. The run and its wall time are given in the bitcell design point report, section "Sizing" |
 | `kelbit butterfly CELL.json --mode hold\|read [--signed] [--corner NAME] [--vdd V]` | works | the hold or read butterfly: each lobe's nested square and, with `--signed`, its signed margin, the two curves as CSV and a plot in `build/butterfly/MODE_CORNER_VDDV/` (such as `build/butterfly/read_tt_1.2V/read_tt_1.2V_butterfly.png`) |
 | `kelbit mc CELL.json --runs N --seed S [--corners ...] [--vcell V] [--vwl V]` | works | N mismatch samples of the snm bench at each corner with seeds S to S + N - 1, with the cell and bit lines at `--vcell` and the word line at `--vwl` (each the corner's vdd unless given): mean, sigma and mean minus 4 sigma of read SNM and of each lobe's signed margin, the least sample, a CSV row a sample, `summary.json` with the bias and the design point's sizes, a histogram and a normal QQ plot a corner in `build/mc/` |
 | `python -m kelbit.rtn.coefficients CELL.json [--corner tt] [--vcell V] [--vwl V] [--samples 200 --seed 1]` | works | the equation 5 coefficients of margin_q0 by a series gate source on each device, checked against a regression on the delvto of mismatch samples, in `build/coefficients/` |

@@ -17,36 +17,42 @@ The sizer starts from the ratio equations of `kelbit.cell.first_design_point`, t
 
 Optuna's TPE sampler with constraints then searches widths from 0.30 to 0.80 um and lengths from 0.13 to 0.26 um on the 0.005 um drawing grid. The objective is the drawn area that `kelbit.layout` gives. A point that the layout generator refuses (an access device wider than the pull-down, which shares its Activ stripe) is an infeasible trial with the generator's reason. Each trial runs the snm, write and iread benches on the schematic at the five corners and at 1.08, 1.2 and 1.32 V. The constraints are the rows of the specification, each bench row tightened by 5 % of its limit as room for the shift to the extracted netlist. The last quarter of the trials walks down the drawing grid from the best feasible trial, one step of one size at a time (the longest lengths together, and the pull-down and access widths together), and stops when no smaller neighbour is left. The least-area feasible points then get 40 mismatch samples of read SNM at every corner and supply (seeds 1 to 40), and the first whose mean minus 4 sigma is at least 40 mV everywhere is taken.
 
-| Run | Trials | Wall time | Chosen point | Area (um2) |
-|---|---|---|---|---|
-| TPE alone, without the descent | 200 | 1026 s | pd 0.315/0.135, pg 0.305/0.130, pu 0.300/0.130 | 3.8625 |
-| TPE and the descent (the committed point) | 154 (150 TPE, 4 descent) | 899 s | pd, pg and pu 0.300/0.130 | 3.7944 |
+The sizer was run again on 2026-12-25 at commit e873ddd as `taskset -c 6-7 kelbit size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area --workers 2`, that is 2 worker processes on 2 cores of an 8-core machine whose other cores ran other jobs (an 11 s run of the sensitivity estimate below shared the two cores near its start). It chose the committed point at the same trial (153), with the same bench figures and mismatch statistics to the last digit, and `design/bitcell.json` was copied from this run, so it records this command and wall time.
 
-Both runs used 6 worker processes on an 8-core machine, the second with the sizer benchmark running beside it on 2. TPE alone came within 2 % of the least area but did not find it, because the least point has all six sizes on their lower bounds at once, next to the region that the generator refuses, and the sampler seldom draws a bound exactly. The descent took four steps from trial 148 of the same search to the least point. The least-area point of the whole space is feasible, so no smaller cell exists under today's layout generator. The binding rows are cell_area and read_snm, each with about 24 % of its limit in hand on the schematic (read SNM 155.4 mV at fs, 125 C and 1.08 V against 126 mV with the margin), and the mismatch goal holds with 97.5 mV at fs, 1.08 V on the schematic.
+| Trials | Simulated, refused | ngspice runs | Wall time | Chosen point | Area (um2) |
+|---|---|---|---|---|---|
+| 154 (150 TPE, 4 descent) | 114, 40 | 114 x 45 + 600 = 5730 | 1130 s | trial 153, pd, pg and pu 0.300/0.130 | 3.7944 |
+
+The descent took four steps from trial 148 of the TPE search (pd 0.315/0.135, pg 0.305/0.130, 3.8625 um2) to the least point, which has all six sizes on their lower bounds at once, next to the region that the generator refuses. A run of TPE alone without the descent is not quoted, because it was made with a variant of the sizer that is not kept. The least-area point of the whole space is feasible, so no smaller cell exists under today's layout generator. The binding rows are cell_area and read_snm, each with about 24 % of its limit in hand on the schematic (read SNM 155.4 mV at fs, 125 C and 1.08 V against 126 mV with the margin), and the mismatch goal holds with 97.5 mV at fs, 1.08 V on the schematic.
 
 `make size-bench` scans a 36-point grid exhaustively (pull-down width 0.30 to 0.45 um, access length 0.13 to 0.18 um, pull-up length 0.13 to 0.26 um, the other sizes at their least) with every bench at every corner and supply, then runs the sizer on that grid with a lookup of the scan. Its run (`python -m kelbit.size_bench --workers 2`, 585 s for the scan) found 30 of the 36 points feasible and the all-minimum point the least. The sizer reached it in 13 trials with its default seed. Over seeds 1 to 10 it took from 3 to 24 trials, median 13.5, against the 36 runs of the scan.
 
 ## Figures
 
-The schematic figures come from `make corners`, that is `python -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32`. The extracted figures come from `signoff run signoff/bitcell.toml` (2026-12-24), on Magic's netlist with wiring capacitance (`parasitics = "c"`), and are the least value over the five corners. The previous point's figures are from the same two commands at that point, on the same day.
+The figures at each corner are on the schematic at 1.2 V, from `make corners WORKERS=2`, that is `python -m kelbit.corners --netlist build/netlist/bitcell.spice --supply 1.08,1.32 --workers 2`, run on 2026-12-25 at commit e873ddd.
 
-| Corner | read SNM (mV) | hold SNM (mV) | write trip (mV) | read current (uA) |
+| Corner, schematic, 1.2 V | read SNM (mV) | hold SNM (mV) | write trip (mV) | read current (uA) |
 |---|---|---|---|---|
 | tt, 27 C | 217.7 | 485.1 | 395.6 | 60.9 |
 | ss, 125 C | 213.1 | 480.2 | 396.6 | 45.1 |
 | ff, -40 C | 214.7 | 479.5 | 392.6 | 76.5 |
 | fs, 125 C | 162.5 | 445.2 | 473.6 | 60.8 |
 | sf, -40 C | 256.9 | 502.5 | 323.6 | 56.0 |
-| least after extraction, 1.2 V | 162.54 (fs) | 445.25 (fs) | 323.57 (sf) | 45.09 (ss) |
-| least after extraction, 1.08 V and 1.32 V | 155.40 (fs, 1.08 V) | 408.92 (fs, 1.08 V) | 264.57 (sf, 1.08 V) | 31.88 (ss, 1.08 V) |
-| previous point, least after extraction, 1.2 V | 189.05 (fs) | 435.01 (fs) | 296.6 (sf) | 54.715 (ss) |
-| previous point, least after extraction, 1.08 V and 1.32 V | 176.91 (fs, 1.08 V) | 399.33 (fs, 1.08 V) | 242.59 (sf, 1.08 V) | 38.96 (ss, 1.08 V) |
+
+The extracted figures are on Magic's netlist with wiring capacitance (`parasitics = "c"`), and each is the least value over the five corners. Those of the design point come from `signoff run signoff/bitcell.toml --only pex,spec`, run on 2026-12-25 at commit e873ddd, and those of the previous point (pull-down 0.45/0.13 um) from the signoff run of 2026-12-24 at that point, as this report gave them before commit 9a119dc.
+
+| Extracted, least over the five corners | read SNM (mV) | hold SNM (mV) | write trip (mV) | read current (uA) |
+|---|---|---|---|---|
+| design point, 1.2 V | 162.54 (fs) | 445.25 (fs) | 323.57 (sf) | 45.09 (ss) |
+| design point, 1.08 V and 1.32 V | 155.40 (fs, 1.08 V) | 408.92 (fs, 1.08 V) | 264.57 (sf, 1.08 V) | 31.88 (ss, 1.08 V) |
+| previous point, 1.2 V | 189.05 (fs) | 435.01 (fs) | 296.6 (sf) | 54.715 (ss) |
+| previous point, 1.08 V and 1.32 V | 176.91 (fs, 1.08 V) | 399.33 (fs, 1.08 V) | 242.59 (sf, 1.08 V) | 38.96 (ss, 1.08 V) |
 
 The narrower pull-down gives up 26.5 mV of read SNM at fs and 125 C and, being in series with the access device on the read path, 9.6 uA of read current at ss. The write trip gains 27 mV at sf, because the narrower pull-down raises the switching threshold of the inverter that the written node drives, so the written node need not be pulled as low. The DC benches draw no current through the wiring, so the extracted figures agree with the schematic ones to within 0.1 mV. Wire resistance is not extracted: with `parasitics = "rc"` Magic's resistance extraction of the lone bitcell, whose n-well is tied only by the tap, reports the pull-up bodies missing from VDD.
 
-The read SNM under mismatch, 40 samples at each corner after extraction (the same signoff run), is as follows.
+The read SNM under mismatch, 40 samples at each corner after extraction, comes from the same signoff run of the design point (seeds 1 to 40). The previous point's column is from its signoff run of 2026-12-24.
 
-| Corner | mean (mV) | sigma (mV) | mean - 4 sigma (mV) | previous point, mean - 4 sigma (mV) |
+| Corner, extracted, 1.2 V | mean (mV) | sigma (mV) | mean - 4 sigma (mV) | previous point, mean - 4 sigma (mV) |
 |---|---|---|---|---|
 | tt | 207.54 | 10.92 | 163.87 | 191.80 |
 | ss | 202.97 | 10.95 | 159.19 | 187.71 |
@@ -72,7 +78,7 @@ At tt, `kelbit mc design/bitcell.json --runs 40 --seed 1 --corners tt` and `sign
 
 ### Hand estimate of the mismatch sigma
 
-The kit draws each device's threshold shift with a sigma of A / sqrt(W L), where A is 3.9 mV um for `sg13_lv_nmos` and 2.2 mV um for `sg13_lv_pmos` (the `delvto` coefficients of the kit's `sg13g2_moslv_mismatch.lib`). At 0.30/0.13 um that is 19.75 mV for each nmos and 11.14 mV for each pmos. `python -m kelbit.sensitivity design/bitcell.json` puts a gate source in series with each device in turn, raising its threshold magnitude by 10 mV either way, and gives each read lobe's sensitivity at tt, 1.2 V.
+The kit draws each device's threshold shift with a sigma of A / sqrt(W L), where A is 3.9 mV um for `sg13_lv_nmos` and 2.2 mV um for `sg13_lv_pmos` (the `delvto` coefficients of the kit's `sg13g2_moslv_mismatch.lib`). At 0.30/0.13 um that is 19.75 mV for each nmos and 11.14 mV for each pmos. `python -m kelbit.sensitivity design/bitcell.json` puts a gate source in series with each device in turn, raising its threshold magnitude by 10 mV either way, and gives each read lobe's sensitivity at tt, 1.2 V. The figures below are from its run of 2026-12-25 at commit e873ddd.
 
 | Device | sigma Vth (mV) | S, lobe q0 (mV/mV) | S, lobe q1 (mV/mV) | S sigma, q0 (mV) | S sigma, q1 (mV) |
 |---|---|---|---|---|---|
@@ -84,7 +90,7 @@ The kit draws each device's threshold shift with a sigma of A / sqrt(W L), where
 | pg2 | 19.75 | 0.000 | +0.441 | 0.00 | +8.71 |
 | root sum of squares | | | | 14.42 | 14.42 |
 
-The 200-sample Monte Carlo above gives 16.50 and 15.39 mV, so the estimate is 9 % low on average. Mobility, width and length mismatch are left out of it. For the smaller of the two lobes, whose correlation is -0.61 in the estimate, the same sensitivities give a read SNM mean of 207.35 mV and a sigma of 10.08 mV (Clark's formula for the least of two normal variables), against 206.3 and 10.67 mV from the 200 samples. At the previous point the estimate was 12.39 mV a lobe and 8.72 mV for the read SNM, against 9.87 mV from the signoff run's 40 extracted samples.
+The 200-sample Monte Carlo above gives 16.50 and 15.39 mV, so the estimate is 9 % low on average. Mobility, width and length mismatch are left out of it. The read SNM is the smaller of the two lobes' squares, which are correlated at -0.61 in the estimate. The same run prints its mean and sigma by Clark's formula for the least of two normal variables (`kelbit.sensitivity.lesser`, held by `tests/test_sensitivity.py` against hand cases and a draw of 400000 pairs), 207.35 and 10.08 mV, against 206.3 and 10.67 mV from the 200 samples. At the previous point (the same command, the same day, on a file holding the sizes that `kelbit.cell.first_design_point` gives) the estimate is 12.39 mV a lobe and 8.72 mV for the read SNM, against 9.87 mV from the signoff run's 40 extracted samples.
 
 ### Equation 5 coefficients
 
