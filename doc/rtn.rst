@@ -637,7 +637,7 @@ The check runs at an accelerated setting: margin 17 mV with a sigma of 10 mV (me
 :math:`N_{\max} = 10^4`, 46.4 traps a cell, 40000 cells a method. ``--pd W`` widens both pull-downs to W um and
 ``--trap-area`` sets :math:`A_t`, the rest staying as they are.
 
-.. list-table:: Fail-bit counts of 40000 cells a method (``python -m kelbit.rtn.check --cells 40000 --seed 1``)
+.. list-table:: Fail-bit counts of 40000 cells a method (``python -m kelbit.rtn.check --cells 40000 --seed 1``, 2026-12-25, commit e873ddd)
    :header-rows: 1
 
    * - N
@@ -697,46 +697,36 @@ a fault that swaps the occupancy everywhere in the fast method (in S4 and in the
 in agreement with the chain, since with energies symmetric about the Fermi level it only relabels the
 traps. The diagnostic on the same cells and the population test both catch it.
 
-Before the trap count scaled with the gate area, a wider pull-down kept the traps of a 0.039 um2
-device and only lost amplitude, so the fail-bit increase fell with the width. Now the count rises as
-the amplitude falls and the increase stays near that of the design point. The table gives the increase
-over the first read at N = 1e4 of the check's 40000 cells a method. The figures before come from
-``check.compare(40000, 1)`` at commit 9428344, run from a copy of that commit's package by a scratch
-script that replaced the check's population by one with both pull-downs widened (the script is not
-kept), and those after from ``python -m kelbit.rtn.check --cells 40000 --seed 1`` with ``--pd 0.45``
-or ``--pd 0.6`` added. The first-read counts (1715 fast, 1774 Markov) are the same in every run.
+With the trap count scaled by the gate area, a wider pull-down holds more traps of smaller amplitude,
+and the fail-bit increase stays near that of the design point. The table gives the increase over the
+first read at N = 1e4 of the check's 40000 cells a method, from ``python -m kelbit.rtn.check --cells
+40000 --seed 1`` with nothing, ``--pd 0.45`` or ``--pd 0.6`` added, run on 2026-12-25 at commit e873ddd
+(7 to 8 s each on two cores). The first-read counts (1715 fast, 1774 Markov) are the same in all three
+runs. The figures from before the trap count scaled with the gate area are not given, because the
+script that made them from the package of commit 9428344 was not kept.
 
 .. list-table:: Fail-bit increase at N = 1e4 against the pull-down width, the other devices 0.30/0.13 um
    :header-rows: 1
 
    * - Pull-downs (um)
-     - traps a cell, after
-     - fast, before
-     - Markov, before
-     - fast, after
-     - Markov, after
+     - traps a cell
+     - fast
+     - Markov
    * - 0.30/0.13 (design/bitcell.json)
      - 46.4
      - 440
      - 420
-     - 440
-     - 420
    * - 0.45/0.13
      - 50.5
-     - 375
-     - 361
      - 421
      - 380
    * - 0.60/0.13
      - 54.6
-     - 348
-     - 323
      - 422
      - 383
 
-An independent review run had found 375 and 348 before and 421 and 422 after for the wider
-pull-downs, which are the fast method's figures above. Both methods move together, and the ratio of
-their increases stays between 0.90 and 1.11 at every N of every run.
+Both methods move together, and the ratio of their increases stays between 0.93 and 1.11 at every N of
+the three runs.
 
 Trap counter
 ------------
