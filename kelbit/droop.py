@@ -145,32 +145,18 @@ def coupling(netlist, first, second):
 
 def load_columns(path, wanted, kind):
     """The named columns of a wrdata file, as lists of floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise DroopError(f"the {kind} {path} is missing")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1) if line.strip()]
-    if not lines:
-        raise DroopError(f"the {kind} {path} is empty")
-    names = [name.lower() for name in lines[0][1]]
+    try:
+        names, rows = pattern.vectors(path)
+    except pattern.PatternError as error:
+        raise DroopError(f"the {kind} {error}") from None
     missing = [name for name in wanted if name not in names]
     if missing:
         raise DroopError(f"the {kind} {path} holds no {', '.join(missing)} (garbled, or another bench's output)")
-
-    columns = {name: [] for name in wanted}
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise DroopError(f"{path}:{number} has {len(fields)} fields, not {len(names)} (garbled or truncated)")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise DroopError(f"{path}:{number} is not {len(names)} numbers (garbled)") from None
-        if not all(map(math.isfinite, row)):
-            raise DroopError(f"{path}:{number} holds NaN or infinite values")
-        for name in wanted:
-            columns[name].append(row[names.index(name)])
-    if len(lines) < 3:
-        raise DroopError(f"the {kind} {path} holds {len(lines) - 1} rows")
-    return columns
+    if any(not all(map(math.isfinite, row)) for row in rows):
+        raise DroopError(f"the {kind} {path} holds NaN or infinite values")
+    if len(rows) < 2:
+        raise DroopError(f"the {kind} {path} holds {len(rows)} rows")
+    return {name: [row[names.index(name)] for row in rows] for name in wanted}
 
 
 class Table:
@@ -228,10 +214,7 @@ class Wave:
         self.times, self.values = times, values
 
     def __call__(self, time):
-        index = min(max(bisect.bisect_left(self.times, time), 1), len(self.times) - 1)
-        before, after = self.times[index - 1], self.times[index]
-        share = 0.0 if after == before else (time - before) / (after - before)
-        return self.values[index - 1] + share * (self.values[index] - self.values[index - 1])
+        return pattern.sample({"time": self.times, "wave": self.values}, "wave", time)
 
 
 def load_waves(path, names, start, decision):

@@ -184,8 +184,8 @@ def deck(pulses=Pulses()):
 
 # post
 
-def load(path, accesses=None):
-    """Time and the named vectors of a wrdata file, in seconds and volts."""
+def vectors(path):
+    """The lower-case vector names of a wrdata file's header and its rows of numbers."""
     path = Path(path)
     if not path.is_file():
         raise PatternError(f"{path} is missing")
@@ -193,8 +193,6 @@ def load(path, accesses=None):
     if not lines:
         raise PatternError(f"{path} is empty")
     names = [name.lower() for name in lines[0][1]]
-    if names[0] != "time":
-        raise PatternError(f"{path}:{lines[0][0]} is no header of vector names starting with time (garbled)")
 
     rows = []
     for number, fields in lines[1:]:
@@ -204,6 +202,14 @@ def load(path, accesses=None):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise PatternError(f"{path}:{number} is not {len(names)} numbers (garbled)") from None
+    return names, rows
+
+
+def load(path, accesses=None):
+    """Time and the named vectors of a wrdata file, in seconds and volts."""
+    names, rows = vectors(path)
+    if names[0] != "time":
+        raise PatternError(f"{path}: the first line is no header of vector names starting with time (garbled)")
     return table(names[1:], rows, path, accesses)
 
 

@@ -59,7 +59,7 @@ def one_line_failure(done, message):
     assert message in lines[0]
 
 
-# the integration by hand
+# the integration against closed forms
 
 def test_constant_current_over_a_constant_word_line_gives_it_over_c():
     end = droop.integrate(lambda word, bit: 20e-6, lambda time: VDD, 0.0, 200e-12, 1.2, 8e-15)
@@ -107,7 +107,7 @@ def test_the_table_interpolates_a_plane_exactly():
         table(0.5, -0.0001)
 
 
-# the command on hand-made runs
+# the command on generated runs
 
 def hand_drop(current_at_vdd, capacitance):
     # the trapezoid's area up to the decision: half an edge of ramp, then flat to the end of the input pulse
