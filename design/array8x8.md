@@ -122,7 +122,7 @@ python -m kelbit.spice pattern_read75.sp --netlist cells.spice --corner ss --pos
 
 The pulses used are twice the shortest of those tried that passed, 100 ps for a read and 125 ps for a write. A 100 ps precharge still reads every bit right, but it leaves up to 330 mV between BL and BLB at the start of a read, against 24.8 mV at 150 ps and 3.4 mV at 200 ps. The ss extraction of the table above gives 560.7 mV where this one gives 560.0 mV, because Magic orders its output differently from run to run.
 
-The bit-line capacitance is measured by `benches/bitline_cap.sp`, which `python -m kelbit.droop deck` writes with the bench devices of the pattern deck. It first writes rows 0 to 7 with the words that the array holds in the read of row 7 in cycle 7. It then precharges and drains every bit line with 10 uA, word lines low, and takes C from the time between 1.1 and 0.6 V. A second run holds BL4 at vdd through an ideal switch while the lines drain, so that BL3's rise over the first run is its coupling to BL4. The writes are needed because unwritten cells sit near their metastable level after the operating point and settle while the lines fall, which pushes one line of each column up and the other down. A trial of the deck without them, which is not kept, gave 8.44 fF on BL3 and 7.34 fF on BLB3. The earlier figures, 7.8 fF on BL and 8.4 fF on BLB, came from a measurement that named no writes and differ from each other in the same way. The figures below come from `python -m kelbit.spice benches/bitline_cap.sp --netlist NETLIST --corner ss` with the deck's `.options klu method=gear reltol=1e-4`, at commit f731591 on 2026-12-25. NETLIST is `build/netlist/array8x8.spice` for the schematic, and for the extracted array it is the `build/signoff/bitcell/netlists/array8x8.spice` that `signoff run signoff/bitcell.toml --only drc,lvs,pex` leaves (2016 resistors).
+The bit-line capacitance is measured by `benches/bitline_cap.sp`, which `python -m kelbit.droop deck` writes with the bench devices of the pattern deck. It first writes rows 0 to 7 with the words that the array holds in the read of row 7 in cycle 7. It then precharges and drains every bit line with 10 uA, word lines low, and takes C from the time between 1.1 and 0.6 V. A second run holds BL4 at vdd through an ideal switch while the lines drain, so that BL3's rise over the first run is its coupling to BL4. The writes are needed because unwritten cells sit near their metastable level after the operating point and settle while the lines fall, which pushes one line of each column up and the other down. A trial of the deck without them, which is not kept, gave 8.44 fF on BL3 and 7.34 fF on BLB3. The earlier figures, 7.8 fF on BL and 8.4 fF on BLB, came from a measurement that named no writes and differ from each other in the same way. The figures below come from `python -m kelbit.spice benches/bitline_cap.sp --netlist NETLIST --corner ss` with the deck's `.options klu method=gear reltol=1e-4`, at commit 5df7804 on 2026-12-25 (the first runs, at commit f731591, gave the same figures). NETLIST is `build/netlist/array8x8.spice` for the schematic, and for the extracted array it is the `build/signoff/bitcell/netlists/array8x8.spice` that `signoff run signoff/bitcell.toml --only drc,lvs,pex` leaves (2016 resistors).
 
 | Line, ss | Schematic (fF) | Extracted (fF) |
 |---|---|---|
@@ -134,7 +134,7 @@ The bit-line capacitance is measured by `benches/bitline_cap.sp`, which `python 
 
 Of BL3's 7.99 fF after extraction, 1.74 fF is the bench's precharge, equaliser and write devices (the deck on an empty array, as `tests/test_droop.py` runs it). A further 4.58 fF is wiring to nets that stay put while the lines drain, namely 2.68 fF to VSS, 1.81 fF to the eight word lines and storage nodes and 0.09 fF to VDD. The remaining 1.67 fF is in the eight access devices. The wiring figures are sums over the extracted pieces by `python -m kelbit.droop coupling build/signoff/bitcell/netlists/array8x8.spice bl3 NET`. Since the columns alternate with their mirror images, BL3 runs beside BL4 of the next column and BLB3 beside BLB2, with 0.476 and 0.458 fF between them in the extracted netlist. That coupling drops out when both lines drain together, and the held run finds the 0.476 fF again. BL0 and BL7 face no other bit line, so their wiring on that side goes to fixed nets and counts in full.
 
-The drop of the falling bit line in the worst read at ss is calculated by integrating dV/dt = -I(V_WL(t), V)/C, where I is the read current of the extracted bitcell, swept against word-line and bit-line voltage, and V_WL(t) is the word line as the pattern run stored it. The read is that of row 7 in cycle 7, where BL3 falls. `benches/read_sweep.sp` sweeps the cell at ss, 125 C, with q stored low, so that BL is the falling line, over WL from -0.1 to 1.3 V and BL from 0 to 1.4 V in 10 mV steps. `python -m kelbit.droop predict` integrates from the word-line driver's input edge (10210 ps), where WL7 is still low, to the decision at the end of that input pulse (10410 ps), by fourth-order Runge-Kutta in 0.1 ps steps with bilinear interpolation in the sweep. C is BL3's 7.99 fF plus its 0.48 fF to BL4, which stays high in this read. The command also prints the simulated drop over the same interval and the steps from a single slope to the full calculation. Both instants come from the pattern's schedule, so the simulated drop ends at the decision that the post uses. The stored word line has points up to 30 ps apart during its rise, between which the calculation interpolates linearly. The runs were made on 2026-12-25, one core each, the two simulations at commit f731591 and the calculation at commit f0f751f.
+The drop of the falling bit line in the worst read at ss is calculated by integrating dV/dt = -I(V_WL(t), V)/C, where I is the read current of the extracted bitcell, swept against word-line and bit-line voltage, and V_WL(t) is the word line as the pattern run stored it. The read is that of row 7 in cycle 7, where BL3 falls. `benches/read_sweep.sp` sweeps the cell at ss, 125 C, with q stored low, so that BL is the falling line, over WL from -0.1 to 1.3 V and BL from 0 to 1.4 V in 10 mV steps. `python -m kelbit.droop predict` integrates from the word-line driver's input edge (10210 ps), where WL7 is still low, to the decision at the end of that input pulse (10410 ps), by fourth-order Runge-Kutta in 0.1 ps steps with bilinear interpolation in the sweep. C is BL3's 7.99 fF plus its 0.48 fF to BL4, which stays high in this read. The command also prints the simulated drop over the same interval and the steps from a single slope to the full calculation. Both instants come from the pattern's schedule, so the simulated drop ends at the decision that the post uses. The stored word line has points up to 30 ps apart during its rise, between which the calculation interpolates linearly. The three commands were run on 2026-12-25 at commit 5df7804, after the last change to `kelbit.droop`.
 
 ```
 python -m kelbit.spice benches/read_sweep.sp --netlist build/signoff/bitcell/netlists/bitcell.spice --corner ss
@@ -143,17 +143,17 @@ python -m kelbit.droop predict --sweep build/spice/read_sweep_ss_rhnnu20_/read_s
     --waves build/signoff/bitcell.sim.pattern/spec/pattern/ss/bitlines.txt --capacitance 7.99 --coupling 0.48
 ```
 
-The sweep's folder is the one that the first command prints. At WL and BL equal to vdd the sweep gives 45.09 uA, as `benches/iread.sp` does on the same netlist. The pattern run gave bit_errors = 0 and min_split_mv = 561.0. The read of row 7 in cycle 7 splits by 562.3 mV (split_mv of the last command), so in this extraction the least split falls on another read within 2 mV.
+The sweep's folder is the one that the first command prints. At WL and BL equal to vdd the sweep gives 45.09 uA, as `benches/iread.sp` does on the same netlist. The pattern run gave bit_errors = 0 and min_split_mv = 560.0. The read of row 7 in cycle 7 splits by 561.5 mV (split_mv of the last command), so in this extraction the least split falls on another read within 2 mV.
 
 | BL3's drop in the read of row 7, cycle 7, ss, extracted | Drop (V) |
 |---|---|
-| single slope, 45.33 uA x 145.1 ps / 7.99 fF from WL7 crossing vdd/2 | 0.823 |
+| single slope, 45.33 uA x 145.7 ps / 7.99 fF from WL7 crossing vdd/2 | 0.827 |
 | the simulated WL7 in place of a step, with the current held at BL3's start level of 1.249 V | 0.653 |
 | the current following the falling bit line | 0.624 |
 | C of 8.47 fF with the coupling to BL4, the prediction | 0.591 |
 | simulated, from 1.249 V at 10210 ps to 0.700 V at the decision | 0.549 |
 
-The single slope is 1.50 times the simulated drop, for three reasons that the calculation takes in and one that it leaves out. The largest is the driver. WL7 at the array's port, which is the driver's output, takes 80 ps from 10 to 90 % of vdd against the 20 ps edge at the driver's input, so a current counted in full from the vdd/2 crossing on overstates the drop by a factor of 1.26. The strap adds nothing that matters, since a probe of the same deck on the extracted netlist, which is not kept, found every piece of WL7 within 3.2 mV of the port throughout the read. The current also falls with its own bit line, from 45.33 uA at the start to 41.68 uA at the decision with WL at vdd (decision_current_ua), which lowers the drop by 4.5 %. BL3 reaches 0.70 V only at the decision, so none of this happens below 0.7 V. The coupling to BL4 adds 6 % to C and lowers the drop by 5.4 %. The prediction is then 41 mV (7.5 %) above the simulation, because the word line couples into the bit lines as it rises and the calculation holds no such term. BLB3, which carries no read current here, rises by 38 mV as WL7 rises (partner_rise_v). A factor of 2 shows plainly, since the same command with `--capacitance 3.995 --coupling 0.24` predicts 1.062 V. `tests/test_droop.py` holds the hand cases, among them a constant current over a constant word line, a doubled current, a halved C and a word line that comes 50 ps later.
+The single slope is 1.51 times the simulated drop, for three reasons that the calculation takes in and one that it leaves out. The largest is the driver. WL7 at the array's port, which is the driver's output, takes 79 ps from 10 to 90 % of vdd against the 20 ps edge at the driver's input, so a current counted in full from the vdd/2 crossing on overstates the drop by a factor of 1.26. The calculation takes WL7 at the port, and no kept run measures the strap's own delay to the far cell, so any such delay stays in the difference below. The current also falls with its own bit line, from 45.33 uA at the start to 41.68 uA at the decision with WL at vdd (decision_current_ua), which lowers the drop by 4.5 %. BL3 reaches 0.70 V only at the decision, so none of this happens below 0.7 V. The coupling to BL4 adds 6 % to C and lowers the drop by 5.4 %. The prediction is then 41 mV (7.5 %) above the simulation, because the word line couples into the bit lines as it rises and the calculation holds no such term. BLB3, which carries no read current here, rises by 38 mV as WL7 rises (partner_rise_v). A factor of 2 shows plainly, since the same command with `--capacitance 3.995 --coupling 0.24` predicts 1.062 V. `tests/test_droop.py` holds the hand cases, among them a constant current over a constant word line, a doubled current, a halved C and a word line that comes 50 ps later.
 
 When the precharge line rises, the gate charge of the precharge and equaliser devices lifts both bit lines above VDD, by up to 0.25 V on the schematic and 0.1 V after extraction, because the bit lines are small. The lift is equal on both lines, so it leaves the split unchanged.
 
