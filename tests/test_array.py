@@ -196,8 +196,8 @@ def test_netlist_places_every_cell_on_its_lines(tmp_path):
 
 
 # a BL and BLB exchange at the ports is invisible to the pattern and, the cell being symmetric, to lvs
-def test_each_bit_line_port_sits_on_the_line_of_the_cells_own_pin(built):
-    _, layout = built
+def ports_on_own_pins(layout):
+    """Whether every BLj and BLBj port label sits on the Metal2 line that holds eight bitcell pins of its own kind."""
     top = layout.top_cell()
     text_layer = layout.find_layer(*LAYERS["Metal2.text"])
     metal = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["Metal2"]))).merged()
@@ -216,6 +216,22 @@ def test_each_bit_line_port_sits_on_the_line_of_the_cells_own_pin(built):
                 if shape.text.string in pins:
                     line = line_at(instance.trans * db.Point(shape.text.trans.disp))
                     pins[shape.text.string][line] = pins[shape.text.string].get(line, 0) + 1
-    for pin, port in (("BL", "BL"), ("BLB", "BLB")):
-        assert {ports[f"{port}{bit}"] for bit in range(8)} == set(pins[pin])
-        assert set(pins[pin].values()) == {8}
+    return all({ports[f"{pin}{bit}"] for bit in range(8)} == set(pins[pin]) and set(pins[pin].values()) == {8} for pin in pins)
+
+
+def test_each_bit_line_port_sits_on_the_line_of_the_cells_own_pin(built):
+    assert ports_on_own_pins(built[1])
+
+
+def test_bit_line_ports_exchanged_in_the_generator_are_caught(tmp_path, monkeypatch):
+    drawn = array.labels
+
+    def exchanged(g):
+        names = {"BL0": "BLB0", "BLB0": "BL0"}
+        return [(layer, names.get(name, name), x, y) for layer, name, x, y in drawn(g)]
+
+    monkeypatch.setattr(array, "labels", exchanged)
+    build.write(POINT, G, tmp_path / "gds", tmp_path / "lef")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds/array8x8.gds"))
+    assert not ports_on_own_pins(layout)

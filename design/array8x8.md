@@ -159,6 +159,6 @@ When the precharge line rises, the gate charge of the precharge and equaliser de
 
 A BL and BLB pair exchanged at the array's ports is invisible to the pattern, because the write and the read of that column go through the same exchange, and its cells merely hold every bit the other way round at q. The deck with bl0 and blb0 exchanged on its xdut line gave bit_errors = 0 and bits_checked = 256 at ss on the extracted netlist of the pulse runs, with a least split of 561.4 mV against 560.0 mV unexchanged. On the schematic netlist at ss it gave 1282.3 mV both ways. Both runs were made on 2026-12-25 with the deck of commit 1310d42 by the `python -m kelbit.spice` command above, with the plain post.
 
-Signoff's lvs does not catch the exchange either. In a copy of the project at commit 1310d42 (2026-12-25) with the BL0 and BLB0 labels of `build/gds/array8x8.gds` exchanged, `signoff run signoff/bitcell.toml --only drc,lvs` passed, because the cell is symmetric, so exchanging q and qb in every cell of column 0 maps one netlist onto the other. The same copy with BL0 and BL1 exchanged fails lvs. What catches it is the committed LEF. The lef check failed on the exchanged labels (PIN BL0 off its net). With the exchange made in `kelbit.layout.array` and the layout and LEF rebuilt, lvs and drc passed while lef and rebuilt failed against `lef/array8x8.lef`, and once that LEF was rebuilt and copied in as well, lef and rebuilt passed too. Signoff then finds nothing. `tests/test_array.py::test_each_bit_line_port_sits_on_the_line_of_the_cells_own_pin` catches it in the drawn array. It takes the Metal2 line under each port label and requires the BL ports to sit on the lines that hold the BL pins of the bitcell instances, eight a line, and the BLB ports on those of the BLB pins. With BL0 and BLB0 exchanged in `kelbit.layout.array.labels` it failed, and it passes on the committed generator (2026-12-25).
+Signoff's lvs does not catch the exchange either. In a copy of the project at commit 1310d42 (2026-12-25) with the BL0 and BLB0 labels of `build/gds/array8x8.gds` exchanged, `signoff run signoff/bitcell.toml --only drc,lvs` passed, because the cell is symmetric, so exchanging q and qb in every cell of column 0 maps one netlist onto the other. The same copy with BL0 and BL1 exchanged fails lvs. What catches it is the committed LEF. The lef check failed on the exchanged labels (PIN BL0 off its net). With the exchange made in `kelbit.layout.array` and the layout and LEF rebuilt, lvs and drc passed while lef and rebuilt failed against `lef/array8x8.lef`, and once that LEF was rebuilt and copied in as well, lef and rebuilt passed too. Signoff then finds nothing. `tests/test_array.py::test_each_bit_line_port_sits_on_the_line_of_the_cells_own_pin` catches it in the drawn array. It takes the Metal2 line under each port label and requires the BL ports to sit on the lines that hold the BL pins of the bitcell instances, eight a line, and the BLB ports on those of the BLB pins. It passes on the committed generator, and `test_bit_line_ports_exchanged_in_the_generator_are_caught` holds that the same check fails with BL0 and BLB0 exchanged in `kelbit.layout.array.labels`.
 
 The planted fault `wl_open_gate` (`tests/faults/wl_open_gate.patch`) removes the Via2 between the word-line strap and the pad of pg1 in the cell of bit 0, word 0, at the array's edge, where that pad is not shared. Its gate then floats. In `signoff run signoff/bitcell.toml --only faults --items=wl_open_gate` (2026-12-25, commit 0212f75, pinned to two cores), which ran all five faults, bit_errors was 2 at every corner, the two reads of row 0 after its complement was written (least split -575.8 mV at ss), so spec:pattern_errors caught it. The faults check took 1156 s. On the 16-cycle schedule, two more extractions of the faulted layout, each run at the five corners by `signoff run signoff/bitcell.toml --only spec --items=pattern_errors`, gave 2 errors at every corner too.
