@@ -101,6 +101,8 @@ The figures below were taken on 2026-12-25 with the deck of commit 1310d42. The 
 | fs, 125 C | 1382.0 | 39.9 | 783.6 | 189.3 |
 | sf, -40 C | 1412.2 | 38.8 | 811.2 | 192.7 |
 
+The signoff run of `.ci/run` on a clean clone at commit 65c8b7f (2026-12-25, five corners sharing four cores) gave bit_errors = 0 and bits_checked = 256 at every corner on its own extraction, with least splits of 823.6 (tt), 560.4 (ss), 1049.3 (ff), 783.3 (fs) and 810.6 mV (sf).
+
 The worst corner is ss. The pulse lengths were tried there, one pulse at a time with the other two at the bench's lengths, on Magic's netlist from the extraction made by an earlier `signoff sim signoff/bitcell.toml pattern --corner ss` (the `cells.spice` of its run folder, kept aside). Each run was made on 2026-12-25 with the deck and post of commit 1c93cae, on one core, with the deck's own `.options klu method=gear reltol=1e-4`, by the two commands below (here for a read pulse of 75 ps).
 
 ```

@@ -116,7 +116,7 @@ The tap, `bitcell_tap`, is 1.60 um wide and as high as the cell. It holds the n-
 
 ## The pd_equals_pg fault
 
-The planted fault (`tests/faults/pd_equals_pg.patch`) gives the pull-down the access device's W and L inside `kelbit.cell.load_design_point`, the one loader of the design point, so the schematics, the layout and the tap all take the fault at any design point. At the sized design point the pull-down already equals the access device, so the fault changes no size. The faults check of `signoff run signoff/bitcell.toml` (2026-12-24) measured 162.542 mV read SNM at fs and 125 C with the fault, as without it, above the 120 mV row. The fault is missed and stays listed as `bitcell:faults:pd_equals_pg`.
+The planted fault (`tests/faults/pd_equals_pg.patch`) gives the pull-down the access device's W and L inside `kelbit.cell.load_design_point`, the one loader of the design point, so the schematics, the layout and the tap all take the fault at any design point. At the sized design point the pull-down already equals the access device, so the fault changes no size. The faults check of the signoff run of `.ci/run` on a clean clone at commit 65c8b7f (2026-12-25) measured 162.542 mV read SNM at fs and 125 C with the fault, as without it, above the 120 mV row. The fault is missed and stays listed as `bitcell:faults:pd_equals_pg`.
 
 At the previous design point (pull-down 0.45/0.13 um) the fault was missed too, and four other design points were tried, each with its fault, on the schematic with `python -m kelbit.corners --sizes ...`. The figures are read SNM at fs and 125 C and the cell area that `kelbit.layout.build.bounding_box` gives.
 
