@@ -1,14 +1,14 @@
 import importlib
 import sys
 
-PENDING = {
-    "dac": "kelbit:dac",
-}
+# commands named in the usage that are not built yet, with their row of signoff/pending
+PENDING = {}
 BUILT = {
     "size": ("kelbit.size", "main"),
     "butterfly": ("kelbit.butterfly", "command"),
     "mc": ("kelbit.mc", "main"),
     "rtn": ("kelbit.rtn.command", "main"),
+    "dac": ("kelbit.dac.command", "main"),
     "layout": ("kelbit.layout.build", "main"),
 }
 USAGE = "usage: kelbit {size,butterfly,mc,rtn,dac,layout} ..."

@@ -37,12 +37,18 @@ class SpiceError(RuntimeError):
     pass
 
 
+# the kit's resistor model sections, and the subcircuits that need them
+RESISTOR_CORNERS = ("typ", "wcs", "bcs")
+RESISTOR = re.compile(r"(?im)^\s*x\S*\s[^*;]*?\b(?:rppd|rhigh|rsil)\b")
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
 
 
 @dataclasses.dataclass
@@ -71,7 +77,7 @@ def corners(path=LIMITS):
     found = []
     for entry in limits(path).get("corner", []):
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), str(entry.get("res", "typ"))))
         except KeyError as missing:
             raise SpiceError(f"{path}: a [[corner]] lacks {missing}") from None
     if not found:
@@ -102,14 +108,22 @@ def spiceinit(kit=KIT):
     return "\n".join(lines) + "\n"
 
 
-def header(corner, seed=None, mismatch=None, kit=KIT):
+def header(corner, seed=None, mismatch=None, kit=KIT, resistors=False):
     if mismatch is None:
         mismatch = seed is not None
-    library = kit_folder(kit) / "models" / "cornerMOSlv.lib"
-    if not library.is_file():
-        raise SpiceError(f"kit {kit!r} has no {library.name}")
-    section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
-    lines = [f".lib {library} {section}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    suffix = "_mismatch" if mismatch else ""
+    sections = [("cornerMOSlv.lib", f"mos_{corner.process}{suffix}")]
+    if resistors:
+        if corner.res not in RESISTOR_CORNERS:
+            raise SpiceError(f"corner {corner.name} has the resistor corner {corner.res!r}, not one of {', '.join(RESISTOR_CORNERS)}")
+        sections.append(("cornerRES.lib", f"res_{corner.res}{suffix}"))
+    lines = []
+    for name, section in sections:
+        library = kit_folder(kit) / "models" / name
+        if not library.is_file():
+            raise SpiceError(f"kit {kit!r} has no {library.name}")
+        lines.append(f".lib {library} {section}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     if seed is not None:
         lines.append(f".options seed={int(seed)}")
     return "\n".join(lines) + "\n"
@@ -338,9 +352,10 @@ def run(deck, netlist, corner, folder=None, seed=None, mismatch=None, kit=KIT, m
     if not netlist.is_file():
         raise SpiceError(f"no netlist at {netlist}")
     init = spiceinit(kit)
-    top = header(corner, seed, mismatch, kit)
+    netlist_text = netlist.read_text(errors="replace")
+    top = header(corner, seed, mismatch, kit, resistors=bool(RESISTOR.search(netlist_text + "\n" + text)))
     title, rest = body(text)
-    extra = param_lines(params, rest, netlist.read_text(errors="replace"))
+    extra = param_lines(params, rest, netlist_text)
 
     if folder is None:
         base = ROOT / "build" / "spice"

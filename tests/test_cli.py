@@ -40,12 +40,15 @@ def test_unknown_command_exits_with_the_usage(capsys):
     assert printed.out == ""
 
 
-@pytest.mark.parametrize("command", sorted(cli.PENDING))
-def test_command_not_built_names_its_pending_row(capsys, command):
-    assert cli.main([command, "--help"]) == 2
-    row = cli.PENDING[command]
-    assert f"kelbit {command} is not built yet; see {row} in signoff/pending" in capsys.readouterr().err
-    assert fnmatch.filter(pending_rows(), row)
+def test_every_command_not_built_names_a_pending_row():
+    for row in cli.PENDING.values():
+        assert fnmatch.filter(pending_rows(), row)
+
+
+def test_a_command_not_built_names_its_pending_row(capsys, monkeypatch):
+    monkeypatch.setattr(cli, "PENDING", {"buffer": "kelbit:next:dac_buffer"})
+    assert cli.main(["buffer", "--help"]) == 2
+    assert "kelbit buffer is not built yet; see kelbit:next:dac_buffer in signoff/pending" in capsys.readouterr().err
 
 
 def test_layout_refuses_a_missing_design_point(tmp_path):
@@ -85,9 +88,9 @@ def test_module_exits_with_the_code_of_main(tmp_path):
     done = kelbit()
     assert (done.returncode, done.stdout.strip()) == (2, cli.USAGE)
 
-    done = kelbit("dac")
-    assert done.returncode == 2
-    assert "see kelbit:dac in signoff/pending" in done.stderr
+    done = kelbit("dac", "--bits", "7")
+    assert done.returncode == 1
+    assert done.stderr == "kelbit dac: --bits 7: dac6 has 6 bits, the only width that the block supports\n"
 
     absent = tmp_path / "absent.json"
     done = kelbit("layout", str(absent), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"))
