@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 PYTHON3 ?= python3
 VENV := build/venv/.installed
 
-.PHONY: all venv netlists layout views rules signoff test unit corners butterfly mc rtn rtn-check rtn-bench size size-bench clean distclean
+.PHONY: all venv netlists layout views rules signoff test unit corners butterfly mc rtn rtn-check rtn-bench size size-bench dac clean distclean
 KELBIT := build/venv/bin/kelbit
 
 # ngspice runs at a time for every command that takes --workers; empty leaves each command its own default
@@ -68,6 +68,11 @@ rtn-bench: $(VENV)
 size: $(VENV)
 	$(KELBIT) size cell --vdd 1.2 --corners tt,ff,ss,fs,sf --objective area $(workers)
 
+# sizes the DAC's unit resistor and switches and runs its transfer and settling on the schematic at the five corners;
+# it writes build/dac.json, which is committed as design/dac.json only after signoff passes with it
+dac: $(VENV)
+	$(KELBIT) dac --bits 6 --span 0.6:1.2 --res rppd $(workers)
+
 # a benchmark, not a test: the trials that the sizer needs on a 36-point grid scanned exhaustively
 size-bench: $(VENV)
 	$(PYTHON) -m kelbit.size_bench $(workers)
@@ -76,8 +81,10 @@ size-bench: $(VENV)
 views: layout
 	cp build/lef/*.lef lef/
 
+# both configurations run even when the first fails, and the target fails when either does
+SIGNOFF_CONFIGS := signoff/bitcell.toml signoff/dac.toml
 signoff: netlists layout
-	PATH="$(CURDIR)/build/venv/bin:$$PATH" signoff run signoff/bitcell.toml
+	status=0; for config in $(SIGNOFF_CONFIGS); do PATH="$(CURDIR)/build/venv/bin:$$PATH" signoff run $$config || status=1; done; exit $$status
 
 unit: netlists layout
 	$(PYTHON) -m pytest -q tests

@@ -42,7 +42,7 @@ def test_clean_without_build_folder(tmp_path):
 
 
 @pytest.mark.parametrize("target, command", [("corners", "-m kelbit.corners"), ("mc", "kelbit mc"), ("rtn", "kelbit rtn"),
-                                             ("size", "kelbit size"), ("size-bench", "-m kelbit.size_bench")])
+                                             ("size", "kelbit size"), ("size-bench", "-m kelbit.size_bench"), ("dac", "kelbit dac")])
 def test_workers_reaches_every_pool_command(target, command):
     def line(*extra):
         done = subprocess.run(["make", "-n", "-B", target, *extra], cwd=ROOT, check=True, capture_output=True, text=True)
@@ -52,3 +52,9 @@ def test_workers_reaches_every_pool_command(target, command):
 
     assert " --workers 3" in line("WORKERS=3")
     assert "--workers" not in line()
+
+
+def test_signoff_runs_both_configurations_even_when_the_first_fails():
+    done = subprocess.run(["make", "-n", "signoff"], cwd=ROOT, check=True, capture_output=True, text=True)
+    line = next(text for text in done.stdout.splitlines() if "signoff run" in text)
+    assert "signoff/bitcell.toml signoff/dac.toml" in line and "|| status=1" in line and line.endswith("exit $status")
