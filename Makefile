@@ -23,7 +23,7 @@ $(VENV): pyproject.toml
 	build/venv/bin/pip install -q -e ".[test]"
 	touch $@
 
-$(bitcell_sized): $(VENV)
+$(bitcell_sized) $(dac_sized) $(BUILD)/xschem/dac6.sch: $(VENV)
 
 layout: build/gds/bitcell.gds
 build/gds/bitcell.gds build/gds/bitcell_tap.gds build/gds/array8x8.gds build/gds/bitcell_strip.gds build/lef/bitcell.lef build/lef/bitcell_tap.lef build/lef/array8x8.lef &: design/bitcell.json kelbit/cell.py $(wildcard kelbit/layout/*.py) $(VENV)

@@ -9,6 +9,7 @@ here = Path(__file__).resolve().parent
 # with its own loader rather than with the one that the editable install points to
 sys.path.insert(0, str(here.parent))
 
+from kelbit import dac  # noqa: E402
 from kelbit.cell import DesignPointError, load_design_point  # noqa: E402
 from kelbit.layout import tap  # noqa: E402
 
@@ -24,7 +25,11 @@ cells = {
     },
     "bitcell_tap": {"dcap": "tap_decap"},
     "array8x8": {},
+    "dac_inv": {"pull_down": "inverter_n", "pull_up": "inverter_p"},
+    "dac_tgate": {"pass_n": "switch_n", "pass_p": "switch_p"},
 }
+
+dac_cells = {"dac_inv", "dac_tgate"}
 
 instance_start = re.compile(r"^C \{[^}]*\} \S+ \S+ \S+ \S+ \{", re.MULTILINE)
 
@@ -95,15 +100,22 @@ def main(argv=None):
         description="write the design point's W and L into the cell schematics"
     )
     parser.add_argument("schematics", nargs="*", type=Path,
-                        default=[here / f"{cell}.sch" for cell in cells])
+                        default=[here / f"{cell}.sch" for cell in cells if cell not in dac_cells])
     parser.add_argument("--design", type=Path, default=here.parent / "design" / "bitcell.json")
     parser.add_argument("-o", "--output-dir", type=Path,
                         help="folder for the sized copies (default: rewrite in place)")
     arguments = parser.parse_args(argv)
 
     try:
-        point = load_design_point(arguments.design)
-        point = point | {"tap_decap": tap.decap(point)}
+        # the DAC's cells take its own design point, so the two blocks are sized in separate calls
+        blocks = {schematic.stem in dac_cells for schematic in arguments.schematics}
+        if len(blocks) > 1:
+            raise SizeError("the DAC's cells and the bitcell's take different design points; size them in separate calls")
+        if blocks == {True}:
+            point = dac.load_design_point(arguments.design)
+        else:
+            point = load_design_point(arguments.design)
+            point = point | {"tap_decap": tap.decap(point)}
 
         # every schematic is sized before any is written
         results = []
