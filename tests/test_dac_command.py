@@ -21,7 +21,7 @@ def kelbit_dac(tmp_path, *arguments):
     (["--bits", "six"], "--bits 'six' is not a number"),
     (["--span", "1.2:0.6"], "--span 1.2:0.6 is reversed; give the low end first"),
     (["--span", "0.6:0.6"], "--span 0.6:0.6 is empty"),
-    (["--span", "-0.1:1.2"], "--span -0.1:1.2 lies outside 0 to vdd (1.2 V)"),
+    (["--span=-0.1:1.2"], "--span -0.1:1.2 lies outside 0 to vdd (1.2 V)"),
     (["--span", "0.6:1.3"], "--span 0.6:1.3 lies outside 0 to vdd (1.2 V)"),
     (["--span", "0.6-1.2"], "--span '0.6-1.2' is not LOW:HIGH in volts, such as 0.6:1.2"),
     (["--span", "0.6:1.2x"], "--span's high end '1.2x' is not a number"),
@@ -82,15 +82,16 @@ def test_worst_code_is_the_largest_in_any_order(values, worst):
 
 
 def test_unit_resistance_from_the_kit_model_against_the_sheet_and_heads(tmp_path):
-    # the kit gives 260 ohm/square over a width 0.006 um wider than drawn, and 35 ohm um over the width at each head
+    # the kit gives 260 ohm/square and 35 ohm um over the width at each head; the subcircuit widens the body
+    # by 0.006 um and the model's xw by 0.006 um more
     offset, slope = sizing.unit_line(tmp_path, TT)
-    assert slope == pytest.approx(260 / 0.506, rel=0.002)
+    assert slope == pytest.approx(260 / 0.512, rel=0.002)
     assert offset == pytest.approx(2 * 35 / 0.5, rel=0.01)
 
 
 def test_string_point_against_the_hand_divider(tmp_path):
     found = sizing.string_point(tmp_path, TT, 2.0)
-    unit = 2 * 35 / 0.5 + 260 * 2.0 / 0.506
+    unit = 2 * 35 / 0.5 + 260 * 2.0 / 0.512
     assert found["unit_ohm"] == pytest.approx(unit, rel=0.005)
     assert found["string_ua"] == pytest.approx(0.6 / (63 * unit) * 1e6, rel=0.005)
     assert found["thevenin_ohm"] == pytest.approx(unit * 31 * 32 / 63, rel=0.005)
