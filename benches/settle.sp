@@ -15,6 +15,9 @@ vd2 d2 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 1010n 0 1010.05n {vdd} 2010n {vdd} 2010
 vd1 d1 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 1010n 0 1010.05n {vdd} 2010n {vdd} 2010.05n 0 3010n 0 3010.05n {vdd} 4010n {vdd} 4010.05n 0)
 vd0 d0 0 pwl(0n {vdd} 10n {vdd} 10.05n 0 1010n 0 1010.05n {vdd} 2010n {vdd} 2010.05n 0 3010n 0 3010.05n {vdd} 4010n {vdd} 4010.05n 0)
 
+* as tight as the transfer bench's, so that a step's final value is the one it settles to
+.options reltol=1e-5
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,6 +15,9 @@ bd3 d3 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
 bd4 d4 0 v={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
 bd5 d5 0 v={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
 
+* the default reltol stops each point within some 0.6 mV of its answer, which showed as 0.04 LSB of DNL
+.options reltol=1e-5
+
 .control
 set wr_singlescale
 set wr_vecnames

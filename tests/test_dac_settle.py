@@ -242,7 +242,7 @@ def test_deck_keeps_the_conventions():
     assert lines[0] and not lines[0].startswith((".", "*"))
     assert not [line for line in lines if re.match(r"\.(lib|include|inc|temp|subckt|options?\s+seed)\b", line)]
     assert "xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6" in lines
-    assert {"vrefh vrefh 0 1.2", "vrefl vrefl 0 0.6", "cload vout 0 1p"} <= set(lines)
+    assert {"vrefh vrefh 0 1.2", "vrefl vrefl 0 0.6", "cload vout 0 1p", ".options reltol=1e-5"} <= set(lines)
     assert lines[-2:] == [".end", ""]
 
 

@@ -276,6 +276,7 @@ def test_deck_keeps_the_conventions():
     assert ports == "d[5] d[4] d[3] d[2] d[1] d[0] vout vrefh vrefl vss"
     assert "xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6" in lines
     assert {"vrefh vrefh 0 1.2", "vrefl vrefl 0 0.6", "cload vout 0 1p"} <= set(lines)
+    assert ".options reltol=1e-5" in lines
     assert f"wrdata {transfer.TABLE} v(code) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vout) v(vrefh) v(vrefl)" in lines
     assert lines[-2:] == [".end", ""]
 
@@ -300,10 +301,12 @@ def test_deck_at_tt_on_the_schematic(tmp_path):
     corner = spice.corner("tt", LIMITS)
     run = spice.run(DECK, with_resistors(tmp_path / "netlist", corner), corner, folder=tmp_path / "run")
     found = spice.post(f"{sys.executable} -m kelbit.dac.transfer post", run, corner)
-    assert 0.9 < found["min_step_lsb"] < 1.1
-    assert abs(found["zero_error_lsb"]) < 0.1
-    assert abs(found["full_scale_error_lsb"]) < 0.1
-    assert found["dnl_lsb"] < 0.1
-    assert found["inl_lsb"] < 0.1
+
+    # equal units at tt leave only the solver's tolerance, which at the default reltol alone gave 0.04 LSB of DNL
+    assert 0.98 < found["min_step_lsb"] < 1.02
+    assert abs(found["zero_error_lsb"]) < 0.02
+    assert abs(found["full_scale_error_lsb"]) < 0.02
+    assert found["dnl_lsb"] < 0.02
+    assert found["inl_lsb"] < 0.02
     assert found["vout_00"] == pytest.approx(VREFL, abs=LSB / 10)
     assert found["vout_63"] == pytest.approx(VREFH, abs=LSB / 10)
