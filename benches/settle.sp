@@ -1,9 +1,9 @@
 dac6 settling of code steps into 1 pF
 * written by kelbit/dac/settle.py (python3 -m kelbit.dac.settle deck) from the schedule that its post reads
-.param vdd=1.2
+.param vdd=1.2 vrefh=1.2 vrefl=0.6
 
-vrefh vrefh 0 1.2
-vrefl vrefl 0 0.6
+vrefh vrefh 0 {vrefh}
+vrefl vrefl 0 {vrefl}
 xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6
 cload vout 0 1p
 

@@ -21,10 +21,13 @@ class Row:
     unit: str
 
     def miss(self, value, margin=0.0):
-        """How far value falls short of the limit tightened by margin, in the row's unit; 0 or less meets it."""
+        """How far value falls short of the limits tightened by margin, in the row's unit; 0 or less meets them."""
+        misses = []
         if self.low is not None:
-            return self.low + margin - value
-        return value - (self.high - margin)
+            misses.append(self.low + margin - value)
+        if self.high is not None:
+            misses.append(value - (self.high - margin))
+        return max(misses)
 
 
 def read(path):

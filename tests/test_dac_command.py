@@ -127,3 +127,10 @@ def test_resistor_corner_reaches_the_deck_header():
 def test_resistor_corners_come_from_the_limits():
     found = {corner.name: corner.res for corner in spice.corners(command.LIMITS)}
     assert found == {"tt": "typ", "ss": "wcs", "ff": "bcs", "fs": "wcs", "sf": "bcs"}
+
+
+@pytest.mark.parametrize("value, miss", [(0.4999, -0.0001), (0.5001, 0.0001), (-0.4999, -0.0001), (-0.5001, 0.0001), (0.0, -0.5)])
+def test_a_row_with_both_bounds_is_missed_past_either(value, miss):
+    from kelbit.spec import Row
+    row = Row("zero_error", "transfer", "zero_error_lsb", -0.5, 0.5, "LSB")
+    assert row.miss(value) == pytest.approx(miss)

@@ -242,7 +242,7 @@ def test_deck_keeps_the_conventions():
     assert lines[0] and not lines[0].startswith((".", "*"))
     assert not [line for line in lines if re.match(r"\.(lib|include|inc|temp|subckt|options?\s+seed)\b", line)]
     assert "xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6" in lines
-    assert {"vrefh vrefh 0 1.2", "vrefl vrefl 0 0.6", "cload vout 0 1p", ".options reltol=1e-5"} <= set(lines)
+    assert {".param vdd=1.2 vrefh=1.2 vrefl=0.6", "vrefh vrefh 0 {vrefh}", "vrefl vrefl 0 {vrefl}", "cload vout 0 1p", ".options reltol=1e-5"} <= set(lines)
     assert lines[-2:] == [".end", ""]
 
 
@@ -301,23 +301,12 @@ echo "r_unit_ohm = $&r_unit_ohm"
 """
 
 
-def with_resistors(path, corner):
-    """The kit's resistor corner ahead of the netlist at path, where kelbit.spice's header does not load it already."""
-    if "cornerRES.lib" in spice.header(corner):
-        return path
-    library = spice.kit_folder(spice.KIT) / "models" / "cornerRES.lib"
-    section = {"tt": "res_typ", "ss": "res_wcs", "fs": "res_wcs", "ff": "res_bcs", "sf": "res_bcs"}[corner.process]
-    wrapped = path.with_name(path.stem + "_with_resistors.spice")
-    wrapped.write_text(f".lib {library} {section}\n.include \"{path.resolve()}\"\n")
-    return wrapped
-
-
 def switch_and_unit(folder, corner):
     point = dac.load_design_point(DESIGN)
     folder.mkdir(parents=True)
     netlist = folder / "gate.spice"
     netlist.write_text(GATE.format(n=point["switch_n"], p=point["switch_p"], unit=point["unit"]))
-    run = spice.run(OPERATING_POINT, with_resistors(netlist, corner), corner, folder=folder / "op")
+    run = spice.run(OPERATING_POINT, netlist, corner, folder=folder / "op")
     return run.figure("r_gate_ohm"), run.figure("r_unit_ohm")
 
 
@@ -325,10 +314,7 @@ def test_settling_at_tt_on_the_schematic_against_the_estimate(tmp_path):
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is not built (make netlists)")
     corner = spice.corner("tt", LIMITS)
-    (tmp_path / "netlist").mkdir()
-    netlist = tmp_path / "netlist" / "dac6.spice"
-    netlist.write_text(f".include \"{NETLIST}\"\n")
-    run = spice.run(DECK, with_resistors(netlist, corner), corner, folder=tmp_path / "run")
+    run = spice.run(DECK, NETLIST, corner, folder=tmp_path / "run")
     found = spice.post(f"{sys.executable} -m kelbit.dac.settle post", run, corner)
     assert set(found) == {"settle_31_32_ns", "settle_32_31_ns", "settle_0_63_ns", "settle_63_0_ns"}
     assert all(value > 0 for value in found.values())

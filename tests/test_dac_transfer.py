@@ -275,7 +275,7 @@ def test_deck_keeps_the_conventions():
     ports = " ".join(port.lower() for port in dac.ports())
     assert ports == "d[5] d[4] d[3] d[2] d[1] d[0] vout vrefh vrefl vss"
     assert "xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6" in lines
-    assert {"vrefh vrefh 0 1.2", "vrefl vrefl 0 0.6", "cload vout 0 1p"} <= set(lines)
+    assert {".param vdd=1.2 vrefh=1.2 vrefl=0.6", "vrefh vrefh 0 {vrefh}", "vrefl vrefl 0 {vrefl}", "cload vout 0 1p"} <= set(lines)
     assert ".options reltol=1e-5" in lines
     assert f"wrdata {transfer.TABLE} v(code) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vout) v(vrefh) v(vrefl)" in lines
     assert lines[-2:] == [".end", ""]
@@ -283,23 +283,11 @@ def test_deck_keeps_the_conventions():
 
 # one run on the schematic
 
-def with_resistors(folder, corner):
-    """The netlist with the kit's resistor corner beside it, where kelbit.spice's header does not load it already."""
-    if "cornerRES.lib" in spice.header(corner):
-        return NETLIST
-    library = spice.kit_folder(spice.KIT) / "models" / "cornerRES.lib"
-    section = {"tt": "res_typ", "ss": "res_wcs", "fs": "res_wcs", "ff": "res_bcs", "sf": "res_bcs"}[corner.process]
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "dac6_with_resistors.spice"
-    path.write_text(f".lib {library} {section}\n.include \"{NETLIST}\"\n")
-    return path
-
-
 def test_deck_at_tt_on_the_schematic(tmp_path):
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is not built (make netlists)")
     corner = spice.corner("tt", LIMITS)
-    run = spice.run(DECK, with_resistors(tmp_path / "netlist", corner), corner, folder=tmp_path / "run")
+    run = spice.run(DECK, NETLIST, corner, folder=tmp_path / "run")
     found = spice.post(f"{sys.executable} -m kelbit.dac.transfer post", run, corner)
 
     # equal units at tt leave only the solver's tolerance, which at the default reltol alone gave 0.04 LSB of DNL

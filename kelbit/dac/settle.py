@@ -99,10 +99,10 @@ def deck(steps=None, start=START):
     lines = [
         "dac6 settling of code steps into 1 pF",
         "* written by kelbit/dac/settle.py (python3 -m kelbit.dac.settle deck) from the schedule that its post reads",
-        ".param vdd=1.2",
+        ".param vdd=1.2 vrefh=1.2 vrefl=0.6",
         "",
-        "vrefh vrefh 0 1.2",
-        "vrefl vrefl 0 0.6",
+        "vrefh vrefh 0 {vrefh}",
+        "vrefl vrefl 0 {vrefl}",
         f"xdut {' '.join(f'd{bit}' for bit in reversed(range(BITS)))} vout vrefh vrefl 0 dac6",
         f"cload vout 0 {LOAD * 1e12:g}p",
         "",
