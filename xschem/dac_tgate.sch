@@ -21,7 +21,7 @@ C {iopin.sym} -140 -30 0 0 {name=p5 lab=VREFH}
 C {iopin.sym} -140 0 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=pass_n
 l=0.13u
-w=3.5u
+w=4.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -29,7 +29,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=pass_p
 l=0.13u
-w=3.5u
+w=4.2u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -1,0 +1,67 @@
+# dac6 design point
+
+Written by `kelbit dac --bits 6 --span 0.6:1.2 --res rppd --workers 3` in 59 s.
+
+| Device | W/L |
+|---|---|
+| unit | 0.5/3.88 um |
+| switch_n | 4.2/0.13 um |
+| switch_p | 4.2/0.13 um |
+| inverter_n | 1/0.13 um |
+| inverter_p | 2/0.13 um |
+
+## String
+
+The unit is an rppd of 0.5/3.88 um, the shortest on the 0.01 um grid whose string draws at most 5 uA at every corner. The figures come from operating points of the kit's model.
+
+| Corner | Head (ohm) | ohm/um | Unit (ohm) | Sheet only (ohm) | String (uA) | Worst Thevenin (kohm) |
+|---|---|---|---|---|---|---|
+| tt | 70.1 | 507.8 | 2110.3 | 1970.3 | 4.513 | 33.23 |
+| ss | 63.6 | 570.0 | 2338.7 | 2211.7 | 4.072 | 36.83 |
+| ff | 74.5 | 452.6 | 1905.2 | 1756.2 | 4.999 | 30.00 |
+| fs | 63.6 | 570.0 | 2338.7 | 2211.7 | 4.072 | 36.83 |
+| sf | 74.5 | 452.6 | 1905.2 | 1756.2 | 4.999 | 30.00 |
+
+## Switches
+
+Every gate is an nmos and a pmos of 4.2/0.13 um, the narrowest on a 0.05 um grid for which the six gates in series stay at or below the string's worst Thevenin resistance at every code, at the slow corners at -40 C.
+
+| Corner | Worst code | Tree (kohm) | String's worst Thevenin (kohm) |
+|---|---|---|---|
+| ss_cold | 4 | 35.67 | 36.14 |
+| fs_cold | 9 | 13.86 | 36.14 |
+| sf_cold | 3 | 12.83 | 30.00 |
+
+## Transfer on the schematic
+
+1 LSB is 9.524 mV. DNL and INL are taken against the endpoint line.
+
+| Corner | VDD (V) | min step (LSB) | zero error (LSB) | full-scale error (LSB) | DNL (LSB) | INL (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 1.2 | 0.9994 | -0.0000 | -0.0001 | 0.0006 | 0.0034 |
+| tt | 1.08 | 0.9993 | -0.0000 | -0.0001 | 0.0007 | 0.0034 |
+| tt | 1.32 | 0.9994 | -0.0000 | -0.0001 | 0.0006 | 0.0035 |
+| ss | 1.2 | 0.9949 | 0.0022 | -0.0007 | 0.0054 | 0.0644 |
+| ss | 1.08 | 0.9949 | 0.0022 | -0.0007 | 0.0054 | 0.0644 |
+| ss | 1.32 | 0.9949 | 0.0022 | -0.0007 | 0.0054 | 0.0644 |
+| ff | 1.2 | 0.9996 | -0.0000 | -0.0001 | 0.0007 | 0.0067 |
+| ff | 1.08 | 0.9994 | -0.0000 | -0.0001 | 0.0007 | 0.0067 |
+| ff | 1.32 | 0.9990 | -0.0000 | -0.0001 | 0.0010 | 0.0067 |
+| fs | 1.2 | 0.9874 | 0.0013 | -0.0017 | 0.0126 | 0.0729 |
+| fs | 1.08 | 0.9874 | 0.0013 | -0.0017 | 0.0126 | 0.0729 |
+| fs | 1.32 | 0.9874 | 0.0013 | -0.0017 | 0.0126 | 0.0729 |
+| sf | 1.2 | 0.9998 | -0.0000 | -0.0001 | 0.0003 | 0.0035 |
+| sf | 1.08 | 0.9994 | -0.0000 | -0.0001 | 0.0006 | 0.0035 |
+| sf | 1.32 | 0.9991 | -0.0000 | -0.0001 | 0.0009 | 0.0035 |
+
+The plot `dac.png` beside this report shows the transfer, DNL and INL against code at each corner.
+
+## Settling into 1 pF
+
+| Corner | 31 to 32 (ns) | 32 to 31 (ns) | 0 to 63 (ns) | 63 to 0 (ns) |
+|---|---|---|---|---|
+| tt | 11.4 | 22.6 | 16.4 | 42.9 |
+| ss | 13.5 | 28.4 | 20.8 | 50.7 |
+| ff | 11.6 | 19.5 | 12.1 | 31.4 |
+| fs | 28.3 | 27.1 | 19.0 | 30.4 |
+| sf | 6.7 | 20.7 | 13.7 | 56.8 |
