@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import spice, stop
 from ..corners import workers as free_cores
-from . import BITS, NAME, SPAN, UNITS, DesignPointError, load_design_point, sizing
+from . import BITS, NAME, SPAN, UNITS, DesignPointError, load_design_point, settle, sizing
 from .netlist import NetlistError, build_point
 
 COMMAND = "kelbit dac"
@@ -105,6 +105,16 @@ def size(folder, corners, span, current_ua):
     return point, figures
 
 
+def estimates(folder, corners, point, span):
+    """The hand estimate of the 63 to 0 step at each corner: tap 0 is VREFL itself, so six gates at its level drive the load alone."""
+    found = {}
+    for corner in corners:
+        gate = sizing.gate_resistance(folder / f"estimate_{corner.name}", corner, widths=[point["switch_n"]["w"]], span=span)
+        ohm = gate[point["switch_n"]["w"]][0]
+        found[corner.name] = {"gate_ohm": round(ohm, 1), "settle_63_0_ns": round(1e9 * settle.estimate(0.0, BITS * ohm, settle.LOAD, UNITS), 2)}
+    return found
+
+
 def bench(deck, post, netlist, corner, folder, span):
     params = {"vrefl": span[0], "vrefh": span[1]}
     run = spice.run(deck, netlist, corner, folder, params=params)
@@ -197,6 +207,13 @@ def report(command, point, figures, results, corners, span, wall):
     for corner in corners:
         found = results[("settle", corner.name, corner.vdd)]
         lines.append(f"| {corner.name} | " + " | ".join(f"{found[f'settle_{step}_ns']:.1f}" if f"settle_{step}_ns" in found else "missing" for step in STEPS) + " |")
+    lines += ["", "The 63 to 0 step is one time constant, that of the six gates on at 0.6 V (tap 0 is VREFL itself) into the load, "
+              "to half an LSB of a 63 LSB step, (6 R_gate) C ln(126). The 31 to 32 step is set by charge shared with the tree's inner nodes and is only recorded.", "",
+              "| Corner | One gate at 0.6 V (ohm) | 63 to 0 estimate (ns) | 63 to 0 simulated (ns) | Simulated / estimate |", "|---|---|---|---|---|"]
+    for corner in corners:
+        estimate, simulated = figures["estimates"][corner.name], results[("settle", corner.name, corner.vdd)].get("settle_63_0_ns")
+        ratio = f"{simulated / estimate['settle_63_0_ns']:.2f}" if simulated else "missing"
+        lines.append(f"| {corner.name} | {estimate['gate_ohm']:.0f} | {estimate['settle_63_0_ns']:.1f} | {simulated if simulated else 'missing'} | {ratio} |")
     return "\n".join(lines) + "\n"
 
 
@@ -235,6 +252,7 @@ def main(argv=None):
         partial = spice.start(arguments.folder, COMMAND)
         sizes, figures = size(partial, corners, span, current)
         figures["current_ua"] = current
+        figures["estimates"] = estimates(partial, corners, sizes, span)
         point = {"block": NAME, "made_by": command, "bits": bits, "span": list(span), "res": res} | sizes
         netlist = build_point(point, partial / "candidate")
         with stop.pool(arguments.workers) as pool:

@@ -1,6 +1,6 @@
 # dac6 design point
 
-Written by `kelbit dac --bits 6 --span 0.6:1.2 --res rppd --workers 3` in 59 s.
+Written by `kelbit dac --bits 6 --span 0.6:1.2 --res rppd --workers 3` in 56 s.
 
 | Device | W/L |
 |---|---|
@@ -65,3 +65,13 @@ The plot `dac.png` beside this report shows the transfer, DNL and INL against co
 | ff | 11.6 | 19.5 | 12.1 | 31.4 |
 | fs | 28.3 | 27.1 | 19.0 | 30.4 |
 | sf | 6.7 | 20.7 | 13.7 | 56.8 |
+
+The 63 to 0 step is one time constant, that of the six gates on at 0.6 V (tap 0 is VREFL itself) into the load, to half an LSB of a 63 LSB step, (6 R_gate) C ln(126). The 31 to 32 step is set by charge shared with the tree's inner nodes and is only recorded.
+
+| Corner | One gate at 0.6 V (ohm) | 63 to 0 estimate (ns) | 63 to 0 simulated (ns) | Simulated / estimate |
+|---|---|---|---|---|
+| tt | 1291 | 37.5 | 42.87 | 1.14 |
+| ss | 1505 | 43.7 | 50.66 | 1.16 |
+| ff | 951 | 27.6 | 31.39 | 1.14 |
+| fs | 842 | 24.4 | 30.45 | 1.25 |
+| sf | 1996 | 57.9 | 56.84 | 0.98 |
