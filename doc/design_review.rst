@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each section is one review. Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends, and the second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, and a fourth the array and the RTN margin as built. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
+Each section is one review. Two reviews of the plan preceded the first cell. The first found thirteen faults, each of which the plan now mends, and the second added three cases, found by reading the plan and the specification. A third review read the changes to the plan after the first cell, a fourth the DAC plan and the margin study, and a fifth the array and the RTN margin as built. This table names, for each finding, the fix and the test or run that covers it, or the row of ``signoff/pending`` that stands until the part is built. "signoff run" is ``signoff run signoff/bitcell.toml``, which ``make test`` calls.
 
 First review
 ------------
@@ -164,6 +164,58 @@ Findings 14 and 18 concern the sized design point and its layout, findings 16 an
      - low
      - The layout section of the bitcell design point report gives one set of figures, those of the drawn cell at the sized point, 1.02 by 3.72 um.
      - The cell_area_stretch row of the signoff run, missed at 7.7988 um2 by signoff's bounding box, and 3.7944 um2 by the outline, against 3.5 um2 (2026-12-24). It stays missed until a 0.44 um gap between the pull-ups passes DRC.
+
+Review of the DAC plan and the margin study
+-------------------------------------------
+
+Findings 19, 21 and 23 concern the DAC, which is built, and finding 24 the trap count of the RTN engine, which is built. Findings 20 and 22 concern the margin study, which stands as ``kelbit:rtn:study`` and ``kelbit:rtn:guard_band`` until it is run. "signoff run" here is ``signoff run signoff/dac.toml``, which ``make test`` calls after the bitcell's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Switch drivers and n-wells on VDD fail the monotonic row at low supply
+     - ff, 125 C, VDD 1.08 V, VREFH 1.2 V, bcs, 1.6/1.6 um gates: the off pmos switches of the upper taps leak (source to gate +0.12 V) and the smallest step is 0.378 LSB
+     - high
+     - Both inverters of each bit and every switch n-well run from VREFH, and dac6 has no VDD port. The first inverter takes D at the digital supply, the second restores it to VREFH levels, so no switch gate sits at VDD.
+     - The rows monotonic_supply, zero_error_supply and full_scale_error_supply of the signoff run at 1.08 and 1.32 V at the five corners, and monotonic_hot_low_supply at ff and sf, 125 C, 1.08 V, all after extraction. ``tests/test_dac_schematic.py`` walks the tree at every code with the drivers on VREFH.
+   * - 20
+     - One DAC code is too coarse a step for the study's tail
+     - at WL 1.32 V the stored lobe moves 5.3 mV a code, 0.29 to 0.45 sigma, so M from 1 to 2 holds two or three codes
+     - high
+     - The supply is held at a DAC code and the fine steps are made with the word line, at most 1.32 V.
+     - Not built yet: ``kelbit:rtn:study``.
+   * - 21
+     - The gates are weakest at the bottom of the span, and the settle bench missed it
+     - a 1/1 um gate is 7.0 kohm at 0.6 V against 3.4 kohm at 0.9 V (tt), and 63 to 0 takes 142 to 429 ns into 1 pF
+     - medium
+     - ``kelbit dac`` sizes the switches at ss, fs and sf at -40 C over every tap level, so that six gates stay within the string's worst Thevenin resistance at the same corner. The settle bench steps 63 to 0 as well, and that step is compared with a hand estimate.
+     - The dac6 design point report: 4.2/0.13 um switches, worst tree 35.67 kohm at code 4 at ss, -40 C against 36.14 kohm; 63 to 0 simulated 42.87 ns at tt against an estimate of 37.5 ns (six gates of 1291 ohm at 0.6 V into 1 pF, to half an LSB). ``tests/test_dac_settle.py::test_settling_at_tt_on_the_schematic_against_the_estimate`` holds the ratio within 1.5 either way.
+   * - 22
+     - The check that pdf1 falls on N(0, 1) could not fail
+     - FBC1 built with a sigma twice the true one still gives pdf1 over the normal density of 0.998 to 1.000
+     - medium
+     - M from FBC1 is to be checked against mean over sigma from ``kelbit mc`` at the same bias, less the RTN loss at N1.
+     - Not built yet: ``kelbit:rtn:study``.
+   * - 23
+     - The unit resistor's figures left out the model's end resistance
+     - the kit model gives 1156 ohm for a 0.5 by 2 um unit against 1.04 kohm from the sheet resistance alone
+     - low
+     - ``kelbit dac`` takes the unit's resistance from two operating points of the kit's model at each corner and the string current and Thevenin resistance from an operating point of the whole string.
+     - ``tests/test_dac_command.py``: the kit model against 2 x 35 ohm um over the width plus 260 ohm a square over a body 0.012 um wider than drawn, for one unit and for the string of 2 um units (1155.6 ohm, within 0.5 %). The design point report gives the head resistance (70.1 ohm at tt) beside the sheet-only figure.
+   * - 24
+     - The trap count did not scale with the device's area
+     - with pull-downs of 0.45 and 0.60 um the increase of fail bits at N = 1e4 was 375 and 348 against 421 and 422 with the count scaled
+     - medium
+     - S2 scales each device's trap mean by its gate area over ``--trap-area``.
+     - ``tests/test_rtn_population.py::test_mean_count_a_device_follows_its_area`` and ``test_trap_area_of_the_measured_devices_divides_the_count``.
 
 Review of the array and the RTN margin as built
 -----------------------------------------------
