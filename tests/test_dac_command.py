@@ -134,3 +134,15 @@ def test_a_row_with_both_bounds_is_missed_past_either(value, miss):
     from kelbit.spec import Row
     row = Row("zero_error", "transfer", "zero_error_lsb", -0.5, 0.5, "LSB")
     assert row.miss(value) == pytest.approx(miss)
+
+
+def test_transfer_figures_need_every_row_and_every_code():
+    found = {name: 0.1 for name in command.ROWS} | {f"vout_{code:02d}": 0.6 + code * 0.6 / UNITS for code in range(UNITS + 1)}
+    rows, codes = command.transfer_figures(found)
+    assert rows == {name: 0.1 for name in command.ROWS} and len(codes) == UNITS + 1
+    with pytest.raises(command.DacError, match="printed no inl_lsb"):
+        command.transfer_figures({key: value for key, value in found.items() if key != "inl_lsb"})
+    with pytest.raises(command.DacError, match="every code's VOUT"):
+        command.transfer_figures({key: value for key, value in found.items() if key != "vout_40"})
+    with pytest.raises(command.DacError, match="every code's VOUT"):
+        command.transfer_figures(found | {"vout_07": float("nan")})
