@@ -79,6 +79,47 @@ def substrate_tie(shapes, x1, y1, x2, y2, contacts, net):
         contact(shapes, x, y, net)
 
 
+def rppd(shapes, x, y, width, length, nets):
+    """A p+ poly resistor along y whose body, the GatPoly under SalBlock, is width wide and runs from y to y + length.
+
+    Each head holds a row of contacts Rppd.c from the SalBlock, so the extracted length is exactly the SalBlock's.
+    nets are the lower and upper head's. Returns the head contacts as [(x, y, net)]; their Metal1 is the caller's.
+    """
+    if width < rule("Rppd.a") - 1e-9:
+        raise ValueError(f"an rppd width of {width:g} um is below Rppd.a ({rule('Rppd.a'):g} um)")
+    if length < rule("Rppd.e") - 1e-9:
+        raise ValueError(f"an rppd length of {length:g} um is below the SalBlock length of Rppd.e ({rule('Rppd.e'):g} um)")
+    left = snap(x - width / 2)
+    right = round(left + width, 3)
+    head = rule("Rppd.c") + CONTACT + rule("Cnt.d")
+    shapes.add("GatPoly", left, y - head, right, y + length + head)
+    shapes.add("PolyRes", left, y, right, y + length)
+    shapes.add("SalBlock", left - rule("Sal.c"), y, right + rule("Sal.c"), y + length)
+
+    # pSD and EXTBlock also cover the SalBlock's side extension
+    side = max(rule("Rppd.b"), rule("Rppd.d"), rule("Sal.c"))
+    end = max(rule("Rppd.b"), rule("Rppd.d"))
+    for layer in ("pSD", "EXTBlock"):
+        shapes.add(layer, left - side, y - head - end, right + side, y + length + head + end)
+
+    rows = ((y - rule("Rppd.c") - CONTACT / 2, nets[0]), (y + length + rule("Rppd.c") + CONTACT / 2, nets[1]))
+    placed = []
+    for row, net in rows:
+        for spot in rppd_contacts(x, width):
+            contact(shapes, spot, row, net)
+            placed.append((spot, round(row, 4), net))
+    return placed
+
+
+def rppd_contacts(x, width):
+    """x of the contacts across an rppd head centred on x, Cnt.b apart and Cnt.d inside its GatPoly."""
+    left = snap(x - width / 2)
+    pitch = CONTACT + rule("Cnt.b")
+    count = max(1, math.floor((width - 2 * rule("Cnt.d") + rule("Cnt.b")) / pitch + 1e-6))
+    first = left + width / 2 - (count - 1) * pitch / 2
+    return [snap(first + k * pitch) for k in range(count)]
+
+
 def draw(layout, name, shapes, labels):
     return draw_into(layout, layout.create_cell(name), shapes, labels)
 

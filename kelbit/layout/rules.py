@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-# values in um from the SG13G2 Layout Rules, chapter 5, and LU.b from section 7.2.2
+# values in um from the SG13G2 Layout Rules, chapter 5, Rppd from section 6.3 and LU.b from section 7.2.2
 RULES = {
     "Act.a": (0.15, "Activ width"),
     "Act.b": (0.21, "Activ space"),
@@ -26,12 +26,16 @@ RULES = {
     "V1.a": (0.19, "Via1 width"),
     "V1.c": (0.01, "Metal1 enclosure of Via1"),
     "V1.c1": (0.05, "Metal1 endcap enclosure of Via1"),
+    "V1.b": (0.22, "Via1 space"),
     "Mn.a": (0.20, "Metal2 to Metal5 width"),
     "Mn.b": (0.21, "Metal2 to Metal5 space"),
     "Mn.c": (0.005, "Metal(n) enclosure of Via(n-1)"),
     "Mn.c1": (0.05, "Metal(n) endcap enclosure of Via(n-1)"),
     "Mn.d": (0.144, "Metal2 to Metal5 area, um2"),
     "Vn.a": (0.19, "Via2 to Via4 width"),
+    "Vn.b": (0.22, "Via2 to Via4 space"),
+    "Vn.c": (0.005, "Metal(n) enclosure of Via(n)"),
+    "Vn.c1": (0.05, "Metal(n) endcap enclosure of Via(n)"),
     "NW.a": (0.62, "NWell width"),
     "NW.c": (0.31, "NWell enclosure of P+ Activ"),
     "NW.d": (0.31, "NWell space to N+ Activ"),
@@ -44,6 +48,20 @@ RULES = {
     "pSD.i": (0.30, "pSD enclosure of a PFET gate"),
     "pSD.j": (0.30, "pSD space to an NFET gate"),
     "pSD.k": (0.25, "pSD area, um2"),
+    "pSD.b": (0.31, "pSD space or notch"),
+    "EXTB.a": (0.31, "EXTBlock width"),
+    "EXTB.b": (0.31, "EXTBlock space or notch"),
+    "EXTB.c": (0.31, "EXTBlock space to pSD"),
+    "Sal.a": (0.42, "SalBlock width"),
+    "Sal.b": (0.42, "SalBlock space or notch"),
+    "Sal.c": (0.20, "SalBlock extension over Activ or GatPoly"),
+    "Sal.d": (0.20, "SalBlock space to unrelated Activ or GatPoly"),
+    "Sal.e": (0.20, "SalBlock space to Cont"),
+    "Rppd.a": (0.50, "rppd GatPoly width"),
+    "Rppd.b": (0.18, "rppd pSD enclosure of GatPoly"),
+    "Rppd.c": (0.20, "rppd SalBlock space to Cont, both least and greatest"),
+    "Rppd.d": (0.18, "rppd EXTBlock enclosure of GatPoly"),
+    "Rppd.e": (0.50, "rppd SalBlock length"),
     "LU.b": (20.0, "distance from N+ Activ in PWell to a substrate tie"),
 }
 
@@ -59,12 +77,15 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 0),
 }
 
