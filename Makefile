@@ -26,8 +26,8 @@ $(VENV): pyproject.toml
 $(bitcell_sized): $(VENV)
 
 layout: build/gds/bitcell.gds
-build/gds/bitcell.gds build/gds/bitcell_tap.gds build/gds/array8x8.gds build/gds/bitcell_strip.gds build/lef/bitcell.lef build/lef/bitcell_tap.lef build/lef/array8x8.lef &: design/bitcell.json kelbit/cell.py $(wildcard kelbit/layout/*.py) $(VENV)
-	$(PYTHON) -m kelbit.layout.build design/bitcell.json -o build/gds --lef build/lef
+build/gds/bitcell.gds build/gds/bitcell_tap.gds build/gds/array8x8.gds build/gds/bitcell_strip.gds build/gds/dac6.gds build/lef/bitcell.lef build/lef/bitcell_tap.lef build/lef/array8x8.lef build/lef/dac6.lef &: design/bitcell.json design/dac.json kelbit/cell.py kelbit/dac/__init__.py $(wildcard kelbit/layout/*.py) $(VENV)
+	$(PYTHON) -m kelbit.layout.build design/bitcell.json design/dac.json -o build/gds --lef build/lef
 
 # the schematic figures of the design point at the five corners
 corners: build/reports/bitcell_corners.md
@@ -82,7 +82,7 @@ signoff: netlists layout
 unit: netlists layout
 	$(PYTHON) -m pytest -q tests
 
-# kelbit's own scripts for LU.b and the wide-metal spacing, on the array and on a strip of tap, bitcell and tap
+# kelbit's own scripts for LU.b and the wide-metal spacing, on the array, dac6 and a strip of tap, bitcell and tap
 rules: layout
 	$(PYTHON) -m kelbit.checks.run build/gds
 

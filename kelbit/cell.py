@@ -132,6 +132,10 @@ def load_design_point(path):
         raise DesignPointError(f"{path}: not valid json ({error})") from None
     if not isinstance(point, dict):
         raise DesignPointError(f"{path}: expected a json object")
+
+    # an older point has no block key, which names the bitcell
+    if point.get("block", "bitcell") != "bitcell":
+        raise DesignPointError(f"{path}: describes the block {point.get('block')!r}, not the bitcell")
     if "tap_decap" in point:
         raise DesignPointError(f"{path}: tap_decap is not a design point entry, since the tap sizes its decoupling device from its own room")
 

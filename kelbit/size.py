@@ -510,7 +510,7 @@ def main(argv=None):
         if chosen is None:
             raise SizeError(f"no trial passed the rows and the mismatch check (see {partial / report_path.name})")
 
-        result = {"made_by": command, "seed": arguments.seed, "trials": arguments.trials, "trial": chosen.number}
+        result = {"block": "bitcell", "made_by": command, "seed": arguments.seed, "trials": arguments.trials, "trial": chosen.number}
         result |= chosen.user_attrs["point"]
         result |= {"area_um2": chosen.value, "margin": arguments.margin, "figures": chosen.user_attrs["figures"],
                    "mismatch": checks[-1][2], "wall_s": round(wall, 1)}

@@ -24,9 +24,11 @@ def write(path, shapes, name="top"):
 
 
 def kit_markers(gds, tables, folder):
-    """{rule: [marker boxes in um]} from the kit's main deck on one thread."""
+    """{rule: [marker boxes in um]} from the kit's main deck on one thread; tables None runs all of it and the
+    extra rules that signoff also runs, but not the density rules."""
     arguments = [sys.executable, str(KIT_DRC), f"--path={gds}", f"--run_dir={folder}", "--density_thr=1", "--mp=1"]
-    result = subprocess.run(arguments + [f"--table={table}" for table in tables], capture_output=True, text=True)
+    chosen = ["--no_density"] if tables is None else [f"--table={table}" for table in tables]
+    result = subprocess.run(arguments + chosen, capture_output=True, text=True)
     reports = list(folder.glob("*.lyrdb"))
     assert result.returncode in (0, 1) and len(reports) == 1, result.stdout[-3000:] + result.stderr[-3000:]
     report = rdb.ReportDatabase()

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -83,6 +84,22 @@ def test_garbled_file_is_reported(tmp_path):
 def test_non_object_is_reported(tmp_path):
     path = write_point(tmp_path, [0.45, 0.13])
     with pytest.raises(cell.DesignPointError, match="json object"):
+        cell.load_design_point(path)
+
+
+def test_block_key_names_the_bitcell_or_is_absent(tmp_path):
+    point = json.loads(committed.read_text())
+    assert point["block"] == "bitcell"
+    assert cell.load_design_point(write_point(tmp_path, point))["block"] == "bitcell"
+    del point["block"]
+    assert "block" not in cell.load_design_point(write_point(tmp_path, point))
+
+
+@pytest.mark.parametrize("block", ["dac6", "Bitcell", None])
+def test_another_block_is_refused(tmp_path, block):
+    point = json.loads(committed.read_text()) | {"block": block}
+    path = write_point(tmp_path, point)
+    with pytest.raises(cell.DesignPointError, match=f"^{re.escape(str(path))}: describes the block {re.escape(repr(block))}, not the bitcell$"):
         cell.load_design_point(path)
 
 

@@ -155,15 +155,23 @@ def test_command_refuses_bad_input(tmp_path, module, case):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
-def test_run_both_layouts(tmp_path):
+def test_run_every_layout(tmp_path):
     shapes = TIE + [("Activ", (5, 0, 6, 1)), ("Metal1", (0, 0, 0.31, 1.1))]
-    write(tmp_path / "array8x8.gds", shapes, "array8x8")
-    write(tmp_path / "bitcell_strip.gds", shapes, "bitcell_strip")
+    for name in ("array8x8", "bitcell_strip", "dac6"):
+        write(tmp_path / f"{name}.gds", shapes, name)
     result = command("kelbit.checks.run", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.count("LU.b") == 2
-    assert result.stdout.count("M1.e") == 2
+    assert result.stdout.count("LU.b") == 3
+    assert result.stdout.count("M1.e") == 3
     assert "lone bitcell carries no substrate tie" in result.stdout
+
+
+def test_run_fails_without_dac6(tmp_path):
+    for name in ("array8x8", "bitcell_strip"):
+        write(tmp_path / f"{name}.gds", TIE + [("Activ", (5, 0, 6, 1))], name)
+    result = command("kelbit.checks.run", str(tmp_path))
+    assert result.returncode == 1
+    assert result.stderr == f"kelbit.checks.run: no GDS file at {tmp_path / 'dac6.gds'}\n"
 
 
 @pytest.mark.parametrize("case", ["missing", "violation"])

@@ -52,3 +52,10 @@ def test_workers_reaches_every_pool_command(target, command):
 
     assert " --workers 3" in line("WORKERS=3")
     assert "--workers" not in line()
+
+
+@pytest.mark.parametrize("target", ["layout", "build/gds/dac6.gds", "build/lef/dac6.lef", "build/lef/bitcell.lef"])
+def test_layout_draws_both_design_points(target):
+    done = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, check=True, capture_output=True, text=True)
+    found = [text for text in done.stdout.splitlines() if "kelbit.layout.build" in text]
+    assert found == ["build/venv/bin/python -m kelbit.layout.build design/bitcell.json design/dac.json -o build/gds --lef build/lef"]

@@ -233,6 +233,7 @@ def test_a_good_run_publishes_its_folder_and_writes_its_outputs(tmp_path, monkey
     assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.json", "runs", "size.md", "size.png"]
     point = json.loads((tmp_path / "cell.json").read_text())
     assert point["made_by"].startswith("kelbit size cell --trials 4")
+    assert point["block"] == "bitcell"
     assert (tmp_path / "runs" / "cell.json").read_bytes() == (tmp_path / "cell.json").read_bytes()
     assert (tmp_path / "runs" / "size.md").read_bytes() == (tmp_path / "size.md").read_bytes()
     assert (tmp_path / "runs" / "trial_0000" / "point.txt").is_file()

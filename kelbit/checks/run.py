@@ -4,12 +4,12 @@ from pathlib import Path
 
 from . import CheckError, latchup, open_cell, wide_space
 
-LAYOUTS = ("array8x8", "bitcell_strip")
+LAYOUTS = ("array8x8", "bitcell_strip", "dac6")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kelbit.checks.run", description="run the latch-up and wide-metal checks on the array and the strip")
-    parser.add_argument("folder", help="folder with array8x8.gds and bitcell_strip.gds")
+    parser = argparse.ArgumentParser(prog="kelbit.checks.run", description="run the latch-up and wide-metal checks on the array, the strip and dac6")
+    parser.add_argument("folder", help="folder with array8x8.gds, bitcell_strip.gds and dac6.gds")
     args = parser.parse_args(argv)
 
     passed = True

@@ -5,7 +5,16 @@ import klayout.db as db
 
 SITE = "kelbit_col"
 SITE_WIDTH = 0.02
-SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+USES = {"VDD": "POWER", "VSS": "GROUND", "VOUT": "ANALOG", "VREFH": "ANALOG", "VREFL": "ANALOG"}
+
+
+def direction(port):
+    """The LEF direction of a port by its name: word lines and code bits in, the DAC's output out."""
+    if port.startswith(("WL", "D[")):
+        return "INPUT"
+    if port == "VOUT":
+        return "OUTPUT"
+    return "INOUT"
 
 
 def merged(boxes):
@@ -48,10 +57,9 @@ def macro(name, width, height, nets, ports, block=False):
     if not block:
         lines += ["  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for port in ports:
-        use = SUPPLIES.get(port, "SIGNAL")
-        direction = "INPUT" if port.startswith("WL") else "INOUT"
-        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use != "SIGNAL" and not block:
+        use = USES.get(port, "SIGNAL")
+        lines += [f"  PIN {port}", f"    DIRECTION {direction(port)} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND") and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT"] + rects(nets[port], "      ") + ["    END", f"  END {port}"]
     inner = {}
