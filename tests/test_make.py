@@ -58,3 +58,10 @@ def test_signoff_runs_both_configurations_even_when_the_first_fails():
     done = subprocess.run(["make", "-n", "signoff"], cwd=ROOT, check=True, capture_output=True, text=True)
     line = next(text for text in done.stdout.splitlines() if "signoff run" in text)
     assert "signoff/bitcell.toml signoff/dac.toml" in line and "|| status=1" in line and line.endswith("exit $status")
+
+
+@pytest.mark.parametrize("target", ["layout", "build/gds/dac6.gds", "build/lef/dac6.lef", "build/lef/bitcell.lef"])
+def test_layout_draws_both_design_points(target):
+    done = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, check=True, capture_output=True, text=True)
+    found = [text for text in done.stdout.splitlines() if "kelbit.layout.build" in text]
+    assert found == ["build/venv/bin/python -m kelbit.layout.build design/bitcell.json design/dac.json -o build/gds --lef build/lef"]
