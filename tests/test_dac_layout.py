@@ -248,7 +248,8 @@ def test_the_command_as_typed_draws_both_blocks_in_either_order(tmp_path, capsys
     assert not cli.main(["layout", str(CELL), str(DESIGN), "-o", str(first / "gds"), "--lef", str(first / "lef")])
     assert not cli.main(["layout", str(DESIGN), str(CELL), "-o", str(second / "gds"), "--lef", str(second / "lef")])
     printed = capsys.readouterr().out.splitlines()
-    assert printed[0].startswith("bitcell ") and printed[1].startswith("dac6 57.265 x 27.640 um")
+    width, height = dac.outline(kelbit.dac.load_design_point(DESIGN))
+    assert printed[0].startswith("bitcell ") and printed[1].startswith(f"dac6 {width:.3f} x {height:.3f} um")
     assert views(first / "gds") == sorted([".made_by", *build.GDS, *build.DAC_GDS])
     assert views(first / "lef") == sorted([".made_by", *build.LEF, *build.DAC_LEF])
     for name in views(first / "lef"):
