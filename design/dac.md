@@ -75,3 +75,25 @@ The 63 to 0 step is one time constant, that of the six gates on at 0.6 V (tap 0 
 | ff | 951 | 27.6 | 31.39 | 1.14 |
 | fs | 842 | 24.4 | 30.45 | 1.25 |
 | sf | 1996 | 57.9 | 56.84 | 0.98 |
+
+## After extraction
+
+The sections above are written by `kelbit dac` and hold the schematic. This one gives `signoff run -v signoff/dac.toml` at commit 1d75d17 (2026-12-25, four cores), on the netlist that signoff extracts from the drawn layout with wire capacitance. Every row passed, with the verdict SIGNOFF PASS, and the planted fault dac_open_resistor was caught by the monotonic row, whose smallest step fell to -0.0066 LSB at ss.
+
+| Corner | min step (LSB) | zero error (LSB) | full-scale error (LSB) | DNL (LSB) | INL (LSB) |
+|---|---|---|---|---|---|
+| tt | 0.9995 | -0.0000 | -0.0001 | 0.0005 | 0.0029 |
+| ss | 0.9950 | 0.0022 | -0.0006 | 0.0055 | 0.0648 |
+| ff | 0.9996 | -0.0000 | -0.0001 | 0.0006 | 0.0057 |
+| fs | 0.9874 | 0.0013 | -0.0017 | 0.0126 | 0.0740 |
+| sf | 0.9991 | -0.0000 | -0.0001 | 0.0009 | 0.0031 |
+
+At VDD of 1.08 and 1.32 V the smallest step stays between 0.9872 (fs, 1.08 V) and 0.9997 LSB and the two end errors do not move by more than 0.000001 LSB. The crossing of ff at 125 C with VDD at 1.08 V, where the review's drivers on VDD gave 0.378 LSB, gives 0.8622 LSB (sf there 0.9381 LSB), and ss at -40 C with 1.08 V gives 0.9997 LSB. Over 30 mismatch samples at tt, DNL runs from 0.0277 to 0.0445 LSB (mean 0.0352) and INL from 0.0486 to 0.1569 LSB (mean 0.0956).
+
+The INL bows by up to 0.074 LSB at the two corners at 125 C, ss and fs, and by under 0.006 LSB at the others. The bow is largest at mid-scale, as a leakage drawn evenly from every tap into the substrate would make it.
+
+Extracted with wire resistance as well (`parasitics = "rc"`, the same commit's tree), the stretch rows gave DNL 0.0128 and INL 0.0745 LSB at fs against 0.0126 and 0.0740 LSB with capacitance alone, and the spec check took 1242 s on six cores against 37 s. Only the string's own straps carry current in the transfer, so the sign-off extracts capacitance only.
+
+## Layout
+
+dac6 is 57.265 by 30.320 um, 1736.3 um2 by its outline. The 63 units and a dummy at each end stand in one row along the top at a pitch of 0.765 um, each dummy with both heads on its reference. Below them, the 64 gates of the first level sit with the bit 0 inverters, and under those the 62 gates of levels 1 to 5 with the inverters of bits 1 to 5. One n-well on VREFH holds both pmos rows, and substrate ties on VSS run between the string and the first level and under the second band. kelbit's own scripts (`make rules` at commit 99e7bf3) give 4.53 um as the farthest N+ area from a tie (LU.b allows 20 um), and find no line of dac6 wide enough for the wide-metal rules.
