@@ -185,7 +185,7 @@ Findings 19, 21 and 23 concern the DAC, which is built, and finding 24 the trap 
      - ff, 125 C, VDD 1.08 V, VREFH 1.2 V, bcs, 1.6/1.6 um gates: the off pmos switches of the upper taps leak (source to gate +0.12 V) and the smallest step is 0.378 LSB
      - high
      - Both inverters of each bit and every switch n-well run from VREFH, and dac6 has no VDD port. The first inverter takes D at the digital supply, the second restores it to VREFH levels, so no switch gate sits at VDD.
-     - The rows monotonic_supply, zero_error_supply and full_scale_error_supply of the signoff run at 1.08 and 1.32 V at the five corners, and monotonic_hot_low_supply at ff and sf, 125 C, 1.08 V, all after extraction. ``tests/test_dac_schematic.py`` walks the tree at every code with the drivers on VREFH.
+     - The rows monotonic_supply, zero_error_supply and full_scale_error_supply of the signoff run at 1.08 and 1.32 V at the five corners, and monotonic_hot_low_supply at ff and sf, 125 C, 1.08 V, all after extraction. At commit 1d75d17 the smallest step was 0.8622 LSB at ff, 125 C, 1.08 V and at least 0.9872 LSB at the five corners at 1.08 and 1.32 V (the dac6 design point report, section "After extraction"). ``tests/test_dac_schematic.py`` walks the tree at every code with the drivers on VREFH.
    * - 20
      - One DAC code is too coarse a step for the study's tail
      - at WL 1.32 V the stored lobe moves 5.3 mV a code, 0.29 to 0.45 sigma, so M from 1 to 2 holds two or three codes
