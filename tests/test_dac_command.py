@@ -146,3 +146,41 @@ def test_transfer_figures_need_every_row_and_every_code():
         command.transfer_figures({key: value for key, value in found.items() if key != "vout_40"})
     with pytest.raises(command.DacError, match="every code's VOUT"):
         command.transfer_figures(found | {"vout_07": float("nan")})
+
+
+OUTPUT_DECK = """dac6 output resistance at one code
+.param vdd=1.2
+vrefh vrefh 0 1.2
+vrefl vrefl 0 0.6
+vd5 d5 0 0
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 {vdd}
+vd1 d1 0 0
+vd0 d0 0 0
+xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6
+iprobe 0 vout 0
+.options reltol=1e-6
+.control
+op
+alter iprobe dc=100n
+op
+let output = (op2.v(vout) - op1.v(vout)) / 100n
+echo "output_ohm = $&output"
+.endc
+.end
+"""
+
+
+def test_tree_and_string_against_the_output_resistance_of_the_schematic(tmp_path):
+    # at code 4, slow and cold, the sizer's figures add up to what the whole block shows at VOUT
+    netlist = ROOT / "build/netlist/dac6.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is not built (make netlists)")
+    point = __import__("kelbit.dac", fromlist=["load_design_point"]).load_design_point(ROOT / "design/dac.json")
+    cold = spice.Corner("ss_cold", "ss", 1.2, -40, "wcs")
+    gate = sizing.gate_resistance(tmp_path / "gate", cold, widths=[point["switch_n"]["w"]])[point["switch_n"]["w"]]
+    string = sizing.string_point(tmp_path / "string", cold, point["unit"]["l"])
+    predicted = sizing.tree(gate, 6)[4] + sizing.thevenin(string["unit_ohm"], 4)
+    run = spice.run(OUTPUT_DECK, netlist, cold, tmp_path / "output")
+    assert run.figure("output_ohm") == pytest.approx(predicted, rel=0.05)

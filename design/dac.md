@@ -97,3 +97,7 @@ Extracted with wire resistance as well (`parasitics = "rc"`, the same commit's t
 ## Layout
 
 dac6 is 57.265 by 30.320 um, 1736.3 um2 by its outline. The 63 units and a dummy at each end stand in one row along the top at a pitch of 0.765 um, each dummy with both heads on its reference. Below them, the 64 gates of the first level sit with the bit 0 inverters, and under those the 62 gates of levels 1 to 5 with the inverters of bits 1 to 5. One n-well on VREFH holds both pmos rows, and substrate ties on VSS run between the string and the first level and under the second band. kelbit's own scripts (`make rules` at commit 99e7bf3) give 4.53 um as the farthest N+ area from a tie (LU.b allows 20 um), and find no line of dac6 wide enough for the wide-metal rules.
+
+## Second routes to the sizer's figures
+
+`tests/test_dac_command.py` holds three of the figures above against another calculation. The unit and the string of 2 um units agree within 0.5 % with 2 x 35 ohm um over the width plus 260 ohm a square over a body 0.012 um wider than drawn (1155.6 ohm at tt). At code 4 at ss, -40 C, six gates at the tap's level plus the string's Thevenin resistance there give 44268 ohm, and the output resistance of the whole schematic, from the change of VOUT under 100 nA, is 44178 ohm. The 63 to 0 settling is compared with its hand estimate in the table above, and `tests/test_dac_settle.py` holds that ratio within 1.5 either way at tt.
