@@ -93,8 +93,10 @@ def size(folder, corners, span, current_ua):
     gates = {}
     for name in sweeps:
         code, ohm = sizing.worst_code(sizing.tree(sweeps[name][width], BITS))
+        output = [tree + sizing.thevenin(limits[name]["unit_ohm"], tap) for tap, tree in enumerate(sizing.tree(sweeps[name][width], BITS))]
+        output_code, output_ohm = sizing.worst_code(output)
         gates[name] = {"worst_code": code, "tree_ohm": round(ohm, 1), "thevenin_ohm": round(limits[name]["thevenin_ohm"], 1),
-                       "string_ua": limits[name]["string_ua"]}
+                       "string_ua": limits[name]["string_ua"], "output_code": output_code, "output_ohm": round(output_ohm, 1)}
     switch = {"w": width, "l": sizing.SWITCH_LENGTH}
     point = {"unit": {"w": sizing.UNIT_WIDTH, "l": length}, "switch_n": dict(switch), "switch_p": dict(switch),
              "inverter_n": dict(sizing.INVERTER_N), "inverter_p": dict(sizing.INVERTER_P)}
@@ -192,9 +194,11 @@ def report(command, point, figures, results, corners, span, wall):
     lines += ["", "## Switches", "",
               f"Every gate is an nmos and a pmos of {size_text(point['switch_n'])}, the narrowest on a 0.05 um grid for which the six gates in series "
               f"stay at or below the string's worst Thevenin resistance at every code, at the slow corners at {sizing.COLD:g} C.", "",
-              "| Corner | Worst code | Tree (kohm) | String's worst Thevenin (kohm) |", "|---|---|---|---|"]
+              "The output resistance is the tree's and the string's Thevenin resistance at the tap added, at its worst code.", "",
+              "| Corner | Worst code | Tree (kohm) | String's worst Thevenin (kohm) | Output, worst code | Output (kohm) |", "|---|---|---|---|---|---|"]
     for name, gate in figures["gates"].items():
-        lines.append(f"| {name} | {gate['worst_code']} | {gate['tree_ohm'] / 1e3:.2f} | {gate['thevenin_ohm'] / 1e3:.2f} |")
+        lines.append(f"| {name} | {gate['worst_code']} | {gate['tree_ohm'] / 1e3:.2f} | {gate['thevenin_ohm'] / 1e3:.2f} | "
+                     f"{gate['output_code']} | {gate['output_ohm'] / 1e3:.2f} |")
     lines += ["", "## Transfer on the schematic", "", f"1 LSB is {lsb * 1e3:.3f} mV. DNL and INL are taken against the endpoint line.", "",
               "| Corner | VDD (V) | min step (LSB) | zero error (LSB) | full-scale error (LSB) | DNL (LSB) | INL (LSB) |", "|---|---|---|---|---|---|---|"]
     for corner in corners:
