@@ -1,6 +1,6 @@
 # dac6 design point
 
-Written by `kelbit dac --bits 6 --span 0.6:1.2 --res rppd --workers 3` in 56 s.
+Written by `kelbit dac --bits 6 --span 0.6:1.2 --res rppd --workers 4` in 53 s.
 
 | Device | W/L |
 |---|---|
@@ -26,11 +26,13 @@ The unit is an rppd of 0.5/3.88 um, the shortest on the 0.01 um grid whose strin
 
 Every gate is an nmos and a pmos of 4.2/0.13 um, the narrowest on a 0.05 um grid for which the six gates in series stay at or below the string's worst Thevenin resistance at every code, at the slow corners at -40 C.
 
-| Corner | Worst code | Tree (kohm) | String's worst Thevenin (kohm) |
-|---|---|---|---|
-| ss_cold | 4 | 35.67 | 36.14 |
-| fs_cold | 9 | 13.86 | 36.14 |
-| sf_cold | 3 | 12.83 | 30.00 |
+The output resistance is the tree's and the string's Thevenin resistance at the tap added, at its worst code.
+
+| Corner | Worst code | Tree (kohm) | String's worst Thevenin (kohm) | Output, worst code | Output (kohm) |
+|---|---|---|---|---|---|
+| ss_cold | 4 | 35.67 | 36.14 | 6 | 45.73 |
+| fs_cold | 9 | 13.86 | 36.14 | 28 | 41.81 |
+| sf_cold | 3 | 12.83 | 30.00 | 29 | 34.40 |
 
 ## Transfer on the schematic
 
@@ -78,7 +80,7 @@ The 63 to 0 step is one time constant, that of the six gates on at 0.6 V (tap 0 
 
 ## After extraction
 
-The sections above are written by `kelbit dac` and hold the schematic. This one gives `signoff run -v signoff/dac.toml` at commit 1d75d17 (2026-12-25, four cores), on the netlist that signoff extracts from the drawn layout with wire capacitance. Every row passed, with the verdict SIGNOFF PASS, and the planted fault dac_open_resistor was caught by the monotonic row, whose smallest step fell to -0.0066 LSB at ss.
+The sections above are written by `kelbit dac` (run at commit ce47ae2) and hold the schematic. This one gives `signoff run -v signoff/dac.toml` at commit 1d75d17 (2026-12-25, four cores), on the netlist that signoff extracts from the drawn layout with wire capacitance. Every row passed, with the verdict SIGNOFF PASS, and the planted fault dac_open_resistor was caught by the monotonic row, whose smallest step fell to -0.0066 LSB at ss.
 
 | Corner | min step (LSB) | zero error (LSB) | full-scale error (LSB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|
