@@ -312,3 +312,12 @@ def test_kit_deck_is_clean(tmp_path, case):
     build.write_dac(point, tmp_path / "gds", tmp_path / "lef")
     markers = kit_markers(tmp_path / "gds/dac6.gds", None, tmp_path / "kit")
     assert markers == {}
+
+
+def test_a_file_that_is_no_design_point_is_named_as_such_beside_a_good_one(tmp_path):
+    garbled = tmp_path / "transfer.sp"
+    garbled.write_text("dac6 transfer\n")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", str(CELL), str(garbled), "-o", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")])
+    assert str(stop.value.code).startswith(f"kelbit layout: can't use the design point: {garbled}: not valid json")
+    assert not (tmp_path / "gds").exists()

@@ -54,10 +54,12 @@ def load_all(paths):
     """{block: (path, loaded point)} for the design points named, one for each block."""
     found = {}
     for path in paths:
+        # each file is loaded before the pair is judged, so a file that is no design point is named as such
         block = block_of(path)
+        point = load(path) if block == "bitcell" else load_dac(path)
         if block in found:
             raise SystemExit(f"{COMMAND}: {found[block][0]} and {path} both describe {block}; give one design point for each block")
-        found[block] = (path, load(path) if block == "bitcell" else load_dac(path))
+        found[block] = (path, point)
     return found
 
 
