@@ -108,8 +108,8 @@ Second review
      - Outcome
    * - 1
      - The unbuffered DAC cannot hold the lowered cell supply while a row of cells draws current from the bit lines into VOUT, and a 1 pF bench cannot show it.
-     - none; the DAC is not built.
-     - Not built yet. The rule, VOUT held within half an LSB while it supplies array8x8 during an accelerated read, is ``dac:spec:vout_under_load``, beside ``kelbit:next:dac_buffer``.
+     - none with the array as the load; dac6 is built unbuffered, with an output resistance of up to 45.73 kohm (ss, -40 C, code 6, the dac6 design point report).
+     - The case holds. The rule, VOUT held within half an LSB while it supplies array8x8 during an accelerated read, stands under ``kelbit:next:dac_buffer`` until the buffer is built and signed off with the array as its load. It is no row of ``signoff/dac.toml``, so signoff can't keep it as a pending row of the DAC.
    * - 2
      - At the nominal bias, 1e5 trap draws miss the rare large losses that dominate the fail-bit ratio, so the integrated form reports about half the RTN loss.
      - ``python doc/second_review_case2.py``: M without traps 12.14, by integration 10.70 (1.45 sigma lost), from 1e5 draws 11.41 (0.73 sigma lost, 11.17 to 11.52 over 20 sets).
