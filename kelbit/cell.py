@@ -118,20 +118,28 @@ def on_grid(value):
     return abs(value / grid - round(value / grid)) <= 1e-6
 
 
-def load_design_point(path):
-    # every view loads its design point here, so a sizing fault planted in this function reaches
-    # the schematic and the layout alike; sizes and ratios are left to the checks for the same reason
+def read_point(path):
+    """The json object of a design-point file, of any block."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise DesignPointError(f"{path}: design point file not found") from None
+    except OSError as error:
+        raise DesignPointError(f"{path}: {error.strerror or error}") from None
     try:
         point = json.loads(text)
     except json.JSONDecodeError as error:
         raise DesignPointError(f"{path}: not valid json ({error})") from None
     if not isinstance(point, dict):
         raise DesignPointError(f"{path}: expected a json object")
+    return point
+
+
+def load_design_point(path):
+    # every view loads its design point here, so a sizing fault planted in this function reaches
+    # the schematic and the layout alike; sizes and ratios are left to the checks for the same reason
+    point = read_point(path)
 
     # an older point has no block key, which names the bitcell
     if point.get("block", "bitcell") != "bitcell":

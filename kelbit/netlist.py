@@ -39,7 +39,13 @@ def build(design, folder, cells=("bitcell",)):
     writable(folder)
 
     targets = [folder / "netlist" / f"{cell}.spice" for cell in cells]
-    command = ["make", "-s", "-C", str(ROOT), "-f", RULES, f"BUILD={folder}", f"BITCELL_DESIGN={design}",
+    make(design, folder, "BITCELL_DESIGN", targets)
+    return targets[0] if len(targets) == 1 else targets
+
+
+def make(design, folder, variable, targets):
+    """Run the rules of xschem/netlist.mk for targets under folder, with the design point file given as variable."""
+    command = ["make", "-s", "-C", str(ROOT), "-f", RULES, f"BUILD={folder}", f"{variable}={design}",
                f"PYTHON={sys.executable}", *map(str, targets)]
     environment = os.environ.copy()
     environment.setdefault("HOME", str(folder))
@@ -55,7 +61,6 @@ def build(design, folder, cells=("bitcell",)):
     for target in targets:
         if not target.is_file():
             raise NetlistError(f"netlisting {design} wrote no {target}")
-    return targets[0] if len(targets) == 1 else targets
 
 
 def build_point(point, folder, cells=("bitcell",)):

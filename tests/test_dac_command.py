@@ -70,10 +70,23 @@ def test_unit_length_refuses_a_string_that_needs_too_long_a_unit():
 def test_switch_width_is_the_narrowest_that_holds_at_every_slow_corner():
     # the tree is six gates; 1 um gives 7 and 6 kohm gates, 2 um 5 and 3 kohm
     sweeps = {"ss_cold": {1.0: [7000, 6000], 2.0: [5000, 3000]}, "fs_cold": {1.0: [2000, 2000], 2.0: [1000, 1000]}}
-    assert sizing.switch_width(sweeps, 36000, 6) == 2.0
-    assert sizing.switch_width(sweeps, 42000, 6) == 1.0
+    assert sizing.switch_width(sweeps, {"ss_cold": 36000, "fs_cold": 36000}, 6) == 2.0
+    assert sizing.switch_width(sweeps, {"ss_cold": 42000, "fs_cold": 12000}, 6) == 1.0
+
+    # just past: 1 um misses at ss by one ohm, and 2 um at fs
+    assert sizing.switch_width(sweeps, {"ss_cold": 41999, "fs_cold": 12000}, 6) == 2.0
     with pytest.raises(sizing.SizingError, match="no switch width up to 2 um"):
-        sizing.switch_width(sweeps, 29999, 6)
+        sizing.switch_width(sweeps, {"ss_cold": 42000, "fs_cold": 5999}, 6)
+    with pytest.raises(sizing.SizingError, match="no switch width up to 2 um"):
+        sizing.switch_width(sweeps, {"ss_cold": 29999, "fs_cold": 36000}, 6)
+
+
+def test_resistor_instances_are_found_in_a_netlist_and_nowhere_else():
+    assert spice.RESISTOR.search("XRunit1 VREFL t1 VSS rppd w=0.5u l=3.88u m=1 b=0")
+    assert spice.RESISTOR.search("xr2 a b vss rhigh w=0.5e-6 l=1e-6")
+    assert not spice.RESISTOR.search("XM1 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1")
+    assert not spice.RESISTOR.search("* XR1 a b vss rppd, a comment")
+    assert not spice.RESISTOR.search("xdut d5 d4 d3 d2 d1 d0 vout vrefh vrefl 0 dac6")
 
 
 @pytest.mark.parametrize("values, worst", [([1.0, 5.0, 3.0], (1, 5.0)), ([5.0, 1.0, 3.0], (0, 5.0)), ([3.0, 1.0, 5.0], (2, 5.0))])

@@ -11,6 +11,7 @@ import pytest
 
 from kelbit import dac, spice
 from kelbit.dac import netlist
+from kelbit import netlist as kelbit_netlist
 from kelbit.netlist import NetlistError
 
 root = Path(__file__).resolve().parent.parent
@@ -487,6 +488,6 @@ def test_build_point_refuses_a_point_that_is_not_json(tmp_path):
 
 
 def test_make_failure_is_reported(tmp_path, monkeypatch):
-    monkeypatch.setattr(netlist, "RULES", "xschem/no_such_rules.mk")
+    monkeypatch.setattr(kelbit_netlist, "RULES", "xschem/no_such_rules.mk")
     with pytest.raises(NetlistError, match="netlisting .* failed"):
         netlist.build(design_path, tmp_path)

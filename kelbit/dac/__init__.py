@@ -1,7 +1,6 @@
-import json
 import math
-from pathlib import Path
 
+from ..cell import DesignPointError, read_point
 from ..layout.rules import GRID as grid
 
 NAME = "dac6"
@@ -11,10 +10,6 @@ UNITS = TAPS - 1
 SPAN = (0.6, 1.2)
 
 devices = ("unit", "switch_n", "switch_p", "inverter_n", "inverter_p")
-
-
-class DesignPointError(ValueError):
-    pass
 
 
 def ports():
@@ -52,19 +47,7 @@ def on_grid(value):
 def load_design_point(path):
     # the schematic writer and the layout generator both load the DAC here, so a unit opened in
     # this function goes missing from both views alike
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignPointError(f"{path}: design point file not found") from None
-    except OSError as error:
-        raise DesignPointError(f"{path}: {error.strerror or error}") from None
-    try:
-        point = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DesignPointError(f"{path}: not valid json ({error})") from None
-    if not isinstance(point, dict):
-        raise DesignPointError(f"{path}: expected a json object")
+    point = read_point(path)
     if point.get("block") != NAME:
         raise DesignPointError(f"{path}: describes the block {point.get('block')!r}, not {NAME}")
     if point.get("bits") != BITS:

@@ -82,13 +82,7 @@ def size(folder, corners, span, current_ua):
     for corner in slow:
         limits[corner.name] = sizing.string_point(folder / f"string_{corner.name}", corner, length, span)
         sweeps[corner.name] = sizing.gate_resistance(folder / f"gate_{corner.name}", corner, span=span)
-    width = None
-    for candidate in sizing.SWITCH_WIDTHS:
-        if all(max(sizing.tree(sweeps[name][candidate], BITS)) <= limits[name]["thevenin_ohm"] for name in sweeps):
-            width = candidate
-            break
-    if width is None:
-        raise DacError(f"no switch width up to {sizing.SWITCH_WIDTHS[-1]:g} um keeps the tree within the string's Thevenin resistance")
+    width = sizing.switch_width(sweeps, {name: limit["thevenin_ohm"] for name, limit in limits.items()}, BITS)
 
     gates = {}
     for name in sweeps:

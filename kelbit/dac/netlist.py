@@ -1,12 +1,9 @@
 import argparse
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
-from .. import stop
-from ..netlist import HANG_SECONDS, ROOT, RULES, NetlistError, writable
+from ..netlist import NetlistError, make, writable
 from . import NAME, DesignPointError, load_design_point
 
 
@@ -20,21 +17,7 @@ def build(design, folder):
     writable(folder)
 
     target = folder / "netlist" / f"{NAME}.spice"
-    command = ["make", "-s", "-C", str(ROOT), "-f", RULES, f"BUILD={folder}", f"DAC_DESIGN={design}",
-               f"PYTHON={sys.executable}", str(target)]
-    environment = os.environ.copy()
-    environment.setdefault("HOME", str(folder))
-    try:
-        done = stop.call(command, HANG_SECONDS, errors="replace", env=environment)
-    except FileNotFoundError:
-        raise NetlistError("make is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"netlisting {design} had not finished after {HANG_SECONDS} s") from None
-    if done.returncode != 0:
-        reason = (done.stderr.strip() or done.stdout.strip()).split("\n")[-3:]
-        raise NetlistError(f"netlisting {design} failed: {' / '.join(reason)}")
-    if not target.is_file():
-        raise NetlistError(f"netlisting {design} wrote no {target}")
+    make(design, folder, "DAC_DESIGN", [target])
     return target
 
 

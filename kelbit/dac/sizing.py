@@ -164,13 +164,13 @@ def tree(resistances, bits):
     return [bits * value for value in resistances]
 
 
-def switch_width(sweeps, limit_ohm, bits):
-    """The narrowest width whose tree resistance at every code and slow corner is at most limit_ohm; sweeps is {corner: {width: [ohm]}}."""
+def switch_width(sweeps, limits, bits):
+    """The narrowest width whose tree resistance at every code is at most the limit of each slow corner; sweeps is {corner: {width: [ohm]}}, limits {corner: ohm}."""
     widths = sorted(set.intersection(*(set(sweep) for sweep in sweeps.values())))
     for width in widths:
-        if all(max(tree(sweep[width], bits)) <= limit_ohm for sweep in sweeps.values()):
+        if all(max(tree(sweep[width], bits)) <= limits[name] for name, sweep in sweeps.items()):
             return width
-    raise SizingError(f"no switch width up to {widths[-1]:g} um keeps the tree at or below {limit_ohm / 1e3:.1f} kohm at every code")
+    raise SizingError(f"no switch width up to {widths[-1]:g} um keeps the tree within the string's worst Thevenin resistance at every code")
 
 
 def worst_code(resistances):
